@@ -1,0 +1,70 @@
+# ==============================================================================
+# Makefile -- build, lane run, own tests and sign-off
+# ==============================================================================
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV          := build/venv
+PY            := $(VENV)/bin/python
+CORNER        ?= tt
+
+.PHONY: all venv lane test unit review review-r4 review-r5 review-r8 signoff \
+        channel standin codes plots clean
+
+all: lane
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Main job: PRBS7 lane at one corner, eye plot
+# ------------------------------------------------------------------------------
+lane: venv
+	$(PY) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Tests: own tests, design-review benches, then sign-off
+# ------------------------------------------------------------------------------
+test: venv
+	$(MAKE) unit
+	$(MAKE) -j8 review
+	$(MAKE) signoff
+
+unit: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+review: review-r4 review-r5 review-r8
+
+review-r4: review-r4-tt review-r4-ss review-r4-ff
+review-r5: review-r5-ss review-r5-ff
+review-r8: review-r8-tt review-r8-ss review-r8-ff
+
+review-r4-%: venv
+	$(PY) benches/review.py r4 $*
+review-r5-%: venv
+	$(PY) benches/review.py r5 $*
+review-r8-%: venv
+	$(PY) benches/review.py r8 $*
+
+signoff: venv
+	signoff run signoff/rajolo.toml
+
+# ------------------------------------------------------------------------------
+# Generated sources and longer runs (results recorded in doc/)
+# ------------------------------------------------------------------------------
+channel: venv
+	$(PY) scripts/channel_gen.py --plot doc/channel_loss.png
+
+standin: venv
+	$(PY) scripts/standin_deser.py
+
+codes: venv
+	$(PY) scripts/search_codes.py
+
+clean:
+	rm -rf build/lane build/work build/signoff

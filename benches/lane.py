@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py -- PRBS7 through the channel into the transistor lane
+# ==============================================================================
+"""Lane bench.
+
+Characterises the slicer aperture, the error slicers' threshold and the DFE
+loop at the corner, runs the whole lane with PRBS7 through the channel, and
+prints the lane figures. Inside `signoff run` the corner header and the block
+netlists come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is
+$SIGNOFF_DIR. By hand: lane.py --corner tt [--standin deser,...] [--folder F].
+"""
+
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rajolo import bench, measure, spice  # noqa: E402
+from rajolo.measure import STEP, UI  # noqa: E402
+
+ROOT = spice.ROOT
+CODES = ROOT / "codes" / "tt.toml"
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+SETTLE_BITS = 32
+MIN_COMPARED = 254
+WORDS = 28                         # dither words of 16 bits, both extremes inside
+TX_START = 0.2e-9
+CLOCK_FIRST_RISE = 20e-12
+RESET_RELEASE = 1.0e-9
+DITHER = 13
+SEPARATION = 32                    # edge clock half a UI after the data clock
+DRIFT_LIMIT = 2e-3
+GUARD_TIME = 5e-12
+GUARD_VOLTS = 5e-3
+SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
+GROUPS = ("fe", "dfe", "sl", "pi", "ck", "ds")
+CLOCKS = ("ci", "cib", "cq", "cqb")
+INNER = ("s0p", "s0n", "s1p", "s1n", "c2p", "c2n", "ckdp", "ckdn", "ckxp", "ckxn")
+WORD_NAMES = ("data", "edge", "err")
+
+
+class LaneError(RuntimeError):
+    """A lane run that failed one of the bench's own checks."""
+
+
+def load_codes(path=CODES):
+    data = tomllib.loads(Path(path).read_text())
+    for key in ("pi_data", "boost1", "boost2", "tap", "dlev", "trim", "logic_rise"):
+        if key not in data:
+            raise LaneError(f"{path}: no {key}")
+    return data
+
+
+def channel_delay():
+    """Line delay of the generated channel, from its header."""
+    for line in (ROOT / "spice" / "channel.sp").read_text().splitlines()[:30]:
+        if "line delay" in line:
+            return float(line.split()[-2]) * 1e-12
+    raise LaneError("spice/channel.sp gives no line delay")
+
+
+def trim_word(codes, name):
+    value = codes["trim"].get(name, 0)
+    if name.startswith("e"):
+        value += codes["dlev"]
+    return bench.sign_magnitude(value)
+
+
+# ------------------------------------------------------------------------------
+# Slicer probes
+# ------------------------------------------------------------------------------
+class Probe:
+    """One-decision runs of a slicer behind a loaded clock buffer."""
+
+    def __init__(self, header, cells, corner, folder):
+        # rx_lane.sp carries the dummy clock-pin load parameter
+        self.body = (ROOT / "spice" / "rx_lane.sp").read_text() + \
+            (ROOT / "benches" / "slicer_probe.cir").read_text()
+        self.header, self.cells, self.corner = header, cells, corner
+        self.folder = Path(folder)
+        self.runs = 0
+
+    def decide(self, step_at, before, after, trim, vcm=0.5):
+        fields = {"STEP_AT": f"{step_at:.4e}", "V_BEFORE": f"{before:.6f}", "V_AFTER": f"{after:.6f}",
+                  "VCM": f"{vcm:.4f}"}
+        fields.update({f"T{i}": str(b) for i, b in enumerate(bench.bits_of(trim, 8))})
+        body = self.body
+        for key, value in fields.items():
+            body = body.replace(f"@{key}@", value)
+        deck = spice.compose(body, self.corner, [], title="slicer probe",
+                             header_text=self.header, cells=self.cells)
+        fig = spice.run(deck, self.folder, f"probe{self.runs}")
+        self.runs += 1
+        if "decision" not in fig or "tclk_ps" not in fig:
+            raise LaneError("slicer probe printed no decision")
+        return int(fig["decision"]), fig["tclk_ps"] * 1e-12
+
+    def aperture(self, steps=9):
+        """Offset from the clock pin's mid-swing crossing to the instant at
+        which a +25 mV to -25 mV step stops being seen, by bisection."""
+        lo, hi = -40e-12, 40e-12
+        tclk = None
+        for _ in range(steps):
+            mid = (lo + hi) / 2
+            d, tclk = self.decide(mid, 0.025, -0.025, 0)
+            # still the level before the step: the step came after the aperture
+            if d == 1:
+                hi = mid
+            else:
+                lo = mid
+        return 520e-12 + (lo + hi) / 2 - tclk
+
+    def threshold(self, trim, vcm=0.5, steps=12):
+        """Input level at which the decision flips for a trim word, at an
+        input common mode, by bisection."""
+        lo, hi = -0.4, 0.4
+        if self.decide(-200e-12, lo, lo, trim, vcm)[0] != 0 or self.decide(-200e-12, hi, hi, trim, vcm)[0] != 1:
+            raise LaneError(f"trim word {trim} leaves no threshold inside +-0.4 V")
+        for _ in range(steps):
+            mid = (lo + hi) / 2
+            if self.decide(-200e-12, mid, mid, trim, vcm)[0] == 1:
+                hi = mid
+            else:
+                lo = mid
+        return (lo + hi) / 2
+
+
+    def error_threshold(self, trim_data, trim_error, tap, vcm, steps=12):
+        """Summer output at which the error slicer flips, with the summer
+        driving the data and error slicers as in the lane, by bisection on
+        the summer input."""
+        body = (ROOT / "spice" / "rx_lane.sp").read_text() + \
+            (ROOT / "benches" / "error_probe.cir").read_text()
+        nodes = lambda value, width: " ".join("vdd" if b else "0" for b in bench.bits_of(value, width))
+        body = body.replace("@TAP@", nodes(tap, 5)).replace("@TD@", nodes(trim_data, 8))
+        body = body.replace("@TE@", nodes(trim_error, 8)).replace("@VCM@", f"{vcm:.4f}")
+
+        def decide(vin):
+            deck = spice.compose(body.replace("@VIN@", f"{vin:.6f}"), self.corner, [],
+                                 title="error probe", header_text=self.header, cells=self.cells)
+            fig = spice.run(deck, self.folder, f"error{self.runs}")
+            self.runs += 1
+            if "decision" not in fig or "summer_mv" not in fig:
+                raise LaneError("error probe printed no decision")
+            return int(fig["decision"]), fig["summer_mv"] * 1e-3
+
+        lo, hi = -0.3, 0.3
+        d_lo, v_lo = decide(lo)
+        d_hi, v_hi = decide(hi)
+        if d_lo != 0 or d_hi != 1:
+            raise LaneError(f"error trim {trim_error} leaves no threshold inside the summer's range")
+        for _ in range(steps):
+            mid = (lo + hi) / 2
+            d, v = decide(mid)
+            if d == 1:
+                hi, v_hi = mid, v
+            else:
+                lo, v_lo = mid, v
+        return (v_lo + v_hi) / 2
+
+
+def dfe_loop(header, cells, corner, folder):
+    body = (ROOT / "benches" / "dfe_loop.cir").read_text()
+    deck = spice.compose(body, corner, [], title="dfe loop", header_text=header, cells=cells)
+    fig = spice.run(deck, folder, "dfe_loop")
+    if "dfe_loop_ps" not in fig:
+        raise LaneError("dfe loop bench printed no dfe_loop_ps")
+    return fig["dfe_loop_ps"]
+
+
+# ------------------------------------------------------------------------------
+# Lane deck
+# ------------------------------------------------------------------------------
+class Plan:
+    """Bits, dither codes and launch instants of one lane run."""
+
+    def __init__(self, codes):
+        self.delay = channel_delay()
+        self.total_bits = SETTLE_BITS + WORDS * 16 + 24
+        self.stop = TX_START + self.delay + self.total_bits * UI + 1.2e-9
+        self.pattern = bench.pattern(self.total_bits)
+        self.centre = (codes["pi_data"] + SEPARATION) % bench.STEPS
+        # clk_logic first rises logic_rise after reset release; each code is
+        # launched a third of a word later, inside the high half of clk_logic
+        first = RESET_RELEASE + codes["logic_rise"]
+        count = int((self.stop - first) / bench.WORD) + 1
+        self.launches = [0.0] + [first + k * bench.WORD + bench.WORD / 4 for k in range(count)]
+        self.dither = bench.triangle(self.centre, DITHER, count + 1, start=-1)
+
+
+def lane_deck(header, cells, corner, codes, vdd, plan):
+    rx_lane = (ROOT / "spice" / "rx_lane.sp").read_text()
+    channel = (ROOT / "spice" / "channel.sp").read_text()
+    lines = ["* supplies, one per block group"]
+    lines += [f"vdd_{g} vdd_{g} 0 {{vdd}}" for g in GROUPS]
+    lines += [
+        bench.transmitter(plan.pattern, TX_START),
+        "xch txp txn chp chn channel",
+        "* AC coupling at the receiver",
+        f"cacp chp padp {bench.AC_CAP}",
+        f"cacn chn padn {bench.AC_CAP}",
+        bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE),
+        "* codes from the logic",
+        bench.static_code("pid", codes["pi_data"], 7, vdd),
+        bench.launched_code("pix", plan.dither, plan.launches, vdd),
+        bench.static_code("ba", codes["boost1"], 3, vdd),
+        bench.static_code("bb", codes["boost2"], 3, vdd),
+        bench.static_code("tap", codes["tap"], 5, vdd),
+    ]
+    lines += [bench.static_code(f"t{s}", trim_word(codes, s), 8, vdd) for s in SLICERS]
+    lines += [
+        "vcal cal 0 0",
+        "vpd pd 0 0",
+        f"vrst rst 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 20e-12:.4e} 0)",
+        "xlane padp padn ci cib cq cqb",
+        "+ " + " ".join(f"pid{i}" for i in range(7)),
+        "+ " + " ".join(f"pix{i}" for i in range(7)),
+        "+ ba0 ba1 ba2 bb0 bb1 bb2 tap0 tap1 tap2 tap3 tap4",
+    ]
+    lines += ["+ " + " ".join(f"t{s}{i}" for i in range(8)) for s in SLICERS]
+    lines += ["+ cal pd rst"]
+    lines += ["+ " + " ".join(f"{w}{i}" for i in range(8)) for w in WORD_NAMES]
+    lines += ["+ clk_word clk_logic", "+ " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 rx_lane"]
+    lines += ["* logic inputs on the word outputs"]
+    lines += [f"cl{w}{i} {w}{i} 0 1f" for w in WORD_NAMES for i in range(8)]
+    saved = [f"v(xlane.{n})" for n in INNER]
+    saved += [f"v({w}{i})" for w in WORD_NAMES for i in range(8)]
+    saved += ["v(clk_word)", "v(clk_logic)"] + [f"v(pix{i})" for i in range(7)]
+    saved += [f"i(vdd_{g})" for g in GROUPS]
+    saved += [f"v({c})" for c in CLOCKS] + [f"i(v{c})" for c in CLOCKS]
+    lines += [
+        f".tran 1p {plan.stop:.4e}",
+        ".control",
+        "run",
+        "write lane.raw " + " ".join(saved),
+        "rusage time",
+        ".endc",
+    ]
+    return spice.compose(rx_lane + channel + "\n".join(lines), corner, [], title="lane",
+                         header_text=header, cells=cells)
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+def vector(w, name):
+    for key in (f"v(xlane.{name})", f"xlane.{name}", f"v({name})", name):
+        if key in w:
+            return w[key]
+    raise LaneError(f"no vector {name} in the raw file")
+
+
+def sampling_instants(t, w, vdd, t_ap):
+    even = measure.crossings(t, vector(w, "ckdp"), vdd / 2) + t_ap
+    odd = measure.crossings(t, vector(w, "ckdn"), vdd / 2) + t_ap
+    inst = np.concatenate([even, odd])
+    is_even = np.concatenate([np.ones(even.size, bool), np.zeros(odd.size, bool)])
+    order = np.argsort(inst)
+    inst, is_even = inst[order], is_even[order]
+    inside = (inst > t[0] + 10e-12) & (inst < t[-1] - 10e-12)
+    return inst[inside], is_even[inside]
+
+
+def ctle_common_mode(w):
+    """Mean common mode of the CTLE output over the second half of the run."""
+    t = w["time"]
+    grid = np.linspace(0.5 * t[-1], t[-1], 4001)
+    return float(np.mean(measure.sample(t, (vector(w, "c2p") + vector(w, "c2n")) / 2, grid)))
+
+
+def check_launches(t, w, vdd, plan):
+    """Every code launch must land while clk_logic is high, as the logic's own
+    launch on its rising edge would."""
+    logic = vector(w, "clk_logic")
+    times = np.array([x for x in plan.launches[1:] if x < t[-1]])
+    level = measure.sample(t, logic, times)
+    late = times[level < 0.8 * vdd]
+    if late.size:
+        raise LaneError(f"{late.size} code launches land while clk_logic is low, first at {late[0]*1e9:.3f} ns")
+    return times.size
+
+
+def measure_lane(w, vdd, codes, plan, t_ap, e_threshold):
+    t = w["time"]
+    fig = {}
+    inst, is_even = sampling_instants(t, w, vdd, t_ap)
+    s0 = vector(w, "s0p") - vector(w, "s0n")
+    s1 = vector(w, "s1p") - vector(w, "s1n")
+    summer = np.where(is_even, measure.sample(t, s0, inst), measure.sample(t, s1, inst))
+
+    # analog decisions aligned to the sent bits
+    analog = (summer > 0).astype(np.int8)
+    lag_a, _, _ = measure.align(analog, plan.pattern, SETTLE_BITS, MIN_COMPARED,
+                                times=inst, sent_start=TX_START)
+    index = np.arange(inst.size) - lag_a
+    keep = (index >= SETTLE_BITS) & (index < plan.pattern.size)
+    k_inst, k_even, k_summer = inst[keep], is_even[keep], summer[keep]
+    sent = plan.pattern[index[keep]]
+
+    # eye height at the summer outputs, the worse summer
+    heights = [measure.eye_height(k_summer[m], sent[m]) for m in (k_even, ~k_even)]
+    fig["sch_eye_mv"] = 1e3 * measure.worst(heights)
+    fig["sch_eye_even_mv"] = 1e3 * heights[0]
+    fig["sch_eye_odd_mv"] = 1e3 * heights[1]
+    fig["sch_ones_median_mv"] = 1e3 * float(np.median(k_summer[sent == 1]))
+
+    # sampling instant against the eye centre
+    scans = [measure.eye_centre(t, sig, k_inst[m], sent[m])
+             for m, sig in ((k_even, s0), (~k_even, s1))]
+    offsets = [c for c, _ in scans]
+    signed = float(np.mean(offsets)) / STEP
+    fig["sch_phase_offset_steps"] = abs(signed)
+    fig["sch_phase_offset_signed_steps"] = signed
+
+    # summer mean from the first to the last compared bit
+    shift = measure.drift(t, (s0 + s1) / 2, k_inst[0], k_inst[-1], 127 * UI)
+    fig["sch_summer_drift_mv"] = 1e3 * shift
+
+    # words, read mid-word on clk_word rising
+    strobes = measure.crossings(t, vector(w, "clk_word"), vdd / 2)
+    strobes = strobes[(strobes > RESET_RELEASE + 1.5e-9) & (strobes < t[-1] - 0.1e-9)]
+    words = {n: measure.word_stream(t, [vector(w, f"{n}{i}") for i in range(8)], strobes, vdd)
+             for n in WORD_NAMES}
+    data = words["data"]
+    _, errors, compared = measure.align(data, plan.pattern, SETTLE_BITS, MIN_COMPARED,
+                                        times=np.repeat(strobes, 8), sent_start=TX_START)
+    fig["sch_prbs_errors"] = errors
+    fig["sch_prbs_bits"] = compared
+
+    # word bit i against analog decision i + shift
+    shift_w, _, _ = measure.align(data, analog, 0, 200, max_fraction=0.05)
+    pos = np.arange(data.size) - shift_w
+    valid = (pos >= 0) & (pos < inst.size - 1) & (pos + lag_a >= 0)
+    pos = pos[valid]
+    at, even_at = inst[pos], is_even[pos]
+
+    # error words against the summer level less the error slicer threshold
+    err_ref = np.where(even_at,
+                       measure.decided(t, s0, at, e_threshold, GUARD_TIME, GUARD_VOLTS),
+                       measure.decided(t, s1, at, e_threshold, GUARD_TIME, GUARD_VOLTS))
+    fig["sch_err_mismatches"], fig["sch_err_checked"] = \
+        measure.compare_decided(words["err"][valid], err_ref)
+
+    # edge words against the CTLE output at the edge instants
+    x_inst = np.sort(np.concatenate([measure.crossings(t, vector(w, "ckxp"), vdd / 2),
+                                     measure.crossings(t, vector(w, "ckxn"), vdd / 2)])) + t_ap
+    nxt = np.searchsorted(x_inst, at)
+    following = inst[pos + 1]
+    paired = nxt < x_inst.size
+    paired[paired] &= x_inst[nxt[paired]] < following[paired]
+    c2 = vector(w, "c2p") - vector(w, "c2n")
+    edge_ref = np.full(at.size, -1, dtype=np.int8)
+    edge_ref[paired] = measure.decided(t, c2, x_inst[nxt[paired]], 0.0, GUARD_TIME, GUARD_VOLTS)
+    fig["sch_edge_mismatches"], fig["sch_edge_checked"] = \
+        measure.compare_decided(words["edge"][valid], edge_ref)
+
+    # bang-bang votes, over the run and at the two dither extremes
+    early, late = measure.votes(data, words["edge"])
+    fig["sch_edge_early_votes"], fig["sch_edge_late_votes"] = early, late
+    fig["sch_dither_words"] = len([x for x in plan.launches[1:] if x < t[-1]])
+    traces = {"t": t, "s0": s0, "s1": s1, "inst": k_inst, "even": k_even,
+              "scans": [h for _, h in scans]}
+    return fig, (k_inst[0], k_inst[-1]), traces
+
+
+def energy(w, vdd, window):
+    """Energy per bit of every block group, plus the power the bench clocks
+    deliver into the interpolator inputs."""
+    t = w["time"]
+    fig = {}
+    total = 0.0
+    for g in GROUPS:
+        e = 1e12 * measure.energy_per_bit(t, -vdd * w[f"i(vdd_{g})"], *window)
+        fig[f"sch_energy_{g}_pj"] = e
+        total += e
+    clock = sum(w[f"v({c})"] * -w[f"i(v{c})"] for c in CLOCKS)
+    fig["sch_energy_clock_in_pj"] = 1e12 * measure.energy_per_bit(t, clock, *window)
+    fig["sch_energy_pj"] = total + fig["sch_energy_clock_in_pj"]
+    return fig
+
+
+# ------------------------------------------------------------------------------
+# Eye plot
+# ------------------------------------------------------------------------------
+def plot_eye(traces, corner, path):
+    """Summer outputs folded on their sampling instants, and the eye height
+    against the sampling offset."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = traces["t"]
+    grid = np.linspace(-UI, UI, 161)
+    fig, (ax, scan) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=90)
+    for instant, even in zip(traces["inst"], traces["even"]):
+        sig = traces["s0"] if even else traces["s1"]
+        ax.plot(grid * 1e12, 1e3 * measure.sample(t, sig, instant + grid),
+                color="tab:blue" if even else "tab:orange", lw=0.3, alpha=0.4)
+    ax.axvline(0, color="k", lw=0.8)
+    ax.set_xlabel("time from sampling instant (ps)")
+    ax.set_ylabel("summer output (mV differential)")
+    ax.set_title(f"Summer eyes, schematic lane at {corner}", fontsize=9)
+    offsets = np.arange(-40, 41)
+    for heights, name in zip(traces["scans"], ("even", "odd")):
+        scan.plot(offsets, 1e3 * heights, label=name)
+    scan.axhline(50, color="r", lw=0.8, ls="--")
+    scan.axvline(0, color="k", lw=0.8)
+    scan.set_xlabel("sampling offset (ps)")
+    scan.set_ylabel("eye height (mVppd)")
+    scan.set_title("Margin scan", fontsize=9)
+    scan.legend(fontsize=8)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def setting():
+    """Corner, header, block netlists and run folder, from signoff or from arguments."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--standin", default="", help="blocks to take from spice/standin")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--codes", default=str(CODES))
+    parser.add_argument("--skip-loop", action="store_true", help="leave out the DFE loop bench")
+    parser.add_argument("--plot", default=None, help="PNG of the summer eye and its margin scan")
+    args = parser.parse_args()
+    if os.environ.get("SIGNOFF_HEADER"):
+        corner, header = spice.corner_from_env()
+        cells = spice.cells_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        corner = args.corner
+        header = spice.header(corner)
+        standin = [b for b in args.standin.split(",") if b]
+        cells = "".join((ROOT / "spice" / ("standin" if b in standin else "") / f"{b}.sp").read_text()
+                        for b in spice.BLOCKS)
+        folder = Path(args.folder or ROOT / "build" / "work" / "lane" / corner)
+        vdd = spice.corners()[corner]["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    return corner, header, cells, folder, vdd, load_codes(args.codes), args
+
+
+def main():
+    corner, header, cells, folder, vdd, codes, args = setting()
+    probe = Probe(header, cells, corner, folder / "probe")
+    t_ap = probe.aperture()
+    loop_ps = None if args.skip_loop else dfe_loop(header, cells, corner, folder / "loop")
+
+    plan = Plan(codes)
+    deck = lane_deck(header, cells, corner, codes, vdd, plan)
+    spice.run(deck, folder, "lane")
+    w = spice.read_raw(folder / "lane.raw")
+    launches = check_launches(w["time"], w, vdd, plan)
+
+    # error slicer threshold at the summers' own common mode
+    e_words = {trim_word(codes, "e0"), trim_word(codes, "e1")}
+    if len(e_words) != 1:
+        raise LaneError("the two error slicers carry different trims; probe each")
+    common = ctle_common_mode(w)
+    e_threshold = probe.error_threshold(trim_word(codes, "d0"), e_words.pop(), codes["tap"], common)
+    fig, window, traces = measure_lane(w, vdd, codes, plan, t_ap, e_threshold)
+    if args.plot:
+        plot_eye(traces, corner, args.plot)
+    fig.update(energy(w, vdd, window))
+    if loop_ps is not None:
+        fig["sch_dfe_loop_ps"] = loop_ps
+    fig["sch_aperture_ps"] = t_ap * 1e12
+    fig["sch_error_threshold_mv"] = e_threshold * 1e3
+    fig["sch_ctle_common_mode_mv"] = common * 1e3
+    fig["sch_code_launches"] = launches
+
+    for name in sorted(fig):
+        value = fig[name]
+        print(f"{name} = {value:d}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4g}")
+
+    failures = []
+    if abs(fig["sch_summer_drift_mv"]) > DRIFT_LIMIT * 1e3:
+        failures.append(f"summer mean drifts by {fig['sch_summer_drift_mv']:.2f} mV")
+    if fig["sch_err_mismatches"]:
+        failures.append(f"{fig['sch_err_mismatches']} error-word bits disagree with the summer")
+    if fig["sch_edge_mismatches"]:
+        failures.append(f"{fig['sch_edge_mismatches']} edge-word bits disagree with the CTLE output")
+    for f in failures:
+        print(f"lane: {f}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, spice.SpiceError, measure.MeasureError, OSError, KeyError) as exc:
+        print(f"lane: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+=====================
+Rajolo design failures
+=====================
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by
+block and kept in the order they were met.
+
+1. Channel
+==========
+
+1.1 Ladder fit
+--------------
+A ladder with shrunken L and C fitted by non-linear least squares missed the
+trace by 0.3 to 5 dB and drove the DC resistance to zero. The fit was made
+linear (non-negative least squares) with the series and shunt loss terms
+scaled together, so the ladder's impedance stays at Zodd.
+
+Twelve lumped sections were 1 to 2 dB off at 20 GHz. The fit target is now
+pre-corrected for the error of lumped sections, which leaves 0.19 dB.
+
+With the DC resistance split between the series and shunt sides the DC loss
+was 0.1 dB off. The DC resistance is now in series only and solved exactly.
+
+1.2 Delay lines stall long transients
+-------------------------------------
+The first stand-in lane run stalled at every multiple of the line delay
+(2.97 ns), each stall longer than the last, and a 40 ns run of the channel
+alone had not finished after four minutes. ngspice cut the time step at each
+breakpoint the ideal lines keep. ``rel=10`` on the three lines removed the
+stall: the same 40 ns run takes 7.9 s.
+
+2. Front end
+============
+
+2.1 No DC path at boost code 7
+------------------------------
+The operating point failed to converge with all boost switches on, because
+the nodes between the split degeneration capacitors had no DC path. A
+100 kohm bleed resistor on each node fixed it.
+
+2.2 Low gain at 6 GHz
+---------------------
+The first stage gave 1.32 at 6 GHz and tt (4.2 dB against 1.6). The pair ran
+at too high a current density and the boost switches were too small. A
+100-fin pair at about 4 uA per fin and switches of 16, 32 and 64 fins (from
+4, 8 and 16) gave 2.24.
+
+2.3 Bandwidth lost in the cal gates
+-----------------------------------
+At boost code 0 the bandwidth was 16 GHz, set by 4-fin series gates and the
+pair's gate capacitance. Gates of 12 fins and more moved it to 31 GHz.
+
+2.4 Cal residual from leakage at 100 C
+--------------------------------------
+With ``cal`` asserted the residual at the stage-2 output was 1.4 mV peak at
+ss: leakage through the open low-threshold gates, modulated by the pad
+signal, reached the pair. A 16-fin regular-threshold PMOS in each series
+gate and a 16-fin switch across the two gates cut it to 0.06 mV.
+
+2.5 Bias current
+----------------
+A 100 uA bias leg was 12 % of the stage current. A 20:1 mirror at 30 uA
+replaced it.
+
+2.6 Output capacitor dropped
+----------------------------
+An 8 fF capacitor per output, meant to pull the peaking down toward 6 GHz,
+moved it little and made code 0 droop by up to 1.2 dB at ss. It was removed.
+
+3. Lane bench
+=============
+
+3.1 Stand-in clocks
+-------------------
+In the first closed stand-in run every code launch landed while
+``clk_logic`` was low, because ``clk_logic`` never toggled: the stand-in's
+toggle flip-flop took its data from ``clk_word`` itself and raced its clock.
+It now toggles from its own output. Words were then read while changing,
+because the stand-in loaded them on the rising edge of ``clk_word``; it now
+loads them on the falling edge, as the deserialiser's interface says.
+
+3.2 Edge check guard
+--------------------
+Two of 481 edge-word bits disagreed with the CTLE output where it slewed at
+20 mV/ps, inside the 2 to 4 ps timing uncertainty of the behavioural
+slicer. The guard around each edge instant was set to 5 ps.
+
+3.3 Decks run from a control section
+------------------------------------
+The project's run check looked for an analysis line that a deck run from a
+``.control`` section does not print, so good runs failed. Such decks end with
+``rusage time``.

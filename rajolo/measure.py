@@ -1,0 +1,226 @@
+# ==============================================================================
+# measure.py -- lane measurements on simulated waveforms
+# ==============================================================================
+"""Alignment, error count, eye height, drift, energy, phase and votes."""
+
+import numpy as np
+
+UI = 83.333e-12
+STEP = 2 * UI / 128
+
+
+class MeasureError(RuntimeError):
+    """A measurement that cannot be made from the waveforms given."""
+
+
+# ------------------------------------------------------------------------------
+# Waveform basics
+# ------------------------------------------------------------------------------
+def _arrays(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value arrays must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must increase")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in one direction, by linear interpolation."""
+    t, v = _arrays(t, v)
+    above = v > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[idx], t[idx + 1]
+    v0, v1 = v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(t, v, times):
+    t, v = _arrays(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("sampling instant outside the waveform")
+    return np.interp(times, t, v)
+
+
+# ------------------------------------------------------------------------------
+# Words to bit streams
+# ------------------------------------------------------------------------------
+def word_stream(t, bits, strobes, vdd):
+    """Bit stream from parallel word outputs, bit 0 of each word first.
+
+    bits holds the waveforms of word bits 0..N-1; each word is read at one
+    strobe instant. A level between 35 % and 65 % of vdd is unknown and
+    fails the measurement.
+    """
+    if len(bits) == 0:
+        raise MeasureError("no word bits given")
+    values = np.array([sample(t, b, strobes) for b in bits])
+    unknown = np.abs(values - vdd / 2) < 0.15 * vdd
+    if np.any(unknown):
+        raise MeasureError(f"{int(np.sum(unknown))} word bits sit at an unknown level")
+    return (values.T > vdd / 2).astype(np.int8).reshape(-1)
+
+
+# ------------------------------------------------------------------------------
+# Alignment and errors
+# ------------------------------------------------------------------------------
+def align(received, sent, first, min_compared, times=None, sent_start=None, max_fraction=0.2):
+    """Latency of a received stream against the sent bits.
+
+    received[i] is compared with sent[i - lag] wherever i - lag >= first (the
+    settling bits are skipped). Every lag is tried; those with an error
+    fraction at or below max_fraction and at least min_compared bits are
+    candidates. With times (the instant each received bit was decided) and
+    sent_start (launch instant of sent bit 0) the candidate with the
+    shortest non-negative delay wins; without them, the fewest errors.
+    Returns (lag, errors, compared). No candidate fails the measurement.
+    """
+    rx = np.asarray(received, dtype=np.int8)
+    tx = np.asarray(sent, dtype=np.int8)
+    if rx.size == 0 or tx.size == 0:
+        raise MeasureError("empty stream")
+    best = None
+    for lag in range(-tx.size, rx.size):
+        lo = max(0, first + lag)
+        hi = min(rx.size, tx.size + lag)
+        count = hi - lo
+        if count < min_compared:
+            continue
+        errors = int(np.count_nonzero(rx[lo:hi] != tx[lo - lag:hi - lag]))
+        if errors > max_fraction * count:
+            continue
+        if times is not None:
+            delay = times[lo] - (sent_start + (lo - lag) * UI)
+            if delay < 0:
+                continue
+            key = (delay, errors)
+        else:
+            key = (errors, -count)
+        if best is None or key < best[0]:
+            best = (key, lag, errors, count)
+    if best is None:
+        raise MeasureError("no alignment between received and sent bits")
+    return best[1], best[2], best[3]
+
+
+# ------------------------------------------------------------------------------
+# Eye, drift and phase
+# ------------------------------------------------------------------------------
+def eye_height(values, bits):
+    """Vertical opening: lowest one minus highest zero (negative when closed)."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    ones = values[bits == 1]
+    zeros = values[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def worst(values):
+    """The lowest of several figures, whatever their order."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick from")
+    return min(values)
+
+
+def drift(t, v, start, stop, window):
+    """Change of the mean of v between a window after start and one before stop."""
+    if stop - start < 2 * window:
+        raise MeasureError("run too short for the drift check")
+    t, v = _arrays(t, v)
+    grid_a = np.linspace(start, start + window, 2001)
+    grid_b = np.linspace(stop - window, stop, 2001)
+    return float(np.mean(sample(t, v, grid_b)) - np.mean(sample(t, v, grid_a)))
+
+
+def eye_centre(t, v, instants, bits, span=40e-12, resolution=1e-12):
+    """Offset from the sampling instants to the centre of the eye.
+
+    The eye height is scanned over +-span around the instants; the centre is
+    the mid-point of the contiguous range around the best opening where the
+    height stays within 10 % of it. A positive result means the eye centre
+    lies after the sampling instant.
+    """
+    offsets = np.arange(-span, span + resolution / 2, resolution)
+    heights = np.array([eye_height(sample(t, v, np.asarray(instants) + d), bits) for d in offsets])
+    peak = int(np.argmax(heights))
+    if heights[peak] <= 0:
+        raise MeasureError("eye closed at every offset")
+    floor = heights[peak] - 0.1 * abs(heights[peak])
+    lo = peak
+    while lo > 0 and heights[lo - 1] >= floor:
+        lo -= 1
+    hi = peak
+    while hi < len(heights) - 1 and heights[hi + 1] >= floor:
+        hi += 1
+    return float((offsets[lo] + offsets[hi]) / 2), heights
+
+
+# ------------------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------------------
+def energy_per_bit(t, power, start, stop, bit_time=UI):
+    """Mean power over [start, stop] times the bit time."""
+    t, p = _arrays(t, power)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("energy window outside the waveform")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.mean(np.interp(grid, t, p)) * bit_time)
+
+
+# ------------------------------------------------------------------------------
+# Edge and error samples
+# ------------------------------------------------------------------------------
+def decided(t, v, instants, threshold, guard_time=3e-12, guard_volts=5e-3):
+    """Sign of v - threshold at each instant, or -1 where it is undecidable.
+
+    A sample is decidable when v - threshold keeps its sign over
+    +-guard_time and lies at least guard_volts from the threshold.
+    """
+    instants = np.asarray(instants, dtype=float)
+    centre = sample(t, v, instants) - threshold
+    early = sample(t, v, instants - guard_time) - threshold
+    late = sample(t, v, instants + guard_time) - threshold
+    sure = (np.sign(early) == np.sign(centre)) & (np.sign(late) == np.sign(centre)) \
+        & (np.abs(centre) >= guard_volts)
+    out = (centre > 0).astype(np.int8)
+    out[~sure] = -1
+    return out
+
+
+def compare_decided(words, reference):
+    """(mismatches, compared) between word bits and decidable reference bits."""
+    words = np.asarray(words)
+    reference = np.asarray(reference)
+    if words.shape != reference.shape:
+        raise MeasureError("streams differ in length")
+    mask = reference >= 0
+    return int(np.count_nonzero(words[mask] != reference[mask])), int(np.count_nonzero(mask))
+
+
+def votes(data, edge):
+    """Early and late votes of a bang-bang detector.
+
+    Edge bit k lies between data bits k and k+1. At a transition, an edge
+    sample equal to the earlier bit means the edge clock is early, one equal
+    to the later bit means it is late.
+    """
+    data = np.asarray(data)
+    edge = np.asarray(edge)
+    n = min(len(edge), len(data) - 1)
+    if n <= 0:
+        raise MeasureError("no edge samples")
+    d0, d1, e = data[:n], data[1:n + 1], edge[:n]
+    moving = d0 != d1
+    early = int(np.count_nonzero(moving & (e == d0)))
+    late = int(np.count_nonzero(moving & (e == d1)))
+    return early, late

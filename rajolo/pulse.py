@@ -1,0 +1,48 @@
+# ==============================================================================
+# pulse.py -- cursors and DFE eye estimate from a pulse response
+# ==============================================================================
+"""Cursors of a pulse response and the eye a one-tap DFE leaves."""
+
+import numpy as np
+
+from .measure import UI, MeasureError, sample
+
+
+def cursors(t, y, instant, pre=2, post=8):
+    """Pulse response sampled at instant + k*UI for k = -pre..post."""
+    k = np.arange(-pre, post + 1)
+    return k, sample(t, y, instant + k * UI)
+
+
+def dfe_eye(k, h, tap):
+    """Vertical eye opening, peak to peak, left by a one-tap DFE.
+
+    Every cursor but the main one closes the eye by its magnitude; the
+    first post-cursor does so by what the tap leaves of it.
+    """
+    k = np.asarray(k)
+    h = np.asarray(h, dtype=float)
+    if not np.any(k == 0) or not np.any(k == 1):
+        raise MeasureError("cursor set needs the main cursor and the first post-cursor")
+    main = h[k == 0][0]
+    residual_h1 = abs(h[k == 1][0] - tap)
+    others = np.sum(np.abs(h[(k != 0) & (k != 1)]))
+    return 2 * (main - residual_h1 - others)
+
+
+def best_instant(t, y, tap_of, span=50e-12, resolution=1e-12, pre=2, post=8):
+    """Sampling instant near the pulse peak that leaves the widest DFE eye.
+
+    tap_of maps a wanted h1 to the h1 the tap can give. Returns
+    (instant, eye, cursors).
+    """
+    peak = t[int(np.argmax(y))]
+    best = None
+    for offset in np.arange(-span, span + resolution / 2, resolution):
+        instant = peak + offset
+        k, h = cursors(t, y, instant, pre, post)
+        tap = tap_of(h[k == 1][0])
+        eye = dfe_eye(k, h, tap)
+        if best is None or eye > best[1]:
+            best = (instant, eye, (k, h, tap))
+    return best

@@ -1,0 +1,82 @@
+* ==============================================================================
+* rx_lane.sp -- receive lane, pad to deserialised words
+* ==============================================================================
+* Each block group has its own supply pin so that the bench can split the
+* energy per bit by group; the bench ties them all to one vdd.
+
+* Clock-pin capacitance of one slicer, for the dummy on the edge clock lines
+.param cslicer_clk = 0.9f
+
+.subckt rx_lane padp padn ci cib cq cqb
++ pid0 pid1 pid2 pid3 pid4 pid5 pid6
++ pix0 pix1 pix2 pix3 pix4 pix5 pix6
++ ba0 ba1 ba2 bb0 bb1 bb2
++ tap0 tap1 tap2 tap3 tap4
++ td00 td01 td02 td03 td04 td05 td06 td07
++ td10 td11 td12 td13 td14 td15 td16 td17
++ te00 te01 te02 te03 te04 te05 te06 te07
++ te10 te11 te12 te13 te14 te15 te16 te17
++ tx00 tx01 tx02 tx03 tx04 tx05 tx06 tx07
++ tx10 tx11 tx12 tx13 tx14 tx15 tx16 tx17
++ cal pd rst
++ data0 data1 data2 data3 data4 data5 data6 data7
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
++ err0 err1 err2 err3 err4 err5 err6 err7
++ clk_word clk_logic
++ vdd_fe vdd_dfe vdd_sl vdd_pi vdd_ck vdd_ds vss
+
+* ------------------------------------------------------------------------------
+* Front end
+* ------------------------------------------------------------------------------
+xterm  padp padn vct vdd_fe vss rx_term
+xctle1 padp padn c1p c1n ba0 ba1 ba2 cal pd vct vdd_fe vss ctle_stage
+xctle2 c1p c1n c2p c2n bb0 bb1 bb2 vss pd vct vdd_fe vss ctle_stage
+
+* ------------------------------------------------------------------------------
+* Half-rate DFE: even summer takes its tap from the odd data slicer
+* ------------------------------------------------------------------------------
+xsum0 c2p c2n fb1p fb1n s0p s0n tap0 tap1 tap2 tap3 tap4 pd vdd_dfe vss dfe_summer
+xsum1 c2p c2n fb0p fb0n s1p s1n tap0 tap1 tap2 tap3 tap4 pd vdd_dfe vss dfe_summer
+
+* ------------------------------------------------------------------------------
+* Slicers
+* ------------------------------------------------------------------------------
+xd0 s0p s0n ckdp fb0p fb0n qd0 qd0b td00 td01 td02 td03 td04 td05 td06 td07 vdd_sl vss strongarm
+xd1 s1p s1n ckdn fb1p fb1n qd1 qd1b td10 td11 td12 td13 td14 td15 td16 td17 vdd_sl vss strongarm
+xe0 s0p s0n ckdp fe0p fe0n qe0 qe0b te00 te01 te02 te03 te04 te05 te06 te07 vdd_sl vss strongarm
+xe1 s1p s1n ckdn fe1p fe1n qe1 qe1b te10 te11 te12 te13 te14 te15 te16 te17 vdd_sl vss strongarm
+xx0 c2p c2n ckxp fx0p fx0n qx0 qx0b tx00 tx01 tx02 tx03 tx04 tx05 tx06 tx07 vdd_sl vss strongarm
+xx1 c2p c2n ckxn fx1p fx1n qx1 qx1b tx10 tx11 tx12 tx13 tx14 tx15 tx16 tx17 vdd_sl vss strongarm
+
+* Error and edge slicers leave fbp/fbn unused. The edge clock lines carry one
+* slicer each, so a dummy equal to one slicer's clock pin keeps the edge
+* path's delay equal to the data path's.
+cfe0p fe0p vss {cwire*cscale}
+cfe0n fe0n vss {cwire*cscale}
+cfe1p fe1p vss {cwire*cscale}
+cfe1n fe1n vss {cwire*cscale}
+cfx0p fx0p vss {cwire*cscale}
+cfx0n fx0n vss {cwire*cscale}
+cfx1p fx1p vss {cwire*cscale}
+cfx1n fx1n vss {cwire*cscale}
+cdumxp ckxp vss {cslicer_clk*cscale}
+cdumxn ckxn vss {cslicer_clk*cscale}
+
+* ------------------------------------------------------------------------------
+* Clock path: data and edge interpolators, one buffer each
+* ------------------------------------------------------------------------------
+xpid ci cib cq cqb pid0 pid1 pid2 pid3 pid4 pid5 pid6 clk_logic pdo pdob vss vdd_pi vss phase_interp
+xpix ci cib cq cqb pix0 pix1 pix2 pix3 pix4 pix5 pix6 clk_logic pxo pxob pd vdd_pi vss phase_interp
+xckd pdo pdob ckdp ckdn clkd clkdb vdd_ck vss clk_buf
+xckx pxo pxob ckxp ckxn clkx clkxb vdd_ck vss clk_buf
+
+* ------------------------------------------------------------------------------
+* Deserialiser
+* ------------------------------------------------------------------------------
+xdes qd0 qd1 qe0 qe1 qx0 qx1 clkd clkdb clkx clkxb
++ data0 data1 data2 data3 data4 data5 data6 data7
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
++ err0 err1 err2 err3 err4 err5 err6 err7
++ clk_word clk_logic rst pd vdd_ds vss deser
+
+.ends rx_lane

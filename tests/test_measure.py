@@ -1,0 +1,207 @@
+# ==============================================================================
+# test_measure.py -- known answers for the lane measurements
+# ==============================================================================
+import numpy as np
+import pytest
+
+from rajolo import measure, prbs
+from rajolo.measure import UI, MeasureError
+
+
+# ------------------------------------------------------------------------------
+# Crossings and sampling
+# ------------------------------------------------------------------------------
+def test_crossings_of_a_sine_give_both_edges():
+    f = 6e9
+    t = np.linspace(0, 1e-9, 20001)
+    phase = 0.3
+    v = np.sin(2 * np.pi * f * t - phase)
+    rise = measure.crossings(t, v, 0.0, rising=True)
+    fall = measure.crossings(t, v, 0.0, rising=False)
+    first = phase / (2 * np.pi * f)
+    assert np.allclose(rise, first + np.arange(rise.size) / f, atol=2e-15)
+    assert np.allclose(fall, first + (np.arange(fall.size) + 0.5) / f, atol=2e-15)
+
+
+def test_crossing_level_is_honoured():
+    t = np.linspace(0, 10e-12, 11)
+    v = np.linspace(0, 1, 11)
+    assert measure.crossings(t, v, 0.25)[0] == pytest.approx(2.5e-12)
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 1], [0, 1, 2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, np.nan, 2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.sample([0, 1e-12], [0, 1], [2e-12])
+
+
+# ------------------------------------------------------------------------------
+# Words
+# ------------------------------------------------------------------------------
+def test_word_stream_puts_bit_zero_first():
+    t = np.array([0.0, 1e-9, 2e-9])
+    vdd = 0.7
+    bits = [np.full(3, vdd if i in (0, 5) else 0.0) for i in range(8)]
+    stream = measure.word_stream(t, bits, [0.5e-9, 1.5e-9], vdd)
+    assert list(stream[:8]) == [1, 0, 0, 0, 0, 1, 0, 0]
+    assert list(stream[8:]) == list(stream[:8])
+
+
+def test_word_stream_rejects_unknown_levels_and_no_bits():
+    t = np.array([0.0, 1e-9])
+    with pytest.raises(MeasureError):
+        measure.word_stream(t, [np.full(2, 0.35)] * 8, [0.5e-9], 0.7)
+    with pytest.raises(MeasureError):
+        measure.word_stream(t, [], [0.5e-9], 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Alignment and errors
+# ------------------------------------------------------------------------------
+def test_align_finds_latency_and_counts_errors():
+    sent = prbs.prbs7(400)
+    received = np.concatenate([np.zeros(5, np.int8), sent])[:400].copy()
+    for i in (100, 150, 300):
+        received[i] ^= 1
+    lag, errors, compared = measure.align(received, sent, 32, 254)
+    assert lag == 5
+    assert errors == 3
+    assert compared == 400 - 32 - 5
+
+
+def test_align_fails_on_noise_and_on_inverted_data():
+    sent = prbs.prbs7(400)
+    noise = np.random.default_rng(7).integers(0, 2, 400).astype(np.int8)
+    with pytest.raises(MeasureError):
+        measure.align(noise, sent, 32, 254)
+    with pytest.raises(MeasureError):
+        measure.align(1 - sent, sent, 32, 254)
+    with pytest.raises(MeasureError):
+        measure.align([], sent, 32, 254)
+
+
+def test_align_uses_time_to_pick_one_period():
+    sent = prbs.prbs7(600)
+    received = sent[:450]
+    times = 1e-9 + np.arange(450) * UI          # true delay 1 ns, lag 0
+    lag, _, _ = measure.align(received, sent, 32, 254, times=times, sent_start=0.0)
+    assert lag == 0
+    late = 1e-9 + (np.arange(450) + 127) * UI   # same bits, one PRBS period later
+    lag, _, _ = measure.align(received, sent, 32, 254, times=late, sent_start=0.0)
+    assert lag == -127
+
+
+# ------------------------------------------------------------------------------
+# Eye, worst, drift
+# ------------------------------------------------------------------------------
+def test_eye_height_known_values_and_sign():
+    values = np.array([0.10, 0.12, -0.08, -0.20])
+    bits = np.array([1, 1, 0, 0])
+    assert measure.eye_height(values, bits) == pytest.approx(0.18)
+    assert measure.eye_height(values, 1 - bits) == pytest.approx(-0.32)
+    with pytest.raises(MeasureError):
+        measure.eye_height(values, np.ones(4))
+
+
+def test_worst_takes_the_lower_in_either_order():
+    assert measure.worst([0.05, 0.03]) == 0.03
+    assert measure.worst([0.03, 0.05]) == 0.03
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+def test_drift_of_a_ramp():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 1e-3 * t / 1e-9                        # 1 mV per ns
+    shift = measure.drift(t, v, 10e-9, 90e-9, 10e-9)
+    assert shift == pytest.approx(70e-3, rel=1e-3)
+    assert measure.drift(t, -v, 10e-9, 90e-9, 10e-9) == pytest.approx(-70e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.drift(t, v, 10e-9, 20e-9, 10e-9)
+
+
+def _pulse_train(bits, centre):
+    """Raised-cosine pulses of one UI on each side, peaks at n*UI + centre."""
+    t = np.arange(0, (len(bits) + 2) * UI, 0.25e-12)
+    v = np.zeros_like(t)
+    for n, b in enumerate(bits):
+        x = (t - n * UI - centre) / UI
+        v += (2 * b - 1) * np.where(np.abs(x) < 1, 0.5 * (1 + np.cos(np.pi * x)), 0.0)
+    return t, v
+
+
+@pytest.mark.parametrize("centre", [7e-12, -11e-12])
+def test_eye_centre_follows_the_pulse_peak(centre):
+    bits = prbs.prbs7(200)
+    t, v = _pulse_train(bits, centre)
+    instants = np.arange(20, 180) * UI
+    offset, heights = measure.eye_centre(t, v, instants, bits[20:180])
+    assert offset == pytest.approx(centre, abs=1e-12)
+    assert heights.max() == pytest.approx(2.0, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------------------
+def test_energy_per_bit_of_constant_power():
+    t = np.linspace(0, 10e-9, 1001)
+    p = np.full_like(t, 1e-3)
+    assert measure.energy_per_bit(t, p, 1e-9, 9e-9) == pytest.approx(1e-3 * UI)
+    assert measure.energy_per_bit(t, 2 * p, 1e-9, 9e-9) == pytest.approx(2e-3 * UI)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(t, p, 1e-9, 11e-9)
+
+
+# ------------------------------------------------------------------------------
+# Edge and error samples
+# ------------------------------------------------------------------------------
+def test_decided_marks_samples_near_threshold():
+    t = np.linspace(0, 100e-12, 101)
+    v = (t - 50e-12) * 1e9                      # 1 mV per ps through zero at 50 ps
+    out = measure.decided(t, v, [20e-12, 49e-12, 80e-12], 0.0, 3e-12, 5e-3)
+    assert list(out) == [0, -1, 1]
+    shifted = measure.decided(t, v, [20e-12, 80e-12], 0.040, 3e-12, 5e-3)
+    assert list(shifted) == [0, 0]
+
+
+def test_compare_decided_skips_undecided():
+    assert measure.compare_decided([1, 0, 1, 1], [1, -1, 0, 1]) == (1, 3)
+    with pytest.raises(MeasureError):
+        measure.compare_decided([1, 0], [1])
+
+
+def test_votes_early_and_late():
+    data = np.array([0, 1, 1, 0, 1])
+    early_edges = np.array([0, 1, 1, 0])        # equal to the earlier bit
+    late_edges = np.array([1, 1, 0, 1])         # equal to the later bit
+    assert measure.votes(data, early_edges) == (3, 0)
+    assert measure.votes(data, late_edges) == (0, 3)
+    with pytest.raises(MeasureError):
+        measure.votes([1], [])
+
+
+# ------------------------------------------------------------------------------
+# Calibration residual (review R5)
+# ------------------------------------------------------------------------------
+def test_residual_is_taken_at_the_sampling_instants():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location(
+        "review", Path(__file__).resolve().parent.parent / "benches" / "review.py")
+    review = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(review)
+
+    t = np.arange(0, 10e-9, 1e-12)
+    ck = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 6e9 * t - 0.5))
+    sp = 0.5 + 0.4e-3 * np.sin(2 * np.pi * 6e9 * t - 0.5) + 2e-3 * (np.abs((t % 166.67e-12) - 80e-12) < 2e-12)
+    sn = np.full_like(t, 0.5)
+    worst, count = review.residual(t, sp, sn, ck, 0.7, 0.0, 1e-9)
+    assert count > 40
+    assert worst < 0.05e-3          # the 2 mV spikes lie between the instants
+    worst_late, _ = review.residual(t, sp, sn, ck, 0.7, 80e-12 - (0.5 / (2 * np.pi * 6e9)), 1e-9)
+    assert worst_late > 1.9e-3      # and are found when the instants move onto them
+    with pytest.raises(review.ReviewError):
+        review.residual(t, sp, sn, ck, 0.7, 0.0, 9.9e-9)
