@@ -7,7 +7,7 @@ PY            := $(VENV)/bin/python
 CORNER        ?= tt
 
 .PHONY: all venv lane test unit review review-r4 review-r5 review-r8 signoff \
-        channel standin codes plots clean
+        channel standin codes clean
 
 all: lane
 
@@ -30,10 +30,11 @@ lane: venv
 # ------------------------------------------------------------------------------
 # Tests: own tests, design-review benches, then sign-off
 # ------------------------------------------------------------------------------
+# The review benches and sign-off run side by side; each target's output is
+# printed whole when it ends, so sign-off's verdict comes last.
 test: venv
 	$(MAKE) unit
-	$(MAKE) -j8 review
-	$(MAKE) signoff
+	$(MAKE) -j8 --output-sync=target review signoff
 
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
@@ -65,6 +66,12 @@ standin: venv
 
 codes: venv
 	$(PY) scripts/search_codes.py
+
+# Block benches of the clock path and the deserialiser, by hand (CORNER as %)
+clock-%: venv
+	$(PY) benches/clock/clock_bench.py $*
+deser-%: venv
+	$(PY) benches/deser/deser_tb.py check $*
 
 clean:
 	rm -rf build/lane build/work build/signoff

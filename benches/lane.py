@@ -15,6 +15,7 @@ import argparse
 import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,14 +32,15 @@ CODES = ROOT / "codes" / "tt.toml"
 # Run plan
 # ------------------------------------------------------------------------------
 SETTLE_BITS = 32
-MIN_COMPARED = 254
-WORDS = 28                         # dither words of 16 bits, both extremes inside
+MIN_COMPARED = 254                 # over all segments together
+SEGMENTS = 2                       # lane segments run side by side
 TX_START = 0.2e-9
 CLOCK_FIRST_RISE = 20e-12
 RESET_RELEASE = 1.0e-9
 DITHER = 13
 SEPARATION = 32                    # edge clock half a UI after the data clock
 DRIFT_LIMIT = 2e-3
+DRIFT_BITS = 2 * 127                # a PRBS period at each end
 GUARD_TIME = 5e-12
 GUARD_VOLTS = 5e-3
 SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
@@ -54,7 +56,7 @@ class LaneError(RuntimeError):
 
 def load_codes(path=CODES):
     data = tomllib.loads(Path(path).read_text())
-    for key in ("pi_data", "boost1", "boost2", "tap", "dlev", "trim", "logic_rise"):
+    for key in ("pi_data", "boost1", "boost2", "tap", "dlev", "trim"):
         if key not in data:
             raise LaneError(f"{path}: no {key}")
     return data
@@ -157,7 +159,7 @@ class Probe:
         d_lo, v_lo = decide(lo)
         d_hi, v_hi = decide(hi)
         if d_lo != 0 or d_hi != 1:
-            raise LaneError(f"error trim {trim_error} leaves no threshold inside the summer's range")
+            return None
         for _ in range(steps):
             mid = (lo + hi) / 2
             d, v = decide(mid)
@@ -166,6 +168,22 @@ class Probe:
             else:
                 lo, v_lo = mid, v
         return (v_lo + v_hi) / 2
+
+
+def logic_rise(header, cells, corner, vdd, code, folder):
+    """First clk_logic rising edge after reset release at the lane's data
+    code, from the clock path and deserialiser alone."""
+    body = (ROOT / "spice" / "rx_lane.sp").read_text() + (ROOT / "benches" / "logic_start.cir").read_text()
+    body = body.replace("@CLOCKS@", bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE))
+    body = body.replace("@CODE@", bench.static_code("c", code, 7, vdd))
+    body = body.replace("@RELEASE@", f"{RESET_RELEASE:.4e}")
+    body = body.replace("@RELEASE_END@", f"{RESET_RELEASE + 20e-12:.4e}")
+    body = body.replace("@STOP@", f"{RESET_RELEASE + 2.5e-9:.4e}")
+    deck = spice.compose(body, corner, [], title="logic clock", header_text=header, cells=cells)
+    fig = spice.run(deck, folder, "logic")
+    if "tlogic_ps" not in fig:
+        raise LaneError("clk_logic never rose after reset")
+    return fig["tlogic_ps"] * 1e-12 - RESET_RELEASE
 
 
 def dfe_loop(header, cells, corner, folder):
@@ -180,21 +198,49 @@ def dfe_loop(header, cells, corner, folder):
 # ------------------------------------------------------------------------------
 # Lane deck
 # ------------------------------------------------------------------------------
-class Plan:
-    """Bits, dither codes and launch instants of one lane run."""
+def segment_dither(centre, segment, segments, count, first_step):
+    """Dither codes of one segment, one a word.
 
-    def __init__(self, codes):
+    The triangle's offsets -DITHER..+DITHER are split into contiguous chunks,
+    one a segment. A segment holds its chunk's first offset until launch
+    first_step (the settling bits), then moves one step a word, turning at
+    either extreme.
+    """
+    chunk = np.array_split(np.arange(-DITHER, DITHER + 1), segments)[segment]
+    offset, direction = int(chunk[0]), 1
+    codes = []
+    for k in range(count):
+        codes.append((centre + offset) % bench.STEPS)
+        if k >= first_step:
+            if abs(offset + direction) > DITHER:
+                direction = -direction
+            offset += direction
+    return codes, len(chunk) - 1
+
+
+class Plan:
+    """Bits, dither codes and launch instants of one lane segment."""
+
+    def __init__(self, codes, logic_rise, segment=0, segments=1):
+        self.segment = segment
         self.delay = channel_delay()
-        self.total_bits = SETTLE_BITS + WORDS * 16 + 24
+        steps = len(np.array_split(np.arange(-DITHER, DITHER + 1), segments)[segment]) - 1
+        # each segment compares its share of the bits and the words of its part
+        # of the dither triangle, and holds two PRBS periods for its drift check
+        self.min_compared = -(-MIN_COMPARED // segments)
+        compared = self.compared = max(self.min_compared + 8, (steps + 2) * 16, DRIFT_BITS + 8)
+        self.total_bits = SETTLE_BITS + compared + 24
         self.stop = TX_START + self.delay + self.total_bits * UI + 1.2e-9
-        self.pattern = bench.pattern(self.total_bits)
+        self.pattern = np.roll(bench.pattern(self.total_bits + 127), -40 * segment)[:self.total_bits]
         self.centre = (codes["pi_data"] + SEPARATION) % bench.STEPS
         # clk_logic first rises logic_rise after reset release; each code is
-        # launched a third of a word later, inside the high half of clk_logic
-        first = RESET_RELEASE + codes["logic_rise"]
+        # launched a quarter of a word later, inside the high half of clk_logic
+        first = RESET_RELEASE + logic_rise
         count = int((self.stop - first) / bench.WORD) + 1
         self.launches = [0.0] + [first + k * bench.WORD + bench.WORD / 4 for k in range(count)]
-        self.dither = bench.triangle(self.centre, DITHER, count + 1, start=-1)
+        settled = TX_START + self.delay + SETTLE_BITS * UI
+        first_step = next(k for k, t in enumerate(self.launches) if t > settled)
+        self.dither, self.steps = segment_dither(self.centre, segment, segments, count + 1, first_step)
 
 
 def lane_deck(header, cells, corner, codes, vdd, plan):
@@ -299,7 +345,7 @@ def measure_lane(w, vdd, codes, plan, t_ap, e_threshold):
 
     # analog decisions aligned to the sent bits
     analog = (summer > 0).astype(np.int8)
-    lag_a, _, _ = measure.align(analog, plan.pattern, SETTLE_BITS, MIN_COMPARED,
+    lag_a, _, _ = measure.align(analog, plan.pattern, SETTLE_BITS, plan.min_compared,
                                 times=inst, sent_start=TX_START)
     index = np.arange(inst.size) - lag_a
     keep = (index >= SETTLE_BITS) & (index < plan.pattern.size)
@@ -322,7 +368,7 @@ def measure_lane(w, vdd, codes, plan, t_ap, e_threshold):
     fig["sch_phase_offset_signed_steps"] = signed
 
     # summer mean from the first to the last compared bit
-    shift = measure.drift(t, (s0 + s1) / 2, k_inst[0], k_inst[-1], 127 * UI)
+    shift = measure.drift(t, (s0 + s1) / 2, k_inst[0], k_inst[-1], DRIFT_BITS // 2 * UI)
     fig["sch_summer_drift_mv"] = 1e3 * shift
 
     # words, read mid-word on clk_word rising
@@ -331,15 +377,17 @@ def measure_lane(w, vdd, codes, plan, t_ap, e_threshold):
     words = {n: measure.word_stream(t, [vector(w, f"{n}{i}") for i in range(8)], strobes, vdd)
              for n in WORD_NAMES}
     data = words["data"]
-    _, errors, compared = measure.align(data, plan.pattern, SETTLE_BITS, MIN_COMPARED,
+    _, errors, compared = measure.align(data, plan.pattern, SETTLE_BITS, plan.min_compared,
                                         times=np.repeat(strobes, 8), sent_start=TX_START)
     fig["sch_prbs_errors"] = errors
     fig["sch_prbs_bits"] = compared
 
     # word bit i against analog decision i + shift
-    shift_w, _, _ = measure.align(data, analog, 0, 200, max_fraction=0.05)
+    # only decisions on sent bits after settling take part
+    first, end = lag_a + SETTLE_BITS, min(lag_a + plan.pattern.size, inst.size - 1)
+    shift_w, _, _ = measure.align(data, analog[:end], first, plan.min_compared, max_fraction=0.05)
     pos = np.arange(data.size) - shift_w
-    valid = (pos >= 0) & (pos < inst.size - 1) & (pos + lag_a >= 0)
+    valid = (pos >= max(first, 0)) & (pos < end)
     pos = pos[valid]
     at, even_at = inst[pos], is_even[pos]
 
@@ -436,6 +484,7 @@ def setting():
     parser.add_argument("--codes", default=str(CODES))
     parser.add_argument("--skip-loop", action="store_true", help="leave out the DFE loop bench")
     parser.add_argument("--plot", default=None, help="PNG of the summer eye and its margin scan")
+    parser.add_argument("--segments", type=int, default=SEGMENTS, help="lane segments run side by side")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         corner, header = spice.corner_from_env()
@@ -454,34 +503,76 @@ def setting():
     return corner, header, cells, folder, vdd, load_codes(args.codes), args
 
 
+def cost_per_bit(cpu_seconds, bits):
+    """CPU seconds of the lane segments per compared bit."""
+    if bits <= 0 or not cpu_seconds > 0:
+        raise LaneError(f"no lane cost: {cpu_seconds} s over {bits} bits")
+    return cpu_seconds / bits
+
+
+def combine(figures):
+    """One set of lane figures from the segments: counts add, the eye and
+    its margins take the worst segment, energy takes the mean."""
+    out = {}
+    for name in figures[0]:
+        values = [f[name] for f in figures]
+        if name in ("sch_eye_mv", "sch_eye_even_mv", "sch_eye_odd_mv"):
+            out[name] = measure.worst(values)
+        elif name in ("sch_phase_offset_steps", "sch_summer_drift_mv"):
+            out[name] = max(values, key=abs)
+        elif isinstance(values[0], (int, np.integer)):
+            out[name] = int(sum(values))
+        else:
+            out[name] = float(np.mean(values))
+    return out
+
+
 def main():
     corner, header, cells, folder, vdd, codes, args = setting()
     probe = Probe(header, cells, corner, folder / "probe")
     t_ap = probe.aperture()
     loop_ps = None if args.skip_loop else dfe_loop(header, cells, corner, folder / "loop")
 
-    plan = Plan(codes)
-    deck = lane_deck(header, cells, corner, codes, vdd, plan)
-    spice.run(deck, folder, "lane")
-    w = spice.read_raw(folder / "lane.raw")
-    launches = check_launches(w["time"], w, vdd, plan)
+    # segments side by side, one ngspice thread each
+    rise = logic_rise(header, cells, corner, vdd, codes["pi_data"], folder / "logic")
+    plans = [Plan(codes, rise, s, args.segments) for s in range(args.segments)]
+    decks = [lane_deck(header, cells, corner, codes, vdd, p) for p in plans]
+    before = os.times()
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        list(pool.map(lambda k: spice.run(decks[k], folder / f"segment{k}", "lane"), range(len(decks))))
+    after = os.times()
+    lane_cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    raws = [spice.read_raw(folder / f"segment{k}" / "lane.raw") for k in range(len(decks))]
 
-    # error slicer threshold at the summers' own common mode
+    # error slicer threshold at the CTLE's own common mode
     e_words = {trim_word(codes, "e0"), trim_word(codes, "e1")}
     if len(e_words) != 1:
         raise LaneError("the two error slicers carry different trims; probe each")
-    common = ctle_common_mode(w)
+    common = ctle_common_mode(raws[0])
     e_threshold = probe.error_threshold(trim_word(codes, "d0"), e_words.pop(), codes["tap"], common)
-    fig, window, traces = measure_lane(w, vdd, codes, plan, t_ap, e_threshold)
-    if args.plot:
-        plot_eye(traces, corner, args.plot)
-    fig.update(energy(w, vdd, window))
+    if e_threshold is None:
+        raise LaneError("the error slicer's trim puts its threshold outside the summer's range")
+
+    figures = []
+    for k, (w, plan) in enumerate(zip(raws, plans)):
+        launches = check_launches(w["time"], w, vdd, plan)
+        fig, window, traces = measure_lane(w, vdd, codes, plan, t_ap, e_threshold)
+        fig.update(energy(w, vdd, window))
+        fig["sch_code_launches"] = launches
+        fig["sch_dither_steps"] = plan.steps
+        figures.append(fig)
+        if args.plot and k == 0:
+            plot_eye(traces, corner, args.plot)
+    fig = combine(figures)
     if loop_ps is not None:
         fig["sch_dfe_loop_ps"] = loop_ps
     fig["sch_aperture_ps"] = t_ap * 1e12
     fig["sch_error_threshold_mv"] = e_threshold * 1e3
     fig["sch_ctle_common_mode_mv"] = common * 1e3
-    fig["sch_code_launches"] = launches
+    fig["sch_segments"] = len(figures)
+    fig["sch_logic_rise_ps"] = rise * 1e12
+    fig["sch_lane_cpu_s"] = lane_cpu
+    fig["sch_cpu_s_per_bit"] = cost_per_bit(lane_cpu, fig["sch_prbs_bits"])
 
     for name in sorted(fig):
         value = fig[name]
@@ -494,6 +585,10 @@ def main():
         failures.append(f"{fig['sch_err_mismatches']} error-word bits disagree with the summer")
     if fig["sch_edge_mismatches"]:
         failures.append(f"{fig['sch_edge_mismatches']} edge-word bits disagree with the CTLE output")
+    if fig["sch_prbs_bits"] < MIN_COMPARED:
+        failures.append(f"only {fig['sch_prbs_bits']} bits compared")
+    if fig["sch_dither_steps"] < 2 * DITHER - len(figures) + 1:
+        failures.append("the segments do not cover the whole dither triangle")
     for f in failures:
         print(f"lane: {f}", file=sys.stderr)
     return 1 if failures else 0

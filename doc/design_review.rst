@@ -154,5 +154,7 @@ in ``signoff/pending`` under the key given.
        slicer's input less its threshold at its sampling instant, over a
        dither run that reaches both extremes, at every corner.
      - Lane bench: ``sch_edge_mismatches`` and ``sch_err_mismatches`` fail
-       the run when non-zero; the run covers 28 words, so the triangle goes
-       from -13 to +13.
+       the run when non-zero, at every corner that signoff runs. The run is
+       cut into segments that each step through their own part of the
+       triangle, so together they reach -13 and +13, and the bench fails
+       when they do not.

@@ -90,3 +90,54 @@ slicer. The guard around each edge instant was set to 5 ps.
 The project's run check looked for an analysis line that a deck run from a
 ``.control`` section does not print, so good runs failed. Such decks end with
 ``rusage time``.
+
+3.4 Code launches timed from a stand-in
+---------------------------------------
+The first lane run with every block in transistors at tt carried the data
+without error, but its launch check failed: the bench timed the edge code's
+launches from a first ``clk_logic`` rise that the codes file held, found
+with the stand-in deserialiser. The transistor divider starts on another
+edge. The bench now finds the first ``clk_logic`` rise at the corner before
+the lane run, from the data interpolator at its lane code, its clk_buf and
+the deserialiser (``benches/logic_start.cir``), and launches each code a
+quarter of a word after it.
+
+3.5 Error level out of the slicer's range
+-----------------------------------------
+The first code search set the error slicers' level as the pulse response's
+main cursor over the trim step, 124 steps. The error threshold seen at the
+summer output did not cross the sampled level anywhere in range, so the
+probe found nothing and the error words were all one sign. The search now
+bisects the trim on the threshold that the probe measures at the summer
+output, and the bench fails when that threshold lies outside the range.
+
+3.6 Cost of a lane run
+----------------------
+The lane has 1,283 BSIM-CMG devices. A 1.5 ns run at tt
+(``build/work/cost``, ``rusage all``) took 1,787 time points, 3.4 Newton
+iterations a point and 13 ms of device evaluation an iteration: about 4.4 s
+a bit on one thread, against an aim of one second a bit. A maximum step of
+2.5 ps stopped with 'timestep too small' at the channel output at 3.24 ns,
+after 8.5 iterations a point (slower per picosecond than at 1 ps); 4 ps
+stopped at the transmitter's first edge. The step stays at 1 ps. The run is
+cut into segments that run side by side, each with its own settling bits
+and its own part of the dither triangle; the aim of one second a bit is
+not met (see the README for the cost of a run).
+
+4. Clock path
+=============
+
+4.1 Interpolator carries at ss
+------------------------------
+R4 failed at ss with a shortest ``sp`` period of 163.41 ps. The short
+periods sat at the fine-to-coarse carries, in the edge just after the step:
+code 8 to 7 stepped 3.31 ps and 7 to 6 stepped -0.27 ps. The coarse select
+``ctherm1`` came from a 1-fin ``coarse0`` inverter and a 1-fin PMOS series
+pair, and at ss it settled 23 ps after ``xclk`` had fallen. Coarse unit 1,
+which weighs eight fine units, followed ``yclk`` for 20 ps after the quiet
+window closed, and its input filter carried the extra charge into the next
+edge. The coarse series pairs of ``ctherm1`` and ``ctherm3`` and the
+``coarse0`` inverter were taken to 2 fins. R4 now gives 164.37 to 168.61 ps
+at ss, set by the quadrant boundary at 32 to 31, with 0.3 ps to spare. The
+fine decode still settles about 12 ps late at ss, which leaves up to 1.4 ps
+of hysteresis at codes 47 and 111, spread over two edges.

@@ -14,6 +14,7 @@ bench reads these codes.
 import argparse
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,8 @@ PULSE_START = 0.2e-9
 BOOSTS = [(a, b) for a in range(8) for b in range(8) if abs(a - b) <= 1]
 PHASE_CODES = range(0, 128, 16)
 LANE_PASSES = 3
+SEARCH_SEGMENTS = 2                # as the lane bench runs
+WORKERS = 6                        # ngspice runs side by side, one thread each
 
 
 def folder(name):
@@ -100,14 +103,15 @@ def clock_delays(blocks, header):
     """Delay from the bench I clock to the slicer clock pin, per code."""
     body = (ROOT / "spice" / "rx_lane.sp").read_text() + (ROOT / "benches" / "clock_phase.cir").read_text()
     body = body.replace("@CLOCKS@", bench.quadrature_clocks(0.7, lane.CLOCK_FIRST_RISE))
-    delays = {}
-    for code in PHASE_CODES:
+
+    def delay(code):
         text = body.replace("@CODE@", bench.static_code("c", code, 7, 0.7))
         deck = spice.compose(text, CORNER, [], title="clock phase", header_text=header, cells=blocks)
-        fig = spice.run(deck, folder("phase"), f"phase{code}")
-        edge = fig["tedge5_ps"] * 1e-12
-        delays[code] = (edge - lane.CLOCK_FIRST_RISE) % bench.CYCLE
-    return delays
+        fig = spice.run(deck, folder(f"phase{code}"), "phase")
+        return (fig["tedge5_ps"] * 1e-12 - lane.CLOCK_FIRST_RISE) % bench.CYCLE
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(zip(PHASE_CODES, pool.map(delay, PHASE_CODES)))
 
 
 def code_for(delays, wanted):
@@ -121,37 +125,6 @@ def code_for(delays, wanted):
     return int(np.argmin(np.abs(error))), per_code
 
 
-def logic_rise(blocks, header):
-    """First clk_logic rising edge after reset release, from the clock path and
-    deserialiser alone."""
-    body = (ROOT / "spice" / "rx_lane.sp").read_text() + """
-vsup vdd 0 {vdd}
-@CLOCKS@
-@CODE@
-vrst rst 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
-xpi ci cib cq cqb c0 c1 c2 c3 c4 c5 c6 clk_logic po pob 0 vdd 0 phase_interp
-xbuf po pob ckp ckn ckd ckdb vdd 0 clk_buf
-cckp ckp 0 {2*cslicer_clk*cscale}
-cckn ckn 0 {2*cslicer_clk*cscale}
-vz z 0 0
-xdes z z z z z z ckd ckdb ckd ckdb
-+ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 r0 r1 r2 r3 r4 r5 r6 r7
-+ clk_word clk_logic rst 0 vdd 0 deser
-.tran 1p @STOP@
-.param vmid = {vdd/2}
-.meas tran tlogic when v(clk_logic)=vmid rise=1
-.meas tran tlogic_ps param = 'tlogic * 1e12'
-"""
-    body = body.replace("@CLOCKS@", bench.quadrature_clocks(0.7, lane.CLOCK_FIRST_RISE))
-    body = body.replace("@CODE@", bench.static_code("c", 0, 7, 0.7))
-    body = body.replace("@RELEASE@", f"{lane.RESET_RELEASE:.4e}")
-    body = body.replace("@RELEASE_END@", f"{lane.RESET_RELEASE + 20e-12:.4e}")
-    body = body.replace("@STOP@", f"{lane.RESET_RELEASE + 2.5e-9:.4e}")
-    deck = spice.compose(body, CORNER, [], title="logic clock", header_text=header, cells=blocks)
-    fig = spice.run(deck, folder("logic"), "logic")
-    return fig["tlogic_ps"] * 1e-12 - lane.RESET_RELEASE
-
-
 def error_level(probe, codes, target, vcm, steps=7):
     """Trim step count whose error threshold, seen at the summer output as in
     the lane, is nearest the median level of the sampled ones."""
@@ -160,7 +133,7 @@ def error_level(probe, codes, target, vcm, steps=7):
         mid = (lo + hi) // 2
         level = probe.error_threshold(lane.trim_word(codes, "d0"),
                                       bench.sign_magnitude(mid), codes["tap"], vcm)
-        if level < target:
+        if level is not None and level < target:
             lo = mid
         else:
             hi = mid
@@ -181,7 +154,6 @@ def write_codes(codes, notes, path=OUT):
     lines += [f"# {n}" for n in notes]
     for key in ("pi_data", "boost1", "boost2", "tap", "dlev"):
         lines.append(f"{key} = {int(codes[key])}")
-    lines.append(f"logic_rise = {codes['logic_rise']:.4e}")
     lines.append("")
     lines.append("[trim]")
     for s in lane.SLICERS:
@@ -213,9 +185,10 @@ def main():
     def tap_of(h1):
         return h1_step * min(31, max(0, round(h1 / h1_step)))
 
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        responses = list(pool.map(lambda pair: pulse_response(*pair, blocks, header), BOOSTS))
     best = None
-    for b1, b2 in BOOSTS:
-        t, y = pulse_response(b1, b2, blocks, header)
+    for (b1, b2), (t, y) in zip(BOOSTS, responses):
         instant, eye, (k, h, tap) = pulse.best_instant(t, y, tap_of)
         print(f"boost {b1} {b2}: eye {eye * 1e3:.1f} mVppd, h0 {h[k == 0][0] * 1e3:.1f} mV, "
               f"h1 {h[k == 1][0] * 1e3:.1f} mV", flush=True)
@@ -232,9 +205,9 @@ def main():
     wanted = lane.TX_START + latency - t_ap
     pi_data, _ = code_for(delays, wanted)
     codes = {"pi_data": pi_data, "boost1": b1, "boost2": b2,
-             "tap": round(tap / h1_step), "dlev": min(127, round(h0 / trim_step)),
-             "logic_rise": logic_rise(blocks, header), "trim": {}}
+             "tap": round(tap / h1_step), "dlev": 0, "trim": {}}
     probe_e = lane.Probe(header, blocks, CORNER, folder("error"))
+    codes["dlev"] = error_level(probe_e, codes, h0, 0.5)
     notes.append(f"pulse-based interpolator code {pi_data}")
 
     # move onto the eye centre the full lane reports
@@ -242,7 +215,8 @@ def main():
     for n in range(LANE_PASSES):
         write_codes(codes, notes, out)
         command = [sys.executable, str(ROOT / "benches" / "lane.py"), "--corner", CORNER,
-                   "--codes", str(out), "--folder", str(folder(f"lane{n}"))]
+                   "--codes", str(out), "--folder", str(folder(f"lane{n}")),
+                   "--segments", str(SEARCH_SEGMENTS), "--plot", str(folder(f"lane{n}") / "eye.png")]
         if standin:
             command += ["--standin", ",".join(standin)]
         if args.skip_loop:
