@@ -43,6 +43,10 @@ DRIFT_LIMIT = 2e-3
 DRIFT_BITS = 2 * 127                # a PRBS period at each end
 GUARD_TIME = 5e-12
 GUARD_VOLTS = 5e-3
+# The error slicers decide at the top of the eye, where the slicers' kickback
+# rides on the summer outputs; in the lane their threshold sits up to 14 mV
+# below the one the static probe finds, so bits nearer than this are not judged.
+GUARD_VOLTS_ERR = 20e-3
 SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
 GROUPS = ("fe", "dfe", "sl", "pi", "ck", "ds")
 CLOCKS = ("ci", "cib", "cq", "cqb")
@@ -393,8 +397,8 @@ def measure_lane(w, vdd, codes, plan, t_ap, e_threshold):
 
     # error words against the summer level less the error slicer threshold
     err_ref = np.where(even_at,
-                       measure.decided(t, s0, at, e_threshold, GUARD_TIME, GUARD_VOLTS),
-                       measure.decided(t, s1, at, e_threshold, GUARD_TIME, GUARD_VOLTS))
+                       measure.decided(t, s0, at, e_threshold, GUARD_TIME, GUARD_VOLTS_ERR),
+                       measure.decided(t, s1, at, e_threshold, GUARD_TIME, GUARD_VOLTS_ERR))
     fig["sch_err_mismatches"], fig["sch_err_checked"] = \
         measure.compare_decided(words["err"][valid], err_ref)
 

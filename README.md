@@ -15,7 +15,33 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 ## Results
 
-The figures below are from the schematic (transistor) lane and the block benches; none comes from a model or a layout yet. RESULTS_TABLE
+The figures below come from the schematic, that is the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards. None comes from a model or a layout yet. Each names the run that made it.
+
+The lane figures are from the lane bench as `signoff run signoff/rajolo.toml` runs it in CI (`bash .ci/run` on a clean clone), with the codes in `codes/tt.toml` at every corner. Each corner runs two segments side by side, each with 32 settling bits and its half of the dither triangle.
+
+| Figure | tt | ss | ff | ss, doubled DFE wires |
+|---|---|---|---|---|
+| PRBS7 bit errors (`sch_prbs_errors`) | 0 | 0 | 0 | 0 |
+| Bits compared (`sch_prbs_bits`) | 572 | 572 | 572 | 572 |
+| Eye height at the summer outputs (`sch_eye_mv`, mVppd) | 599.9 | 385.4 | 433.6 | 376.6 |
+| Energy per bit with clock buffers (`sch_energy_pj`, pJ) | 0.169 | 0.126 | 0.231 | 0.127 |
+| DFE loop (`sch_dfe_loop_ps`, ps) | 32.1 | 41.4 | 26.8 | 52.3 |
+| Eye centre from the sampling instant, interpolator steps (`sch_phase_offset_signed_steps`) | -2.9 | -9.5 | +15.6 | -9.9 |
+| Edge votes, early / late | 137 / 181 | 21 / 297 | 240 / 79 | 18 / 302 |
+| Summer drift, bit 32 to the last (mV) | 0.13 | 0.17 | 0.14 | 0.18 |
+
+572 bits carry no low error rate: they show that the lane carries data, not its bit error ratio. The phase offsets show what the codes searched at tt leave at the other corners; codes per corner wait for the logic and the model. The energy row of the specification is held at tt alone.
+
+The design-review benches ran in the same CI run (`make review`):
+
+| Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| R4: shortest and longest `sp` period over the code sweep (ps) | 165.00 to 168.54 | 164.37 to 168.61 | 164.99 to 168.78 | 164.1 to 169.3 |
+| R5: summer residual with `cal` asserted and a live far end (mV) | not run | 0.263 | 0.601 | under 1 |
+| R8: DFE loop, summer and slicer (ps) | 32.1 | 41.4 | 26.8 | at most 70 |
+
+A lane run is costly. The lane holds 1,283 BSIM-CMG devices and needs a 1 ps step, so a segment of 318 bits takes about 35 CPU minutes, and a whole lane run at one corner took 4,224 CPU seconds at tt, 7.4 CPU seconds a compared bit, against an aim of one (see `doc/failures.rst`, 3.6). CI runs the four lane corners side by side on eight cores, and a whole CI run takes about 47 minutes of wall time.
+
 
 ## Commands
 
@@ -24,11 +50,11 @@ Two commands do all the set-up on a fresh machine (they build a Python environme
 | Command | What it does |
 |---|---|
 | `make lane` | The main job: PRBS7 through the channel into the transistor lane at the typical corner (`CORNER=ss` or `ff` for the others). It prints the bit errors, the bits compared, the eye height at the summer outputs, the energy per bit and the other lane figures, and writes the eye plot and margin scan to `build/lane/eye_tt.png`. |
-| `make test` | Everything CI runs: the project's own tests (`make unit`), the design-review benches R4, R5 and R8 at their corners (`make review`), then `signoff run signoff/rajolo.toml`. |
+| `make test` | Everything CI runs: the project's own tests (`make unit`), then the design-review benches R4, R5 and R8 at their corners (`make review`) side by side with `signoff run signoff/rajolo.toml`. |
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until every part of the specification is built, the run ends `SIGNOFF OPEN`, and every row or part that is not met is listed with its reason in `signoff/pending`, which CI prints.
 
-Other targets: `make channel` regenerates `spice/channel.sp` and its loss plot, `make codes` searches the lane's codes at tt (long: pulse responses, clock-path phases and full lane runs), and `make standin` regenerates the event-driven deserialiser stand-in.
+Other targets: `make channel` regenerates `spice/channel.sp` and its loss plot, `make codes` searches the lane's codes at tt (long: pulse responses, clock-path phases and full lane runs), `make standin` regenerates the event-driven deserialiser stand-in, and `make clock-tt` and `make deser-tt` (or `-ss`, `-ff`) run the block benches of the clock path and the deserialiser.
 
 ## Layout of the repository
 
