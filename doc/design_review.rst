@@ -157,4 +157,7 @@ in ``signoff/pending`` under the key given.
        the run when non-zero, at every corner that signoff runs. The run is
        cut into segments that each step through their own part of the
        triangle, so together they reach -13 and +13, and the bench fails
-       when they do not.
+       when they do not. Error bits are judged where the summer lies 20 mV
+       or more from the error threshold, edge bits 5 mV or more from zero;
+       the error threshold's probe is static (pending key
+       ``error_threshold_probe``).

@@ -40,7 +40,7 @@ The design-review benches ran in the same CI run (`make review`):
 | R5: summer residual with `cal` asserted and a live far end (mV) | not run | 0.263 | 0.601 | under 1 |
 | R8: DFE loop, summer and slicer (ps) | 32.1 | 41.4 | 26.8 | at most 70 |
 
-A lane run is costly. The lane holds 1,283 BSIM-CMG devices and needs a 1 ps step, so a segment of 318 bits takes about 35 CPU minutes, and a whole lane run at one corner took 4,224 CPU seconds at tt, 7.4 CPU seconds a compared bit, against an aim of one (see `doc/failures.rst`, 3.6). CI runs the four lane corners side by side on eight cores, and a whole CI run takes about 47 minutes of wall time.
+A lane run is costly. The lane holds 1,283 BSIM-CMG devices and needs a 1 ps step, so a segment of 318 bits takes about 35 CPU minutes, and a whole lane run at one corner took 4,142 CPU seconds at tt, 7.2 CPU seconds a compared bit (6.7 to 7.5 over the corners), against an aim of one (see `doc/failures.rst`, 3.6). CI runs the four lane corners side by side on eight cores, and the whole CI run that made these figures took 2,621 s (44 minutes) of wall time on this machine.
 
 
 ## Commands
