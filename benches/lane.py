@@ -202,24 +202,20 @@ def dfe_loop(header, cells, corner, folder):
 # ------------------------------------------------------------------------------
 # Lane deck
 # ------------------------------------------------------------------------------
+def dither_chunk(segment, segments):
+    """The segment's contiguous share of the triangle's offsets."""
+    return np.array_split(np.arange(-DITHER, DITHER + 1), segments)[segment]
+
+
 def segment_dither(centre, segment, segments, count, first_step):
     """Dither codes of one segment, one a word.
 
-    The triangle's offsets -DITHER..+DITHER are split into contiguous chunks,
-    one a segment. A segment holds its chunk's first offset until launch
-    first_step (the settling bits), then moves one step a word, turning at
-    either extreme.
+    A segment holds its chunk's first offset until launch first_step (the
+    settling bits), then moves one step a word, turning at either extreme.
     """
-    chunk = np.array_split(np.arange(-DITHER, DITHER + 1), segments)[segment]
-    offset, direction = int(chunk[0]), 1
-    codes = []
-    for k in range(count):
-        codes.append((centre + offset) % bench.STEPS)
-        if k >= first_step:
-            if abs(offset + direction) > DITHER:
-                direction = -direction
-            offset += direction
-    return codes, len(chunk) - 1
+    chunk = dither_chunk(segment, segments)
+    held = [(centre + int(chunk[0])) % bench.STEPS] * first_step
+    return held + bench.triangle(centre, DITHER, count - first_step, offset=int(chunk[0])), len(chunk) - 1
 
 
 class Plan:
@@ -228,7 +224,7 @@ class Plan:
     def __init__(self, codes, logic_rise, segment=0, segments=1):
         self.segment = segment
         self.delay = channel_delay()
-        steps = len(np.array_split(np.arange(-DITHER, DITHER + 1), segments)[segment]) - 1
+        steps = len(dither_chunk(segment, segments)) - 1
         # each segment compares its share of the bits and the words of its part
         # of the dither triangle, and holds two PRBS periods for its drift check
         self.min_compared = -(-MIN_COMPARED // segments)

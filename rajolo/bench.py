@@ -114,14 +114,18 @@ def sign_magnitude(value):
     return (128 if value < 0 else 0) | abs(value)
 
 
-def triangle(centre, depth, count, start=-1):
+def triangle(centre, depth, count, start=-1, offset=None):
     """Dither codes, one a word: a triangle of +-depth around centre.
 
-    start = -1 begins at the low extreme, +1 at the high one. Codes wrap
-    modulo the 128 interpolator steps.
+    start = -1 begins at the low extreme, +1 at the high one; an offset
+    begins there instead, moving up. Codes wrap modulo the 128
+    interpolator steps.
     """
-    offset = -depth if start < 0 else depth
-    direction = 1 if start < 0 else -1
+    if offset is None:
+        offset = -depth if start < 0 else depth
+        direction = 1 if start < 0 else -1
+    else:
+        direction = 1
     codes = []
     for _ in range(count):
         codes.append((centre + offset) % STEPS)

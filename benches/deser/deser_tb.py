@@ -145,8 +145,8 @@ def crossings(t, v, level, direction):
     return np.array(out)
 
 
-def check_words(wave, bits, vdd, first=1):
-    """Compare every word after the first with the streams.
+def expected_words(wave, bits, vdd, first=1):
+    """Each judged word as (clk_word fall, next fall, expected bit by output).
 
     The word loaded at a falling edge of clk_word holds the four cycles that
     precede the last rising edge of clkd before it.
@@ -155,22 +155,30 @@ def check_words(wave, bits, vdd, first=1):
     half = vdd / 2
     falls = crossings(t, wave["v(clk_word)"], half, "fall")
     clkd = crossings(t, wave["v(clkd)"], half, "rise")
-    errors, words, delays = 0, 0, []
     for n, tf in enumerate(falls):
         c = int(np.searchsorted(clkd, tf)) - 1
         if n < first or c < 4 or tf + T * 2 > t[-1]:
             continue
-        words += 1
-        sample = tf + 2 * T
+        want = {}
         for k in range(4):
             cyc = c - 4 + k
-            want = {f"data{2 * k}": bits["d0"][cyc], f"data{2 * k + 1}": bits["d1"][cyc],
-                    f"err{2 * k}": bits["e0"][cyc], f"err{2 * k + 1}": bits["e1"][cyc],
-                    f"edge{2 * k}": bits["x0"][cyc], f"edge{2 * k + 1}": bits["x1"][cyc]}
-            for name, bit in want.items():
-                got = int(np.interp(sample, t, wave[f"v({name})"]) > half)
-                errors += got != bit
+            want.update({f"data{2 * k}": bits["d0"][cyc], f"data{2 * k + 1}": bits["d1"][cyc],
+                         f"err{2 * k}": bits["e0"][cyc], f"err{2 * k + 1}": bits["e1"][cyc],
+                         f"edge{2 * k}": bits["x0"][cyc], f"edge{2 * k + 1}": bits["x1"][cyc]})
         nxt = falls[n + 1] if n + 1 < len(falls) else t[-1]
+        yield tf, nxt, want
+
+
+def check_words(wave, bits, vdd, first=1):
+    """Compare every word after the first with the streams."""
+    t = wave["time"]
+    half = vdd / 2
+    errors, words, delays = 0, 0, []
+    for tf, nxt, want in expected_words(wave, bits, vdd, first):
+        words += 1
+        for name, bit in want.items():
+            got = int(np.interp(tf + 2 * T, t, wave[f"v({name})"]) > half)
+            errors += got != bit
         for name in WORD_BITS:
             for tx in crossings(t, wave[f"v({name})"], half, "both"):
                 if tf - T / 2 < tx < nxt - T / 2:
@@ -292,23 +300,11 @@ def cmd_sweep(corners, step=10e-12):
 
 def failing_bits(wave, bits, vdd):
     t = wave["time"]
-    half = vdd / 2
-    falls = crossings(t, wave["v(clk_word)"], half, "fall")
-    clkd = crossings(t, wave["v(clkd)"], half, "rise")
     bad = set()
-    for n, tf in enumerate(falls):
-        c = int(np.searchsorted(clkd, tf)) - 1
-        if n < 1 or c < 4 or tf + 2 * T > t[-1]:
-            continue
-        for k in range(4):
-            cyc = c - 4 + k
-            want = {f"data{2 * k}": bits["d0"][cyc], f"data{2 * k + 1}": bits["d1"][cyc],
-                    f"err{2 * k}": bits["e0"][cyc], f"err{2 * k + 1}": bits["e1"][cyc],
-                    f"edge{2 * k}": bits["x0"][cyc], f"edge{2 * k + 1}": bits["x1"][cyc]}
-            for name, bit in want.items():
-                got = int(np.interp(tf + 2 * T, t, wave[f"v({name})"]) > half)
-                if got != bit:
-                    bad.add(name)
+    for tf, _, want in expected_words(wave, bits, vdd):
+        for name, bit in want.items():
+            if int(np.interp(tf + 2 * T, t, wave[f"v({name})"]) > vdd / 2) != bit:
+                bad.add(name)
     return bad
 
 
