@@ -3,7 +3,11 @@ Rajolo design failures
 =====================
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by
-block and kept in the order they were met.
+block and kept in the order they were met. Every figure is from the
+schematic. Those of section 1 come from ``scripts/channel_gen.py`` and the
+channel tests, those of section 2 from ``benches/frontend/run_frontend.py``,
+those of section 3 from the lane bench ``benches/lane.py`` and those of
+section 4 from ``make review-r4`` and the short sweeps behind it.
 
 1. Channel
 ==========

@@ -38,9 +38,9 @@ Ntn   outn  tapn  ntc   vss  nmos_slvt l=20n nfin=24   $ matches Ntp
 * vdd - Vgs over its resistor and not by the tap node voltage.
 Nd0   ntc   tap0  s0    vss  nmos_rvt  l=20n nfin=1    $ unit leg, rvt for the most headroom
 Nd1   ntc   tap1  s1    vss  nmos_rvt  l=20n nfin=2    $ equal current density in every leg
-Nd2   ntc   tap2  s2    vss  nmos_rvt  l=20n nfin=4
-Nd3   ntc   tap3  s3    vss  nmos_rvt  l=20n nfin=8
-Nd4   ntc   tap4  s4    vss  nmos_rvt  l=20n nfin=16
+Nd2   ntc   tap2  s2    vss  nmos_rvt  l=20n nfin=4    $ binary weight, as Nd1
+Nd3   ntc   tap3  s3    vss  nmos_rvt  l=20n nfin=8    $ binary weight, as Nd1
+Nd4   ntc   tap4  s4    vss  nmos_rvt  l=20n nfin=16   $ binary weight, as Nd1
 Rd0   s0    vss   {277k*rscale}                        $ 2.6 mV of h1 per code step
 Rd1   s1    vss   {138k*rscale}
 Rd2   s2    vss   {69.3k*rscale}
