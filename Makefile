@@ -11,6 +11,9 @@ CORNER        ?= tt
 
 all: lane
 
+# Area fragments: logic, model, clock path, summer, lane cost
+-include $(sort $(wildcard mk/*.mk))
+
 # ------------------------------------------------------------------------------
 # Python environment
 # ------------------------------------------------------------------------------

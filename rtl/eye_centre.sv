@@ -1,0 +1,236 @@
+// ==============================================================================
+// eye_centre.sv -- separation scan that centres the data clock
+// ==============================================================================
+module eye_centre
+  import rx_pkg::*;
+(
+  input  logic        clk,
+  input  logic        reset,
+  input  logic        start,
+  input  logic [15:0] data,
+  input  logic [15:0] errors,
+  input  logic [15:0] dwell,
+  input  logic [15:0] window,
+  input  logic [15:0] limit,
+  input  logic [5:0]  span,
+  input  logic [3:0]  level,
+  input  logic [7:0]  dlev0,
+  input  logic [7:0]  dlev1,
+  input  logic [6:0]  separation,
+  output logic        scan,
+  output logic [7:0]  scan_e0,
+  output logic [7:0]  scan_e1,
+  output logic        sep_up,
+  output logic        sep_down,
+  output logic        done,
+  output logic        no_eye,
+  output logic [6:0]  first_open,
+  output logic [6:0]  last_open
+);
+
+  // ----------------------------------------------------------------------------
+  // Scan level, a fraction of each error slicer's trained code
+  // ----------------------------------------------------------------------------
+  function automatic logic [7:0] scaled(input logic [7:0] code, input logic [3:0] sixteenths);
+    logic [6:0] magnitude;
+    logic [6:0] part;
+    magnitude = code[7] ? 7'(-code) : code[6:0];
+    part      = 7'((11'(magnitude) * 11'(sixteenths)) >> 4);
+    return code[7] ? 8'(-$signed({1'b0, part})) : {1'b0, part};
+  endfunction
+
+  assign scan_e0 = scaled(dlev0, level);
+  assign scan_e1 = scaled(dlev1, level);
+
+  // ----------------------------------------------------------------------------
+  // Sequence
+  // ----------------------------------------------------------------------------
+  typedef enum logic [2:0] {
+    STEP_IDLE,
+    STEP_LEVEL,
+    STEP_OUT,
+    STEP_SETTLE,
+    STEP_COUNT,
+    STEP_IN,
+    STEP_RELEASE,
+    STEP_DONE
+  } step_t;
+
+  step_t       step;
+  logic [15:0] timer;
+  logic [6:0]  moves;
+  logic [6:0]  position;
+  logic [6:0]  last_position;
+  logic [6:0]  base;
+  logic [20:0] below;
+  logic [20:0] below_total;
+  logic        open;
+  logic        dwell_over;
+  logic        window_over;
+  logic [4:0]  word_below;
+
+  // Counts reach the window one word later
+  always_ff @(posedge clk or posedge reset)
+    if (reset) word_below <= '0;
+    else       word_below <= popcount16(data & ~errors);
+
+  assign last_position = {span, 1'b0};
+  assign below_total   = below + 21'(word_below);
+  assign open          = below_total <= 21'(limit);
+  assign dwell_over    = timer + 16'd1 >= dwell;
+  assign window_over   = timer + 16'd1 >= window;
+
+  // Longest run of open positions
+  logic [6:0] run_start;
+  logic [7:0] run_length;
+  logic [6:0] best_start;
+  logic [7:0] best_length;
+  logic [6:0] centre;
+  logic [6:0] start_now;
+  logic [7:0] length_now;
+
+  assign start_now  = run_length == 8'd0 ? position : run_start;
+  assign length_now = run_length + 8'd1;
+  assign centre     = best_start + 7'((best_length - 8'd1) >> 1);
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      step        <= STEP_IDLE;
+      timer       <= '0;
+      moves       <= '0;
+      position    <= '0;
+      base        <= '0;
+      below       <= '0;
+      run_start   <= '0;
+      run_length  <= '0;
+      best_start  <= '0;
+      best_length <= '0;
+      scan        <= 1'b0;
+      sep_up      <= 1'b0;
+      sep_down    <= 1'b0;
+      done        <= 1'b0;
+      no_eye      <= 1'b0;
+      first_open  <= '0;
+      last_open   <= '0;
+    end else begin
+      sep_up   <= 1'b0;
+      sep_down <= 1'b0;
+
+      if (start) begin
+        step        <= STEP_LEVEL;
+        timer       <= '0;
+        position    <= '0;
+        below       <= '0;
+        run_length  <= '0;
+        best_length <= '0;
+        scan        <= 1'b1;
+        done        <= 1'b0;
+        no_eye      <= 1'b0;
+      end else begin
+        case (step)
+          STEP_LEVEL: begin
+            timer <= timer + 16'd1;
+            if (dwell_over) begin
+              step  <= STEP_OUT;
+              moves <= {1'b0, span};
+              base  <= separation - {1'b0, span};
+            end
+          end
+
+          // One separation step a word, out to the low end of the scan
+          STEP_OUT: begin
+            if (moves == 7'd0) begin
+              step  <= STEP_SETTLE;
+              timer <= '0;
+            end else begin
+              sep_down <= 1'b1;
+              moves    <= moves - 7'd1;
+            end
+          end
+
+          STEP_SETTLE: begin
+            timer <= timer + 16'd1;
+            if (dwell_over) begin
+              step  <= STEP_COUNT;
+              timer <= '0;
+              below <= '0;
+            end
+          end
+
+          STEP_COUNT: begin
+            timer <= timer + 16'd1;
+            below <= below_total;
+            if (window_over) begin
+              if (open) begin
+                run_start  <= start_now;
+                run_length <= length_now;
+                if (length_now > best_length) begin
+                  best_start  <= start_now;
+                  best_length <= length_now;
+                end
+              end else begin
+                run_length <= '0;
+              end
+
+              if (position == last_position) begin
+                step <= STEP_IN;
+              end else begin
+                step     <= STEP_SETTLE;
+                timer    <= '0;
+                position <= position + 7'd1;
+                sep_up   <= 1'b1;
+              end
+            end
+          end
+
+          // Back from the high end to the midpoint of the longest open run
+          STEP_IN: begin
+            if (best_length == 8'd0) begin
+              step   <= STEP_DONE;
+              scan   <= 1'b0;
+              no_eye <= 1'b1;
+            end else if (position == centre) begin
+              step       <= STEP_RELEASE;
+              timer      <= '0;
+              scan       <= 1'b0;
+              first_open <= base + best_start;
+              last_open  <= base + 7'(best_start + 7'(best_length) - 7'd1);
+            end else begin
+              sep_down <= 1'b1;
+              position <= position - 7'd1;
+            end
+          end
+
+          STEP_RELEASE: begin
+            timer <= timer + 16'd1;
+            if (dwell_over) begin
+              step <= STEP_DONE;
+              done <= 1'b1;
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Assertions
+  // ----------------------------------------------------------------------------
+`ifndef SYNTHESIS
+  logic checking;
+  always_ff @(posedge clk or posedge reset)
+    if (reset) checking <= 1'b0;
+    else       checking <= 1'b1;
+
+  one_direction: assert property (@(posedge clk) disable iff (!checking)
+    !(sep_up && sep_down))
+    else $error("separation stepped both ways in one word");
+
+  centre_inside_scan: assert property (@(posedge clk) disable iff (!checking)
+    step != STEP_RELEASE || centre <= last_position)
+    else $error("eye centre outside the scan");
+`endif
+
+endmodule

@@ -1,0 +1,154 @@
+# ==============================================================================
+# test_logic_functions.py -- rx_logic on a behavioural lane, in Verilator
+# ==============================================================================
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rajolo import loop
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = ROOT / "tests" / "logic" / "logic_functions.sv"
+
+
+def rtl_sources():
+    package = RTL / "rx_pkg.sv"
+    return [package] + sorted(p for p in RTL.glob("*.sv") if p != package)
+
+
+@pytest.fixture(scope="session")
+def binary(tmp_path_factory):
+    """The bench built once, with the concurrent assertions compiled in."""
+    assert shutil.which("verilator"), "verilator is not on PATH"
+    folder = tmp_path_factory.mktemp("logic_functions")
+    command = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1ps",
+               "-j", "1", "-Wno-lint", "-Wno-style", "--top-module", "logic_functions",
+               "-Mdir", str(folder / "obj")] + [str(p) for p in rtl_sources()] + [str(BENCH)]
+    build = subprocess.run(command, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    return folder / "obj" / "Vlogic_functions"
+
+
+def run_case(binary, name):
+    run = subprocess.run([str(binary), f"+case={name}"], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output[-3000:]
+    assert "Assertion failed" not in output, output[-3000:]
+    assert f"case = {name}" in run.stdout
+    failures = re.findall(r"^failures = (\d+)$", run.stdout, re.MULTILINE)
+    assert failures == ["0"], output[-3000:]
+    return run.stdout
+
+
+# ------------------------------------------------------------------------------
+# Training on the behavioural lane
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", [
+    "train",
+    "expansive_trim",
+    "frequency_offset",
+    "lms_from_rails",
+    "prbs31",
+])
+def test_training_reaches_mission(binary, name):
+    output = run_case(binary, name)
+    assert "mission_errors = 0" in output
+
+
+@pytest.mark.parametrize("name", ["idle_wake", "prbs_errors"])
+def test_mission_functions(binary, name):
+    run_case(binary, name)
+
+
+@pytest.mark.parametrize("name", [
+    "calibration_range",
+    "no_transitions",
+    "check_timeout",
+])
+def test_training_fails_with_its_status_code(binary, name):
+    run_case(binary, name)
+
+
+def test_every_register_reads_back(binary):
+    run_case(binary, "registers")
+
+
+def test_unknown_case_fails(binary):
+    run = subprocess.run([str(binary), "+case=nothing"], capture_output=True, text=True)
+    assert "failures = 1" in run.stdout
+
+
+# ------------------------------------------------------------------------------
+# Dither of the RTL against the budget script's sequence
+# ------------------------------------------------------------------------------
+def test_rtl_dither_is_the_budget_sequence(binary):
+    output = run_case(binary, "dither")
+    seen = [int(v) for v in re.findall(r"^dither \d+ = (-?\d+)$", output, re.MULTILINE)]
+    assert len(seen) == 120
+    period = loop.dither_sequence(13)
+    repeated = np.tile(period, 4)
+    starts = [s for s in range(period.size)
+              if np.array_equal(repeated[s:s + len(seen)], seen)]
+    assert starts, f"RTL dither {seen[:60]} is not the budget sequence"
+    assert loop.detector_slope(seen[:period.size]) == pytest.approx(2 / 27)
+
+
+# ------------------------------------------------------------------------------
+# Offset search against its written rule
+# ------------------------------------------------------------------------------
+CAL_WINDOW = 32                   # words, as quick_settings writes it
+DWELL = 8
+
+
+def search_step(ones, code, slicer):
+    """One decision of the offset search, as (code, finished, range_end)."""
+    half = 4 * CAL_WINDOW
+    too_many = ones > half
+    deviation = abs(ones - half)
+    if deviation <= CAL_WINDOW // 2:
+        return code, True, False
+    direction = 1 if too_many else -1
+    if slicer["moved"] and too_many != slicer["upward"]:
+        if slicer["deviation"] < deviation:
+            code += direction
+        return code, True, False
+    if code == 127 * direction:
+        return code, True, True
+    slicer.update(moved=True, upward=too_many, deviation=deviation)
+    return code + direction, False, False
+
+
+def test_offset_search_follows_its_rule(binary):
+    output = run_case(binary, "offset_trace")
+    decisions = re.findall(r"^search (\d+) (\d) (\d+) (-?\d+) (\d)$", output, re.MULTILINE)
+    results = re.findall(r"^result (\d) (-?\d+) (\d) (\d)$", output, re.MULTILINE)
+    assert len(decisions) == len(results) > 6 * 20
+
+    slicers = [dict(moved=False, upward=False, deviation=0) for _ in range(6)]
+    words = sorted({int(d[0]) for d in decisions})
+    assert set(np.diff(words)) == {DWELL + CAL_WINDOW}
+    checked = 0
+    stepped_back = 0
+    for (_, index, ones, code, finished), result in zip(decisions, results):
+        index, ones, code = int(index), int(ones), int(code)
+        assert int(result[0]) == index
+        if finished == "1":
+            assert int(result[1]) == code
+            continue
+        wanted = search_step(ones, code, slicers[index])
+        assert (int(result[1]), result[2] == "1", result[3] == "1") == wanted, (index, ones, code)
+        stepped_back += wanted[1] and int(result[1]) != code
+        checked += 1
+    assert checked > 100
+    assert stepped_back >= 1
+
+    final = {int(r[0]): (int(r[1]), r[3] == "1") for r in results}
+    assert final[4] == (127, True)
+    assert final[0][0] == 16
+    assert final[1][0] == -10
+    assert abs(final[3][0] * 2.5 + 61.1) <= 1.25
