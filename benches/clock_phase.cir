@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 @CODE@
 vld ld 0 0
 xpi ci cib cq cqb c0 c1 c2 c3 c4 c5 c6 ld po pob 0 vdd 0 phase_interp
-xbuf po pob ckp ckn ckd ckdb vdd 0 clk_buf
+xbuf po pob ckp ckn ckd ckdb vdd vdd 0 clk_buf
 cckp ckp 0 {2*cslicer_clk*cscale}
 cckn ckn 0 {2*cslicer_clk*cscale}
 cckd ckd 0 {6f*cscale}

@@ -6,9 +6,11 @@
 
 Runs benches/pi_sweep.cir at one corner with the code stepped once an ld cycle
 through 0..127, both wraps and back down to 0, and prints the shortest and
-longest period of sp. Usage: pi_sweep.py CORNER
+longest periods of sp and sn and of the even-to-odd spacing.
+Usage: pi_sweep.py CORNER
 """
 
+import resource
 import sys
 from pathlib import Path
 
@@ -16,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rajolo import bench, spice  # noqa: E402
+from rajolo import bench, clocks, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_suffix(".cir")
 
@@ -61,19 +63,8 @@ def deck(corner):
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
-def rising_crossings(time, voltage, threshold):
-    """Times at which voltage rises through threshold, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    below = voltage[:-1] < threshold
-    above = voltage[1:] >= threshold
-    k = np.nonzero(below & above)[0]
-    fraction = (threshold - voltage[k]) / (voltage[k + 1] - voltage[k])
-    return time[k] + fraction * (time[k + 1] - time[k])
-
-
-def sp_edges(waves, vdd):
-    edges = rising_crossings(waves["time"], waves["v(sp)"], vdd / 2)
+def clock_edges(waves, name, vdd):
+    edges = clocks.rising_edges(waves["time"], waves[f"v({name})"], vdd / 2)
     return edges[edges > SETTLE - bench.CYCLE]
 
 
@@ -85,11 +76,40 @@ def steps_covered(edges):
                if LD_FIRST_RISE + (k + 1) * LD_PERIOD <= edges[-1])
 
 
+def figures(waves, vdd):
+    """Periods of both slicer clocks and their spacing over the sweep (ps).
+
+    The spacing is taken after every sp edge, including those with a code
+    step before the next sn edge, which add up to one step to the figure.
+    """
+    sp = clock_edges(waves, "sp", vdd)
+    sn = clock_edges(waves, "sn", vdd)
+    swept = steps_covered(sp)
+    if swept != len(SWEEP) - 1:
+        raise clocks.ClockError(f"the run covers {swept} of {len(SWEEP) - 1} code steps")
+    spacing = clocks.pair_spacings(sp, sn[sn > sp[0]])
+    low, high = clocks.extremes(spacing)
+    return {
+        "pi_period_min_ps": np.diff(sp).min() * 1e12,
+        "pi_period_max_ps": np.diff(sp).max() * 1e12,
+        "pi_sn_period_min_ps": np.diff(sn).min() * 1e12,
+        "pi_sn_period_max_ps": np.diff(sn).max() * 1e12,
+        "pi_spacing_min_ps": low * 1e12,
+        "pi_spacing_max_ps": high * 1e12,
+        "pi_codes_swept": swept,
+    }
+
+
 def run(corner, folder=None):
     """Run the sweep; returns the waveforms."""
     folder = Path(folder or spice.ROOT / "build" / "work" / "clock" / f"sweep_{corner}")
     spice.run(deck(corner), folder, "pi_sweep")
     return spice.read_raw(folder / "pi_sweep.raw")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv):
@@ -99,17 +119,13 @@ def main(argv):
     corner = argv[1]
     try:
         waves = run(corner)
-    except spice.SpiceError as error:
+        found = figures(waves, spice.corners()[corner]["vdd"])
+    except (spice.SpiceError, clocks.ClockError) as error:
         print(f"pi_sweep: {error}", file=sys.stderr)
         return 1
-    edges = sp_edges(waves, spice.corners()[corner]["vdd"])
-    periods = np.diff(edges)
-    if periods.size == 0:
-        print("pi_sweep: no sp periods found", file=sys.stderr)
-        return 1
-    print(f"pi_period_min_ps = {periods.min() * 1e12:.3f}")
-    print(f"pi_period_max_ps = {periods.max() * 1e12:.3f}")
-    print(f"pi_codes_swept = {steps_covered(edges)}")
+    for name, value in found.items():
+        print(f"{name} = {value:.3f}" if name.endswith("_ps") else f"{name} = {value}")
+    print(f"pi_sweep_cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -4,11 +4,13 @@
 # ==============================================================================
 """Run one design-review bench at one corner and judge it.
 
-    review.py r4 CORNER   interpolator sweep, every period within 166.7 +- 2.6 ps
+    review.py r4 CORNER   interpolator sweep, every period within 166.7 +- 2.6 ps,
+                          even-to-odd spacing within 83.3 +- 2.5 ps
     review.py r5 CORNER   live far end in cal, summer residual under 1 mV
     review.py r8 CORNER   DFE loop, at most 70 ps
 """
 
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,11 +19,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rajolo import bench, measure, spice  # noqa: E402
+from rajolo import bench, clocks, measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD_PS = 2 * bench.UI * 1e12
 PERIOD_TOLERANCE_PS = 2.6
+SPACING_PS = clocks.SPACING * 1e12
+SPACING_TOLERANCE_PS = clocks.SPACING_TOLERANCE * 1e12
 RESIDUAL_LIMIT = 1e-3
 LOOP_LIMIT_PS = 70.0
 CAL_BITS = 160
@@ -48,14 +52,30 @@ def r4(corner):
     if run.returncode != 0:
         sys.stderr.write(run.stderr)
         raise ReviewError(f"pi_sweep.py exited with {run.returncode}")
-    fig = spice.figures(run.stdout)
-    for key in ("pi_period_min_ps", "pi_period_max_ps", "pi_codes_swept"):
+    return judge_r4(spice.figures(run.stdout))
+
+
+R4_KEYS = ("pi_period_min_ps", "pi_period_max_ps", "pi_sn_period_min_ps", "pi_sn_period_max_ps",
+           "pi_spacing_min_ps", "pi_spacing_max_ps", "pi_codes_swept")
+
+
+def judge_r4(fig):
+    """Both slicer clocks' periods and their spacing against R4's limits."""
+    for key in R4_KEYS:
         if key not in fig:
             raise ReviewError(f"pi_sweep.py printed no {key}")
     low = PERIOD_PS - PERIOD_TOLERANCE_PS
     high = PERIOD_PS + PERIOD_TOLERANCE_PS
-    return low <= fig["pi_period_min_ps"] and fig["pi_period_max_ps"] <= high, \
-        f"periods {fig['pi_period_min_ps']:.2f} to {fig['pi_period_max_ps']:.2f} ps against {low:.1f} to {high:.1f}"
+    shortest = min(fig["pi_period_min_ps"], fig["pi_sn_period_min_ps"])
+    longest = max(fig["pi_period_max_ps"], fig["pi_sn_period_max_ps"])
+    closest = SPACING_PS - SPACING_TOLERANCE_PS
+    widest = SPACING_PS + SPACING_TOLERANCE_PS
+    periods_ok = low <= shortest and longest <= high
+    spacing_ok = closest <= fig["pi_spacing_min_ps"] and fig["pi_spacing_max_ps"] <= widest
+    return periods_ok and spacing_ok, \
+        f"periods {shortest:.2f} to {longest:.2f} ps against {low:.1f} to {high:.1f}, " \
+        f"spacing {fig['pi_spacing_min_ps']:.2f} to {fig['pi_spacing_max_ps']:.2f} ps " \
+        f"against {closest:.1f} to {widest:.1f}"
 
 
 # ------------------------------------------------------------------------------
@@ -111,6 +131,8 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     ok, text = BENCHES[argv[1]](argv[2])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{argv[1]}_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"{argv[1]} {argv[2]}: {'pass' if ok else 'FAIL'}: {text}")
     return 0 if ok else 1
 

@@ -14,7 +14,7 @@ vcp cps 0 pulse(0 {vdd} 20p 25p 25p 58.3p 166.67p)
 vcn cns 0 pulse({vdd} 0 20p 25p 25p 58.3p 166.67p)
 rcp cps cp 50
 rcn cns cn 50
-xbuf cp cn ckp ckn ckd ckdb vdd 0 clk_buf
+xbuf cp cn ckp ckn ckd ckdb vdd vdd 0 clk_buf
 cdum1 ckp 0 {cslicer_clk*cscale}
 cdum2 ckn 0 {2*cslicer_clk*cscale}
 cdes1 ckd 0 {6f*cscale}

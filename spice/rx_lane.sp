@@ -67,8 +67,8 @@ cdumxn ckxn vss {cslicer_clk*cscale}
 * ------------------------------------------------------------------------------
 xpid ci cib cq cqb pid0 pid1 pid2 pid3 pid4 pid5 pid6 clk_logic pdo pdob vss vdd_pi vss phase_interp
 xpix ci cib cq cqb pix0 pix1 pix2 pix3 pix4 pix5 pix6 clk_logic pxo pxob pd vdd_pi vss phase_interp
-xckd pdo pdob ckdp ckdn clkd clkdb vdd_ck vss clk_buf
-xckx pxo pxob ckxp ckxn clkx clkxb vdd_ck vss clk_buf
+xckd pdo pdob ckdp ckdn clkd clkdb vdd_ck vdd_ck vss clk_buf
+xckx pxo pxob ckxp ckxn clkx clkxb vdd_ck vdd_ck vss clk_buf
 
 * ------------------------------------------------------------------------------
 * Deserialiser

@@ -13,7 +13,7 @@ vpd     pd      0 0
 @CODE@
 
 xpi     ci cib cq cqb c0 c1 c2 c3 c4 c5 c6 ld pi_p pi_n pd vdd_pi 0 phase_interp
-xbuf    pi_p pi_n sp sn dp dn vdd_buf 0 clk_buf
+xbuf    pi_p pi_n sp sn dp dn vdd_buf vdd_buf 0 clk_buf
 
 csp     sp      0 {5e-15*cscale}
 csn     sn      0 {5e-15*cscale}
