@@ -27,8 +27,10 @@ Nshort  gp    calb   gn    vdd  pmos_lvt  l=20n nfin=16   $ differential shunt f
 * ------------------------------------------------------------------------------
 * Degenerated pair
 * ------------------------------------------------------------------------------
-Rloadp  vdd   outp   {500*rscale}                       $ 0.2 V drop at 0.4 mA, output CM 0.5 V
-Rloadn  vdd   outn   {500*rscale}                       $ as Rloadp
+* The load sets the front end's gain, so that the ones stay inside the
+* summer's linear range at every corner with the boost register's reset value.
+Rloadp  vdd   outp   {420*rscale}                       $ 0.17 V drop at 0.4 mA, output CM 0.53 V
+Rloadn  vdd   outn   {420*rscale}                       $ as Rloadp
 
 Ninp    outn  gp     srcp  vss  nmos_slvt l=20n nfin=100  $ 4 uA per fin, gm/Id near 15, source near 0.24 V
 Ninn    outp  gn     srcn  vss  nmos_slvt l=20n nfin=100  $ as Ninp
@@ -36,7 +38,7 @@ Ninn    outp  gn     srcn  vss  nmos_slvt l=20n nfin=100  $ as Ninp
 Ntailp  srcp  bias   vss   vss  nmos_lvt  l=20n nfin=40   $ 20x the diode, 0.4 mA at tt
 Ntailn  srcn  bias   vss   vss  nmos_lvt  l=20n nfin=40   $ as Ntailp
 
-Rdeg    srcp  srcn   {1000*rscale}                      $ DC gain 0.8, about 9 dB of boost at code 7
+Rdeg    srcp  srcn   {1000*rscale}                      $ DC gain 0.67, about 9 dB of boost at code 7
 
 * ------------------------------------------------------------------------------
 * Switched degeneration capacitors

@@ -7,24 +7,24 @@
 * ------------------------------------------------------------------------------
 * Supply switch and loads
 * ------------------------------------------------------------------------------
+* Plain resistor loads: a triode PMOS across them lowered the load near vtop,
+* so the tap moved the high output less than the low one.
 Nsw   vtop  pd    vdd   vdd  pmos_lvt  l=20n nfin=96   $ about 15 mV drop at full current
-Rlp   vtop  outp  {3.4k*rscale}                        $ 90 uA per side, CM near 0.51 V
-Rln   vtop  outn  {3.4k*rscale}
-
-* A triode PMOS across each load lowers the load at the fast corner, where the
-* tap legs run harder, so h1 holds within about 2 % over tt, ss and ff.
-Nlp   outp  pd    vtop  vdd  pmos_lvt  l=20n nfin=2    $ about 1.3x the load resistor
-Nln   outn  pd    vtop  vdd  pmos_lvt  l=20n nfin=2    $ matches Nlp
+Rlp   vtop  outp  {1.9k*rscale}                        $ 76 uA a side, output CM 0.54 V at tt
+Rln   vtop  outn  {1.9k*rscale}                        $ matches Rlp
 
 * ------------------------------------------------------------------------------
 * Main pair and tail
 * ------------------------------------------------------------------------------
-Nmp   outn  inp   ncs   vss  nmos_lvt  l=20n nfin=32   $ lvt stays saturated at 0.58 V input CM
-Nmn   outp  inn   ncs   vss  nmos_lvt  l=20n nfin=32   $ matches Nmp
-Ntail ncs   nbias vss   vss  nmos_rvt  l=20n nfin=12   $ 12:1 mirror, about 180 uA at tt
+* An rvt pair at about 5 uA a fin keeps its source low, so the device that
+* holds an output low stays near saturation when fully steered and loads the
+* tap's output little. The tail then runs with about 0.13 V across it.
+Nmp   outn  inp   ncs   vss  nmos_rvt  l=20n nfin=16   $ linear to about 125 mV in at tt
+Nmn   outp  inn   ncs   vss  nmos_rvt  l=20n nfin=16   $ matches Nmp
+Ntail ncs   nbias vss   vss  nmos_rvt  l=20n nfin=12   $ 12:1 mirror, about 150 uA at tt
 
 * The bias diode runs hard, so its rise at the slow corner offsets the lower
-* supply and the output CM moves only about 45 mV from ss to ff.
+* supply and the output CM moves little from ss to ff.
 Rref  vtop  nbias {7.75k*rscale}
 Nbias nbias nbias vss   vss  nmos_rvt  l=20n nfin=1    $ one fin for a high Vgs
 
@@ -34,18 +34,30 @@ Nbias nbias nbias vss   vss  nmos_rvt  l=20n nfin=1    $ one fin for a high Vgs
 Ntp   outp  tapp  ntc   vss  nmos_slvt l=20n nfin=24   $ 1.3 fF gate, low drop at 40 uA
 Ntn   outn  tapn  ntc   vss  nmos_slvt l=20n nfin=24   $ matches Ntp
 
-* Each leg is a source follower from its own code bit, so its current is set by
-* vdd - Vgs over its resistor and not by the tap node voltage.
-Nd0   ntc   tap0  s0    vss  nmos_rvt  l=20n nfin=1    $ unit leg, rvt for the most headroom
-Nd1   ntc   tap1  s1    vss  nmos_rvt  l=20n nfin=2    $ equal current density in every leg
-Nd2   ntc   tap2  s2    vss  nmos_rvt  l=20n nfin=4    $ binary weight, as Nd1
-Nd3   ntc   tap3  s3    vss  nmos_rvt  l=20n nfin=8    $ binary weight, as Nd1
-Nd4   ntc   tap4  s4    vss  nmos_rvt  l=20n nfin=16   $ binary weight, as Nd1
-Rd0   s0    vss   {277k*rscale}                        $ 2.6 mV of h1 per code step
-Rd1   s1    vss   {138k*rscale}
-Rd2   s2    vss   {69.3k*rscale}
-Rd3   s3    vss   {34.2k*rscale}                       $ 1.5 % low to level the code 7-8 step
-Rd4   s4    vss   {17.0k*rscale}                       $ 1.5 % low to level the code 15-16 step
+* Mirror legs with their switches at the bottom keep their current down to
+* about 0.2 V at ntc, below the output that the main pair holds low. The
+* reference current follows (vtop - Vgs)/R, as the legs' current did when
+* they were followers.
+Rtt   vtop  vbt   {31k*rscale}                         $ 6 uA reference at tt
+Ntr   vbt   vbt   sr    vss  nmos_rvt  l=20n nfin=4    $ four unit legs
+Rts   sr    er    {23.5k*rscale}                       $ 0.14 V of degeneration
+Nts   er    vdd   vss   vss  nmos_lvt  l=20n nfin=4    $ replica of the leg switches
+
+Nd0   ntc   vbt   m0    vss  nmos_rvt  l=20n nfin=1    $ unit leg
+Nd1   ntc   vbt   m1    vss  nmos_rvt  l=20n nfin=2    $ binary weight
+Nd2   ntc   vbt   m2    vss  nmos_rvt  l=20n nfin=4    $ binary weight
+Nd3   ntc   vbt   m3    vss  nmos_rvt  l=20n nfin=8    $ binary weight
+Nd4   ntc   vbt   m4    vss  nmos_rvt  l=20n nfin=16   $ binary weight
+Rd0   m0    e0    {94k*rscale}                         $ same degeneration as Rts
+Rd1   m1    e1    {47k*rscale}
+Rd2   m2    e2    {23.5k*rscale}
+Rd3   m3    e3    {11.75k*rscale}
+Rd4   m4    e4    {5.875k*rscale}
+Ns0   e0    tap0  vss   vss  nmos_lvt  l=20n nfin=1    $ switch, full vdd of drive
+Ns1   e1    tap1  vss   vss  nmos_lvt  l=20n nfin=2    $ binary weight, as Ns0
+Ns2   e2    tap2  vss   vss  nmos_lvt  l=20n nfin=4    $ binary weight, as Ns0
+Ns3   e3    tap3  vss   vss  nmos_lvt  l=20n nfin=8    $ binary weight, as Ns0
+Ns4   e4    tap4  vss   vss  nmos_lvt  l=20n nfin=16   $ binary weight, as Ns0
 
 * ------------------------------------------------------------------------------
 * Common-mode hold for the two MSBs
@@ -64,12 +76,20 @@ Cw1   vtop  vss   {cwire*cscale*wscale_dfe}
 Cw2   ncs   vss   {cwire*cscale*wscale_dfe}
 Cw3   nbias vss   {cwire*cscale*wscale_dfe}
 Cw4   ntc   vss   {cwire*cscale*wscale_dfe}
-Cw5   s0    vss   {cwire*cscale*wscale_dfe}
-Cw6   s1    vss   {cwire*cscale*wscale_dfe}
-Cw7   s2    vss   {cwire*cscale*wscale_dfe}
-Cw8   s3    vss   {cwire*cscale*wscale_dfe}
-Cw9   s4    vss   {cwire*cscale*wscale_dfe}
-Cw10  x3    vss   {cwire*cscale*wscale_dfe}
-Cw11  x4    vss   {cwire*cscale*wscale_dfe}
+Cw5   vbt   vss   {cwire*cscale*wscale_dfe}
+Cw6   sr    vss   {cwire*cscale*wscale_dfe}
+Cw7   er    vss   {cwire*cscale*wscale_dfe}
+Cw8   m0    vss   {cwire*cscale*wscale_dfe}
+Cw9   m1    vss   {cwire*cscale*wscale_dfe}
+Cw10  m2    vss   {cwire*cscale*wscale_dfe}
+Cw11  m3    vss   {cwire*cscale*wscale_dfe}
+Cw12  m4    vss   {cwire*cscale*wscale_dfe}
+Cw13  e0    vss   {cwire*cscale*wscale_dfe}
+Cw14  e1    vss   {cwire*cscale*wscale_dfe}
+Cw15  e2    vss   {cwire*cscale*wscale_dfe}
+Cw16  e3    vss   {cwire*cscale*wscale_dfe}
+Cw17  e4    vss   {cwire*cscale*wscale_dfe}
+Cw18  x3    vss   {cwire*cscale*wscale_dfe}
+Cw19  x4    vss   {cwire*cscale*wscale_dfe}
 
 .ends dfe_summer

@@ -32,3 +32,34 @@ def test_best_instant_moves_off_the_peak_when_a_post_cursor_cannot_be_cut():
     y = 0.1 * np.exp(-((t - 0.7e-9) / 40e-12) ** 2) + 0.06 * np.exp(-((t - 0.7e-9 - 2 * UI) / 40e-12) ** 2)
     late, _, _ = pulse.best_instant(t, y, lambda h1: h1)
     assert late < 0.7e-9
+
+
+def test_ones_level_adds_every_other_cursor_magnitude():
+    k = np.array([-1, 0, 1, 2, 3])
+    h = np.array([0.005, 0.100, 0.030, -0.020, 0.010])
+    assert pulse.ones_level(k, h) == pytest.approx(0.165)
+    assert pulse.ones_level(k, h * np.array([1, 1, -1, -1, 1])) == pytest.approx(0.165)
+    assert pulse.isi_beyond_h1(k, h) == pytest.approx(0.035)
+
+
+def test_ones_level_and_isi_fail_on_garbled_cursors():
+    with pytest.raises(MeasureError):
+        pulse.ones_level([-1, 0, 2], [0.01, 0.1, 0.01])
+    with pytest.raises(MeasureError):
+        pulse.ones_level([0, 1], [-0.1, 0.02])
+    with pytest.raises(MeasureError):
+        pulse.isi_beyond_h1([0, 1, 2], [0.1, np.nan, 0.0])
+    with pytest.raises(MeasureError):
+        pulse.isi_beyond_h1([0, 1, 2], [0.1, 0.02])
+    with pytest.raises(MeasureError):
+        pulse.ones_level([0, 0, 1], [0.1, 0.1, 0.02])
+
+
+def test_peak_lag_in_both_orders():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    early = np.exp(-((t - 300e-12) / 20e-12) ** 2)
+    late = 0.5 * np.exp(-((t - 312e-12) / 20e-12) ** 2)
+    assert pulse.peak_lag(t, early, late) == pytest.approx(12e-12, abs=0.6e-12)
+    assert pulse.peak_lag(t, late, early) == pytest.approx(-12e-12, abs=0.6e-12)
+    with pytest.raises(MeasureError):
+        pulse.peak_lag(t, early, late[:-1])

@@ -1,0 +1,72 @@
+* ==============================================================================
+* summer_linearity.cir -- summer DC transfer with the tap off and steered
+* ==============================================================================
+* Deck body: benches/summer.py puts the title, corner header, options, the
+* dfe_summer and strongarm subcircuits and ".param in_cm=... code=..." in
+* front.
+
+Vdd   vdd   0     {vdd}
+Vdds  vdds  0     {vdd}
+Vpd   pd    0     0
+
+* A 1 Tohm shunt on every node lets the operating point through the moments
+* when a latch node is held by channels that are all off.
+.options rshunt=1e12
+
+* ------------------------------------------------------------------------------
+* Input from a CTLE-like source
+* ------------------------------------------------------------------------------
+Vd    vd    0     0
+Bip   sip   0     v = {in_cm} + v(vd) / 2
+Bin   sin   0     v = {in_cm} - v(vd) / 2
+Rsp   sip   inp   420
+Rsn   sin   inn   420
+
+* ------------------------------------------------------------------------------
+* Tap code and tap gates
+* ------------------------------------------------------------------------------
+Vtp   tapp  0     0
+Vtn   tapn  0     0
+Vc0   tc0   0     0
+Vc1   tc1   0     0
+Vc2   tc2   0     0
+Vc3   tc3   0     0
+Vc4   tc4   0     0
+
+* ------------------------------------------------------------------------------
+* Summer with its data and error slicers
+* ------------------------------------------------------------------------------
+XS    inp   inn   tapp  tapn  outp  outn  tc0 tc1 tc2 tc3 tc4 pd vdd 0 dfe_summer
+XD    outp  outn  0     fdp   fdn   qd    qdb   0 0 0 0 0 0 0 0  vdds 0 strongarm
+XE    outp  outn  0     fep   fen   qe    qeb   0 0 0 0 0 0 0 0  vdds 0 strongarm
+.nodeset v(fdp)=0.1 v(fdn)=0.6 v(fep)=0.1 v(fen)=0.6
+
+* ------------------------------------------------------------------------------
+* Sweeps
+* ------------------------------------------------------------------------------
+* Three curves: tap code 0, then the code under test with the tap current
+* on outp (tapp high), then on outn (tapn high).
+.csparam vdd_c = {vdd}
+.csparam code_c = {code}
+.control
+dc Vd -0.4 0.4 0.002
+write lin_off.raw v(vd) v(outp) v(outn)
+destroy all
+let rest = code_c
+let bit = 0
+while bit < 5
+  let level = vdd_c * (rest - 2 * floor(rest / 2))
+  alter Vc$&bit dc = $&level
+  let rest = floor(rest / 2)
+  let bit = bit + 1
+end
+alter Vtp dc = $&vdd_c
+dc Vd -0.4 0.4 0.002
+write lin_tapp.raw v(vd) v(outp) v(outn)
+destroy all
+alter Vtp dc = 0
+alter Vtn dc = $&vdd_c
+dc Vd -0.4 0.4 0.002
+write lin_tapn.raw v(vd) v(outp) v(outn)
+rusage time
+.endc
