@@ -33,8 +33,12 @@ CODES = ROOT / "codes" / "tt.toml"
 # ------------------------------------------------------------------------------
 SETTLE_BITS = 32
 MIN_COMPARED = 254                 # over all segments together
-SEGMENTS = 2                       # lane segments run side by side
+# One segment walks the whole dither triangle in 448 compared bits, which
+# holds the drift check's two PRBS periods as well, and pays the channel
+# flight, settling and tail once.
+SEGMENTS = 1
 TX_START = 0.2e-9
+TAIL = 1.2e-9                      # after the last bit reaches the pads
 CLOCK_FIRST_RISE = 20e-12
 RESET_RELEASE = 1.0e-9
 DITHER = 13
@@ -47,6 +51,28 @@ GUARD_VOLTS = 5e-3
 # rides on the summer outputs; in the lane their threshold sits up to 14 mV
 # below the one the static probe finds, so bits nearer than this are not judged.
 GUARD_VOLTS_ERR = 20e-3
+
+# ------------------------------------------------------------------------------
+# Solver settings
+# ------------------------------------------------------------------------------
+# The tables replace the PWL and PULSE sources by B sources with the same
+# waveforms and no breakpoints, with the KLU solver. Above about 2 ps at tt
+# and 1.5 ps at ff the Newton count per point doubles and a solve soon
+# fails, and a failed solve is never recovered with these devices: every
+# retry down to 1e-24 s fails too (the log names chp, the first node after
+# the channel, whatever the cause). 2 ps itself stopped once at tt. A
+# segment that stops that way is run again on the next rung; the last rung
+# is the first lane's setting, 1 ps with its own sources.
+NUMERICS = {
+    "2p0":    {"step": 2.0e-12,  "solver": "klu",    "breakpoints": False},
+    "1p75":   {"step": 1.75e-12, "solver": "klu",    "breakpoints": False},
+    "1p5":    {"step": 1.5e-12,  "solver": "klu",    "breakpoints": False},
+    "1p25":   {"step": 1.25e-12, "solver": "klu",    "breakpoints": False},
+    "landed": {"step": 1.0e-12,  "solver": "sparse", "breakpoints": True},
+}
+LADDER = ("2p0", "1p75", "1p5", "1p25", "landed")
+FIRST_RUNG = {"ss": "2p0", "tt": "1p75", "ff": "1p25"}
+
 SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
 GROUPS = ("fe", "dfe", "sl", "pi", "ck", "ds")
 CLOCKS = ("ci", "cib", "cq", "cqb")
@@ -174,11 +200,12 @@ class Probe:
         return (v_lo + v_hi) / 2
 
 
-def logic_rise(header, cells, corner, vdd, code, folder):
+def logic_rise(header, cells, corner, vdd, code, folder, numerics=NUMERICS["1p75"]):
     """First clk_logic rising edge after reset release at the lane's data
-    code, from the clock path and deserialiser alone."""
+    code, from the clock path and deserialiser alone, with the lane's own
+    clock sources."""
     body = (ROOT / "spice" / "rx_lane.sp").read_text() + (ROOT / "benches" / "logic_start.cir").read_text()
-    body = body.replace("@CLOCKS@", bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE))
+    body = body.replace("@CLOCKS@", bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE, numerics["breakpoints"]))
     body = body.replace("@CODE@", bench.static_code("c", code, 7, vdd))
     body = body.replace("@RELEASE@", f"{RESET_RELEASE:.4e}")
     body = body.replace("@RELEASE_END@", f"{RESET_RELEASE + 20e-12:.4e}")
@@ -218,6 +245,10 @@ def segment_dither(centre, segment, segments, count, first_step):
     return held + bench.triangle(centre, DITHER, count - first_step, offset=int(chunk[0])), len(chunk) - 1
 
 
+def plans(codes, logic_rise, segments=SEGMENTS):
+    return [Plan(codes, logic_rise, s, segments) for s in range(segments)]
+
+
 class Plan:
     """Bits, dither codes and launch instants of one lane segment."""
 
@@ -230,7 +261,7 @@ class Plan:
         self.min_compared = -(-MIN_COMPARED // segments)
         compared = self.compared = max(self.min_compared + 8, (steps + 2) * 16, DRIFT_BITS + 8)
         self.total_bits = SETTLE_BITS + compared + 24
-        self.stop = TX_START + self.delay + self.total_bits * UI + 1.2e-9
+        self.stop = TX_START + self.delay + self.total_bits * UI + TAIL
         self.pattern = np.roll(bench.pattern(self.total_bits + 127), -40 * segment)[:self.total_bits]
         self.centre = (codes["pi_data"] + SEPARATION) % bench.STEPS
         # clk_logic first rises logic_rise after reset release; each code is
@@ -243,21 +274,27 @@ class Plan:
         self.dither, self.steps = segment_dither(self.centre, segment, segments, count + 1, first_step)
 
 
-def lane_deck(header, cells, corner, codes, vdd, plan):
+def lane_deck(header, cells, corner, codes, vdd, plan, numerics=NUMERICS["1p75"]):
     rx_lane = (ROOT / "spice" / "rx_lane.sp").read_text()
     channel = (ROOT / "spice" / "channel.sp").read_text()
+    marks = numerics["breakpoints"]
+    reset = [(0.0, 1.0), (RESET_RELEASE, 1.0), (RESET_RELEASE + 20e-12, 0.0)]
+    if marks:
+        reset_source = f"vrst rst 0 {bench.pwl_text(reset, vdd)}"
+    else:
+        reset_source = f"brst rst 0 v={{{bench.table_text(reset, vdd)}}}"
     lines = ["* supplies, one per block group"]
     lines += [f"vdd_{g} vdd_{g} 0 {{vdd}}" for g in GROUPS]
     lines += [
-        bench.transmitter(plan.pattern, TX_START),
+        bench.transmitter(plan.pattern, TX_START, breakpoints=marks),
         "xch txp txn chp chn channel",
         "* AC coupling at the receiver",
         f"cacp chp padp {bench.AC_CAP}",
         f"cacn chn padn {bench.AC_CAP}",
-        bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE),
+        bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE, breakpoints=marks),
         "* codes from the logic",
         bench.static_code("pid", codes["pi_data"], 7, vdd),
-        bench.launched_code("pix", plan.dither, plan.launches, vdd),
+        bench.launched_code("pix", plan.dither, plan.launches, vdd, breakpoints=marks),
         bench.static_code("ba", codes["boost1"], 3, vdd),
         bench.static_code("bb", codes["boost2"], 3, vdd),
         bench.static_code("tap", codes["tap"], 5, vdd),
@@ -266,7 +303,7 @@ def lane_deck(header, cells, corner, codes, vdd, plan):
     lines += [
         "vcal cal 0 0",
         "vpd pd 0 0",
-        f"vrst rst 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 20e-12:.4e} 0)",
+        reset_source,
         "xlane padp padn ci cib cq cqb",
         "+ " + " ".join(f"pid{i}" for i in range(7)),
         "+ " + " ".join(f"pix{i}" for i in range(7)),
@@ -283,9 +320,13 @@ def lane_deck(header, cells, corner, codes, vdd, plan):
     saved += ["v(clk_word)", "v(clk_logic)"] + [f"v(pix{i})" for i in range(7)]
     saved += [f"i(vdd_{g})" for g in GROUPS]
     saved += [f"v({c})" for c in CLOCKS] + [f"i(v{c})" for c in CLOCKS]
+    if numerics["solver"] == "klu":
+        lines += [".options klu"]
+    # only the measured vectors are kept, so a long segment stays small in memory
     lines += [
-        f".tran 1p {plan.stop:.4e}",
+        f".tran {numerics['step']:.3e} {plan.stop:.4e}",
         ".control",
+        "save " + " ".join(saved),
         "run",
         "write lane.raw " + " ".join(saved),
         "rusage time",
@@ -293,6 +334,25 @@ def lane_deck(header, cells, corner, codes, vdd, plan):
     ]
     return spice.compose(rx_lane + channel + "\n".join(lines), corner, [], title="lane",
                          header_text=header, cells=cells)
+
+
+def run_segment(header, cells, corner, codes, vdd, plan, rungs, folder):
+    """Run one segment down the ladder of solver settings; returns the rung
+    that finished and the number of runs that stopped on a step too small.
+    Any other failure, or the last rung's, ends the bench."""
+    for retries, rung in enumerate(rungs):
+        deck = lane_deck(header, cells, corner, codes, vdd, plan, NUMERICS[rung])
+        try:
+            spice.run(deck, folder, "lane")
+            return rung, retries
+        except spice.SpiceError:
+            # ngspice exits non-zero, so the reason is read from the log
+            log = Path(folder, "lane.log")
+            stopped = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stopped or rung == rungs[-1]:
+                raise
+            log.rename(Path(folder, f"lane_{rung}.log"))
+    raise LaneError("no solver setting given")
 
 
 # ------------------------------------------------------------------------------
@@ -485,6 +545,8 @@ def setting():
     parser.add_argument("--skip-loop", action="store_true", help="leave out the DFE loop bench")
     parser.add_argument("--plot", default=None, help="PNG of the summer eye and its margin scan")
     parser.add_argument("--segments", type=int, default=SEGMENTS, help="lane segments run side by side")
+    parser.add_argument("--numerics", choices=["ladder"] + sorted(NUMERICS), default="ladder",
+                        help="solver settings of the lane segments; ladder starts at the corner's rung")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         corner, header = spice.corner_from_env()
@@ -529,20 +591,26 @@ def combine(figures):
 
 def main():
     corner, header, cells, folder, vdd, codes, args = setting()
+    if args.numerics == "ladder":
+        rungs = LADDER[LADDER.index(FIRST_RUNG.get(corner, "1p5")):]
+    else:
+        rungs = (args.numerics,)
+    numerics = NUMERICS[rungs[0]]
+    start = os.times()
     probe = Probe(header, cells, corner, folder / "probe")
     t_ap = probe.aperture()
     loop_ps = None if args.skip_loop else dfe_loop(header, cells, corner, folder / "loop")
 
     # segments side by side, one ngspice thread each
-    rise = logic_rise(header, cells, corner, vdd, codes["pi_data"], folder / "logic")
-    plans = [Plan(codes, rise, s, args.segments) for s in range(args.segments)]
-    decks = [lane_deck(header, cells, corner, codes, vdd, p) for p in plans]
+    rise = logic_rise(header, cells, corner, vdd, codes["pi_data"], folder / "logic", numerics)
+    segments = plans(codes, rise, args.segments)
     before = os.times()
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        list(pool.map(lambda k: spice.run(decks[k], folder / f"segment{k}", "lane"), range(len(decks))))
+    with ThreadPoolExecutor(max_workers=len(segments)) as pool:
+        finished = list(pool.map(lambda k: run_segment(header, cells, corner, codes, vdd, segments[k], rungs,
+                                                       folder / f"segment{k}"), range(len(segments))))
     after = os.times()
     lane_cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    raws = [spice.read_raw(folder / f"segment{k}" / "lane.raw") for k in range(len(decks))]
+    raws = [spice.read_raw(folder / f"segment{k}" / "lane.raw") for k in range(len(segments))]
 
     # error slicer threshold at the CTLE's own common mode
     e_words = {trim_word(codes, "e0"), trim_word(codes, "e1")}
@@ -554,7 +622,7 @@ def main():
         raise LaneError("the error slicer's trim puts its threshold outside the summer's range")
 
     figures = []
-    for k, (w, plan) in enumerate(zip(raws, plans)):
+    for k, (w, plan) in enumerate(zip(raws, segments)):
         launches = check_launches(w["time"], w, vdd, plan)
         fig, window, traces = measure_lane(w, vdd, codes, plan, t_ap, e_threshold)
         fig.update(energy(w, vdd, window))
@@ -573,6 +641,10 @@ def main():
     fig["sch_logic_rise_ps"] = rise * 1e12
     fig["sch_lane_cpu_s"] = lane_cpu
     fig["sch_cpu_s_per_bit"] = cost_per_bit(lane_cpu, fig["sch_prbs_bits"])
+    fig["sch_lane_step_ps"] = max(NUMERICS[rung]["step"] for rung, _ in finished) * 1e12
+    fig["sch_lane_retries"] = sum(retries for _, retries in finished)
+    end = os.times()
+    fig["sch_bench_cpu_s"] = (end.children_user + end.children_system) - (start.children_user + start.children_system)
 
     for name in sorted(fig):
         value = fig[name]

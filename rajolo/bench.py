@@ -17,6 +17,7 @@ EDGE = 25e-12                  # linear ramp, 20 ps from 10 % to 90 %
 PAD = 150e-15
 AC_CAP = 100e-9
 TX_CM = 0.35
+HOLD = 1e-6                    # end of every B-source table, past any run
 
 
 # ------------------------------------------------------------------------------
@@ -54,6 +55,22 @@ def pwl_text(points, scale=1.0, offset=0.0):
     return f"pwl({body})"
 
 
+def table_text(points, scale=1.0, offset=0.0, argument="time"):
+    """The same waveform as pwl_text, as a B-source expression.
+
+    ngspice sets a breakpoint at every corner of a PWL or PULSE source and
+    restarts there at a tenth of the last step with first-order integration,
+    about three extra time points a corner. A B source with a pwl() table
+    sets none. The table holds its last value to HOLD, because pwl() carries
+    the last segment's slope past its end.
+    """
+    points = list(_monotonic(points))
+    if points[-1][0] < HOLD:
+        points.append((HOLD, points[-1][1]))
+    body = ", ".join(f"{t:.6e}, {offset + scale * v:.6g}" for t, v in points)
+    return f"pwl({argument}, {body})"
+
+
 def _monotonic(points):
     last = -1.0
     for t, v in points:
@@ -63,13 +80,21 @@ def _monotonic(points):
         yield t, v
 
 
-def transmitter(bits, start, return_to_zero=False):
-    """SPICE lines of the bench transmitter up to its pads (txp, txn)."""
+def transmitter(bits, start, return_to_zero=False, breakpoints=True):
+    """SPICE lines of the bench transmitter up to its pads (txp, txn).
+
+    Without breakpoints the two sides are B sources with the same table.
+    """
     points = tx_pwl(bits, start, return_to_zero=return_to_zero)
+    if breakpoints:
+        sources = [f"vtxp txsp 0 {pwl_text(points, 0.5, TX_CM)}",
+                   f"vtxn txsn 0 {pwl_text(points, -0.5, TX_CM)}"]
+    else:
+        sources = [f"btxp txsp 0 v={{{table_text(points, 0.5, TX_CM)}}}",
+                   f"btxn txsn 0 v={{{table_text(points, -0.5, TX_CM)}}}"]
     return "\n".join([
         "* bench transmitter",
-        f"vtxp txsp 0 {pwl_text(points, 0.5, TX_CM)}",
-        f"vtxn txsn 0 {pwl_text(points, -0.5, TX_CM)}",
+        *sources,
         f"rtxp txsp txp {SOURCE_OHMS}",
         f"rtxn txsn txn {SOURCE_OHMS}",
         f"ctxp txp 0 {PAD}",
@@ -80,14 +105,26 @@ def transmitter(bits, start, return_to_zero=False):
 # ------------------------------------------------------------------------------
 # Clocks
 # ------------------------------------------------------------------------------
-def quadrature_clocks(vdd, first_rise):
-    """6 GHz I, Ib, Q, Qb from 50 ohm sources with 20 ps (10-90 %) edges."""
+def quadrature_clocks(vdd, first_rise, breakpoints=True):
+    """6 GHz I, Ib, Q, Qb from 50 ohm sources with 20 ps (10-90 %) edges.
+
+    Each clock is low until its first rise. Without breakpoints each is a
+    B source reading one period of the trapezoid at the time modulo the
+    cycle, behind a 0 V source that keeps i(vci) and the like.
+    """
     lines = ["* bench quadrature clocks"]
     half = CYCLE / 2 - EDGE
+    period = [(0.0, 0.0), (EDGE, 1.0), (EDGE + half, 1.0), (2 * EDGE + half, 0.0), (CYCLE, 0.0)]
     for name, delay in (("ci", 0.0), ("cq", CYCLE / 4), ("cib", CYCLE / 2), ("cqb", 3 * CYCLE / 4)):
         t0 = first_rise + delay
-        lines.append(f"v{name} {name}_s 0 pulse(0 {vdd} {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{half:.6e} {CYCLE:.6e})")
+        if breakpoints:
+            lines.append(f"v{name} {name}_s 0 pulse(0 {vdd} {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
+                         f"{half:.6e} {CYCLE:.6e})")
+        else:
+            phase = f"(time-{t0:.6e})-{CYCLE:.6e}*floor((time-{t0:.6e})/{CYCLE:.6e})"
+            table = table_text(period, vdd, argument=phase)
+            lines.append(f"b{name} {name}_b 0 v={{time < {t0:.6e} ? 0 : {table}}}")
+            lines.append(f"v{name} {name}_s {name}_b 0")
         lines.append(f"r{name} {name}_s {name} {SOURCE_OHMS}")
     return "\n".join(lines) + "\n"
 
@@ -138,11 +175,11 @@ def triangle(centre, depth, count, start=-1, offset=None):
 SKEW = 20e-12
 
 
-def launched_code(prefix, codes, launch_times, vdd, skew=SKEW, edge=EDGE):
+def launched_code(prefix, codes, launch_times, vdd, skew=SKEW, edge=EDGE, breakpoints=True):
     """PWL sources for a code the logic launches once a word.
 
     Bit i moves at launch + (+skew for even i, -skew for odd i), the bus skew
-    of the routed logic.
+    of the routed logic. Without breakpoints the bits are B sources.
     """
     lines = []
     for i in range(7):
@@ -155,7 +192,10 @@ def launched_code(prefix, codes, launch_times, vdd, skew=SKEW, edge=EDGE):
                 points.append((t + delay, level))
                 points.append((t + delay + edge, new))
                 level = new
-        lines.append(f"v{prefix}{i} {prefix}{i} 0 {pwl_text(points, vdd)}")
+        if breakpoints:
+            lines.append(f"v{prefix}{i} {prefix}{i} 0 {pwl_text(points, vdd)}")
+        else:
+            lines.append(f"b{prefix}{i} {prefix}{i} 0 v={{{table_text(points, vdd)}}}")
     return "\n".join(lines) + "\n"
 
 

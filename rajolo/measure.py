@@ -49,6 +49,33 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
+def paired(a, b, start, stop):
+    """Instants of a inside [start, stop] and the nearest instant of b to
+    each. A pair further apart than half the spacing of a fails, so a
+    missing or extra crossing cannot pass as a shift."""
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    a = a[(a >= start) & (a <= stop)]
+    if a.size == 0 or b.size == 0:
+        raise MeasureError("no instants to pair in the window")
+    right = np.clip(np.searchsorted(b, a), 0, b.size - 1)
+    left = np.clip(right - 1, 0, b.size - 1)
+    nearest = np.where(np.abs(b[left] - a) <= np.abs(b[right] - a), left, right)
+    matched = b[nearest]
+    spacing = np.min(np.diff(a)) if a.size > 1 else np.inf
+    if np.any(np.abs(matched - a) >= spacing / 2) or np.unique(nearest).size != nearest.size:
+        raise MeasureError("instants of the two waveforms do not pair one to one")
+    return a, matched
+
+
+def crossing_shift(t_a, v_a, t_b, v_b, level, start, stop):
+    """Largest shift (signed, b minus a) and mean shift of the rising
+    crossings of b from those of a inside [start, stop]."""
+    a, b = paired(crossings(t_a, v_a, level), crossings(t_b, v_b, level), start, stop)
+    shift = b - a
+    return float(shift[np.argmax(np.abs(shift))]), float(np.mean(shift))
+
+
 # ------------------------------------------------------------------------------
 # Words to bit streams
 # ------------------------------------------------------------------------------

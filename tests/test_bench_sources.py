@@ -79,3 +79,48 @@ def test_single_bit_returns_to_zero():
     assert points[-1][0] == pytest.approx(1e-9 + 2 * bench.UI)
     held = bench.tx_pwl([1], start=1e-9)
     assert held[-1][1] == bench.SWING
+
+
+# ------------------------------------------------------------------------------
+# Breakpoint-free sources
+# ------------------------------------------------------------------------------
+def test_table_holds_its_last_value():
+    text = bench.table_text([(0.0, 0.0), (1e-9, 1.0)], scale=0.7)
+    assert text.startswith("pwl(time, 0.000000e+00, 0, 1.000000e-09, 0.7, ")
+    assert text.endswith(f"{bench.HOLD:.6e}, 0.7)")
+
+
+def test_sources_without_breakpoints_are_b_sources():
+    clocks = bench.quadrature_clocks(0.7, 20e-12, breakpoints=False)
+    assert "pulse(" not in clocks
+    assert clocks.count("floor(") == 4
+    for name in ("ci", "cib", "cq", "cqb"):
+        assert f"\nv{name} {name}_s {name}_b 0\n" in clocks
+    tx = bench.transmitter([1, 0, 1], 0.2e-9, breakpoints=False)
+    assert "btxp txsp 0 v={pwl(time," in tx and "vtxp" not in tx
+    code = bench.launched_code("c", [0, 127], [0.0, 1e-9], 0.7, breakpoints=False)
+    assert code.count("bc") == 7 and "1.020000e-09" in code.splitlines()[0]
+
+
+def _waves(tmp_path, name, body):
+    from rajolo import spice
+    deck = f"* {name}\n{body}\n.tran 1p 1.2n\n.control\nrun\nwrite w.raw v(ci_s) v(cqb_s) v(txsp)\nrusage time\n.endc\n.end\n"
+    folder = tmp_path / name
+    spice.run(deck, folder, "w")
+    return spice.read_raw(folder / "w.raw")
+
+
+def test_tables_give_the_pulse_and_pwl_waveforms(tmp_path):
+    import shutil
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    bits = [1, 0, 0, 1, 1, 0, 1]
+    loads = "rlci ci 0 1k\nrlcqb cqb 0 1k\n"
+    marked = _waves(tmp_path, "marked", bench.quadrature_clocks(0.7, 20e-12) + bench.transmitter(bits, 0.2e-9) + loads)
+    table = _waves(tmp_path, "table", bench.quadrature_clocks(0.7, 20e-12, breakpoints=False)
+                   + bench.transmitter(bits, 0.2e-9, breakpoints=False) + loads)
+    # the marked run has a point at every corner, so it interpolates exactly
+    for vec in ("v(ci_s)", "v(cqb_s)", "v(txsp)"):
+        expected = np.interp(table["time"], marked["time"], marked[vec])
+        assert np.max(np.abs(table[vec] - expected)) < 1e-6
+    assert table["time"].size < marked["time"].size

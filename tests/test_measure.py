@@ -205,3 +205,40 @@ def test_residual_is_taken_at_the_sampling_instants():
     assert worst_late > 1.9e-3      # and are found when the instants move onto them
     with pytest.raises(review.ReviewError):
         review.residual(t, sp, sn, ck, 0.7, 0.0, 9.9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Crossing shift between two runs of the same clock
+# ------------------------------------------------------------------------------
+def _clock(shift, periods=20, period=166.7e-12):
+    t = np.linspace(0, periods * period, periods * 400 + 1)
+    return t, 0.35 + 0.35 * np.sin(2 * np.pi * (t - shift) / period)
+
+
+@pytest.mark.parametrize("late", [0.3e-12, -0.45e-12])
+def test_crossing_shift_known_answer_and_sign(late):
+    t_a, v_a = _clock(0.0)
+    t_b, v_b = _clock(late)
+    worst, mean = measure.crossing_shift(t_a, v_a, t_b, v_b, 0.35, 0.2e-9, 3.0e-9)
+    assert worst == pytest.approx(late, abs=0.02e-12)
+    assert mean == pytest.approx(late, abs=0.02e-12)
+
+
+def test_crossing_shift_keeps_the_largest_in_both_orders():
+    t, v = _clock(0.0)
+    bumped = v.copy()
+    bumped[(t > 1.0e-9) & (t < 1.1e-9)] = np.interp(t[(t > 1.0e-9) & (t < 1.1e-9)] - 2e-12, t, v)
+    forward, _ = measure.crossing_shift(t, v, t, bumped, 0.35, 0.2e-9, 3.0e-9)
+    backward, _ = measure.crossing_shift(t, bumped, t, v, 0.35, 0.2e-9, 3.0e-9)
+    assert forward == pytest.approx(2e-12, abs=0.05e-12)
+    assert backward == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_crossing_shift_fails_on_a_missing_crossing_or_empty_window():
+    t_a, v_a = _clock(0.0)
+    t_b, v_b = _clock(0.0)
+    v_b[(t_b > 1.0e-9) & (t_b < 1.2e-9)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_shift(t_a, v_a, t_b, v_b, 0.35, 0.2e-9, 3.0e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_shift(t_a, v_a, t_a, v_a, 0.35, 5e-9, 6e-9)
