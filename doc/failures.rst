@@ -4,10 +4,11 @@ Rajolo design failures
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by
 block and kept in the order they were met. Every figure is from the
-schematic. Those of section 1 come from ``scripts/channel_gen.py`` and the
-channel tests, those of section 2 from ``benches/frontend/run_frontend.py``,
-those of section 3 from the lane bench ``benches/lane.py`` and those of
-section 4 from ``make review-r4`` and the short sweeps behind it.
+schematic or the model, as each section says. Those of section 1 come
+from ``scripts/channel_gen.py`` and the channel tests, those of section 2
+from ``benches/frontend/run_frontend.py``, those of section 3 from the lane
+bench ``benches/lane.py`` and those of section 4 from ``make review-r4`` and
+the short sweeps behind it. Sections 5 to 8 name their own runs.
 
 1. Channel
 ==========
@@ -123,28 +124,10 @@ iterations a point and 13 ms of device evaluation an iteration: about 4.4 s
 a bit on one thread, against an aim of one second a bit. A maximum step of
 2.5 ps stopped with 'timestep too small' at the channel output at 3.24 ns,
 after 8.5 iterations a point (slower per picosecond than at 1 ps); 4 ps
-stopped at the transmitter's first edge. The step stays at 1 ps. The run is
-cut into segments that run side by side, each with its own settling bits
-and its own part of the dither triangle; the aim of one second a bit is
-not met (see the README for the cost of a run).
-
-4. Clock path
-=============
-
-4.1 Interpolator carries at ss
-------------------------------
-R4 failed at ss with a shortest ``sp`` period of 163.41 ps. The short
-periods sat at the fine-to-coarse carries, in the edge just after the step:
-code 8 to 7 stepped 3.31 ps and 7 to 6 stepped -0.27 ps. The coarse select
-``ctherm1`` came from a 1-fin ``coarse0`` inverter and a 1-fin PMOS series
-pair, and at ss it settled 23 ps after ``xclk`` had fallen. Coarse unit 1,
-which weighs eight fine units, followed ``yclk`` for 20 ps after the quiet
-window closed, and its input filter carried the extra charge into the next
-edge. The coarse series pairs of ``ctherm1`` and ``ctherm3`` and the
-``coarse0`` inverter were taken to 2 fins. R4 now gives 164.37 to 168.61 ps
-at ss, set by the quadrant boundary at 32 to 31, with 0.3 ps to spare. The
-fine decode still settles about 12 ps late at ss, which leaves up to 1.4 ps
-of hysteresis at codes 47 and 111, spread over two edges.
+stopped at the transmitter's first edge. The step stayed at 1 ps and the run was
+cut into segments that ran side by side, each with its own settling bits
+and its own part of the dither triangle. Section 3.9 records what
+replaced this.
 
 3.7 Code search stopped short of the eye centre
 -----------------------------------------------
@@ -179,3 +162,598 @@ set to 20 mV, and the edge words keep 5 mV. On the same runs this leaves
 mistimed error bit still shows on bits far from the threshold. The cause,
 a probe that measures the threshold statically, is not fixed and stays on
 the pending list (``error_threshold_probe``).
+
+3.9 Solver settings of the lane
+-------------------------------
+Every attempt below ran on the tt lane deck of the landed commit (segment 0
+of the landed plan, landed blocks, codes of ``codes/tt.toml``) over its first
+6 ns or 12 ns, one ngspice thread each, in
+``build/work/lanecost/exp/<name>``. CPU seconds are ngspice's user and system
+time. Runs that were not side by side met different loads on the machine,
+so their CPU figures can differ by 10 % for the same work; iteration and
+point counts do not depend on the load and are given beside them.
+
+The 1 ps deck took 7,106 points and 24,941 Newton iterations over 6 ns
+(356 CPU s, ``s1p``) and 14,226 points and 50,439 iterations over 12 ns
+(618 CPU s, ``r1p``). About 80 % of the time is spent evaluating the 1,283
+BSIM-CMG instances (9 to 10 ms an iteration) and 13 % in the sparse
+solver.
+
+Maximum step of 2 ps (``s2p``). 4,039 points and 15,590 iterations over
+6 ns, 223 CPU s against 356 for ``s1p`` in the same batch. Clock crossings
+moved by at most 0.21 ps. Whether 2 ps is safe is taken up below.
+
+Maximum step of 3 ps with the PWL and PULSE sources (``s3p``). Stopped with
+'timestep too small' at 52.5 ps, 44 CPU s. The name chp in the message is
+not the cause: chp is the first node after the linear channel in ngspice's
+node order, and the 100 nF coupling capacitor ties it to padp, so it is the
+first node to show any Newton solve in the receiver that diverges. Without
+the channel (1 ohm in its place, ``s4p_noch``) the report moved to txp; with
+a 1 nF coupling capacitor (diagnostic only, ``s4p_1n``) it moved to 221 ps;
+a 10 mohm series resistor in the coupling (``ffd``) changed nothing. Once
+one Newton solve fails, every retry down to a step of 1e-24 s fails too. The
+likely cause is that a retry starts from the failed iterate: ngspice keeps
+it as the last solution, and the OSDI devices take their terminal voltages
+from it instead of predicting them from the accepted points. A single
+failed solve therefore ends the run, whatever the step.
+
+Gear integration. On the landed deck at 2 ps it changed nothing in cost
+(an earlier measurement on this machine, not rerun here). With the
+B-source tables at 2 ps it stopped at 4.56 ns after 8.5 iterations a point
+(``x4_gear``, 154 CPU s), and backward Euler (``maxord=1``) at 4.00 ns
+(``x5_be``, 192 CPU s). Trapezoidal integration stays.
+
+KLU solver (``s2p_klu``). Same points and iterations as ``s2p``; factor
+and solve time fell from 13 % of the run to 4 %. Kept for the lane decks
+only, because KLU can fail an operating point or a noise analysis.
+
+Breakpoints of the sources. After every corner of a PWL or PULSE source
+ngspice takes a first step of a tenth of the last one at first order,
+about three extra points a corner, and the four bench clocks alone place a
+corner every 21 ps. Logistic edges in B sources (20 ps from 10 % to 90 %)
+cut the points from 4,039 to 3,202 with smooth clocks (``s2p_c``) and to
+3,018 with a smooth transmitter as well (``s2p_ct``), but moved the data
+clock crossings by 0.22 ps on average and cost 4 % more time an iteration
+for the transmitter's 150 tanh terms. They were replaced by B sources that
+read the same PWL and trapezoid tables as the landed sources through
+pwl() of time (the clocks at the time modulo one cycle): the waveform at
+every time point is the landed one (within 1 uV in the unit test), and no
+breakpoint is set. On the channel alone the output stayed within 0.09 mV
+of the PWL source's. With the tables and KLU at 2 ps, 12 ns took 6,012
+points and 25,946 iterations (``r2p_bk``, ``x0_2p``, 293 and 297 CPU s),
+against 14,226 and 50,439 at 1 ps: 0.51 of the iterations. Kept.
+
+Steps between 2 and 3 ps with the tables. 3 ps (``s3p_ctk``) stopped at
+3.81 ns after 10 iterations a point; 2.5 ps (``r2p5_bk``) at 4.82 ns and
+2.2 ps (``x1_2p2``) at 4.81 ns, both after 8.5 to 10 iterations a point.
+``itl4=100`` changed nothing (``x6_2p2_itl``, the same 18,798 iterations).
+1.8 ps (``x3_1p8``) ran with 4.2 iterations a point, 7 % more iterations
+than 2 ps. A first suspect was the slicers' regeneration: trapezoidal
+integration of a latch with time constant tau gives a singular Newton
+matrix at a step of 2 tau (backward Euler at tau, second-order Gear at
+1.5 tau), which would fit trapezoidal integration running at 2 ps where
+Gear and backward Euler stop, and ff stopping at a smaller step than tt.
+Breakpoints at the slicer decisions did not help (below), so the cause is
+not known.
+
+The 2 ps step is not safe at tt. The first whole lane run with the tables
+at 2 ps (``build/work/lanecost/cost_landed/current``, landed blocks) stopped
+at 9.34 ns with 'timestep too small', on a deck that differs from the one
+that ran 12 ns (``x0_2p``) only by a 0.3 ps shift of the code launches,
+which moves the time grid. The same deck ran 16 ns at 1.75 ps
+(``y3_new_1p75``, 37,687 iterations, 390 CPU s). At 1.5 ps, 12 ns took
+31,797 iterations (``y2_1p5``, 399 CPU s), 0.63 of the 1 ps deck's. The
+lane now starts tt at 1.75 ps, ss at 2 ps and ff at 1.25 ps, and steps down
+2, 1.75, 1.5, 1.25 ps and the landed 1 ps when a segment stops.
+
+LTE control of the step. With the default ``chgtol`` (1e-14 C) the charge
+tolerance exceeds the whole charge of most nodes, so the step is always the
+maximum step. With ``chgtol=1e-17`` and a 3 ps maximum (``y1_3p_chg``) the
+step followed the truncation error and ran 12 ns, but with 13,701 points,
+3,662 rejected and 49,912 iterations, as many as the 1 ps deck (442 CPU s).
+Not taken.
+
+Breakpoints at the slicer clocks. A dummy PWL source with a corner 3 ps
+before every rising crossing of ckdp, ckdn, ckxp and ckxn (taken from a
+finished run) forces a small first step at each slicer decision. With it
+2.5 ps stopped at 4.31 ns (``z1_brk_2p5``, 90 CPU s) and 2.2 ps at
+5.31 ns (``z2_brk_2p2``, 100 CPU s), both at about 9 iterations a point as
+without it. The slicers' decisions alone do not set the limit; the
+Newton count rises everywhere in the run above 2 ps.
+
+Tolerances. ``reltol=2e-3`` saved 2.4 % of the iterations
+(``r2p_ctk_rt2``), ``vntol=1e-4`` 2.1 % (``r2p_bk_vn``) and with
+``abstol=1e-9`` 2.9 % (``r2p_bk_vnab``). Within the spread of the CPU
+figures and not worth the looser solution, so the project's tolerances
+stay.
+
+Other corners with the tables at 2 ps. ss ran 12 ns (``c_ss``, 23,961
+iterations, 326 CPU s). ff stopped at the transmitter's first corner,
+207 ps, with KLU or with the sparse solver (``c_ff``, ``ffa``); with the
+transmitter's breakpoints back it passed that point (``ffc``) but stopped
+at 3.38 ns (``fff``). The landed sources at 2 ps (with KLU) stopped at ff
+at 175 ps (``ffg``), and the tables at 1.8 ps at 3.82 ns (``ffe``), after 8
+to 10 iterations a point. The tables ran 6 ns at ff at 1.5 ps (``ffh``,
+16,172 iterations, 238 CPU s) and at 1 ps (``ffi``, 22,306 iterations,
+306 CPU s). Whole lane runs with the current bench on the landed blocks
+and ``codes/tt.toml`` (``build/work/lanecost/corner_ss`` and
+``corner_ff``, run side by side) finished without a rerun: ss at 2 ps in
+1,047 CPU s over 472 bits (2.22 s a bit, 0 errors, eye 382.7 mVppd, 20
+minutes) and ff at 1.25 ps in 1,756 CPU s over 472 bits (3.72 s a bit, 0
+errors, eye 434.4 mVppd, 32 minutes), with no edge or error word mismatch
+and a drift under 0.5 mV at both.
+
+Segments. One segment walks the whole dither triangle in 448 compared bits
+(504 sent, 46.4 ns), which also holds the drift check's two PRBS periods,
+so the check stays in the lane deck and no drift deck was made. Channel
+flight, settling bits and tail are paid once: 0.098 ns simulated a
+compared bit, against 0.108 for the landed plan's two segments of 318 sent
+bits and 0.110 for two segments of 296 sent bits without the drift periods.
+The single segment takes about two thirds of the wall time of a landed
+segment.
+
+Devices that hold static codes. ngspice evaluates every OSDI instance at
+every Newton iteration (there is no bypass), about 7.5 us an instance an
+iteration in ``r2p_bk``, and none of the devices behind the static codes
+(trim switches, boost and tap switches, the data interpolator's code
+latches and decoder) has all its terminals still: each sits on a node that
+the clocks or the data move. No deck was run without them, because the
+lane keeps every block as it is.
+
+Saved vectors. The landed deck kept every node of every point (454 MB of
+ngspice at 12 ns, about 1.1 GB for a landed segment); the lane deck now
+saves the 58 vectors it reads (217 MB at 12 ns, most of it the circuit).
+No measurable CPU change.
+
+Whole lane runs side by side. ``benches/lane_cost.py`` runs the landed
+lane bench (from a plain copy of the landed commit) and the current one at
+the same time on the same block netlists, both at tt with the landed blocks
+and ``codes/tt.toml``.
+
+In ``build/work/lanecost/cost_landed`` the current lane ran its single
+segment with the tables at 2 ps and stopped at 9.34 ns (258 CPU s lost);
+the landed lane took 3,318 CPU s over 572 bits (5.80 s a bit). The ladder
+did not step down because ngspice's non-zero exit was reported before the
+log was read; the bench now reads the reason from the log.
+
+In ``build/work/lanecost/cost_final`` the current lane ran at 1.75 ps
+without a rerun: 1,145 CPU s over 472 compared bits (2.43 s a bit, 0
+errors, eye 598.3 mVppd, drift 0.51 mV, 0 edge and error word mismatches,
+21 minutes). The landed lane took 3,074 CPU s over 572 bits (5.37 s a bit,
+28 minutes). The ratio is 0.45 against the aim of 0.4, which is not met.
+The landed lane ran its last 7 minutes alone, after the current lane had
+finished, so it met less load than during the overlap. A second pair
+(``build/work/lanecost/cost_final2``) gave 1,202 CPU s over 472 bits
+(2.55 s a bit, 22 minutes) against 3,277 CPU s over 572 bits (5.73 s a
+bit, 30 minutes), a ratio of 0.44. From the iteration counts, 2 ps would
+give about 0.41 and the looser tolerances a further 3 %, but 2 ps stopped
+in a whole run, so neither was taken.
+
+On the 254 bits both runs share (the first segment of each, up to the
+landed segment's last sent bit) the clock crossings of ckdp, ckdn, ckxp,
+ckxn, clk_word and clk_logic moved by at most 0.29 ps, the summer outputs at
+the sampling instants by at most 2.0 mV, the eye at the summer outputs was
+600.0 mVppd at 1 ps and 598.3 mVppd at 1.75 ps, and none of the 256 data,
+edge or error word bits read in that window differed.
+
+4. Clock path
+=============
+
+4.1 Interpolator carries at ss
+------------------------------
+R4 failed at ss with a shortest ``sp`` period of 163.41 ps. The short
+periods sat at the fine-to-coarse carries, in the edge just after the step:
+code 8 to 7 stepped 3.31 ps and 7 to 6 stepped -0.27 ps. The coarse select
+``ctherm1`` came from a 1-fin ``coarse0`` inverter and a 1-fin PMOS series
+pair, and at ss it settled 23 ps after ``xclk`` had fallen. Coarse unit 1,
+which weighs eight fine units, followed ``yclk`` for 20 ps after the quiet
+window closed, and its input filter carried the extra charge into the next
+edge. The coarse series pairs of ``ctherm1`` and ``ctherm3`` and the
+``coarse0`` inverter were taken to 2 fins. R4 now gives 164.37 to 168.61 ps
+at ss, set by the quadrant boundary at 32 to 31, with 0.3 ps to spare. The
+fine decode still settles about 12 ps late at ss, which leaves up to 1.4 ps
+of hysteresis at codes 47 and 111, spread over two edges.
+
+The figures of these entries come from the interpolator sweep
+(``benches/review.py r4``, which runs ``benches/pi_sweep.py``), from
+single-code and short-step runs of the same deck in ``build/work/clock``
+and from ``benches/clock/clock_bench.py``. All are schematic figures.
+
+4.2 Half-rate spacing set by the mix node's duty cycle
+------------------------------------------------------
+The landed interpolator made both outputs from one mix node: ``outp`` rose
+on a falling edge of the mix and ``outn`` on a rising one. The spacing of
+the two slicer clocks was therefore the mix node's high time, and the
+unit inverters' trip point, which moves with the corner and with the slope
+of the mixed edges, set it. Over the sweep at ss the held spacing ran from
+73.5 to 81.7 ps (8.2 ps with the code alone), so no single duty-cycle trim
+could hold 83.3 ± 2.5 ps. The interpolator now has a second mixer fed from
+the complementary input of each pair, and each output rises on a falling
+edge of its own mix node. With the code held, the spacing at ``sp`` and
+``sn`` is 82.8 to 83.8 ps at tt, ss and ff.
+
+4.3 Odd mixer switched on the even mixer's pulse
+------------------------------------------------
+With both mixers on the selects of the even retime pulse, R4 at ss gave
+``sp`` periods of 164.22 to 168.63 ps but ``sn`` periods of 162.43 to
+170.83 ps and a spacing of 79.8 to 86.5 ps. The even pulse falls where the
+even inputs are both high and the odd ones both low, 0 to 40 ps before the
+odd mixer's rising edge forms, so a unit that changed input still carried
+the old input's charge on its filter. The odd mixer now takes copies of the
+selects on a pulse of its own, in its own quiet window. The landed
+interpolator had the same fault on its falling edges, which drove ``sn``:
+its ``sn`` periods at ss ran from 162.53 to 170.66 ps, and R4 checked only
+``sp``. R4 now checks both.
+
+4.4 Odd quadrant bit held on a node the swap gate draws on
+----------------------------------------------------------
+The first odd select copies were dynamic nodes driving the pass gates
+directly. ``quad0_o`` also feeds the pass-transistor XOR that makes
+``swap_o``, and at the 31 to 32 boundary it rose, fell 24 ps later when the
+pulse closed, and rose again on the next pulse. R4 at ss gave ``sn``
+periods of 162.62 to 171.96 ps. The quadrant bits are now buffered by two
+inverters after their copy, as on the even side.
+
+4.5 Odd selects settling after their quiet window
+-------------------------------------------------
+With one polarity of each select copied and the other made by an inverter,
+the odd mixer's shortest period at ss was 164.08 ps at the 31 to 30 step,
+0.02 ps inside the limit, against 164.26 ps for ``sp``. Both polarities are
+now copied on the same pulse and the pulse driver is doubled for the 30 fins
+of gates it carries; the same step gives 164.62 ps.
+
+4.6 Dummy load on the odd input buffers
+---------------------------------------
+Before the odd mixer had its own pulse logic, a 0.35 fF capacitor stood for
+the retime gate on ``x_b_o`` and ``y_b_o``. It made the odd side 0.65 ps
+late at ss (84.0 ps spacing), and 0.1 fF brought it to 83.1 ps. The odd
+pulse gate now loads both sides alike.
+
+4.7 Power-down left both interpolator outputs low
+-------------------------------------------------
+With two mixers, ``pd`` held both mix nodes high and both outputs low. The
+cross-coupled deserialiser pair in clk_buf would then have fought with
+both inputs low. ``outn`` is now a NAND with ``pd_b`` that goes high in
+``pd``, as the landed outputs did, and ``outp`` carries the same gate tied
+to run so that both mix nodes see the same load (a gate on ``outn`` alone
+moved the spacing by 1.4 ps).
+
+4.8 Cost of the second mixer
+----------------------------
+phase_interp went from 260 to 414 devices and clk_buf from 16 to 24. The
+R4 sweep at ss (``benches/pi_sweep.py``, one thread) took 600 CPU s on the
+landed blocks, 818 CPU s with the second mixer on the even selects and
+1,173 CPU s in its final form (tt 616 and 1,227 CPU s, ff 631 and 1,193).
+Putting back the landed three-stage output in place of one gate changed
+R4's shortest period at ss by less than 0.01 ps and was not kept.
+
+5. Logic
+========
+The figures of this section come from ``tests/logic/logic_functions.sv``
+(rx_logic in Verilator on a behavioural lane, case ``frequency_offset``,
++300 ppm) and from the word-level loop of ``rajolo/loop.py``
+(``simulate``). Neither is the real-number model.
+
+5.1 Accumulator wind-up slips the loop at 300 ppm
+-------------------------------------------------
+With an acquisition gain shift of 5 and no limit on the phase step, the
+proportional path moved the accumulator up to 1.7 steps a word while
+``pi_d`` follows at one step a word. The accumulator ran ahead of ``pi_d``,
+and once it led by half a cycle ``pi_d`` turned the short way round. The
+loop slipped cycles through the whole acquisition, the integral wound to
+−0.89 steps a word against a drift of +0.31, and training ended in a check
+time-out. The integral and each word's phase step are now held within one
+step a word, as fast as ``pi_d`` can follow.
+
+5.2 Acquisition at shift 5 follows the dither
+---------------------------------------------
+With the limits of 5.1, shift 5 limit-cycled by about ±12 steps with a
+period of about 160 words in the word-level loop, at 0 ppm as well as
+300 ppm. At that gain the loop responds within one dither period (54 words)
+and tracks the dither itself, so the detector is no longer averaged into its
+linear characteristic. Shift 4 with 1024 words a shift slipped at 300 ppm,
+and 2048 words left the frequency short by enough for 3 to 4 steps of error
+after acquisition. The reset values are now shift 4 and 3072 words a shift
+(12,288 words of acquisition), which leave at most 1.4 steps of error after
+acquisition at ±300 ppm in the word-level loop, and the behavioural lane
+trains at +300 ppm with an integral of 0.311 steps a word against 0.307.
+
+5.3 Long adder chains in generic synthesis
+------------------------------------------
+The first netlist from Yosys (generic gates) had a longest path of 133
+gates, from the proportional product through the integral saturation and a
+three-input 39-bit sum into the accumulator. The integral and the limited
+step now have their own registers, the products are kept as magnitudes with
+the vote's sign beside them, so no negation sits in the path, and the
+popcounts of the LMS, the offset search and the eye scan are registered
+before they are accumulated. The longest path is now 79 gates (the integral
+sum and its limit). This is a gate count of generic synthesis, not a timing
+figure; the flow at the ASAP7 corners decides whether it closes.
+
+6. DFE summer and front-end gain
+================================
+Every figure below is from the schematic (ngspice 45, ASAP7 cards), from
+``benches/summer.py``, ``benches/dfe/dfe_char.py`` or short DC and pulse decks
+of the same blocks run in ``build/work/summer/``. None is from a lane run.
+
+6.1 Summer limits at the ones
+-----------------------------
+The landed summer (32-fin lvt pair, 3.4 kohm loads with a triode PMOS across
+each) had a gain of 3.3 at tt and fell to 70 % of it at 70 mV of input. With
+boosts 3/3 the ones reached 147 mV at the summer input at tt (main cursor
+129 mV plus 18 mV of other cursors over 22 UI), where the incremental gain
+was 28 % of the gain at zero. The pair was made 16 fins of rvt (linear to
+about 125 mV at tt, gain 1.9) and the CTLE load was lowered from 500 to
+420 ohm, which brings the ones to 102 to 106 mV with boosts 0/5. The
+incremental gain at the ones is now 73.6 % (tt), 75.2 % (ss) and 76.8 % (ff).
+
+6.2 Lower CTLE current does not lower the gain
+----------------------------------------------
+Raising the CTLE bias resistor from 10 to 15 kohm (tail current down by a
+third) cut the main cursor at the summer input by only 10 % at tt, boosts
+0/5, because the pair runs near weak inversion and its gain follows the load
+drop. The load resistor was changed instead. Halving it cut the main cursor by
+a factor of 3.8 (boosts 2/2), and 330 ohm by 2.2 (boosts 0/5). 420 ohm was kept, with the summer pair
+change above.
+
+6.3 Tap legs starve on the low output
+-------------------------------------
+The follower legs (rvt, gate on the code bit, source near 0.355 V) need about
+0.42 V at the tap node. With the main pair fully steered the low output sat
+at 0.29 to 0.36 V, the legs went into triode and h1 fell to 74 % of its
+balanced value at tt and 70 % at ff (code 6, half the output change between
+the two tap sides, 0.4 V of input). The legs were replaced by rvt mirror legs
+with 0.14 V of source degeneration and their code switches at the bottom, fed
+from one reference that follows (vtop - Vgs)/R. The tap node then stayed
+within 3 mV of the low output with the legs saturated.
+
+6.4 Load and main pair still move h1
+------------------------------------
+With the mirror legs in place h1 steered was still 77 to 88 % on the low side
+at tt. Two causes were found with a small-signal current injected into each
+output. The triode PMOS across each load conducts hardest near vtop, so the
+tap moved the high output only 89 to 93 % as far as at balance. The lvt pair
+device that held the low output was in triode when fully steered (its gate
+0.15 V above the common mode), which lowered the output impedance to about
+80 % of the load. The triode PMOS was removed (plain 1.9 kohm loads) and the
+pair became rvt (16 fins), which left the low side at 87 % (tt), 89 % (ss)
+and 80 % (ff) and the high side at 106 to 108 % at code 6. A 10-fin rvt pair
+did better (low side 91 to 94 %) but starved its tail at ss and left only
+160 mV of linear output range there. The half-difference that the DFE
+cancels is now within 3.1 % (tt), 2.1 % (ss) and 5.7 % (ff) of its balanced
+value over codes 6 to 31 at 0.3 V of input.
+
+A stacked pair (two 20-fin lvt devices in series per side) was tried first to
+raise the output impedance. It changed nothing (9.9 % at ff), because the
+device was in triode rather than short of output resistance.
+
+6.5 Summer tail near triode, output CM moves with the tap code
+--------------------------------------------------------------
+With the rvt pair at a 0.53 V input common mode the tail's drain sits at about
+0.13 V (tt), so the 12:1 mirror runs near triode and the summer draws 162 uA
+at tt (202 uA landed). The MSB common-mode hold, set for a saturated tail, now
+takes out too little: at the CTLE's output common mode the summer's output
+CM falls by 22 mV (ss) to 28 mV (ff) from code 0 to code 31 (landed 4 to
+6 mV). Doubling the hold conductance
+over-corrected (+13 mV) and made the code 7 to 8 step 3.6 mV against an
+average of 2.7 mV, so the hold was left as it was.
+
+6.6 Boosts 3/3 leave the DFE idle
+---------------------------------
+A scan of every boost pair at tt (landed blocks) showed h1 at the summer input
+within -2.5 to +0.4 mV for every pair from 2/3 up, so a trained tap has
+nothing to cancel, and the long channel tail then makes 17 to 31 % of the
+main cursor in ISI. One stage at boost 0 and the other at 4 to 6 gave the
+lowest ISI with a positive h1 (0/5 at tt: h1 19 %, ISI beyond h1 18 % of the
+main cursor). 0/5 was chosen.
+
+6.7 Measurement fault caught by its test
+----------------------------------------
+The first ``h1_deviation_pct`` compared a fraction with a percentage when it
+chose the worse of the two steered tables, so it always kept the first. The
+known-answer test with tables of -7 % and +4 % in both orders failed on it,
+and the comparison was fixed before the figures above were taken.
+
+6.8 CPU
+-------
+``benches/summer.py`` takes 64 to 80 CPU s a corner (pulse run 20 to 25 s,
+h1 sweep and DC curves the rest).
+
+7. Characterisation
+===================
+Every figure below is from the schematic, from ``rajolo/characterise.py`` and
+its decks in ``benches/char`` or from short runs of the same decks, at tt
+unless a line says otherwise. CPU figures were taken on this machine with
+other runs beside them, so they vary by about 20 % from run to run.
+
+7.1 Operating points in a loop
+------------------------------
+The summer's h1 against tap code was first taken as 130 operating points in a
+control loop: 28 CPU s, each point starting from nothing and stepping gmin
+through the slicers' feedback latches. The trim ladder took 13 s the same
+way. Both became DC sweeps, the tap and trim codes following a swept source
+through bit-decoding sources, so each point starts from the last: 8 s for the
+whole summer deck and 0.4 s for a ladder. The tap tables later went back to
+operating points (7.14).
+
+7.2 Trim ladder settling stopped
+--------------------------------
+The settling run stopped with 'timestep too small' at the slicer inputs
+before the code step: with nothing switching, trapezoidal integration rang on
+the long steps. The deck runs with Gear integration.
+
+7.3 First decision after an operating point
+-------------------------------------------
+A slicer's first decision after the operating point is not that of a running
+slicer: the aperture came out 4.15 ps against 3.33 ps on the second and third
+edges, and the threshold at trim code 63 10 % high (150.8 mV against 138.2 and
+138.5 mV). The operating point leaves the slicer fully reset, which the lane's
+83 ps reset phase does not. Aperture and threshold tries now decide on the
+second clock edge, the first priming the slicer.
+
+7.4 Threshold against time step
+-------------------------------
+A 3 ps maximum step moved the threshold at code 21 by 4 % (38.1 against
+36.5 mV). At 1 ps it agrees with 0.5 ps and 0.25 ps within 0.1 %, so the
+threshold decks stay at 1 ps.
+
+7.5 Trim gain set by the slicer beside it
+-----------------------------------------
+Driven through a resistor alone, the data slicer's threshold at code 21 was
+47.3 mV; with the error slicer clocked beside it on the same node, as in the
+lane, 58.0 mV, and behind the real summer 56.0 mV. The real summer cannot
+reach the thresholds of codes above about 100, which lie beyond its clip. The
+data table is measured behind a resistor equal to the summer's measured
+output resistance (1760 to 1960 ohm at tt) with the error slicer clocked
+beside it; the real summer gives 4 % lower thresholds at codes 21 and 63. The
+edge table, behind the CTLE stage's 500 ohm, is within 1 % of one measured
+behind a real CTLE stage with both summers on its output.
+
+7.6 Seeded brackets missed
+--------------------------
+Brackets set from the threshold-to-ladder ratio of the knot below, +-20 %,
+missed five of ten codes: the ratio was taken from the slicer pin, which sits
+7 % under the driver's level the bisection steps, and the ratio grows up to
+16 % from knot to knot. The ratio is now taken on the driver's level, the
+bracket is -8 % to +25 % about the prediction, and a missed code runs again
+over the whole range.
+
+7.7 One code a cycle in the interpolator sweep
+----------------------------------------------
+On the single-mixer interpolator the first odd edge after a code step came
+0.6 cycle after the retime and carried 0.2 to 0.4 ps of the previous code
+(even 0.06 to 0.1 ps); a cycle later both were within 0.02 ps. On the
+two-mixer interpolator a held code moves by at most 0.16 ps in its second
+cycle. The sweep keeps one code a cycle and fails when a held code moves by
+half a step.
+
+7.8 Carries and quadrant steps in the sweep
+-------------------------------------------
+On a later revision of the interpolator, held codes 32 and 96 moved their
+odd edges by 0.46 and 0.50 ps in their second cycle at tt, against 0.16 ps
+or less elsewhere. At ss the coarse carry at code 8 moved 0.55 ps (even) and
+the fine codes 47 and 111 0.32 to 0.34 ps (odd). Every coarse carry and
+quadrant step (the multiples of 8) is now held and taken in its second
+cycle, which adds 16 cycles; fine codes 20, 47, 84 and 111 are held to bound
+the first-cycle error of the others, printed as char_settle_even_ps and
+char_settle_odd_ps. The next ss run stopped on held code 16, which moved
+0.69 ps, more than the half step that the check allowed any hold. The check
+now applies to the fine codes, whose first cycle the table uses; the carries
+print their move as char_settle_carry_even_ps and char_settle_carry_odd_ps.
+
+7.9 Start-up edges taken for the first step
+-------------------------------------------
+With one settling cycle the odd line's start-up edges were still moving
+earlier by 1.06 ps when the first code step was launched, and the sweep took
+that move for the step: every odd code was read one cycle early, and the holds
+moved by 1.2 to 1.5 ps. The first step is now found as the first edge that
+moves later than the edge before it.
+
+7.10 Sweep cost
+---------------
+Over 24 codes at tt, against a 1 ps run with the lane's slicers (144 s):
+2 ps with the slicers 92 s, +0.16 ps; one slicer a line and one clock pin as
+its measured capacitance 74 s, +0.46 ps; both pins as capacitance 63 s,
++0.75 ps; at 3 ps 59 s, +0.89 ps, and 4 ps 53 s, +1.21 ps, spread over
++-0.17 and +-0.4 ps. reltol 2e-3 and trtol 14 changed neither time nor
+result. The spread across codes at 2 ps is +-0.04 ps, so the sweep runs at
+2 ps with both pins as capacitance and is referred to a 1 ps run of both
+paths with the lane's slicers. Whole characterisations then took 358, 333
+and 498 CPU s at tt, ss and ff; the sweep was 194, 184 and 277 s of that.
+
+7.11 Sweep codes from the odd mixer
+-----------------------------------
+Taking codes 64 to 127 from the odd line at codes 0 to 63 would halve the
+sweep. At tt the two differ by -0.6 to +0.6 ps, a spread of 1 ps, so the
+whole sweep stays.
+
+7.12 Paths run settles slowly
+-----------------------------
+From its operating point the interpolator's edges settle by a factor of about
+15 a cycle (11 ps, 0.8 ps, 0.06 ps late), and a four-cycle paths run failed
+its settling check by 0.057 ps. The paths run and the sweep start from the same
+operating point and clocks, so the paths run is now compared with the sweep
+edge for edge before the sweep's first step, three cycles in, and the
+edge-minus-data offset, which settles at once, is taken over its last two
+edges.
+
+7.13 Summer not steered at 0.4 V
+--------------------------------
+The summer of the working tree still has 5.6 % of its gain at 0.4 V
+differential input, so the first run stopped on a check that asked for 5 %.
+The input cannot go further in the lane, so the check became the figure
+char_summer_end_gain.
+
+7.14 Steered h1 read two ways
+-----------------------------
+The characterisation first took h1 with the main pair steered as the shift
+of the summer output from tap code 0, on the side that the tap pulls low,
+at 0.4 V of input. The summer bench (``benches/summer.py``) takes half the
+output change between the two tap gates, which is what the tap cancels
+between a bit after a zero and a bit after a one, at 0.3 V. On the same
+summer the first gave -1.2 to -3.1 mV at codes 8, 16 and 24 and 13 mV at
+code 31 (ratio 0.16), because the common-mode hold on tap3 and tap4 takes
+main-tail current that a fully steered pair passes to one output; the second
+gave 3.1 % at most over codes 6 to 31. The model's table follows the second
+definition. A DC sweep of every code with the main pair steered and either
+tap gate stopped at code 17 or 24 with 'timestep too small' in the slicers'
+held nodes, also with ``itl2=200``, so the characterisation runs the summer
+bench's own deck (``benches/dfe/summer_h1.cir``, one operating point a code,
+side and input), read by ``rajolo/taps.py``. It costs 68 CPU s at tt against
+about 8 s for the sweeps, and the whole characterisation took 567 CPU s at
+tt.
+
+8. Model
+========
+Every figure below is from the model (``build/model/Vmodel_top``) on the
+synthetic parameter set ``tests/cases/model/params_synthetic.txt``.
+
+8.1 Reset never reached rx_logic
+--------------------------------
+The first run stopped at the first clk_logic edge: rx_logic drove boost 0/0
+against the characterised 3/3. rst was high from time zero, so the logic's
+asynchronous reset saw no rising edge and its release synchroniser came up
+released. The harness now starts rst low and raises it once before the first
+clock edge, as the deserialiser does.
+
+8.2 Table index rounded instead of truncated
+--------------------------------------------
+The word latency came out one word long (``int'(x + 0.5)`` rounds in
+SystemVerilog, so 4.5 became 5), and the step-response lookup took the next
+sample for fractions above one half. Both use ``$floor`` or the plain
+rounded value now. The known-answer eye tests of ``tests/test_model_run.py``
+hold the lookup to 0.05 mV.
+
+8.3 Jitter transfer 0.3 dB under H at every tone
+------------------------------------------------
+With 0.1 UI tones the measured transfer sat 0.30 to 0.35 dB below
+H(j2*pi*F) from 4.73 kHz to 473 kHz, 0.31 dB even at 4.73 kHz where H is
+0.04 dB. The loop tracks the edges exactly (a +100 ppm offset gives a phase
+slope of 1.19998e6 UI/s against 1.2e6), but the trace reads the data clock's
+own sampling instant, and the synthetic interpolator's INL ripple (0.3 ps,
+period 32 codes) gives the data interpolator a local gain 3 % lower at its
+code than the edge interpolator at pi_d + separation. This is the model
+working as intended: the figure counts the data clock's own jitter, so a real
+interpolator's INL shows up the same way. No change.
+
+8.4 Model binary took 157 s to build
+------------------------------------
+A clean ``make model`` wrote 17.6 MB of C++ and took 157 s of wall time on
+two threads, almost all of it one function of 210,000 lines. Verilator had
+copied the timed word task, with every block function under it, into each
+call site of ``run_words`` in the main process. The words now run in one
+process of their own, which the main process starts and waits for by event:
+the C++ fell to 2.4 MB and the build to 35 s, with the same training (58,547
+words) and the same 0.6 s a training run.
+
+8.5 Jitter peaking 0.265 dB at tt
+---------------------------------
+On a tt characterisation of the working tree at boost 0/5, the model bench
+measured 0.265 dB of jitter transfer peaking (at 10.2 kHz) against the
+0.25 dB limit, and 0.236 dB at 4.73 kHz where H(j2*pi*F) is 0.043 dB. The
+loop itself follows H: the trained pi_d, read in nominal steps, gives -0.12 dB
+at most. The interpolator's steps run from 0.58 to 1.52 LSB, and at the
+trained pi_d = 19 the data clock moves 1.066 LSB a code against the 1.039 that
+the dithered edge clock averages at pi_x = 51, which adds 0.22 dB at every
+tone. The fix lies in the interpolator's linearity; the model reports both
+figures (model_jtran_peaking_db and model_jtran_code_peaking_db).
