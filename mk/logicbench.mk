@@ -1,0 +1,20 @@
+# ==============================================================================
+# logicbench.mk -- logic bench on the model and its stated parameter sets
+# ==============================================================================
+LOGICBENCH_DIR := build/logic
+
+.PHONY: logic-bench logic-bench-test logic-bench-cases
+
+# Reset test and training cases; needs no ngspice
+logic-bench: venv model
+	$(PY) benches/logic.py --folder $(LOGICBENCH_DIR)
+
+logic-bench-test: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_logic_bench.py
+
+# Parameter sets of the bench, characterised from the schematic one corner at
+# a time (about 400 CPU s each)
+logic-bench-cases: venv
+	$(PY) scripts/model_case.py --corner tt
+	$(PY) scripts/model_case.py --corner ss
+	$(PY) scripts/model_case.py --corner ff

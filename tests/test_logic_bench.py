@@ -1,0 +1,387 @@
+# ==============================================================================
+# test_logic_bench.py -- parsing and judging of the logic bench
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+from logic import BenchError, Result  # noqa: E402
+
+HEADER = "# " + " ".join(logic.TRACE_COLUMNS) + "\n"
+FATAL = ("[49175] %Fatal: model_top.sv:605: Assertion failed in model_top.train: model: training ended "
+         "with status 2 in state 9 after 24585 words, 1 expected\n"
+         "%Error: model/model_top.sv:605: Verilog $stop\nAborting...\n")
+
+
+# ------------------------------------------------------------------------------
+# Model output
+# ------------------------------------------------------------------------------
+def test_figures_are_read_and_verilator_lines_passed_over():
+    text = ("model_train_status = 1\nmodel_h1_residual_mv = -2.25\nmodel_x = 3e-12\n"
+            "- model/model_top.sv:916: Verilog $finish\n\n")
+    assert logic.parse_figures(text) == {"model_train_status": 1.0, "model_h1_residual_mv": -2.25,
+                                         "model_x": 3e-12}
+
+
+@pytest.mark.parametrize("text", [
+    "model_train_status = 1\nsomething odd\n",
+    "model_train_status = one\n",
+    "model_train_status = nan\n",
+    "model_a = 1\nmodel_a = 2\n",
+    "model_a = 1.0.0\n",
+])
+def test_garbled_output_fails(text):
+    with pytest.raises(BenchError):
+        logic.parse_figures(text)
+
+
+def test_fatal_report_is_split_from_the_figures():
+    text, message = logic.split_fatal("model_train_status = 2\n" + FATAL)
+    assert logic.parse_figures(text) == {"model_train_status": 2.0}
+    assert logic.TRAINING_END.search(message).groups() == ("2", "9", "24585", "1")
+    assert logic.split_fatal("model_a = 1\n")[1] is None
+
+
+def write_trace(path, rows, header=HEADER):
+    path.write_text(header + "".join(" ".join(str(v) for v in row) + "\n" for row in rows))
+    return path
+
+
+def row(word, state, pi_d=0, tap=0, e=(0, 0), d=(0, 0), x=(0, 0)):
+    return [word, word * 6.7e-10, state, 0, pi_d, (pi_d + 32) % 128, tap, d[0], d[1], e[0], e[1], x[0], x[1], 0, 0]
+
+
+def test_trace_is_read(tmp_path):
+    rows = logic.parse_trace(write_trace(tmp_path / "t.txt", [row(0, 0), row(1, 1, pi_d=8)]))
+    assert rows.shape == (2, 15)
+    assert rows[1, logic.COL["pi_d"]] == 8
+
+
+@pytest.mark.parametrize("header,rows", [
+    ("# word state\n", [row(0, 0)]),
+    (HEADER, []),
+    (HEADER, [row(0, 0)[:-1]]),
+    (HEADER, [row(0, 0)[:-1] + ["x"]]),
+])
+def test_garbled_or_empty_trace_fails(tmp_path, header, rows):
+    with pytest.raises(BenchError):
+        logic.parse_trace(write_trace(tmp_path / "t.txt", rows, header))
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.parse_trace(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------------------
+# Model runs through a stand-in binary
+# ------------------------------------------------------------------------------
+def stand_in(tmp_path, body):
+    path = tmp_path / "Vmodel_top"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(0o755)
+    return path
+
+
+def test_model_run_reads_figures(tmp_path):
+    model = logic.Model(stand_in(tmp_path, "echo 'model_train_status = 1'\necho '- done'\n"), tmp_path / "runs")
+    run = model.run("one", tmp_path / "p.txt", "train")
+    assert run["model_train_status"] == 1
+    assert run.stopped is None
+    with pytest.raises(BenchError):
+        run["model_train_tap"]
+
+
+@pytest.mark.parametrize("body", [
+    "echo 'model_train_status = 1'\necho 'Segmentation fault'\n",
+    "echo 'model_a = 1'\nexit 1\n",
+    "echo '%Error: model/model_top.sv:12: Verilog $stop'\nexit 1\n",
+    "echo 'model_a = 1'\necho 'oops' 1>&2\n",
+])
+def test_model_crash_or_garbled_output_fails(tmp_path, body):
+    model = logic.Model(stand_in(tmp_path, body), tmp_path / "runs")
+    with pytest.raises(BenchError):
+        model.run("one", tmp_path / "p.txt", "train")
+
+
+def test_training_that_ends_off_its_status_is_a_verdict(tmp_path):
+    script = "cat <<'EOF'\nmodel_train_status = 2\n" + FATAL + "EOF\nexit 1\n"
+    model = logic.Model(stand_in(tmp_path, script), tmp_path / "runs")
+    run = model.run("one", tmp_path / "p.txt", "train")
+    assert run["model_train_status"] == 2
+    assert "status 2" in run.stopped
+
+
+def test_missing_model_binary_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.Model(tmp_path / "Vmodel_top", tmp_path)
+
+
+def test_run_without_its_trace_fails(tmp_path):
+    model = logic.Model(stand_in(tmp_path, "echo 'model_a = 1'\n"), tmp_path / "runs")
+    with pytest.raises(BenchError):
+        model.run("one", tmp_path / "p.txt", "train", trace_every=1)
+
+
+# ------------------------------------------------------------------------------
+# Register schedule and logic constants
+# ------------------------------------------------------------------------------
+def test_schedule_spaces_reads_from_writes(tmp_path):
+    s = logic.Schedule({"CONTROL": 0, "STATUS": 32})
+    s.write("CONTROL", 0x1FFFF).read("STATUS", "status").write("CONTROL", 1)
+    assert s.writes == [(4, 0, 0xFFFF), (4 + logic.WRITE_WORDS + logic.READ_WORDS, 0, 1)]
+    assert s.reads == [(4 + logic.WRITE_WORDS, 32, "status")]
+    args = s.files(tmp_path)
+    assert (tmp_path / "writes.txt").read_text().splitlines()[0] == "4 0 65535"
+    assert len(args) == 2
+    with pytest.raises(BenchError):
+        s.at(5)
+
+
+def test_logic_constants_from_the_package():
+    found = logic.logic_constants()
+    assert found["addr"]["STATUS"] == 0x20
+    assert found["state"]["MISSION"] == 6
+    assert found["status"]["CAL_RANGE"] == 2
+    assert set(logic.MASKS) <= set(found["addr"])
+
+
+def test_package_without_a_status_fails(tmp_path):
+    text = logic.RX_PKG.read_text().replace("STATUS_WAKE_TIMEOUT", "STATUS_OTHER")
+    (tmp_path / "rx_pkg.sv").write_text(text)
+    with pytest.raises(BenchError):
+        logic.logic_constants(tmp_path / "rx_pkg.sv")
+
+
+def test_trim_word_is_sign_and_magnitude():
+    assert logic.trim_word(0) == 0x00
+    assert logic.trim_word(127) == 0x7F
+    assert logic.trim_word(-127) == 0xFF
+    assert logic.trim_word(-5) == 0x85
+
+
+# ------------------------------------------------------------------------------
+# Measures
+# ------------------------------------------------------------------------------
+def test_state_order_and_training_checks():
+    assert logic.state_order([0, 0, 1, 1, 2, 3, 3, 4, 5, 6]) == [0, 1, 2, 3, 4, 5, 6]
+
+    class Stub:
+        state = {"RESET": 0, "CALIBRATE": 1, "LOCK": 2, "ADAPT": 3, "CENTRE": 4, "CHECK": 5, "MISSION": 6}
+
+    good = [row(0, 0)] + [row(i, 1) for i in range(1, 10)] + [row(i, 2, e=(4, 5)) for i in range(10, 30)]
+    good += [row(i, 3, tap=i % 7, e=(i, i)) for i in range(30, 50)] + [row(i, s, tap=6, e=(9, 9))
+                                                                      for s in (4, 5, 6) for i in range(50, 60)]
+    checks = logic.training_checks(Stub, np.array(good, dtype=float))
+    assert checks["order_ok"] and checks["tap_zero_to_lock"] and checks["levels_held_in_lock"]
+    assert checks["tap_held_after_adapt"]
+
+    # equalisation ahead of timing lock, the S2 failing order
+    early = [row(0, 0)] + [row(i, 1) for i in range(1, 10)] + [row(i, 3, tap=3) for i in range(10, 30)]
+    early += [row(i, 2, tap=3) for i in range(30, 50)] + [row(i, 4, tap=3) for i in range(50, 60)]
+    checks = logic.training_checks(Stub, np.array(early, dtype=float))
+    assert not checks["order_ok"]
+    assert not checks["tap_zero_to_lock"]
+
+
+def test_excursion_in_both_directions():
+    assert logic.excursion([0, -1, -2, -3, -5, -4], -3) == 2
+    assert logic.excursion([0, 1, 2, 3, 5, 4], 3) == 2
+    assert logic.excursion([0, 1, 2, 3], 3) == 0
+    assert logic.excursion([0, -1, -2], -3) == 0
+
+
+def test_phase_share_drops_rare_codes():
+    codes = [27] * 60 + [28] * 35 + [29] * 5
+    assert logic.phase_share(codes) == [(27, pytest.approx(60 / 95)), (28, pytest.approx(35 / 95))]
+    assert logic.phase_share([127, 0, 0]) == [(0, pytest.approx(2 / 3)), (127, pytest.approx(1 / 3))]
+
+
+def test_median_window_plain_and_weighted():
+    assert logic.median_window([0.3, 0.1, 0.2, 0.4]) == (pytest.approx(0.2), pytest.approx(0.3))
+    assert logic.median_window([0.3, 0.1, 0.2]) == (pytest.approx(0.2), pytest.approx(0.2))
+    # a heavier phase pulls the window toward its own levels, in either order
+    assert logic.median_window([0.1, 0.2, 0.3, 0.4], [3, 1, 1, 1]) == (pytest.approx(0.1), pytest.approx(0.2))
+    assert logic.median_window([0.1, 0.2, 0.3, 0.4], [1, 1, 1, 3]) == (pytest.approx(0.3), pytest.approx(0.4))
+
+
+def test_optimal_codes_carry_the_slicer_offset():
+    codes = np.arange(-127, 128)
+    records = {"trim_code": codes, "trim_data_v": 2e-3 * codes}
+    assert list(logic.optimal_codes(records, 0.0, 0.0995, 0.1045)) == [50, 51, 52]
+    # a slicer that decides high needs less trim, one that decides low needs more
+    assert list(logic.optimal_codes(records, 0.010, 0.0995, 0.1045)) == [45, 46, 47]
+    assert list(logic.optimal_codes(records, -0.010, 0.0995, 0.1045)) == [55, 56, 57]
+    assert list(logic.optimal_codes(records, 0.0, 0.1011, 0.1012)) == [51]
+
+
+def test_tap_optimum_takes_the_worse_parity():
+    table = np.arange(32) * 2.5e-3
+    assert logic.tap_optimum(0.0201, 0.0201, table) == 8
+    # unequal parities, both orders
+    assert logic.tap_optimum(0.020, 0.030, table) == 10
+    assert logic.tap_optimum(0.030, 0.020, table) == 10
+    assert logic.tap_optimum(-0.010, -0.010, table) == 0
+
+
+def records_for(h0=0.10, h1=0.02, pre=0.0, gain=2.0, tap_mv=2.0, steered=1.0):
+    """Flat-topped cursors 80 ps wide on a 1 ps grid, a linear summer of gain 2
+    clipping at 0.8 V."""
+    pulse = np.zeros(800)
+    pulse[60:140] = pre
+    pulse[140:220] = h0
+    pulse[220:300] = h1
+    dc_in = np.linspace(-0.4, 0.4, 81)
+    taps = tap_mv * 1e-3 * np.arange(32)
+    return {"ui": np.array([80e-12]), "pulse_t0": np.array([1e-9]), "pulse_dt": np.array([1e-12]),
+            "pulse_out": pulse, "summer_dc_in": dc_in, "summer_dc_out": gain * dc_in,
+            "h1_balanced": taps, "h1_steered": steered * taps}
+
+
+def test_summer_levels_known_answer():
+    records = records_for()
+    levels, bits = logic.summer_levels(records, 1e-9 + 180e-12, tap=0)
+    symbols = 2 * bits - 1
+    assert np.allclose(levels, 0.10 * symbols + 0.02 * np.roll(symbols, 1), atol=1e-9)
+
+
+def test_summer_levels_tap_cancels_the_first_post_cursor():
+    records = records_for()
+    levels, bits = logic.summer_levels(records, 1e-9 + 180e-12, tap=10)
+    symbols = 2 * bits - 1
+    assert np.allclose(levels, 0.10 * symbols, atol=1e-9)
+    eye = logic.eye_of(levels, bits)
+    assert eye["eye"] == pytest.approx(0.2)
+    assert logic.median_window(levels[bits == 1]) == (pytest.approx(0.1), pytest.approx(0.1))
+
+
+def test_summer_levels_steered_tap_on_ones_after_a_zero():
+    # a one after a zero has the tap pull the output that the main pair holds
+    # low, so it gets the steered h1 in proportion to main/clip
+    records = records_for(steered=0.5)
+    levels, bits = logic.summer_levels(records, 1e-9 + 180e-12, tap=10)
+    symbols = 2 * bits - 1
+    before = np.roll(symbols, 1)
+    main = 0.10 * symbols + 0.02 * before
+    share = np.clip(-before * main / 0.8, 0, 1)
+    assert np.allclose(levels, main - before * 0.02 * (1 - 0.5 * share), atol=1e-9)
+    assert np.any(share > 0)
+
+
+def test_summer_levels_clip():
+    records = records_for(h1=0.06)
+    records["summer_dc_out"] = np.clip(records["summer_dc_out"], -0.15, 0.15)
+    levels, bits = logic.summer_levels(records, 1e-9 + 180e-12, tap=0)
+    assert levels.max() == pytest.approx(0.15)
+    assert levels.min() == pytest.approx(-0.15)
+    assert np.sort(levels[bits == 1])[0] == pytest.approx(0.04)
+
+
+def test_summer_levels_pre_cursor_comes_from_the_next_bit():
+    records = records_for(h1=0.0, pre=0.03)
+    levels, bits = logic.summer_levels(records, 1e-9 + 180e-12, tap=0)
+    symbols = 2 * bits - 1
+    assert np.allclose(levels, 0.10 * symbols + 0.03 * np.roll(symbols, -1), atol=1e-9)
+
+
+def test_eye_of_known_answer():
+    levels = np.array([0.30, 0.10, 0.20, 0.40, -0.2, -0.3])
+    bits = np.array([1, 1, 1, 1, 0, 0])
+    eye = logic.eye_of(levels, bits)
+    assert eye["eye"] == pytest.approx(0.30)
+    assert eye["ones"] == 4 and eye["ones_sum"] == pytest.approx(1.0)
+
+
+def test_trim_table_reading():
+    records = {"trim_code": np.array([-127, 0, 64, 127]), "trim_data_v": np.array([-0.5, 0.0, 0.16, 0.5]),
+               "trim_edge_v": np.array([-0.6, 0.0, 0.2, 0.6])}
+    assert logic.trim_level(records, 32) == pytest.approx(0.08)
+    assert logic.trim_level(records, 32, edge=True) == pytest.approx(0.10)
+    assert logic.trim_lsb(records, 64) == pytest.approx(0.34 / 63)
+
+
+def test_lag_free_set_changes_only_the_trim_lag(tmp_path):
+    source = tmp_path / "params_tt.txt"
+    source.write_text("# generated\nui 1 8.3333e-11\ntrim_tau 1 5e-09\nslicer_noise 1 0.001\n")
+    out = logic.lag_free(source, tmp_path / "v3").read_text().splitlines()
+    assert out == ["# generated", "ui 1 8.3333e-11", "trim_tau 1 1e-12", "slicer_noise 1 0.001"]
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+def test_planted_failing_case_is_counted():
+    results = [Result("a", "R3", True, {"tap": 9}), Result("b", "R3", False, {"tap": 2})]
+    text, code = logic.report(results, 0, 1.5)
+    lines = text.splitlines()
+    assert lines[0] == "failures = 1"
+    assert "FAIL" in lines[2] and "tap=2" in lines[2]
+    assert "reset_unknown_outputs = 0" in lines
+    assert lines[-1] == "logic_cpu_s = 1.50"
+    assert code == 1
+
+
+def test_clean_report_and_errors():
+    text, code = logic.report([Result("a", "R3", True)], 0, 1.0)
+    assert text.splitlines()[0] == "failures = 0" and code == 0
+    text, code = logic.report([Result("a", "R3", True), Result("b", "-", False, error=True)], 0, 1.0)
+    assert text.splitlines()[0] == "failures = 1" and code == 2
+    text, code = logic.report([Result("a", "R3", True)], None, 1.0)
+    assert code == 2 and "reset_unknown_outputs" not in text
+
+
+def test_case_lines_are_not_figures():
+    line = Result("s2_start_000", "S2,V5", True, {"status": 1, "order": "0>1>2"}).line()
+    assert logic.FIGURE.fullmatch(line) is None
+    assert line.split()[:3] == ["case", "s2_start_000", "pass"]
+
+
+def test_bench_without_parameter_sets_cannot_run(tmp_path, capsys):
+    code = logic.main(["--cases", str(tmp_path), "--folder", str(tmp_path / "run"),
+                       "--binary", str(stand_in(tmp_path, "exit 0\n"))])
+    out = capsys.readouterr()
+    assert code == 2
+    assert "failures" not in out.out and "logic_cpu_s" in out.out
+    assert "params_tt.txt" in out.err
+
+
+class StubBench:
+    """Stands in for the bench: hands back a prepared run."""
+
+    def __init__(self, run):
+        found = logic.logic_constants()
+        self.state, self.status, self.addr = found["state"], found["status"], found["addr"]
+        self.prepared = run
+
+    def schedule(self):
+        return logic.Schedule(self.addr)
+
+    def train(self, *args, **kwargs):
+        return self.prepared
+
+
+def prepared(status, states):
+    rows = np.array([row(i, s) for i, s in enumerate(states)], dtype=float)
+    return logic.Run({"model_train_status": status, "model_train_words": 2 * len(states)}, rows)
+
+
+def test_timeout_case_passes_on_its_own_status():
+    bench = StubBench(prepared(4, [0, 1, 1, 2, 2]))
+    result = logic.timeout_case(bench, "timeout_lock", 2, 4, logic.QUICK)
+    assert result.passed and result.figures["order"] == "0>1>2"
+
+
+def test_planted_wrong_status_fails_the_case_and_is_counted():
+    bench = StubBench(prepared(3, [0, 1, 1, 2, 2]))
+    wrong_status = logic.timeout_case(bench, "timeout_lock", 2, 4, logic.QUICK)
+    bench = StubBench(prepared(4, [0, 1, 1]))
+    wrong_state = logic.timeout_case(bench, "timeout_lock", 2, 4, logic.QUICK)
+    assert not wrong_status.passed and not wrong_state.passed
+    text, code = logic.report([wrong_status, wrong_state, Result("c", "-", True)], 0, 1.0)
+    assert text.splitlines()[0] == "failures = 2" and code == 1
