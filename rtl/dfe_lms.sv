@@ -79,7 +79,8 @@ module dfe_lms
   typedef enum logic [1:0] {
     PHASE_IDLE,
     PHASE_SETTLE,
-    PHASE_COUNT
+    PHASE_COUNT,
+    PHASE_MEAN
   } phase_t;
 
   phase_t      phase;
@@ -160,6 +161,49 @@ module dfe_lms
                   && next_tap <= limit && next_tap >= -limit;
 
   // ----------------------------------------------------------------------------
+  // Mean codes of a settled block
+  // ----------------------------------------------------------------------------
+  // Each code is summed over the windows of a block as counted, the levels in
+  // offset binary so that the sums stay unsigned. A sum starts from half the
+  // window count, so the restoring division that ends a quiet block rounds
+  // the mean to the nearest code, halves up.
+  localparam int MEAN_W = 16;
+
+  logic [2:0][MEAN_W-1:0] code_sum;
+  logic [2:0][MEAN_W-1:0] held;
+  logic [2:0][7:0]        remainder;
+  logic [7:0]             windows;
+  logic [MEAN_W-1:0]      half;
+  logic                   block_quiet;
+  logic                   mean_ready;
+  logic [4:0]             mean_tap;
+  logic [7:0]             mean_e0;
+  logic [7:0]             mean_e1;
+  logic                   mean_moved;
+
+  assign held[0]     = MEAN_W'(tap);
+  assign held[1]     = MEAN_W'({~dlev0[7], dlev0[6:0]});
+  assign held[2]     = MEAN_W'({~dlev1[7], dlev1[6:0]});
+  assign windows     = block == 8'd0 ? 8'd1 : block;
+  assign half        = MEAN_W'(windows[7:1]);
+  assign block_quiet = last_word && block_end && quiet;
+  assign mean_ready  = phase == PHASE_MEAN && timer == 16'(MEAN_W);
+  assign mean_tap    = code_sum[0][4:0];
+  assign mean_e0     = {~code_sum[1][7], code_sum[1][6:0]};
+  assign mean_e1     = {~code_sum[2][7], code_sum[2][6:0]};
+  assign mean_moved  = mean_tap != tap || mean_e0 != dlev0 || mean_e1 != dlev1;
+
+  function automatic logic [8+MEAN_W-1:0] divide_step(input logic [7:0] rest,
+                                                      input logic [MEAN_W-1:0] quotient,
+                                                      input logic [7:0] divisor);
+    logic [8:0] shifted;
+    logic       fits;
+    shifted = {rest, quotient[MEAN_W-1]};
+    fits    = shifted >= {1'b0, divisor};
+    return {fits ? 8'(shifted - {1'b0, divisor}) : shifted[7:0], quotient[MEAN_W-2:0], fits};
+  endfunction
+
+  // ----------------------------------------------------------------------------
   // Codes
   // ----------------------------------------------------------------------------
   logic changed;
@@ -177,6 +221,8 @@ module dfe_lms
       net_e0      <= '0;
       net_e1      <= '0;
       net_tap     <= '0;
+      code_sum    <= '0;
+      remainder   <= '0;
       tap         <= '0;
       dlev0       <= '0;
       dlev1       <= '0;
@@ -203,6 +249,8 @@ module dfe_lms
         net_e0      <= '0;
         net_e1      <= '0;
         net_tap     <= '0;
+        code_sum    <= {3{half}};
+        remainder   <= '0;
       end else begin
         case (phase)
           PHASE_IDLE: begin
@@ -219,34 +267,60 @@ module dfe_lms
             end
           end
 
-          default: begin
+          PHASE_COUNT: begin
             timer   <= timer + 16'd1;
             sum_e0  <= total_e0;
             sum_e1  <= total_e1;
             sum_tap <= total_tap;
             if (last_word) begin
-              timer   <= '0;
-              sum_e0  <= '0;
-              sum_e1  <= '0;
-              sum_tap <= '0;
-              dlev0   <= 8'(dlev0 + 8'(move_e0));
-              dlev1   <= 8'(dlev1 + 8'(move_e1));
-              tap     <= 5'(tap + 5'(move_tap));
+              timer     <= '0;
+              sum_e0    <= '0;
+              sum_e1    <= '0;
+              sum_tap   <= '0;
               range_end <= range_end | blocked;
-              if (changed && dwell != 16'd0) phase <= PHASE_SETTLE;
+
+              // A quiet block takes its mean codes in place of the last step
+              for (int c = 0; c < 3; c++)
+                code_sum[c] <= block_end && !block_quiet ? half : code_sum[c] + held[c];
+              if (block_quiet) begin
+                phase <= PHASE_MEAN;
+              end else begin
+                dlev0 <= 8'(dlev0 + 8'(move_e0));
+                dlev1 <= 8'(dlev1 + 8'(move_e1));
+                tap   <= 5'(tap + 5'(move_tap));
+                if (changed && dwell != 16'd0) phase <= PHASE_SETTLE;
+              end
 
               if (block_end) begin
                 block_count <= '0;
                 net_e0      <= '0;
                 net_e1      <= '0;
                 net_tap     <= '0;
-                if (quiet) settled <= 1'b1;
               end else begin
                 block_count <= block_count + 8'd1;
                 net_e0      <= next_e0;
                 net_e1      <= next_e1;
                 net_tap     <= next_tap;
               end
+            end
+          end
+
+          // One quotient bit a word, then the mean codes are loaded
+          default: begin
+            timer <= timer + 16'd1;
+            if (mean_ready) begin
+              timer     <= '0;
+              tap       <= mean_tap;
+              dlev0     <= mean_e0;
+              dlev1     <= mean_e1;
+              settled   <= 1'b1;
+              code_sum  <= {3{half}};
+              remainder <= '0;
+              if (mean_moved && dwell != 16'd0) phase <= PHASE_SETTLE;
+              else                              phase <= PHASE_COUNT;
+            end else begin
+              for (int c = 0; c < 3; c++)
+                {remainder[c], code_sum[c]} <= divide_step(remainder[c], code_sum[c], windows);
             end
           end
         endcase
@@ -268,21 +342,34 @@ module dfe_lms
     if (reset) checking <= 1'b0;
     else       checking <= 1'b1;
 
+  logic took_mean;
+  assign took_mean = run && !clear && !load && mean_ready;
+
   tap_one_step: assert property (@(posedge clk) disable iff (!checking)
-    $past(force_tap) || $past(clear) || 5'(tap - $past(tap) + 5'd1) <= 5'd2)
+    $past(force_tap) || $past(clear) || $past(took_mean) || 5'(tap - $past(tap) + 5'd1) <= 5'd2)
     else $error("tap moved more than one code");
 
   dlev_one_step: assert property (@(posedge clk) disable iff (!checking)
-    $past(force_e0) || $past(force_e1) || $past(load)
+    $past(force_e0) || $past(force_e1) || $past(load) || $past(took_mean)
     || (8'(dlev0 - $past(dlev0) + 8'd1) <= 8'd2 && 8'(dlev1 - $past(dlev1) + 8'd1) <= 8'd2))
     else $error("dlev moved more than one code");
+
+  mean_in_range: assert property (@(posedge clk) disable iff (!checking)
+    !took_mean || (code_sum[0] <= MEAN_W'(31) && code_sum[1] >= MEAN_W'(1) && code_sum[1] <= MEAN_W'(255)
+                   && code_sum[2] >= MEAN_W'(1) && code_sum[2] <= MEAN_W'(255)))
+    else $error("mean code of a settled block out of range");
+
+  settled_on_mean: assert property (@(posedge clk) disable iff (!checking)
+    !$rose(settled) || $past(took_mean))
+    else $error("settled without the mean codes");
 
   dlev_in_range: assert property (@(posedge clk) disable iff (!checking)
     dlev0 != 8'h80 && dlev1 != 8'h80)
     else $error("dlev left -127..127");
 
   dwell_after_change: assert property (@(posedge clk) disable iff (!checking)
-    !$past(run && !clear && !load && last_word && changed && dwell != 16'd0)
+    !$past(run && !clear && !load && dwell != 16'd0
+           && ((last_word && !block_quiet && changed) || (mean_ready && mean_moved)))
     || phase == PHASE_SETTLE || !run)
     else $error("a code changed without a dwell");
 `endif

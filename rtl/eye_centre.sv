@@ -16,6 +16,8 @@ module eye_centre
   input  logic [3:0]  level,
   input  logic [7:0]  dlev0,
   input  logic [7:0]  dlev1,
+  input  logic [7:0]  zero0,
+  input  logic [7:0]  zero1,
   input  logic [6:0]  separation,
   output logic        scan,
   output logic [7:0]  scan_e0,
@@ -29,18 +31,24 @@ module eye_centre
 );
 
   // ----------------------------------------------------------------------------
-  // Scan level, a fraction of each error slicer's trained code
+  // Scan level, a fraction of each error level above the slicer's own zero
   // ----------------------------------------------------------------------------
-  function automatic logic [7:0] scaled(input logic [7:0] code, input logic [3:0] sixteenths);
-    logic [6:0] magnitude;
-    logic [6:0] part;
-    magnitude = code[7] ? 7'(-code) : code[6:0];
-    part      = 7'((11'(magnitude) * 11'(sixteenths)) >> 4);
-    return code[7] ? 8'(-$signed({1'b0, part})) : {1'b0, part};
+  // The level is taken from the calibrated code rather than from code 0,
+  // because the trained code also carries the slicer's offset. The part is
+  // rounded toward the calibrated code.
+  function automatic logic [7:0] scaled(input logic [7:0] code, input logic [7:0] zero,
+                                        input logic [3:0] sixteenths);
+    logic signed [8:0] above;
+    logic [7:0]        magnitude;
+    logic [7:0]        part;
+    above     = 9'($signed(code)) - 9'($signed(zero));
+    magnitude = above[8] ? 8'(-above) : above[7:0];
+    part      = 8'((12'(magnitude) * 12'(sixteenths)) >> 4);
+    return above[8] ? zero - part : zero + part;
   endfunction
 
-  assign scan_e0 = scaled(dlev0, level);
-  assign scan_e1 = scaled(dlev1, level);
+  assign scan_e0 = scaled(dlev0, zero0, level);
+  assign scan_e1 = scaled(dlev1, zero1, level);
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -231,6 +239,15 @@ module eye_centre
   centre_inside_scan: assert property (@(posedge clk) disable iff (!checking)
     step != STEP_RELEASE || centre <= last_position)
     else $error("eye centre outside the scan");
+
+  function automatic logic between(input logic [7:0] value, input logic [7:0] zero, input logic [7:0] code);
+    return ($signed(value) >= $signed(zero) && $signed(value) <= $signed(code))
+        || ($signed(value) <= $signed(zero) && $signed(value) >= $signed(code));
+  endfunction
+
+  scan_inside_level: assert property (@(posedge clk) disable iff (!checking)
+    between(scan_e0, zero0, dlev0) && between(scan_e1, zero1, dlev1))
+    else $error("scan level outside its calibrated code and dlev");
 `endif
 
 endmodule

@@ -134,6 +134,8 @@ module rx_logic
   logic [4:0]                    lms_tap;
   logic [7:0]                    dlev0;
   logic [7:0]                    dlev1;
+  logic [7:0]                    zero_e0;
+  logic [7:0]                    zero_e1;
   logic                          lms_settled;
   logic [1:0]                    lms_range;
   logic                          scan;
@@ -364,6 +366,17 @@ module rx_logic
   // ----------------------------------------------------------------------------
   // Eye centring
   // ----------------------------------------------------------------------------
+  // The calibrated codes of the error slicers are latched as training enters
+  // lock, because a trim forced later also overwrites the search's codes.
+  always_ff @(posedge clk_logic or posedge reset)
+    if (reset) begin
+      zero_e0 <= '0;
+      zero_e1 <= '0;
+    end else if (lms_load) begin
+      zero_e0 <= cal_codes[2];
+      zero_e1 <= cal_codes[3];
+    end
+
   eye_centre centring (
     .clk        (clk_logic),
     .reset      (reset),
@@ -377,6 +390,8 @@ module rx_logic
     .level      (scan_level),
     .dlev0      (dlev0),
     .dlev1      (dlev1),
+    .zero0      (zero_e0),
+    .zero1      (zero_e1),
     .separation (separation),
     .scan       (scan),
     .scan_e0    (scan_e0),

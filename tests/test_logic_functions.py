@@ -152,3 +152,103 @@ def test_offset_search_follows_its_rule(binary):
     assert final[0][0] == 16
     assert final[1][0] == -10
     assert abs(final[3][0] * 2.5 + 61.1) <= 1.25
+
+
+# ------------------------------------------------------------------------------
+# LMS settle rule and eye-scan level against their written rules
+# ------------------------------------------------------------------------------
+def lms_moves(codes, signs):
+    """One window's step of the tap and both levels, with the tap's stops and
+    the levels' range ends."""
+    tap, e0, e1 = codes
+    move_tap = 1 if signs[0] > 0 and tap < 31 else (-1 if signs[0] < 0 and tap > 0 else 0)
+    moves = [move_tap]
+    for level, sign in zip((e0, e1), signs[1:]):
+        moves.append(1 if sign > 0 and level < 127 else (-1 if sign < 0 and level > -127 else 0))
+    return moves
+
+
+def block_mean(block, windows):
+    """Mean codes of a block, rounded to the nearest code, halves up."""
+    tap = (sum(c[0] for c in block) + windows // 2) // windows
+    levels = [(sum(c[i] + 127 for c in block) + windows // 2) // windows - 127 for i in (1, 2)]
+    return (tap, *levels)
+
+
+def replay_lms(output):
+    """Codes of every traced window and every settled block against the rule."""
+    counts = dict(windows=0, quiet=0, busy=0, moved_by_mean=0, blocks=set())
+    expected = pending = None
+    block, net = [], [0, 0, 0]
+    for kind, text in re.findall(r"^(start|window|mean) (.*)$", output, re.MULTILINE):
+        values = [int(v) for v in text.split()]
+        if kind == "start":
+            assert pending is None
+            windows, tolerance = values
+            counts["blocks"].add(windows)
+            expected, block, net = None, [], [0, 0, 0]
+        elif kind == "window":
+            assert pending is None, "a settled block did not load its mean"
+            codes, signs = tuple(values[1:4]), values[4:7]
+            if expected is not None:
+                assert codes == expected, (values[0], codes, expected)
+            counts["windows"] += 1
+            moves = lms_moves(codes, signs)
+            stepped = tuple(c + m for c, m in zip(codes, moves))
+            block.append(codes)
+            net = [n + m for n, m in zip(net, moves)]
+            expected = stepped
+            if len(block) == windows:
+                if all(abs(n) <= tolerance for n in net):
+                    expected = pending = block_mean(block, windows)
+                    counts["quiet"] += 1
+                    counts["moved_by_mean"] += pending != stepped
+                else:
+                    counts["busy"] += 1
+                block, net = [], [0, 0, 0]
+        else:
+            assert pending is not None, "mean codes loaded outside a settled block"
+            assert tuple(values[:3]) == pending and values[3] == 1, (values, pending)
+            pending = None
+    return counts
+
+
+def test_block_mean_rounds_halves_up():
+    assert block_mean([(6, 42, -3), (7, 43, -4)], 2) == (7, 43, -3)
+    assert block_mean([(6, 42, -3)] * 2 + [(7, 43, -4)], 3) == (6, 42, -3)
+    assert block_mean([(6, 42, -3)] + [(7, 43, -4)] * 2, 3) == (7, 43, -4)
+
+
+def test_lms_settles_on_the_block_mean(binary):
+    counts = replay_lms(run_case(binary, "lms_trace"))
+    assert counts["blocks"] == {13, 16}
+    assert counts["windows"] > 300
+    assert counts["quiet"] >= 10
+    assert counts["busy"] >= 1
+    assert counts["moved_by_mean"] >= 1
+
+
+def scan_code(level, zero, code):
+    """Scan level of one error slicer, rounded toward its calibrated code."""
+    part = abs(code - zero) * level // 16
+    return zero + part if code >= zero else zero - part
+
+
+def test_scan_code_known_answers():
+    assert scan_code(8, -48, -16) == -32
+    assert scan_code(8, 24, 57) == 40
+    assert scan_code(8, 24, -9) == 8
+    assert scan_code(0, 24, 57) == 24
+    assert scan_code(15, -3, 13) == 12
+
+
+def test_scan_level_is_taken_above_the_calibrated_code(binary):
+    output = run_case(binary, "error_offset")
+    assert "mission_errors = 0" in output
+    scans = re.findall(r"^scan (.*)$", output, re.MULTILINE)
+    assert len(scans) == 1
+    level, cal0, zero0, dlev0, scan0, cal1, zero1, dlev1, scan1 = (int(v) for v in scans[0].split())
+    assert (zero0, zero1) == (cal0, cal1)
+    assert zero1 < -40 and dlev1 > zero1
+    assert scan0 == scan_code(level, zero0, dlev0)
+    assert scan1 == scan_code(level, zero1, dlev1)

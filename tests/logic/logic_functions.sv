@@ -154,7 +154,8 @@ module logic_functions;
   logic [15:0] next_data;
   logic [15:0] next_edges;
   logic [15:0] next_errors;
-  real         adapt_opening = 1.0;
+  real         adapt_opening   = 1.0;
+  real         mission_opening = 1.0;
 
   task automatic lane_word();
     logic [6:0]  use_pi_d;
@@ -189,7 +190,8 @@ module logic_functions;
     opening      = 1.0 - (sample_error < 0.0 ? -sample_error : sample_error) / eye_half;
     if (opening < 0.0) opening = 0.0;
     residual     = h1_mv - tap_mv * real'(use_tap);
-    if (state == STATE_ADAPT) adapt_opening += (opening - adapt_opening) / 256.0;
+    if (state == STATE_ADAPT)   adapt_opening   += (opening - adapt_opening) / 256.0;
+    if (state == STATE_MISSION) mission_opening += (opening - mission_opening) / 256.0;
 
     for (int k = 0; k < 16; k++) begin
       data_slicer  = k % 2;
@@ -271,6 +273,46 @@ module logic_functions;
           $display("search %0d %0d %0d %0d %0d", word_count, s, dut.calibration.ones_total[s],
                    $signed(dut.calibration.codes[s]), dut.calibration.finished[s]);
       end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // LMS windows and eye-scan levels, printed for the replay of their rules
+  // ----------------------------------------------------------------------------
+  bit trace_lms  = 1'b0;
+  bit trace_scan = 1'b0;
+  bit averaged   = 1'b0;
+  bit scanning   = 1'b0;
+
+  function automatic int sign_of(input logic signed [23:0] total);
+    return total > 0 ? 1 : (total < 0 ? -1 : 0);
+  endfunction
+
+  always @(negedge clk_logic) begin
+    if (trace_lms) begin
+      if (averaged)
+        $display("mean %0d %0d %0d %0d", dut.adaptation.tap, $signed(dut.adaptation.dlev0),
+                 $signed(dut.adaptation.dlev1), dut.adaptation.settled);
+      averaged = dut.adaptation.run && dut.adaptation.mean_ready
+              && !dut.adaptation.clear && !dut.adaptation.load;
+      if (dut.adaptation.run && dut.adaptation.phase == dut.adaptation.PHASE_IDLE
+          && !dut.adaptation.clear && !dut.adaptation.load)
+        $display("start %0d %0d", dut.adaptation.windows, dut.adaptation.tolerance);
+      if (dut.adaptation.run && dut.adaptation.last_word && !dut.adaptation.clear && !dut.adaptation.load)
+        $display("window %0d %0d %0d %0d %0d %0d %0d", word_count, dut.adaptation.tap,
+                 $signed(dut.adaptation.dlev0), $signed(dut.adaptation.dlev1),
+                 sign_of(dut.adaptation.total_tap), sign_of(dut.adaptation.total_e0),
+                 sign_of(dut.adaptation.total_e1));
+    end
+
+    if (trace_scan) begin
+      if (dut.centring.scan && !scanning)
+        $display("scan %0d %0d %0d %0d %0d %0d %0d %0d %0d", dut.centring.level,
+                 $signed(dut.calibration.codes[2]), $signed(dut.centring.zero0),
+                 $signed(dut.centring.dlev0), $signed(dut.centring.scan_e0),
+                 $signed(dut.calibration.codes[3]), $signed(dut.centring.zero1),
+                 $signed(dut.centring.dlev1), $signed(dut.centring.scan_e1));
+      scanning = dut.centring.scan;
     end
   end
 
@@ -395,11 +437,13 @@ module logic_functions;
     wait_for_end(40000);
     check_trained();
 
-    // Adaptation left on in mission moves the levels to the centred eye
+    // Adaptation left on in mission moves the levels to the centred eye, whose
+    // opening is short of 1 by the separation's distance from the ideal centre
     write_register(ADDR_CONTROL, 16'h0011);
     repeat (8000) @(posedge clk_logic);
-    expect_near("mission_dlev_e0_mv", trim_level(trim_e0), h0_mv + offset_mv[2], 3.0 * lsb_mv);
-    expect_near("mission_dlev_e1_mv", trim_level(trim_e1), h0_mv + offset_mv[3], 3.0 * lsb_mv);
+    $display("mission_opening = %0.3f", mission_opening);
+    expect_near("mission_dlev_e0_mv", trim_level(trim_e0), mission_opening * h0_mv + offset_mv[2], 3.0 * lsb_mv);
+    expect_near("mission_dlev_e1_mv", trim_level(trim_e1), mission_opening * h0_mv + offset_mv[3], 3.0 * lsb_mv);
     expect_near("mission_tap", real'(tap), h1_mv / tap_mv, 2.0);
     expect_equal("mission_state", state, STATE_MISSION);
   endtask
@@ -558,6 +602,39 @@ module logic_functions;
     expect_equal("status", status, STATUS_CAL_RANGE);
   endtask
 
+  // Training and mission adaptation with the LMS windows traced, a block of
+  // 13 windows first (no halves in the mean), then of 16
+  task automatic case_lms_trace();
+    trace_lms = 1'b1;
+    write_register(ADDR_CONTROL, 16'h0000);
+    quick_settings();
+    write_register(ADDR_LMS_SETTLE, 16'h020D);
+    write_register(ADDR_CONTROL, 16'h0001);
+    wait_for_end(40000);
+    expect_equal("state", state, STATE_MISSION);
+    write_register(ADDR_CONTROL, 16'h0011);
+    repeat (10000) @(posedge clk_logic);
+    write_register(ADDR_CONTROL, 16'h0001);
+    write_register(ADDR_LMS_SETTLE, 16'h0210);
+    write_register(ADDR_CONTROL, 16'h0011);
+    repeat (10000) @(posedge clk_logic);
+    trace_lms = 1'b0;
+    expect_equal("mission_state", state, STATE_MISSION);
+  endtask
+
+  // A small eye with a large error-slicer offset, so the scan level must be
+  // taken above the slicer's calibrated code
+  task automatic case_error_offset();
+    h0_mv        = 100.0;
+    offset_mv[2] = 60.0;
+    offset_mv[3] = -120.0;
+    trace_scan   = 1'b1;
+    start_training();
+    wait_for_end(40000);
+    trace_scan = 1'b0;
+    check_trained();
+  endtask
+
   // Dither seen on the edge code with pi_d forced and training stopped
   task automatic case_dither();
     logic [15:0] value;
@@ -659,6 +736,8 @@ module logic_functions;
       "idle_wake":        case_idle_wake();
       "dither":           case_dither();
       "offset_trace":     case_offset_trace();
+      "lms_trace":        case_lms_trace();
+      "error_offset":     case_error_offset();
       "prbs_errors":      case_prbs_errors();
       "prbs31":           case_prbs31();
       "check_timeout":    case_check_timeout();
