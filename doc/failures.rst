@@ -429,7 +429,8 @@ R4's shortest period at ss by less than 0.01 ps and was not kept.
 
 5. Logic
 ========
-The figures of this section come from ``tests/logic/logic_functions.sv``
+
+The figures of 5.1 to 5.3 come from ``tests/logic/logic_functions.sv``
 (rx_logic in Verilator on a behavioural lane, case ``frequency_offset``,
 +300 ppm) and from the word-level loop of ``rajolo/loop.py``
 (``simulate``). Neither is the real-number model.
@@ -469,6 +470,98 @@ popcounts of the LMS, the offset search and the eye scan are registered
 before they are accumulated. The longest path is now 79 gates (the integral
 sum and its limit). This is a gate count of generic synthesis, not a timing
 figure; the flow at the ASAP7 corners decides whether it closes.
+
+The entries 5.4 to 5.8 come from ``benches/logic.py`` (rx_logic in the
+real-number model ``build/model/Vmodel_top`` on the stated parameter sets
+``tests/cases/model/params_tt.txt``, ``params_ss.txt`` and ``params_ff.txt``,
+characterised from the schematic) and from ``tests/logic/logic_functions.sv``
+(rx_logic in Verilator on a behavioural lane). No transistor lane was run
+for them. After 5.6 and 5.7 the whole logic bench ends with failures = 0
+and reset_unknown_outputs = 0 in 23.2 CPU s.
+
+5.4 Rebuilt summer levels 0.6 mV off the model
+----------------------------------------------
+The model prints no median of the ones, so the bench rebuilds the summer
+output at the sampling phase from the parameter set. A first rebuild summed
+pulses directly and missed the model's eye by up to 0.58 mV, because the
+model sums linearly interpolated steps. The rebuild now sums steps the same
+way and meets the model's eye and ones mean within 0.001 mV; the bench
+refuses a rebuild that misses by more than 0.05 mV.
+
+5.5 One-word dwell hidden by the search's step-back rule
+--------------------------------------------------------
+With DWELL 1 and CAL_WINDOW 4 at tt the search overshot by 1 code with the
+trim's lag and by 1 code without it, so the lag did not show. The offset
+search stops when its wanted step reverses and steps back to the better of
+the last two windows, which absorbs a lag of less than a round, and the
+round (about 6 words) is longer than the lag (4.35 ns, 3.3 words). With
+CAL_WINDOW 3 the overshoot is 3 codes with the lag, 2 without it and 1 at
+the reset dwell, and the case now runs there.
+
+5.6 Eye-centring scan level taken from code 0
+---------------------------------------------
+Case ``r9_ff_offset`` (offset of e0 −126 mV, of e1 +126 mV) ended in status 8,
+no open eye phase, and so did a training at the reset register values with
++126 mV on e1 alone. The scan level was SCAN_LEVEL/16 of the trained dlev
+code, and that code carries the slicer's own offset. With +126 mV on e1 the
+trained code was 12, so the scan code of 6 put the threshold near the median
+of the ones and every phase counted ones below it.
+
+The scan code is now c + (d − c) · SCAN_LEVEL/16, with c the calibrated code
+and d the dlev of the slicer, the product rounded toward c. The calibrated
+codes are latched as timing lock begins, because a trim forced through
+OVERRIDE later also loads the offset search's codes (the R3 cases force
+dlev to ±127 as equalisation starts, which would have moved c to the rail).
+The case now trains with status 1 (dlev 89 and 13, both on the optimum
+code, tap 7 against an optimum of 7), and the reset-value training with
++126 mV on e1 ends in status 1 after 61,437 model words.
+
+The scan level is an exact fraction in code only. The characterised trim
+tables are expansive overall but not convex everywhere, and c is negative
+for a positive offset, so in threshold the level is not held to at most the
+fraction. On the three stated tables, with SCAN_LEVEL 8 and d at least 16
+codes above c, it lies between 0.40 and 0.60 of the error level above the
+slicer's zero (0.51 for e0 and 0.58 for e1 in ``r9_ff_offset``), against
+about 0.9 for e1 with the old rule. The logic holds no table, so a closer
+fraction would need the table in the logic.
+
+5.7 Settled tap one code off the rule's fixed point at ff
+---------------------------------------------------------
+Cases ``r3_ff_low``, ``r3_ff_high`` and ``r3_ff_cross`` settled at tap 6
+against a threshold optimum of 8 (5.2 mV of h1 left), while the sign-sign
+rule's own noise-free fixed point on the same levels is tap 7. The settle
+rule accepted a block of 16 windows whose net movement stayed within ±2
+codes and kept the codes where they stood. The trace shows the tap dithering
+over 6, 7 and 8 and the levels over two neighbouring codes (42 and 43, 52
+and 53) in every window, so the settled code was whichever code the dither
+held when the block ended.
+
+A quiet block now ends with every code set to its mean over the block's
+windows, rounded to the nearest code with halves up, by a 16-step restoring
+division of sums kept in offset binary. The three ff cases settle at tap 7
+(h1 residual 2.3, 1.8 and 2.3 mV) and pass. Across the stated sets the fixed
+point lies at most one code from the threshold optimum: tap 8 against 9 at
+ss, 7 against 8 at ff from the rails (7 against 7 from reset), 7 against 7
+at tt. That remaining code is the bias of the rule at the ones level, which
+belongs to the summer's compression and the front-end gain. Every dlev is
+within one code of its optimum.
+
+Generic synthesis grew from 15,680 to 16,946 cells (1,903 to 1,992
+flip-flops, the three block sums, the division remainders and the two
+latched calibrated codes). The longest generic path stays at 79 gates.
+
+5.8 Mission level check of the behavioural lane sampled the dither
+------------------------------------------------------------------
+After the settle change, case ``expansive_trim`` of the logic's own tests
+failed with a mission dlev of e1 at 188.6 mV against 197 ± 7.5 mV. With
+adaptation left on in mission the levels keep dithering, and the check reads
+one word of that dither. On the old logic e1 dithered over codes 59, 60 and
+61 (188.6, 193.2 and 197.9 mV) in the last 120 windows and was read at 61.
+The check took the centred eye's opening as 1, while the trained separation
+of 25 steps leaves a mission opening of 0.981, about 3.8 mV lower. The check
+now takes its expected level from the opening measured in mission, as the
+training check already did with the opening in equalisation, and keeps its
+margin of 3 LSB.
 
 6. DFE summer and front-end gain
 ================================
