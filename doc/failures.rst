@@ -565,6 +565,7 @@ margin of 3 LSB.
 
 6. DFE summer and front-end gain
 ================================
+
 Every figure below is from the schematic (ngspice 45, ASAP7 cards), from
 ``benches/summer.py``, ``benches/dfe/dfe_char.py`` or short DC and pulse decks
 of the same blocks run in ``build/work/summer/``. None is from a lane run.
@@ -654,6 +655,7 @@ h1 sweep and DC curves the rest).
 
 7. Characterisation
 ===================
+
 Every figure below is from the schematic, from ``rajolo/characterise.py`` and
 its decks in ``benches/char`` or from short runs of the same decks, at tt
 unless a line says otherwise. CPU figures were taken on this machine with
@@ -798,6 +800,7 @@ tt.
 
 8. Model
 ========
+
 Every figure below is from the model (``build/model/Vmodel_top``) on the
 synthetic parameter set ``tests/cases/model/params_synthetic.txt``.
 
