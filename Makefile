@@ -7,7 +7,7 @@ PY            := $(VENV)/bin/python
 CORNER        ?= tt
 
 .PHONY: all venv lane test unit review review-r4 review-r5 review-r8 signoff \
-        channel standin codes clean
+        channel standin clean
 
 all: lane
 
@@ -27,22 +27,24 @@ $(VENV)/.done: requirements.txt
 # ------------------------------------------------------------------------------
 # Main job: PRBS7 lane at one corner, eye plot
 # ------------------------------------------------------------------------------
-lane: venv
+lane: venv model
 	$(PY) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
 
 # ------------------------------------------------------------------------------
 # Tests: own tests, design-review benches, then sign-off
 # ------------------------------------------------------------------------------
-# The review benches and sign-off run side by side; each target's output is
-# printed whole when it ends, so sign-off's verdict comes last.
+# The model binary is built first: the lane, model and logic benches run it.
+# The review benches and sign-off then run side by side; each target's
+# output is printed whole when it ends, so sign-off's verdict comes last.
 test: venv
 	$(MAKE) unit
+	$(MAKE) model logic-lint
 	$(MAKE) -j8 --output-sync=target review signoff
 
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-review: review-r4 review-r5 review-r8
+review: review-r4 review-r5 review-r8 summer clock-gate
 
 review-r4: review-r4-tt review-r4-ss review-r4-ff
 review-r5: review-r5-ss review-r5-ff
@@ -55,7 +57,7 @@ review-r5-%: venv
 review-r8-%: venv
 	$(PY) benches/review.py r8 $*
 
-signoff: venv
+signoff: venv model
 	signoff run signoff/rajolo.toml
 
 # ------------------------------------------------------------------------------
@@ -66,9 +68,6 @@ channel: venv
 
 standin: venv
 	$(PY) scripts/standin_deser.py
-
-codes: venv
-	$(PY) scripts/search_codes.py
 
 # Block benches of the clock path and the deserialiser, by hand (CORNER as %)
 clock-%: venv
