@@ -27,23 +27,31 @@ in ``signoff/pending`` under the key given.
      - serious
      - A·K = 2·N_t/(2D+1) votes per step from the dither sequence used;
        Kp = 6.62e-3, Ki = 2.62e-7 steps per vote at D = 13.
-     - Not built yet (budget script, model S-curve, RTL gain test). Pending
-       key ``review_r1``.
+     - ``scripts/loop_budget.py`` computes A·K from the RTL's own dither
+       sequence and the gains (``make logic-budget``), and
+       ``tests/test_loop_budget.py`` holds the RTL's reset values to it. The
+       model bench measures the open-loop S-curve at ±1, ±2, ±4 and ±8 steps
+       and prints ``model_scurve_error_pct``, held to 10 % at every corner by
+       the row ``scurve_slope`` of ``signoff/rajolo.toml``.
    * - R2
      - The 473 kHz tolerance tone leaves a tracking error of 0.142 UI, past
        the 0.094 UI linear range of D = 6, so the detector saturates.
      - serious
      - D = 13 (about 0.20 UI), triangular dither moving one step a word.
-     - The lane bench steps the edge code through the whole ±13 triangle and
-       prints the early and late votes; the model's tolerance run is not built
-       yet. Pending key ``review_r2``.
+     - The model bench's tolerance run (0.2 UI at 473 kHz) prints
+       ``model_jtol_track_peak_ui`` beside the linear 0.142 UI
+       (``model_jtol_track_linear_ui``). The S-curve of R1 is taken at up
+       to ±8 steps; its linearity over ±0.15 UI on the ss channel is not
+       printed separately.
    * - R3
      - With dlev updated on every bit, the error level climbs to the top of
        the +1 cloud and h1 stalls short; the ss eye falls to about 10 mVppd.
      - serious
      - Sign-sign LMS on d_k = +1 bits only.
-     - Not built yet (logic bench cases from both rails). Pending key
-       ``review_r3``.
+     - Logic bench (``benches/logic.py``): the tap and both error levels
+       started from zero and from both rails on the stated ss and ff sets
+       (cases ``r3_ss_*`` and ``r3_ff_*``) must settle within one code of
+       the model's optimum before the equalisation time-out.
    * - R4
      - A binary code stepping 31 to 32 with bus skew can show 63 or 0 for a
        moment; the clock edge jumps up to half a cycle and a runt pulse can
@@ -64,16 +72,17 @@ in ``signoff/pending`` under the key given.
        gates to the centre tap.
      - ``make review-r5``: termination, both CTLE stages at boost 7, a summer
        and a slicer with 500 mVppd PRBS7 at the pads and ``cal`` asserted, at
-       ss and ff; summer residual at the sampling instants under 1 mV.
-       The logic case that calibrates with the transmitter on is not built
-       yet (pending key ``review_r5_logic``).
+       ss and ff; summer residual at the sampling instants under 1 mV. The
+       logic bench calibrates with the transmitter sending (case
+       ``r5_tx_on``), every slicer within half a code.
    * - R6
      - Every model parameter came from one point, so the supply step and
        temperature ramp of the wake row could change nothing.
      - serious
      - Characterise both ends of the trajectory and move between the two
        sets while idle.
-     - Not built yet (model). Pending key ``review_r6``.
+     - Not built yet: the wake row waits for the idle state. Pending key
+       ``review_r6``.
    * - R7
      - The model placed samples at the interpolator's table phase; at ss the
        buffers and the slicer's sampling delay move the real instant by
@@ -82,10 +91,12 @@ in ``signoff/pending`` under the key given.
      - Code to phase characterised from the bench clock to the slicer's
        sampling instant, found with a step at the slicer input, with clk_buf
        at its real loads.
-     - The lane bench finds the aperture with a step at the slicer input
-       behind a loaded clk_buf and prints ``sch_phase_offset_steps``. The
-       gate of 2 steps at every corner waits for codes from the model
-       (pending key ``review_r7``).
+     - The characterisation takes every code's sampling instant as the
+       slicer clock pin's crossing plus the slicer's aperture found with a
+       step at its input, with clk_buf at its real loads, on the pulse
+       responses' time origin. The lane bench prints
+       ``sch_phase_offset_steps`` on the codes trained on the model, held
+       to 2 steps at every corner by the row ``phase_offset``.
    * - R8
      - Two NAND stages of SR latch take 37 to 43 ps at ss, so the DFE loop
        reaches 100 ps against one UI of 83.3 ps.
@@ -100,9 +111,12 @@ in ``signoff/pending`` under the key given.
        slicer, beyond a 157 mV range; a clamped dlev blinds the h1 update.
      - serious
      - Sign plus 7-bit trim, LSB 2.5 mV or less, range ±250 mV or more.
-     - The slicer's trim range and step are characterised per corner by its
-       block bench; the offset bench and the model case at ff are not built
-       yet (pending key ``review_r9``).
+     - The characterisation prints the trim range and its largest step at
+       each corner (``char_trim_range_*``, ``char_trim_max_step_mv``); the
+       logic bench adapts at ff with the error slicers' offsets at ±126 mV,
+       three times the chain's estimated σ (case ``r9_ff_offset``). The
+       offset bench with every pair mismatched is not built yet (pending
+       key ``review_r9``).
    * - R10
      - A transmitter starting on a data level leaves the AC coupling
        uncharged; settling takes about 1,900 bits.
@@ -144,8 +158,10 @@ in ``signoff/pending`` under the key given.
      - Lock timing with the tap at zero, then run LMS while the timing loop
        tracks, then check; train from starting phases spread over all 128
        codes.
-     - Not built yet (sequencer and logic bench). Pending key
-       ``review_s2``.
+     - Logic bench, case ``s2_phase_*``: training from 16 starting phases
+       spread over the 128 codes reaches mission with no PRBS error, and the
+       sequencer's trace shows calibration, lock, equalisation, centring and
+       check in that order.
    * - S3
      - No bench checked the edge and error bits of the transistor lane; a
        swap of X0 and X1 or E0 and E1 kept the data error-free.
@@ -154,10 +170,219 @@ in ``signoff/pending`` under the key given.
        slicer's input less its threshold at its sampling instant, over a
        dither run that reaches both extremes, at every corner.
      - Lane bench: ``sch_edge_mismatches`` and ``sch_err_mismatches`` fail
-       the run when non-zero, at every corner that signoff runs. The run is
-       cut into segments that each step through their own part of the
-       triangle, so together they reach -13 and +13, and the bench fails
-       when they do not. Error bits are judged where the summer lies 20 mV
-       or more from the error threshold, edge bits 5 mV or more from zero;
-       the error threshold's probe is static (pending key
-       ``error_threshold_probe``).
+       the run when non-zero, at every corner that signoff runs; one segment
+       or the segments together reach -13 and +13 of the triangle, and the
+       bench fails when they do not. Edge bits are judged 5 mV or more from
+       zero. The error slicers' thresholds are fitted in the lane itself
+       (V6).
+
+3. Review of the first lane (L1 to L9)
+======================================
+
+The landed lane was read as a design review reads it: the block netlists,
+the lane and review benches, the measurements and the CI log. The table
+below keeps each finding with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Fully steered, the summer gave about 690 mVppd and its 32-fin lvt
+       pair was linear to only 70 mV of input. With boosts 3/3 the ones
+       reached 147 mV at the summer input at tt, where the incremental gain
+       was 28 % of its value at zero, so the eye height reported the clip.
+     - serious
+     - Summer pair of 16 rvt fins on plain 1.9 kohm loads (linear to about
+       125 mV of input), CTLE load 420 ohm, boosts 0/5. The model carries
+       the summer's DC curve at the corner, and the lane reports the eye at
+       the summer's input as well.
+     - ``make summer-tt``, ``summer-ss``, ``summer-ff``
+       (``benches/summer.py``): incremental gain at the highest ones level,
+       the trained tap steered both ways, at least 70 % of the gain at
+       zero. The lane prints ``sch_eye_input_mv`` beside ``sch_eye_mv`` and
+       the model's ``model_eye_mv`` (row ``model_agreement``).
+   * - L2
+     - The trim step averages 2.65 mV up to code 64 but codes 64 to 84 are
+       worth 6 to 9 mV each, so a model or logic that adds codes gives code
+       124 where 84 is right.
+     - serious
+     - The threshold against trim code is characterised at the corner for
+       both signs and the model uses that table; dlev is the error slicer's
+       own trim code, stepped one code at a time from its calibrated value.
+     - The characterisation prints the table's end points and largest step
+       (``char_trim_range_*``, ``char_trim_max_step_mv``). Logic bench case
+       ``l2_tt``: dlev adapted on the tt table lands on the optimum code.
+   * - L3
+     - The eye centre was the middle of the range within 10 % of the peak
+       opening; the kickback dip after the instant ended the range, and even
+       and odd were averaged.
+     - serious
+     - The centre is the midpoint of the eye width at half the peak
+       opening, with 0.25 to 12 ps after the instant bridged, even and odd
+       apart; the worse is gated.
+     - ``tests/test_measure.py``: known answers with a dip 5 mV shallower
+       (the result moves by less than 0.1 ps) and with unequal even and
+       odd eyes in both orders. The lane prints
+       ``sch_phase_offset_even_steps``, ``sch_phase_offset_odd_steps`` and
+       the worse as ``sch_phase_offset_steps``.
+   * - L4
+     - The interpolator's dynamic code latches must hold for a whole
+       750 MHz word at 100 °C; R4 clocks ld at 3 GHz.
+     - serious
+     - Not built yet.
+     - Not built yet: R4 with ld at 750 MHz and codes launched 40 ps after
+       ld rises. Pending key ``review_l4``.
+   * - L5
+     - Only the slicer's input and latch pairs carried mismatch, so an
+       offset bench would report both offsets low.
+     - serious
+     - Not built yet.
+     - Not built yet: the offset bench from rx_term through both CTLE
+       stages and the summers to the slicers, every pair mismatched.
+       Pending key ``review_l5``.
+   * - L6
+     - The follower tap legs lost headroom on the low output when the main
+       pair was steered (h1 at 74 % of balanced at tt and 70 % at ff), and
+       the landed codes carried tap 1, so the lane never used the tap.
+     - serious
+     - Mirror tap legs with their switches at the bottom; plain loads and an
+       rvt main pair. Boosts 0/5 leave 9 to 11 codes of h1 at every corner.
+       Where h1 turns negative (boosts 3/3 and up) the tap parks at code 0
+       and the negative h1 stays in the eye as ISI, because the tap has no
+       sign.
+     - ``make summer-*``: h1 with the main pair at ±0.3 V within 10 % of
+       balanced over codes 6 to 31; h1 of the pulse at least 6 codes. The
+       lane prints the trained tap (``model_train_tap``), held to at least 6
+       at tt, ss and ff by the row ``trained_tap``.
+   * - L7
+     - clk_buf had no enable and its slicer outputs shared a stage with the
+       deserialiser clock, so idle could not stop the slicer clocks.
+     - minor
+     - clk_buf has an ``en`` pin; the slicer pair stops low through a NAND,
+       the deserialiser pair runs from its own stage. ``rx_lane.sp`` ties
+       ``en`` high until the idle state drives it.
+     - ``make clock-gate``: clk_buf with two StrongARMs on each slicer clock
+       and ``en`` low for six cycles at tt, ss and ff; the slicer clocks
+       must stay low and the deserialiser clocks run. The idle bench and the
+       wake row are not built yet (pending key ``review_l7_idle``).
+   * - L8
+     - A lane run cost 4,142 CPU s at tt, 7.2 s a compared bit, which left
+       no room in CI for the rest of the specification.
+     - serious
+     - One segment walking the whole dither triangle, bench sources without
+       breakpoints, KLU and a per-corner step ladder; every bench prints its
+       CPU seconds and the README keeps the budget table.
+     - ``benches/lane_cost.py`` (``make lanecost``) runs the landed lane and
+       the present one side by side. On the landed blocks the present lane
+       took 0.44 of the landed lane's CPU a compared bit against the aim of
+       0.4 (``doc/failures.rst`` 3.9); pending key ``lane_cost``.
+   * - L9
+     - The half-rate clocks put the even and odd eyes 17.4 ps apart at ss,
+       because one mix node made both outputs and its duty cycle set the
+       spacing.
+     - serious
+     - A second mixer fed from the complementary inputs on its own retime
+       pulse; each output rises on a falling edge of its own mix node.
+     - ``make review-r4`` prints ``pi_spacing_min_ps`` and
+       ``pi_spacing_max_ps`` over the sweep and fails outside
+       83.3 ± 2.5 ps. The lane prints the data and edge clocks' spacing
+       (``sch_clock_spacing_*``), held by the rows ``spacing_*``.
+
+4. Review of the revised plan (V1 to V9)
+========================================
+
+The revised plan was read by working cases by hand from the plan, the
+netlists and the landed run's figures. The table below keeps each finding
+with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The edge slicers sample the CTLE output and the data slicers the
+       summer output, so a fixed half-UI separation leaves the trained data
+       clock off its own eye.
+     - serious
+     - Training scans the separation while the timing loop tracks, with the
+       error slicers at a fraction of their level above their calibrated
+       zero, and centres the data clock on the phases where no one falls
+       below it. The model carries the summer's delay.
+     - The lane prints ``sch_phase_offset_steps`` on the trained separation
+       (row ``phase_offset``, 2 steps).
+   * - V2
+     - The CPU budget was about half of what the plan's benches cost.
+     - serious
+     - The budget of architecture section 6 is held from measured figures;
+       the characterisation stays near 600 CPU s a corner.
+     - Every bench prints its CPU seconds; the README keeps the table
+       against the budget and the CI wall time.
+   * - V3
+     - A trim ladder of 5 to 7 ns stepped every word overshoots by 4 to 5
+       codes.
+     - serious
+     - A dwell register (reset 32 words) after every trim or tap change;
+       the model gives the trim a first-order lag.
+     - Logic bench case ``v3_dwell``: with a one-word dwell the search
+       overshoots by 3 codes with the lag, 2 without it and 1 at the reset
+       dwell.
+   * - V4
+     - With the ones near the summer's clip, sign-sign LMS balances at the
+       slope near the ones, leaving 12 to 50 mV of h1 at the data
+       threshold (est.).
+     - serious
+     - The summer stays linear at the ones level (L1), and the model
+       carries the DC curve.
+     - The model prints ``model_h1_residual_mv`` after training at every
+       corner; the logic bench's R3 cases hold the tap within one code of
+       the optimum.
+   * - V5
+     - The sequencer ran equalisation before timing lock.
+     - minor
+     - The order of S2 in rx_seq.
+     - Logic bench case ``s2_phase_*`` reads the order from the trace.
+   * - V6
+     - A static error threshold lay 1 to 14 mV above the level the error
+       slicers showed in the lane.
+     - minor
+     - The threshold is fitted from the lane's own error words on half the
+       bits and the other half is judged outside the band between the
+       highest level decided 0 and the lowest decided 1, with the edge
+       words' 5 mV guard.
+     - Lane bench: ``sch_err_mismatches`` with the fitted thresholds
+       (``sch_err_threshold_*``) and bands (``sch_err_band_*``); tests with
+       E0 and E1 swapped and an error word one bit late.
+   * - V7
+     - At ±300 ppm the proportional path slews 0.053 steps a word against
+       0.31.
+     - minor
+     - Acquisition with the gain shifted up by 4 for 3,072 words a shift,
+       stepping down to the design gains.
+     - The model bench prints ``model_ppm_errors`` at +300 and -300 ppm
+       (stretch row ``frequency_offset``).
+   * - V8
+     - A synchronous reset never acts while the deserialiser holds
+       clk_logic still.
+     - minor
+     - Asynchronous assertion with a synchronised release.
+     - Icarus reset test (``benches/logic_reset.py``, run by the logic
+       bench) with clk_logic stopped during reset: ``reset_unknown_outputs``
+       (row ``logic_reset``).
+   * - V9
+     - The gated clk_buf pair came after the work that characterises the
+       clock path.
+     - minor
+     - The clk_buf of L7 and L9 landed with the model.
+     - R4 and the lane run on the new buffer; the characterisation sweeps
+       the clock path with it.
