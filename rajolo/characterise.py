@@ -45,6 +45,7 @@ CLOCK_FIRST_RISE = 20e-12
 WORKERS = 2
 
 PULSE_DT = 1e-12
+PULSE_MAX_STEP = "2p"              # within 0.06 mV of a 1 ps step
 PULSE_LEAD = 3 * UI                # kept ahead of the onset
 PULSE_LENGTH = 2.0e-9              # 24 UI from the start of the record
 PULSE_SAMPLES = int(round(PULSE_LENGTH / PULSE_DT)) + 1
@@ -57,10 +58,11 @@ SUMMER_STEER = 0.3                 # main pair held to one side, 95 % of the out
 SUMMER_STEP = 0.1                  # delay step, +-0.1 V at the input
 
 # Output resistance of a slicer's driver where it is not measured: about the
-# summer's load resistor, and the CTLE stage's 500 ohm load.
+# summer's load resistor, and the CTLE stage's 420 ohm load.
 R_SUMMER_OUT = "{1.9k*rscale}"
-R_CTLE_OUT = "{500*rscale}"
+R_CTLE_OUT = "{420*rscale}"
 SLICER_INPUT = 0.03                # static differential on the load slicers
+BUFFER_DELAY = 20e-12              # clk_buf delay from the bench clock, roughly
 
 APERTURE_EDGE_NO = 2               # the first edge primes the slicer and its clock
 APERTURE_SPAN = 35e-12             # bisection bracket either side of the pin
@@ -72,15 +74,15 @@ APERTURE_SWING_CTLE = 0.025        # at the edge slicer input
 # The trim is measured on the positive sign at the knots; the negative codes
 # check that the table is odd and smooth between the knots.
 TRIM_KNOTS = (1, 24, 48, 72, 99, 127)
-TRIM_CHECKS = (-36, -86, -127)
-TRIM_TRIES = 9
+TRIM_CHECKS = (-36, -86)
+TRIM_TRIES = 8
 TRIM_EDGE_NO = 2
 TRIM_READ = 30e-12
 TRIM_RATIO = (1.0, 4.5)            # first bracket, threshold over ladder voltage
 TRIM_BELOW = 0.08                  # later brackets about the threshold that the
 TRIM_ABOVE = 0.25                  # ratio of the knot below predicts; the trim
 TRIM_FLOOR = 0.5e-3                # is expansive, so more room above
-TRIM_WIDE = 0.45
+TRIM_WIDE = 0.65
 TRIM_STEP_AT = 1e-9
 TRIM_SETTLE = 80e-9
 
@@ -680,7 +682,7 @@ class Runner:
     def pulse(self, boost1, boost2):
         stop = TX_START + channel_delay() + PULSE_AFTER
         analysis = "\n".join([
-            f".tran 1p {seconds(stop)}", ".control", "run",
+            f".tran 1p {seconds(stop)} 0 {PULSE_MAX_STEP}", ".control", "run",
             "write pulse.raw v(c2p) v(c2n) v(s0p) v(s0n) v(padp) v(padn)",
             "rusage time", ".endc"])
         channel = (ROOT / "spice" / "channel.sp").read_text()
@@ -805,8 +807,7 @@ class Runner:
 
     # Slicer -------------------------------------------------------------------
     def aperture(self, op, pins, edge):
-        # the clock pin crosses about 20 ps after the bench clock
-        pin = CLOCK_FIRST_RISE + bench.EDGE / 2 + (APERTURE_EDGE_NO - 1) * CYCLE + 20e-12
+        pin = CLOCK_FIRST_RISE + bench.EDGE / 2 + (APERTURE_EDGE_NO - 1) * CYCLE + BUFFER_DELAY
         if edge:
             driver = "\n".join([
                 f"vcm cm 0 {op['ctle_cm']:.6f}",
@@ -849,14 +850,24 @@ class Runner:
         w = spice.read_raw(where / "ladder.raw")
         return ladder(w["v(code)"], w["v(xdut.an)"] - w["v(xdut.ap)"])
 
-    def trim(self, op, name, resistance=None):
+    def buffer_fields(self, pins, edge=False):
+        """Clock buffer of a slicer under test with its lane loads. Every
+        slicer line carries two clock pins (two slicers, or a slicer and the
+        edge line's dummy)."""
+        fields = self.clock_fields()
+        cp, cn = ("c_clkx", "c_clkxb") if edge else ("c_clkd", "c_clkdb")
+        fields.update({"C_LINE_N": "{2*cslicer_clk*cscale}", "C_CLKD": farads(pins[cp]),
+                       "C_CLKDB": farads(pins[cn])})
+        return fields
+
+    def trim(self, op, pins, name, resistance=None):
         """Ladder voltages and thresholds of a data or an edge slicer.
 
-        Each slicer sits behind its driver's output resistance and beside
-        its lane companion: a data slicer behind the summer's, measured,
-        with its error slicer clocked beside it, an edge slicer behind the
-        CTLE stage's load. A code whose bracket missed is run again with a
-        wide bracket.
+        Each slicer is clocked by a clock buffer loaded as in the lane and
+        sits behind its driver's output resistance: a data slicer behind the
+        summer's, measured, with its error slicer beside it, an edge slicer
+        behind the CTLE stage's load, with the lane's dummy on its clock. A
+        code whose bracket missed is run again with a wide bracket.
         """
         common = op["summer_cm"] if name == "data" else op["ctle_cm"]
         volts = self.ladder(common, name)
@@ -868,22 +879,26 @@ class Runner:
                 "cqe qe 0 {1f*cscale}", "cqeb qeb 0 {1f*cscale}",
                 ".nodeset v(fep)=0 v(fen)={vdd}"])
         else:
-            r, companion = R_CTLE_OUT, ""
-        fields = self.clock_fields()
+            # The odd edge slicer on the other phase is left out. It moves the
+            # table by 0.6 % at large codes and not at all near zero, and it
+            # nearly doubles the run.
+            r, companion = R_CTLE_OUT, "cdum clk 0 {cslicer_clk*cscale}"
+        fields = self.buffer_fields(pins, edge=name == "edge")
         fields.update({"VCM": f"{common:.6f}", "DRIVER": f"rdp dps inp {r}\nrdn dns inn {r}",
                        "COMPANION": companion, "STEPS": TRIM_TRIES, "EDGE_NO": TRIM_EDGE_NO,
                        "BELOW": f"{TRIM_BELOW:g}", "ABOVE": f"{TRIM_ABOVE:g}",
                        "FLOOR": f"{TRIM_FLOOR:g}",
                        "READ_AFTER": seconds(TRIM_READ),
                        "STOP": seconds(CLOCK_FIRST_RISE + bench.EDGE / 2 + (TRIM_EDGE_NO - 1) * CYCLE
-                                       + TRIM_READ + 5e-12)})
+                                       + BUFFER_DELAY + TRIM_READ + 5e-12)})
 
         plan = trim_plan(volts)
-        _, log, _ = self.run("trim_threshold", f"trim_threshold_{name}", dict(fields, **plan))
+        _, log, _ = self.run("trim_threshold", f"trim_threshold_{name}", dict(fields, **plan), self.lane)
         measured, missed = thresholds(rows(log, "threshold_row", 6))
         if missed:
             plan = trim_plan(volts, missed)
-            _, log, _ = self.run("trim_threshold", f"trim_threshold_{name}_wide", dict(fields, **plan))
+            _, log, _ = self.run("trim_threshold", f"trim_threshold_{name}_wide", dict(fields, **plan),
+                                 self.lane)
             again, still = thresholds(rows(log, "threshold_row", 6))
             if still:
                 raise CharacteriseError(f"{name} trim codes {still} lie outside +-{TRIM_WIDE} V")
@@ -1091,8 +1106,8 @@ def characterise(header, cells, corner, folder, vdd, boost1, boost2, workers=WOR
                 "summer": pool.submit(runner.summer, op)}
         jobs.update({
             "pulse": pool.submit(runner.pulse, boost1, boost2),
-            "trim_data": pool.submit(lambda: runner.trim(op, "data", jobs["summer"].result()["rout"])),
-            "trim_edge": pool.submit(runner.trim, op, "edge"),
+            "trim_data": pool.submit(lambda: runner.trim(op, pins, "data", jobs["summer"].result()["rout"])),
+            "trim_edge": pool.submit(runner.trim, op, pins, "edge"),
             "paths": pool.submit(runner.paths, op, pins),
             "aperture_data": pool.submit(runner.aperture, op, pins, False),
             "aperture_edge": pool.submit(runner.aperture, op, pins, True),

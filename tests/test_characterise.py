@@ -243,6 +243,25 @@ def test_trim_plan_seeds_brackets_from_the_knot_below():
     assert [float(w.strip("()")) for w in wide["LOWS"].split()] == [-ch.TRIM_FLOOR, -ch.TRIM_WIDE]
 
 
+def test_threshold_deck_clocks_through_the_buffer_with_its_own_line_pins(tmp_path):
+    runner = ch.Runner("", "", "tt", tmp_path, 0.7)
+    pins = {"c_clkd": 0.4e-15, "c_clkdb": 0.6e-15, "c_clkx": 0.5e-15, "c_clkxb": 0.7e-15}
+    data = runner.buffer_fields(pins)
+    edge = runner.buffer_fields(pins, edge=True)
+    assert (data["C_CLKD"], data["C_CLKDB"]) == ("4.0000e-16", "6.0000e-16")
+    assert (edge["C_CLKD"], edge["C_CLKDB"]) == ("5.0000e-16", "7.0000e-16")
+
+    fields = dict(data, VCM="0.54", DRIVER="", COMPANION="", STEPS=8, EDGE_NO=2, BELOW=0.08,
+                  ABOVE=0.25, FLOOR=5e-4, READ_AFTER="3e-11", STOP="2.5e-10")
+    fields.update(ch.trim_plan({c: 1.1e-3 * c for c in range(-127, 128)}))
+    deck = ch.fill((ch.DECKS / "trim_threshold.cir").read_text(), fields)
+    assert "xbuf    cp cn clk ckn ckd ckdb vdd vdd 0 clk_buf" in deck
+    assert "rck" not in deck
+    del fields["C_LINE_N"]
+    with pytest.raises(CharacteriseError):
+        ch.fill((ch.DECKS / "trim_threshold.cir").read_text(), fields)
+
+
 def test_first_order_tau_of_a_step():
     t = np.linspace(0, 60e-9, 6001)
     v = np.where(t < 1e-9, 0.0, 0.05 * (1 - np.exp(-(t - 1e-9) / 4.5e-9)))

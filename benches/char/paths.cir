@@ -41,6 +41,11 @@ cclkdb  clkdb   0       @C_CLKDB@
 cclkx   clkx    0       @C_CLKX@
 cclkxb  clkxb   0       @C_CLKXB@
 
+* Start the operating point with source stepping. Gmin stepping fails on the
+* two interpolators' latches and spends about 35 s before source stepping
+* takes over.
+.options noopiter gminsteps=0
+
 .tran 1p @STOP@
 .control
 run

@@ -26,6 +26,10 @@ xbuf    pio pion ckp ckn ckd ckdb vdd vdd 0 clk_buf
 cckd    ckd     0       @C_CLKD@
 cckdb   ckdb    0       @C_CLKDB@
 
+* Start the operating point with source stepping, which the paths run needs
+* too, so both runs start from one solution. Gmin stepping spends about 9 s.
+.options noopiter gminsteps=0
+
 .tran 1p @STOP@ 0 @MAX_STEP@
 .control
 run

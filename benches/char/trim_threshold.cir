@@ -1,20 +1,35 @@
 * ==============================================================================
 * trim_threshold.cir -- slicer threshold at a set of trim codes
 * ==============================================================================
-* Deck body: characterise.py puts the title, corner header and block
-* subcircuits in front and fills the fields between at signs. The slicer
+* Deck body: characterise.py puts the title, corner header, block subcircuits
+* and rx_lane.sp in front and fills the fields between at signs. The slicer
 * under test (xdut) takes its input from the block that drives it in the
-* lane, beside its lane companion. For each code the driver's input vx is
-* bisected within a bracket: given, or set about the threshold that an
-* earlier code's threshold-to-ladder ratio predicts. Each try is one
-* decision on clock edge @EDGE_NO@, the first edge having primed the slicer.
-* Each row gives the code, the last driver levels decided 0 and 1, the
-* slicer's input at the clock crossing in those two tries, and how many
-* ends of the bracket were never left.
+* lane, beside its lane companion, and its clock from a clock buffer loaded
+* as in the lane. For each code the driver's input vx is bisected within a
+* bracket: given, or set about the threshold that an earlier code's
+* threshold-to-ladder ratio predicts. Each try is one decision on clock edge
+* @EDGE_NO@, the first edge having primed the slicer. Each row gives the
+* code, the last driver levels decided 0 and 1, the slicer's input at the
+* clock crossing in those two tries, and how many ends of the bracket were
+* never left.
 
 vsup    vdd     0       {vdd}
-vck     cks     0       pulse(0 {vdd} @CLOCK_START@ @EDGE@ @EDGE@ @HIGH@ @PERIOD@)
-rck     cks     clk     50
+
+* ------------------------------------------------------------------------------
+* Clock buffer and its loads
+* ------------------------------------------------------------------------------
+vcp     cps     0       pulse(0 {vdd} @CLOCK_START@ @EDGE@ @EDGE@ @HIGH@ @PERIOD@)
+vcn     cns     0       pulse({vdd} 0 @CLOCK_START@ @EDGE@ @EDGE@ @HIGH@ @PERIOD@)
+rcp     cps     cp      50
+rcn     cns     cn      50
+xbuf    cp cn clk ckn ckd ckdb vdd vdd 0 clk_buf
+cckn    ckn     0       @C_LINE_N@
+cckd    ckd     0       @C_CLKD@
+cckdb   ckdb    0       @C_CLKDB@
+
+* ------------------------------------------------------------------------------
+* Driver, slicer under test and its companion
+* ------------------------------------------------------------------------------
 vcm     cm      0       @VCM@
 vx      vx      0       0
 edp     dps     cm      vx      0       0.5
@@ -36,6 +51,10 @@ vt6     t6      0       0
 vt7     t7      0       0
 
 .nodeset v(fbp)=0 v(fbn)={vdd}
+
+* Every try's operating point needs gmin stepping, so the direct attempt that
+* always fails is skipped.
+.options noopiter
 
 .csparam vdd_c = {vdd}
 .csparam vmid = {vdd/2}
