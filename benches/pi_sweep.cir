@@ -11,6 +11,13 @@ vpd     pd      0 0
 @CLOCKS@
 @LD@
 @CODE@
+rc0     cs0     c0 @CODE_OHMS@
+rc1     cs1     c1 @CODE_OHMS@
+rc2     cs2     c2 @CODE_OHMS@
+rc3     cs3     c3 @CODE_OHMS@
+rc4     cs4     c4 @CODE_OHMS@
+rc5     cs5     c5 @CODE_OHMS@
+rc6     cs6     c6 @CODE_OHMS@
 
 xpi     ci cib cq cqb c0 c1 c2 c3 c4 c5 c6 ld pi_p pi_n pd vdd_pi 0 phase_interp
 xbuf    pi_p pi_n sp sn dp dn vdd_buf vdd_buf 0 clk_buf
@@ -21,8 +28,10 @@ csn     sn      0 {5e-15*cscale}
 cdp     dp      0 {6e-15*cscale}
 cdn     dn      0 {6e-15*cscale}
 
-.tran 1p @STOP@
+.options klu
+.tran @MAX_STEP@ @STOP@
 .control
 run
-write pi_sweep.raw v(ci) v(pi_p) v(pi_n) v(sp) v(sn) i(vpi) i(vbuf)
+write pi_sweep.raw v(ci) v(ld) v(pi_p) v(pi_n) v(sp) v(sn) i(vpi) i(vbuf)
+rusage time
 .endc

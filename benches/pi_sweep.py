@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# pi_sweep.py -- interpolator sweep bench, sp period check
+# pi_sweep.py -- interpolator sweep with the logic's code launch
 # ==============================================================================
-"""Interpolator sweep bench.
+"""Interpolator sweep of R4, codes launched as the logic launches them.
 
-Runs benches/pi_sweep.cir at one corner with the code stepped once an ld cycle
-through 0..127, both wraps and back down to 0, and prints the shortest and
-longest periods of sp and sn and of the even-to-odd spacing.
-Usage: pi_sweep.py CORNER
+Usage: pi_sweep.py CORNER [FOLDER]
 """
 
 import resource
@@ -23,80 +20,158 @@ from rajolo import bench, clocks, spice  # noqa: E402
 DECK = Path(__file__).resolve().with_suffix(".cir")
 
 # ------------------------------------------------------------------------------
-# Stimulus
+# Plan
 # ------------------------------------------------------------------------------
-SWEEP = list(range(128)) + [0, 1, 0] + list(range(127, -1, -1))
 CLOCK_FIRST_RISE = 20e-12
-LD_PERIOD = 2 * bench.CYCLE        # ld at 3 GHz, one code step every two cycles
-LD_EDGE = 10e-12
-LAUNCH = 100e-12                   # code launch after ld rising, plus bus skew
-SETTLE = 1.0e-9                    # unit filters settled before the first step
+WORD = bench.WORD                  # ld = clk_logic, 750 MHz
+LD_EDGE = 15e-12
+LAUNCH = 40e-12                    # code launch after ld rises, before the bus skew
+SETTLE_WORDS = 2
+FIRST_FALL = 1.0e-9
+SOURCE_OHMS = 50.0
+MAX_STEP = 1.75e-12
 
-# ld falls 57 ps after a rising edge of ci. The latched code then changes 30 to
-# 37 ps after a quadrature edge, clear of the closing edge of the retime pulse
-# at every corner.
-LD_FIRST_RISE = SETTLE + 57e-12 - LD_PERIOD / 2 + CLOCK_FIRST_RISE + bench.EDGE / 2
+# Each code change is taken when ld falls, at a phase counted from the rising
+# source edge that opens the quiet window of the quadrant in force. The sweep
+# cycles through phases spread over the whole cycle; at each quadrant boundary
+# the code crosses up and down once for every offset, which covers the retime
+# pulse at every corner.
+SWEEP_PHASES = 16
+BOUNDARIES = (32, 64, 96, 0)
+BOUNDARY_OFFSETS = tuple(1e-12 * x for x in range(20, 61, 5))
+
+
+def quadrant(code):
+    return (code % bench.STEPS) // 32
+
+
+def crossing(low, high, offsets=BOUNDARY_OFFSETS):
+    """Words that cross from low to high and back once for every offset."""
+    words = []
+    for offset in offsets:
+        words += [(high, offset), (low, offset)]
+    return words
+
+
+def plan():
+    """(code, ld offset) for every word, settling words first."""
+    phases = [k * bench.CYCLE / SWEEP_PHASES for k in range(SWEEP_PHASES)]
+    words = [(0, 0.0)] * SETTLE_WORDS
+    path = []
+    for code in range(1, 128):
+        if code in BOUNDARIES:
+            path.append(crossing(code - 1, code))
+        path.append([(code, None)])
+    path.append(crossing(127, 0))
+    path.append([(0, None), (1, None), (0, None)])
+    path.append([(code, None) for code in range(127, -1, -1)])
+    count = 0
+    for part in path:
+        for code, offset in part:
+            if offset is None:
+                offset = phases[count % SWEEP_PHASES]
+                count += 1
+            words.append((code, offset))
+    return words
+
+
+def timing(words):
+    """ld rising and falling instants and the launch of every word's code.
+
+    Each fall lies within half a cycle of its nominal place, so ld stays low
+    for at least 500 ps, three cycles of the interpolator.
+    """
+    falls = []
+    for k, (code, offset) in enumerate(words):
+        held = words[k - 1][0] if k else code
+        phase = CLOCK_FIRST_RISE + (quadrant(held) + 1) * bench.CYCLE / 4 + offset
+        nominal = FIRST_FALL + k * WORD
+        falls.append(phase + round((nominal - phase) / bench.CYCLE) * bench.CYCLE)
+    falls = np.array(falls)
+    rises = falls - WORD / 2
+    return rises, falls, rises + LAUNCH
+
+
+def ld_source(rises, falls, vdd):
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - LD_EDGE / 2, 0.0), (rise + LD_EDGE / 2, 1.0),
+                   (fall - LD_EDGE / 2, 1.0), (fall + LD_EDGE / 2, 0.0)]
+    return (f"bld ld_s 0 v={{{bench.table_text(points, vdd)}}}\n"
+            f"rld ld_s ld {SOURCE_OHMS}")
+
+
+def stop_time(falls):
+    return falls[-1] + WORD / 2 + 2 * bench.CYCLE
 
 
 def stimulus(vdd):
     """Values of the deck's @...@ fields."""
-    launches = [LD_FIRST_RISE + k * LD_PERIOD + LAUNCH for k in range(len(SWEEP))]
-    stop = LD_FIRST_RISE + len(SWEEP) * LD_PERIOD + 2 * bench.CYCLE
-    ld = (f"vld ld 0 pulse(0 {vdd} {LD_FIRST_RISE:.6e} {LD_EDGE:.3e} {LD_EDGE:.3e} "
-          f"{LD_PERIOD / 2 - LD_EDGE:.6e} {LD_PERIOD:.6e})")
+    words = plan()
+    rises, falls, launches = timing(words)
+    codes = [code for code, _ in words]
     return {
-        "@CLOCKS@": bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE).rstrip(),
-        "@LD@": ld,
-        "@CODE@": bench.launched_code("c", SWEEP, launches, vdd).rstrip(),
-        "@STOP@": f"{stop:.6e}",
+        "@CLOCKS@": bench.quadrature_clocks(vdd, CLOCK_FIRST_RISE, breakpoints=False).rstrip(),
+        "@LD@": ld_source(rises, falls, vdd),
+        "@CODE@": bench.launched_code("cs", codes, launches, vdd, breakpoints=False).rstrip(),
+        "@CODE_OHMS@": f"{SOURCE_OHMS}",
+        "@MAX_STEP@": f"{MAX_STEP:.3e}",
+        "@STOP@": f"{stop_time(falls):.6e}",
     }
 
 
-def deck(corner):
+def deck(corner, cells=None):
     vdd = spice.corners()[corner]["vdd"]
     body = DECK.read_text()
     for field, text in stimulus(vdd).items():
         body = body.replace(field, text)
-    return spice.compose(body, corner, ["phase_interp", "clk_buf"], title="interpolator sweep")
+    return spice.compose(body, corner, ["phase_interp", "clk_buf"], title="interpolator sweep", cells=cells)
 
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
+IRREGULAR = 0.25                   # a period this far off a cycle is a lost or extra edge
+
+
 def clock_edges(waves, name, vdd):
+    """Rising edges after the first ld fall; the unit filters settle from
+    power-up over the first word."""
+    _, falls, _ = timing(plan())
     edges = clocks.rising_edges(waves["time"], waves[f"v({name})"], vdd / 2)
-    return edges[edges > SETTLE - bench.CYCLE]
-
-
-def steps_covered(edges):
-    """Code steps whose two ld cycles lie inside the measured edges."""
-    if edges.size == 0:
-        return 0
-    return sum(1 for k in range(1, len(SWEEP))
-               if LD_FIRST_RISE + (k + 1) * LD_PERIOD <= edges[-1])
+    return edges[edges > falls[0]]
 
 
 def figures(waves, vdd):
-    """Periods of both slicer clocks and their spacing over the sweep (ps).
+    """Periods of both slicer clocks, their spacing and the irregular cycles.
 
-    The spacing is taken after every sp edge, including those with a code
-    step before the next sn edge, which add up to one step to the figure.
+    The spacing is taken after every sp edge followed by exactly one sn edge,
+    including those with a code step between the two, which add up to one
+    step to the figure. A period more than a quarter cycle off, or an sp edge
+    followed by no sn edge or by two, is an irregular cycle.
     """
+    _, falls, _ = timing(plan())
     sp = clock_edges(waves, "sp", vdd)
     sn = clock_edges(waves, "sn", vdd)
-    swept = steps_covered(sp)
-    if swept != len(SWEEP) - 1:
-        raise clocks.ClockError(f"the run covers {swept} of {len(SWEEP) - 1} code steps")
-    spacing = clocks.pair_spacings(sp, sn[sn > sp[0]])
+    last = stop_time(falls) - bench.CYCLE
+    for name, edges in (("sp", sp), ("sn", sn)):
+        if edges[-1] < last:
+            raise clocks.ClockError(f"{name} stops at {edges[-1]:.4e} s, before the last code "
+                                    f"is in force at {last:.4e} s")
+    spacing, unpaired = clocks.regular_spacings(sp, sn[sn > sp[0]])
     low, high = clocks.extremes(spacing)
+    periods = {name: np.diff(edges) for name, edges in (("sp", sp), ("sn", sn))}
+    off = sum(int(np.count_nonzero(np.abs(p - bench.CYCLE) > IRREGULAR * bench.CYCLE))
+              for p in periods.values())
     return {
-        "pi_period_min_ps": np.diff(sp).min() * 1e12,
-        "pi_period_max_ps": np.diff(sp).max() * 1e12,
-        "pi_sn_period_min_ps": np.diff(sn).min() * 1e12,
-        "pi_sn_period_max_ps": np.diff(sn).max() * 1e12,
+        "pi_period_min_ps": periods["sp"].min() * 1e12,
+        "pi_period_max_ps": periods["sp"].max() * 1e12,
+        "pi_sn_period_min_ps": periods["sn"].min() * 1e12,
+        "pi_sn_period_max_ps": periods["sn"].max() * 1e12,
         "pi_spacing_min_ps": low * 1e12,
         "pi_spacing_max_ps": high * 1e12,
-        "pi_codes_swept": swept,
+        "pi_irregular_cycles": off + unpaired,
+        "pi_words": len(falls),
     }
 
 
@@ -113,12 +188,12 @@ def cpu_seconds():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in spice.corners():
-        print(f"usage: {argv[0]} CORNER", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in spice.corners():
+        print(f"usage: {argv[0]} CORNER [FOLDER]", file=sys.stderr)
         return 2
     corner = argv[1]
     try:
-        waves = run(corner)
+        waves = run(corner, argv[2] if len(argv) == 3 else None)
         found = figures(waves, spice.corners()[corner]["vdd"])
     except (spice.SpiceError, clocks.ClockError) as error:
         print(f"pi_sweep: {error}", file=sys.stderr)

@@ -4,7 +4,8 @@
 # ==============================================================================
 """Run one design-review bench at one corner and judge it.
 
-    review.py r4 CORNER   interpolator sweep, every period within 166.7 +- 2.6 ps,
+    review.py r4 CORNER   interpolator sweep with the logic's launch, every period
+                          within 166.7 +- 2.6 ps, no missed or doubled edge,
                           even-to-odd spacing within 83.3 +- 2.5 ps
     review.py r5 CORNER   live far end in cal, summer residual under 1 mV
     review.py r8 CORNER   DFE loop, at most 70 ps
@@ -56,11 +57,12 @@ def r4(corner):
 
 
 R4_KEYS = ("pi_period_min_ps", "pi_period_max_ps", "pi_sn_period_min_ps", "pi_sn_period_max_ps",
-           "pi_spacing_min_ps", "pi_spacing_max_ps", "pi_codes_swept")
+           "pi_spacing_min_ps", "pi_spacing_max_ps", "pi_irregular_cycles", "pi_words")
 
 
 def judge_r4(fig):
-    """Both slicer clocks' periods and their spacing against R4's limits."""
+    """Both slicer clocks' periods, lost or extra edges and the spacing
+    against R4's limits."""
     for key in R4_KEYS:
         if key not in fig:
             raise ReviewError(f"pi_sweep.py printed no {key}")
@@ -71,9 +73,11 @@ def judge_r4(fig):
     closest = SPACING_PS - SPACING_TOLERANCE_PS
     widest = SPACING_PS + SPACING_TOLERANCE_PS
     periods_ok = low <= shortest and longest <= high
+    regular = fig["pi_irregular_cycles"] == 0
     spacing_ok = closest <= fig["pi_spacing_min_ps"] and fig["pi_spacing_max_ps"] <= widest
-    return periods_ok and spacing_ok, \
+    return periods_ok and regular and spacing_ok, \
         f"periods {shortest:.2f} to {longest:.2f} ps against {low:.1f} to {high:.1f}, " \
+        f"{fig['pi_irregular_cycles']:.0f} irregular cycles, " \
         f"spacing {fig['pi_spacing_min_ps']:.2f} to {fig['pi_spacing_max_ps']:.2f} ps " \
         f"against {closest:.1f} to {widest:.1f}"
 

@@ -87,3 +87,22 @@ def within(spacings, nominal=SPACING, tolerance=SPACING_TOLERANCE):
     """True when every spacing lies within nominal +- tolerance."""
     low, high = extremes(spacings)
     return nominal - tolerance <= low and high <= nominal + tolerance
+
+
+def regular_spacings(even, odd):
+    """Spacings after the even edges followed by exactly one odd edge, and
+    the count of even edges followed by none or by two or more.
+
+    An even edge counts only when another even edge follows it, so the last
+    one is left out.
+    """
+    even = _edges(even, "even")
+    odd = _edges(odd, "odd")
+    if even.size < 2:
+        raise ClockError("fewer than two even edges")
+    counts = np.diff(np.searchsorted(odd, even, side="right"))
+    following = np.searchsorted(odd, even[:-1], side="right")
+    regular = counts == 1
+    if not np.any(regular):
+        raise ClockError("no even edge is followed by exactly one odd edge")
+    return odd[following[regular]] - even[:-1][regular], int(np.count_nonzero(~regular))

@@ -123,3 +123,36 @@ def test_no_spacing_or_a_non_finite_one_fails():
         clocks.extremes([])
     with pytest.raises(ClockError):
         clocks.extremes([83.3e-12, np.inf])
+
+
+# ------------------------------------------------------------------------------
+# Regular pairs and irregular cycles
+# ------------------------------------------------------------------------------
+def test_regular_pairs_give_the_spacing_and_no_irregular_cycle():
+    t, even, odd = pair(79.0e-12)
+    spacing, irregular = clocks.regular_spacings(edges(t, even), edges(t, odd))
+    assert irregular == 0
+    assert spacing.size == 11
+    assert np.allclose(spacing, 79.0e-12, atol=0.02e-12)
+
+
+def test_a_lost_even_edge_and_an_extra_odd_edge_are_counted():
+    count = 12
+    even = 30e-12 + PERIOD * np.arange(count)
+    odd = even + 83.3e-12
+    t = np.arange(0.0, (count + 2) * PERIOD, 0.25e-12)
+    spacing, irregular = clocks.regular_spacings(np.delete(even, 5), odd)
+    assert irregular == 1
+    assert np.allclose(spacing, 83.3e-12, atol=1e-15)
+    extra = np.sort(np.append(odd, odd[7] + 0.4 * PERIOD))
+    spacing, irregular = clocks.regular_spacings(edges(t, clock(t, even)), edges(t, clock(t, extra, duty=0.2)))
+    assert irregular == 1
+    assert spacing.size == count - 2
+
+
+def test_no_regular_pair_fails():
+    even = 30e-12 + PERIOD * np.arange(6)
+    with pytest.raises(ClockError):
+        clocks.regular_spacings(even, np.sort(np.concatenate([even + 20e-12, even + 90e-12])))
+    with pytest.raises(ClockError):
+        clocks.regular_spacings(even[:1], even + 83.3e-12)

@@ -18,20 +18,71 @@ VDD = 0.7
 CYCLE = bench.CYCLE
 STEP = CYCLE / 128
 EDGE = 12e-12
-STOP = pi_sweep.LD_FIRST_RISE + len(pi_sweep.SWEEP) * pi_sweep.LD_PERIOD + 2 * CYCLE
+WORDS = pi_sweep.plan()
+RISES, FALLS, LAUNCHES = pi_sweep.timing(WORDS)
+STOP = pi_sweep.stop_time(FALLS)
 
 
+# ------------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------------
+def test_every_step_is_one_code():
+    codes = np.array([code for code, _ in WORDS])
+    moves = (np.diff(codes) + 64) % 128 - 64
+    assert set(np.unique(moves)) == {-1, 0, 1}
+    assert np.count_nonzero(moves == 0) == pi_sweep.SETTLE_WORDS - 1
+
+
+@pytest.mark.parametrize("boundary", pi_sweep.BOUNDARIES)
+def test_every_boundary_is_crossed_both_ways_at_every_offset(boundary):
+    low = (boundary - 1) % 128
+    up, down = set(), set()
+    for (before, _), (after, offset) in zip(WORDS, WORDS[1:]):
+        if (before, after) == (low, boundary):
+            up.add(round(offset * 1e12, 3))
+        if (before, after) == (boundary, low):
+            down.add(round(offset * 1e12, 3))
+    wanted = {round(offset * 1e12, 3) for offset in pi_sweep.BOUNDARY_OFFSETS}
+    assert wanted <= up and wanted <= down
+
+
+def test_every_code_is_held_and_swept_both_ways():
+    codes = [code for code, _ in WORDS]
+    assert set(codes) == set(range(128))
+    assert codes[-128:] == list(range(127, -1, -1))
+
+
+def test_ld_falls_at_the_planned_phase_of_the_quadrant_in_force():
+    # word 2 steps 1 to 2 with quadrant 0 in force; the 64 to 63 crossings
+    # are taken with quadrant 2 in force, after the rise of cqb
+    first = (FALLS[2] - pi_sweep.CLOCK_FIRST_RISE - CYCLE / 4 - WORDS[2][1]) / CYCLE
+    assert first == pytest.approx(round(first), abs=1e-9)
+    for k in range(1, len(WORDS)):
+        if (WORDS[k - 1][0], WORDS[k][0]) == (64, 63):
+            cycles = (FALLS[k] - pi_sweep.CLOCK_FIRST_RISE - 3 * CYCLE / 4 - WORDS[k][1]) / CYCLE
+            assert cycles == pytest.approx(round(cycles), abs=1e-9)
+
+
+def test_ld_runs_at_the_word_clock_and_the_code_follows_its_rise():
+    assert np.allclose(FALLS - RISES, bench.WORD / 2)
+    assert np.allclose(LAUNCHES - RISES, 40e-12)
+    periods = np.diff(RISES)
+    assert np.all(np.abs(periods - bench.WORD) <= CYCLE + 1e-15)
+    assert np.all(RISES[1:] - FALLS[:-1] >= 3 * CYCLE)
+
+
+# ------------------------------------------------------------------------------
+# Waveforms with known answers
+# ------------------------------------------------------------------------------
 def unwrapped_codes():
-    codes = np.array(pi_sweep.SWEEP)
+    codes = np.array([code for code, _ in WORDS])
     moves = (np.diff(codes) + 64) % 128 - 64
     return np.concatenate([[codes[0]], codes[0] + np.cumsum(moves)])
 
 
 def code_at(times):
-    """Unwrapped code in force at each time: each code acts 100 ps after ld falls."""
-    acts = pi_sweep.LD_FIRST_RISE + np.arange(len(pi_sweep.SWEEP)) * pi_sweep.LD_PERIOD \
-        + pi_sweep.LD_PERIOD / 2 + 100e-12
-    index = np.searchsorted(acts, times, side="right") - 1
+    """Unwrapped code in force at each time: each code acts 200 ps after ld falls."""
+    index = np.searchsorted(FALLS + 200e-12, times, side="right") - 1
     return np.where(index < 0, 0, unwrapped_codes()[np.clip(index, 0, None)])
 
 
@@ -52,19 +103,20 @@ def placed(nominal):
     return edges
 
 
-def waves(spacing, stop=STOP):
-    """sp and sn over the whole sweep, each edge placed by the code in force."""
+def edge_times(spacing, stop=STOP):
     count = int(stop / CYCLE) + 2
     nominal = 20e-12 + CYCLE * np.arange(count)
-    even = placed(nominal)
-    odd = placed(nominal + spacing)
+    return placed(nominal), placed(nominal + spacing)
+
+
+def waves(even, odd, stop=STOP):
     t = np.arange(0.0, stop, 0.5e-12)
     return {"time": t, "v(sp)": clock(t, even, 0.44), "v(sn)": clock(t, odd, 0.56)}
 
 
 @pytest.fixture(scope="module")
 def short_spacing():
-    return pi_sweep.figures(waves(74.65e-12), VDD)
+    return pi_sweep.figures(waves(*edge_times(74.65e-12)), VDD)
 
 
 def test_known_spacing_over_the_sweep(short_spacing):
@@ -72,6 +124,8 @@ def test_known_spacing_over_the_sweep(short_spacing):
     low, high = short_spacing["pi_spacing_min_ps"], short_spacing["pi_spacing_max_ps"]
     assert low == pytest.approx(74.65 - STEP * 1e12, abs=0.02)
     assert high == pytest.approx(74.65 + STEP * 1e12, abs=0.02)
+    assert short_spacing["pi_irregular_cycles"] == 0
+    assert short_spacing["pi_words"] == len(WORDS)
 
 
 def test_periods_show_one_step_either_way(short_spacing):
@@ -81,20 +135,41 @@ def test_periods_show_one_step_either_way(short_spacing):
 
 
 def test_swapped_clocks_give_the_other_half():
-    found = waves(74.65e-12)
+    found = waves(*edge_times(74.65e-12))
     found["v(sp)"], found["v(sn)"] = found["v(sn)"], found["v(sp)"]
     figures = pi_sweep.figures(found, VDD)
     assert figures["pi_spacing_min_ps"] == pytest.approx(CYCLE * 1e12 - 74.65 - STEP * 1e12, abs=0.02)
     assert figures["pi_spacing_max_ps"] == pytest.approx(CYCLE * 1e12 - 74.65 + STEP * 1e12, abs=0.02)
 
 
+def test_a_lost_sp_edge_is_counted():
+    # the lane's fault: sp stays high over one edge, a period of two cycles
+    even, odd = edge_times(83.3e-12)
+    lost = np.delete(even, 150)
+    figures = pi_sweep.figures(waves(lost, odd), VDD)
+    assert figures["pi_irregular_cycles"] == 2
+    assert figures["pi_period_max_ps"] == pytest.approx(2 * CYCLE * 1e12, abs=2 * STEP * 1e12)
+    assert not review.judge_r4(figures)[0]
+
+
+def test_a_doubled_sn_edge_is_counted():
+    even, odd = edge_times(83.3e-12)
+    doubled = np.sort(np.append(odd, odd[200] + 0.45 * CYCLE))
+    t = np.arange(0.0, STOP, 0.25e-12)
+    found = {"time": t, "v(sp)": clock(t, even, 0.44), "v(sn)": clock(t, doubled, 0.3)}
+    figures = pi_sweep.figures(found, VDD)
+    assert figures["pi_irregular_cycles"] == 3
+    assert figures["pi_sn_period_min_ps"] < 0.6 * CYCLE * 1e12
+    assert not review.judge_r4(figures)[0]
+
+
 def test_run_cut_short_fails():
     with pytest.raises(ClockError):
-        pi_sweep.figures(waves(83.3e-12, stop=STOP / 2), VDD)
+        pi_sweep.figures(waves(*edge_times(83.3e-12, stop=STOP / 2), stop=STOP / 2), VDD)
 
 
 def test_missing_odd_clock_fails():
-    found = waves(83.3e-12)
+    found = waves(*edge_times(83.3e-12))
     found["v(sn)"] = np.zeros_like(found["time"])
     with pytest.raises(ClockError):
         pi_sweep.figures(found, VDD)
@@ -105,7 +180,7 @@ def test_missing_odd_clock_fails():
 # ------------------------------------------------------------------------------
 GOOD = {"pi_period_min_ps": 164.3, "pi_period_max_ps": 168.6, "pi_sn_period_min_ps": 164.6,
         "pi_sn_period_max_ps": 168.4, "pi_spacing_min_ps": 82.9, "pi_spacing_max_ps": 84.7,
-        "pi_codes_swept": 258}
+        "pi_irregular_cycles": 0, "pi_words": len(WORDS)}
 
 
 def test_r4_passes_inside_every_limit():
@@ -116,13 +191,15 @@ def test_r4_passes_inside_every_limit():
     ("pi_spacing_min_ps", 80.7), ("pi_spacing_max_ps", 85.9),
     ("pi_period_min_ps", 164.0), ("pi_period_max_ps", 169.4),
     ("pi_sn_period_min_ps", 164.0), ("pi_sn_period_max_ps", 169.4),
+    ("pi_irregular_cycles", 1),
 ])
 def test_r4_fails_on_any_figure_outside(key, value):
     assert not review.judge_r4(dict(GOOD, **{key: value}))[0]
 
 
 def test_r4_without_a_figure_cannot_be_judged():
-    figures = dict(GOOD)
-    del figures["pi_spacing_max_ps"]
-    with pytest.raises(review.ReviewError):
-        review.judge_r4(figures)
+    for key in ("pi_spacing_max_ps", "pi_irregular_cycles"):
+        figures = dict(GOOD)
+        del figures[key]
+        with pytest.raises(review.ReviewError):
+            review.judge_r4(figures)

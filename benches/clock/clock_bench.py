@@ -332,15 +332,20 @@ def curve(corner):
     t = waves["time"]
     ci = rising(t, waves["v(ci)"], vdd / 2)
     sp = rising(t, waves["v(sp)"], vdd / 2)
+    words = pi_sweep.plan()
+    _, falls, _ = pi_sweep.timing(words)
+    ends = np.append(falls[1:], pi_sweep.stop_time(falls))
     phases = []
-    for k in range(len(pi_sweep.SWEEP)):
-        ld_fall = pi_sweep.LD_FIRST_RISE + k * pi_sweep.LD_PERIOD + pi_sweep.LD_PERIOD / 2
-        edges = sp[(sp > ld_fall + 0.5 * CYCLE) & (sp <= ld_fall + 0.5 * CYCLE + pi_sweep.LD_PERIOD)]
+    for fall, end in zip(falls, ends):
+        edges = sp[(sp > fall + 2 * CYCLE) & (sp <= end)]
         edge = edges[-1]
         phases.append((edge - ci[ci <= edge].max()) % CYCLE)
     phases = np.array(phases)
-    up = unwrap(phases[:128])
-    down = unwrap(phases[-128:][::-1])
+    codes = [code for code, _ in words]
+    first = [codes.index(code) for code in range(128)]
+    last = [len(codes) - 1 - codes[::-1].index(code) for code in range(128)]
+    up = unwrap(phases[first])
+    down = unwrap(phases[last])
     down -= np.round((down - up).mean() / CYCLE) * CYCLE
     rows = []
     for name, trace in (("up", up), ("down", down)):
