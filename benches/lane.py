@@ -1,56 +1,76 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# lane.py -- PRBS7 through the channel into the transistor lane
+# lane.py -- PRBS7 lane on trained codes, against the model
 # ==============================================================================
 """Lane bench.
 
-Characterises the slicer aperture, the error slicers' threshold and the DFE
-loop at the corner, runs the whole lane with PRBS7 through the channel, and
-prints the lane figures. Inside `signoff run` the corner header and the block
-netlists come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is
-$SIGNOFF_DIR. By hand: lane.py --corner tt [--standin deser,...] [--folder F].
+Characterises the blocks at the corner, trains rx_logic on the model, runs
+the transistor lane with PRBS7 through the channel on the trained codes and
+compares its eye with the model's. The summer eye (sch_eye_mv) is read at
+the rising crossings of the slicer clock pins, where the slicers decide and
+ahead of their kickback, which follows the decision and carries no signal.
+The CTLE output eye (sch_eye_input_mv) is read at the same crossings, and
+the summer eye at the crossings plus the characterised aperture is printed
+as sch_eye_instant_mv. Every figure that could be made is printed before
+the bench fails on a check of its own.
+
+Inside `signoff run` the corner header, the block netlists and the run
+folder come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. By
+hand: lane.py --corner tt [--wscale-dfe 2] [--folder F] [--reuse F].
 """
 
 import argparse
 import os
 import sys
-import tomllib
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rajolo import bench, measure, spice  # noqa: E402
+from rajolo import bench, characterise, clocks, measure, spice  # noqa: E402
 from rajolo.measure import STEP, UI  # noqa: E402
+import model as model_bench  # noqa: E402
 
 ROOT = spice.ROOT
-CODES = ROOT / "codes" / "tt.toml"
 
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
 SETTLE_BITS = 32
 MIN_COMPARED = 254                 # over all segments together
-# One segment walks the whole dither triangle in 448 compared bits, which
-# holds the drift check's two PRBS periods as well, and pays the channel
-# flight, settling and tail once.
-SEGMENTS = 1
+# Two segments side by side keep the wall time of a corner inside the CI
+# run; each holds the drift check's two PRBS periods and its half of the
+# dither triangle.
+SEGMENTS = 2
+PATTERN_SHIFT = 40                 # PRBS bits skipped per segment
 TX_START = 0.2e-9
 TAIL = 1.2e-9                      # after the last bit reaches the pads
 CLOCK_FIRST_RISE = 20e-12
 RESET_RELEASE = 1.0e-9
 DITHER = 13
-SEPARATION = 32                    # edge clock half a UI after the data clock
 DRIFT_LIMIT = 2e-3
 DRIFT_BITS = 2 * 127                # a PRBS period at each end
 GUARD_TIME = 5e-12
 GUARD_VOLTS = 5e-3
-# The error slicers decide at the top of the eye, where the slicers' kickback
-# rides on the summer outputs; in the lane their threshold sits up to 14 mV
-# below the one the static probe finds, so bits nearer than this are not judged.
-GUARD_VOLTS_ERR = 20e-3
+# The slicers' kickback pulls the summer output in from the clock crossing to
+# about 10 ps after the instant. The eye scan bridges the part after the
+# instant, so the dip there cannot cut the eye width short.
+KICKBACK = (0.25e-12, 12e-12)
+CHAR_WORKERS = 2
+
+# ------------------------------------------------------------------------------
+# Training on the model
+# ------------------------------------------------------------------------------
+# The transistor slicers carry no mismatch, so the model trains with its
+# random slicer offsets off; the stated jitter and pad noise stay on.
+TRAIN_ARGS = ("+offset_sigma_mv=0", "+rj_ps=1", "+pad_noise_mv=2", "+prbs_seed=127", "+after_words=2048")
+PARAMS = characterise.PARAMS
+CHAR_FIGURES = "figures.txt"
+COUNTS = ("_status", "_words", "_pi_d", "_pi_x", "_tap", "_errors", "_bits")
 
 # ------------------------------------------------------------------------------
 # Solver settings
@@ -84,14 +104,6 @@ class LaneError(RuntimeError):
     """A lane run that failed one of the bench's own checks."""
 
 
-def load_codes(path=CODES):
-    data = tomllib.loads(Path(path).read_text())
-    for key in ("pi_data", "boost1", "boost2", "tap", "dlev", "trim"):
-        if key not in data:
-            raise LaneError(f"{path}: no {key}")
-    return data
-
-
 def channel_delay():
     """Line delay of the generated channel, from its header."""
     for line in (ROOT / "spice" / "channel.sp").read_text().splitlines()[:30]:
@@ -101,105 +113,82 @@ def channel_delay():
 
 
 def trim_word(codes, name):
-    value = codes["trim"].get(name, 0)
-    if name.startswith("e"):
-        value += codes["dlev"]
-    return bench.sign_magnitude(value)
+    """Sign-magnitude word of a slicer's trained trim; the error slicers'
+    codes already carry dlev."""
+    return bench.sign_magnitude(codes["trim"][name])
 
 
 # ------------------------------------------------------------------------------
-# Slicer probes
+# Characterisation and training
 # ------------------------------------------------------------------------------
-class Probe:
-    """One-decision runs of a slicer behind a loaded clock buffer."""
-
-    def __init__(self, header, cells, corner, folder):
-        # rx_lane.sp carries the dummy clock-pin load parameter
-        self.body = (ROOT / "spice" / "rx_lane.sp").read_text() + \
-            (ROOT / "benches" / "slicer_probe.cir").read_text()
-        self.header, self.cells, self.corner = header, cells, corner
-        self.folder = Path(folder)
-        self.runs = 0
-
-    def decide(self, step_at, before, after, trim, vcm=0.5):
-        fields = {"STEP_AT": f"{step_at:.4e}", "V_BEFORE": f"{before:.6f}", "V_AFTER": f"{after:.6f}",
-                  "VCM": f"{vcm:.4f}"}
-        fields.update({f"T{i}": str(b) for i, b in enumerate(bench.bits_of(trim, 8))})
-        body = self.body
-        for key, value in fields.items():
-            body = body.replace(f"@{key}@", value)
-        deck = spice.compose(body, self.corner, [], title="slicer probe",
-                             header_text=self.header, cells=self.cells)
-        fig = spice.run(deck, self.folder, f"probe{self.runs}")
-        self.runs += 1
-        if "decision" not in fig or "tclk_ps" not in fig:
-            raise LaneError("slicer probe printed no decision")
-        return int(fig["decision"]), fig["tclk_ps"] * 1e-12
-
-    def aperture(self, steps=9):
-        """Offset from the clock pin's mid-swing crossing to the instant at
-        which a +25 mV to -25 mV step stops being seen, by bisection."""
-        lo, hi = -40e-12, 40e-12
-        tclk = None
-        for _ in range(steps):
-            mid = (lo + hi) / 2
-            d, tclk = self.decide(mid, 0.025, -0.025, 0)
-            # still the level before the step: the step came after the aperture
-            if d == 1:
-                hi = mid
-            else:
-                lo = mid
-        return 520e-12 + (lo + hi) / 2 - tclk
-
-    def threshold(self, trim, vcm=0.5, steps=12):
-        """Input level at which the decision flips for a trim word, at an
-        input common mode, by bisection."""
-        lo, hi = -0.4, 0.4
-        if self.decide(-200e-12, lo, lo, trim, vcm)[0] != 0 or self.decide(-200e-12, hi, hi, trim, vcm)[0] != 1:
-            raise LaneError(f"trim word {trim} leaves no threshold inside +-0.4 V")
-        for _ in range(steps):
-            mid = (lo + hi) / 2
-            if self.decide(-200e-12, mid, mid, trim, vcm)[0] == 1:
-                hi = mid
-            else:
-                lo = mid
-        return (lo + hi) / 2
+def write_figures(path, fig):
+    Path(path).write_text("".join(f"{name} = {fig[name]:.9g}\n" for name in sorted(fig)))
 
 
-    def error_threshold(self, trim_data, trim_error, tap, vcm, steps=12):
-        """Summer output at which the error slicer flips, with the summer
-        driving the data and error slicers as in the lane, by bisection on
-        the summer input."""
-        body = (ROOT / "spice" / "rx_lane.sp").read_text() + \
-            (ROOT / "benches" / "error_probe.cir").read_text()
-        nodes = lambda value, width: " ".join("vdd" if b else "0" for b in bench.bits_of(value, width))
-        body = body.replace("@TAP@", nodes(tap, 5)).replace("@TD@", nodes(trim_data, 8))
-        body = body.replace("@TE@", nodes(trim_error, 8)).replace("@VCM@", f"{vcm:.4f}")
-
-        def decide(vin):
-            deck = spice.compose(body.replace("@VIN@", f"{vin:.6f}"), self.corner, [],
-                                 title="error probe", header_text=self.header, cells=self.cells)
-            fig = spice.run(deck, self.folder, f"error{self.runs}")
-            self.runs += 1
-            if "decision" not in fig or "summer_mv" not in fig:
-                raise LaneError("error probe printed no decision")
-            return int(fig["decision"]), fig["summer_mv"] * 1e-3
-
-        lo, hi = -0.3, 0.3
-        d_lo, v_lo = decide(lo)
-        d_hi, v_hi = decide(hi)
-        if d_lo != 0 or d_hi != 1:
-            return None
-        for _ in range(steps):
-            mid = (lo + hi) / 2
-            d, v = decide(mid)
-            if d == 1:
-                hi, v_hi = mid, v
-            else:
-                lo, v_lo = mid, v
-        return (v_lo + v_hi) / 2
+def read_figures(path):
+    fig = spice.figures(Path(path).read_text())
+    for name in ("char_aperture_data_ps", "char_aperture_edge_ps", "char_cpu_s"):
+        if name not in fig:
+            raise LaneError(f"{path}: no {name}")
+    return fig
 
 
+def check_origins(records):
+    """The model's transmitter and clocks must start where the lane's do."""
+    for name, lane_value in (("tx_start", TX_START), ("clock_first_rise", CLOCK_FIRST_RISE)):
+        if abs(float(records[name][0]) - lane_value) > 1e-15:
+            raise LaneError(f"parameter {name} is {records[name][0]:.4e} s, the lane's {lane_value:.4e} s")
+
+
+def table_threshold(records, code):
+    """Data-slicer threshold of the characterised table at a signed trim code."""
+    codes = np.asarray(records["trim_code"]).round().astype(int)
+    where = np.nonzero(codes == int(code))[0]
+    if where.size != 1:
+        raise LaneError(f"trim code {code} is not in the characterised table")
+    return float(records["trim_data_v"][where[0]])
+
+
+def train(params, folder, boosts, fig):
+    """Codes that rx_logic reaches on the model from reset. The training
+    figures go into fig before the status is judged."""
+    got = model_bench.run_model(params, folder, "train", "train", TRAIN_ARGS)
+    for key, value in got.items():
+        if key.startswith("model_train_"):
+            whole = key.endswith(COUNTS) or "_trim_" in key
+            fig[key] = int(value) if whole and float(value).is_integer() else value
+    if got.get("model_train_status") != 1:
+        raise LaneError(f"training on the model ended with status {got.get('model_train_status')}")
+    try:
+        codes = {"pi_data": int(got["model_train_pi_d"]),
+                 "separation": int(round(got["model_train_separation"])),
+                 "tap": int(got["model_train_tap"]),
+                 "trim": {s: int(got[f"model_train_trim_{s}"]) for s in SLICERS}}
+    except KeyError as exc:
+        raise LaneError(f"training printed no {exc}") from exc
+    codes["boost1"], codes["boost2"] = boosts
+    return codes
+
+
+def model_eye(params, folder, codes, segment, bits):
+    """Noise-free model eye at the summer outputs on the lane's codes, over
+    the bits that the segment compares."""
+    extra = [f"+codes=given", f"+pi_d={codes['pi_data']}", f"+tap={codes['tap']}",
+             f"+settle_bits={SETTLE_BITS}", f"+bits={bits}", "+prbs_seed=127",
+             f"+prbs_skip={PATTERN_SHIFT * segment}", "+noise=0", "+offset_sigma_mv=0"]
+    extra += [f"+trim_{s}={codes['trim'][s]}" for s in SLICERS]
+    got = model_bench.run_model(params, folder, f"eye{segment}", "eye", extra)
+    for key in ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv", "model_eye_bits"):
+        if key not in got:
+            raise LaneError(f"model eye printed no {key}")
+    if int(got["model_eye_bits"]) != bits:
+        raise LaneError(f"model eye took {int(got['model_eye_bits'])} bits, {bits} asked")
+    return got
+
+
+# ------------------------------------------------------------------------------
+# Short decks
+# ------------------------------------------------------------------------------
 def logic_rise(header, cells, corner, vdd, code, folder, numerics=NUMERICS["1p75"]):
     """First clk_logic rising edge after reset release at the lane's data
     code, from the clock path and deserialiser alone, with the lane's own
@@ -262,8 +251,9 @@ class Plan:
         compared = self.compared = max(self.min_compared + 8, (steps + 2) * 16, DRIFT_BITS + 8)
         self.total_bits = SETTLE_BITS + compared + 24
         self.stop = TX_START + self.delay + self.total_bits * UI + TAIL
-        self.pattern = np.roll(bench.pattern(self.total_bits + 127), -40 * segment)[:self.total_bits]
-        self.centre = (codes["pi_data"] + SEPARATION) % bench.STEPS
+        shift = PATTERN_SHIFT * segment
+        self.pattern = bench.pattern(self.total_bits + shift)[shift:]
+        self.centre = (codes["pi_data"] + codes["separation"]) % bench.STEPS
         # clk_logic first rises logic_rise after reset release; each code is
         # launched a quarter of a word later, inside the high half of clk_logic
         first = RESET_RELEASE + logic_rise
@@ -376,108 +366,258 @@ def sampling_instants(t, w, vdd, t_ap):
     return inst[inside], is_even[inside]
 
 
-def ctle_common_mode(w):
-    """Mean common mode of the CTLE output over the second half of the run."""
-    t = w["time"]
-    grid = np.linspace(0.5 * t[-1], t[-1], 4001)
-    return float(np.mean(measure.sample(t, (vector(w, "c2p") + vector(w, "c2n")) / 2, grid)))
-
-
 def check_launches(t, w, vdd, plan):
-    """Every code launch must land while clk_logic is high, as the logic's own
-    launch on its rising edge would."""
+    """Code launches inside the run, and those that land while clk_logic is
+    low, where the logic's own launch on its rising edge never would."""
     logic = vector(w, "clk_logic")
     times = np.array([x for x in plan.launches[1:] if x < t[-1]])
     level = measure.sample(t, logic, times)
-    late = times[level < 0.8 * vdd]
-    if late.size:
-        raise LaneError(f"{late.size} code launches land while clk_logic is low, first at {late[0]*1e9:.3f} ns")
-    return times.size
+    return {"sch_code_launches": int(times.size), "sch_code_launches_late": int(np.count_nonzero(level < 0.8 * vdd))}
 
 
-def measure_lane(w, vdd, codes, plan, t_ap, e_threshold):
-    t = w["time"]
+def summer_at(t, s0, s1, instants, even):
+    """Each instant's own summer output: the even summer at even instants,
+    the odd one at odd instants."""
+    return np.where(even, measure.sample(t, s0, instants), measure.sample(t, s1, instants))
+
+
+def eye_figures(prefix, values, sent, even):
+    """Eye heights of the even and odd samples and the worse of the two (mV)."""
+    heights = [measure.eye_height(values[m], sent[m]) for m in (even, ~even)]
+    return {f"{prefix}_mv": 1e3 * measure.worst(heights),
+            f"{prefix}_even_mv": 1e3 * heights[0], f"{prefix}_odd_mv": 1e3 * heights[1]}
+
+
+def summer_eyes(t, s0, s1, c2, instants, even, sent, aperture):
+    """Summer eye at the slicer clock pin's crossings (instants less the
+    aperture), the CTLE output eye at the same crossings, and the summer eye
+    at the instants themselves."""
+    crossing = np.asarray(instants, dtype=float) - aperture
+    at_clock = summer_at(t, s0, s1, crossing, even)
+    fig = eye_figures("sch_eye", at_clock, sent, even)
+    fig.update(eye_figures("sch_eye_input", measure.sample(t, c2, crossing), sent, even))
+    fig.update(eye_figures("sch_eye_instant", summer_at(t, s0, s1, instants, even), sent, even))
+    fig["sch_ones_median_mv"] = 1e3 * float(np.median(at_clock[np.asarray(sent) == 1]))
+    return fig
+
+
+def phase_offsets(t, s0, s1, instants, even, sent, mask=KICKBACK):
+    """Distance of the even and odd sampling instants from their own eye
+    centres, in interpolator steps (positive: centre after the instant),
+    and the larger of the two in magnitude."""
+    fig, scans = {}, {}
+    for name, m, sig in (("even", even, s0), ("odd", ~even, s1)):
+        centre, offsets, heights = measure.eye_centre(t, sig, instants[m], sent[m], mask=mask)
+        fig[f"sch_phase_offset_{name}_steps"] = centre / STEP
+        scans[name] = (offsets, heights)
+    fig["sch_phase_offset_steps"] = abs(measure.largest(
+        [fig["sch_phase_offset_even_steps"], fig["sch_phase_offset_odd_steps"]]))
+    return fig, scans
+
+
+def spacings(even, odd):
+    """Time from each even edge to the first odd edge after it, over the even
+    edges followed by exactly one odd edge before the next even edge, and
+    the count of those followed by none or by two or more (a missed, runt or
+    doubled clock edge)."""
+    even, odd = np.asarray(even, dtype=float), np.asarray(odd, dtype=float)
+    if even.size < 2 or odd.size == 0:
+        raise LaneError("too few clock edges to pair")
+    counts = np.diff(np.searchsorted(odd, even, side="right"))
+    nxt = np.searchsorted(odd, even[:-1], side="right")
+    regular = counts == 1
+    if not np.any(regular):
+        raise LaneError("no even clock edge is followed by one odd edge")
+    return odd[nxt[regular]] - even[:-1][regular], int(np.count_nonzero(~regular))
+
+
+def clock_spacing(t, w, vdd, start, stop):
+    """Shortest and longest even-to-odd spacing of the data clocks (ckdp to
+    ckdn) and the edge clocks (ckxp to ckxn) between start and stop (ps),
+    and the count of clock cycles with a missed or doubled edge."""
     fig = {}
-    inst, is_even = sampling_instants(t, w, vdd, t_ap)
-    s0 = vector(w, "s0p") - vector(w, "s0n")
-    s1 = vector(w, "s1p") - vector(w, "s1n")
-    summer = np.where(is_even, measure.sample(t, s0, inst), measure.sample(t, s1, inst))
+    for name, even, odd in (("data", "ckdp", "ckdn"), ("edge", "ckxp", "ckxn")):
+        rise_even = measure.crossings(t, vector(w, even), vdd / 2)
+        rise_odd = measure.crossings(t, vector(w, odd), vdd / 2)
+        rise_even = rise_even[(rise_even >= start) & (rise_even <= stop + bench.CYCLE)]
+        gaps, irregular = spacings(rise_even, rise_odd)
+        low, high = clocks.extremes(gaps)
+        fig[f"sch_clock_spacing_{name}_min_ps"] = 1e12 * low
+        fig[f"sch_clock_spacing_{name}_max_ps"] = 1e12 * high
+        fig[f"sch_clock_irregular_{name}"] = irregular
+    return fig
 
-    # analog decisions aligned to the sent bits
-    analog = (summer > 0).astype(np.int8)
-    lag_a, _, _ = measure.align(analog, plan.pattern, SETTLE_BITS, plan.min_compared,
-                                times=inst, sent_start=TX_START)
-    index = np.arange(inst.size) - lag_a
-    keep = (index >= SETTLE_BITS) & (index < plan.pattern.size)
-    k_inst, k_even, k_summer = inst[keep], is_even[keep], summer[keep]
-    sent = plan.pattern[index[keep]]
 
-    # eye height at the summer outputs, the worse summer
-    heights = [measure.eye_height(k_summer[m], sent[m]) for m in (k_even, ~k_even)]
-    fig["sch_eye_mv"] = 1e3 * measure.worst(heights)
-    fig["sch_eye_even_mv"] = 1e3 * heights[0]
-    fig["sch_eye_odd_mv"] = 1e3 * heights[1]
-    fig["sch_ones_median_mv"] = 1e3 * float(np.median(k_summer[sent == 1]))
+def error_check(t, s0, s1, instants, even, words, guard_volts=GUARD_VOLTS):
+    """Error words against each error slicer's own threshold in the lane.
 
-    # sampling instant against the eye centre
-    scans = [measure.eye_centre(t, sig, k_inst[m], sent[m])
-             for m, sig in ((k_even, s0), (~k_even, s1))]
-    offsets = [c for c, _ in scans]
-    signed = float(np.mean(offsets)) / STEP
-    fig["sch_phase_offset_steps"] = abs(signed)
-    fig["sch_phase_offset_signed_steps"] = signed
+    On every other bit of its own, each error slicer's threshold is fitted
+    from its error bits against the summer output at its instants, with the
+    band between its highest level decided 0 and its lowest decided 1. The
+    remaining bits are judged outside that band with the guard of the edge
+    words. words[k] belongs to the sample at instants[k]. Returns the
+    figures and the reasons the words cannot be trusted: a slicer that made
+    one decision only, or whose decisions leave fewer than half of its
+    judged bits outside the band.
+    """
+    words = np.asarray(words)
+    if words.shape != np.shape(instants):
+        raise LaneError("error words and sampling instants differ in length")
+    fig = {"sch_err_mismatches": 0, "sch_err_checked": 0, "sch_err_fit_misfits": 0}
+    problems = []
+    for name, m, sig in (("e0", even, s0), ("e1", ~even, s1)):
+        at, bits = np.asarray(instants)[m], words[m]
+        fit, judge = np.arange(at.size) % 2 == 0, np.arange(at.size) % 2 == 1
+        levels = measure.sample(t, sig, at)
+        fig[f"sch_err_ones_{name}"] = int(np.count_nonzero(bits == 1))
+        fig[f"sch_err_highest_{name}_mv"] = 1e3 * float(levels.max())
+        if np.all(bits[fit] == bits[fit][0]):
+            problems.append(f"error slicer {name} decided {bits[fit][0]} on every bit, so its threshold "
+                            f"is not seen (highest summer level {1e3 * levels.max():.1f} mV)")
+            continue
+        threshold, low, high, misfits = measure.threshold_band(levels[fit], bits[fit])
+        reference = measure.decided_band(t, sig, at[judge], low, high, GUARD_TIME, guard_volts)
+        mismatches, checked = measure.compare_decided(bits[judge], reference)
+        if checked < np.count_nonzero(judge) / 2:
+            problems.append(f"{name}: only {checked} of {np.count_nonzero(judge)} error bits lie outside "
+                            f"its band of {1e3 * low:.1f} to {1e3 * high:.1f} mV")
+        fig[f"sch_err_threshold_{name}_mv"] = 1e3 * threshold
+        fig[f"sch_err_band_{name}_mv"] = 1e3 * (high - low)
+        fig[f"sch_err_mismatches_{name}"] = mismatches
+        fig["sch_err_mismatches"] += mismatches
+        fig["sch_err_checked"] += checked
+        fig["sch_err_fit_misfits"] += misfits
+    return fig, problems
 
-    # summer mean from the first to the last compared bit
-    shift = measure.drift(t, (s0 + s1) / 2, k_inst[0], k_inst[-1], DRIFT_BITS // 2 * UI)
-    fig["sch_summer_drift_mv"] = 1e3 * shift
 
-    # words, read mid-word on clk_word rising
+STEP_ERRORS = (LaneError, measure.MeasureError, model_bench.ModelError)
+
+
+def attempt(problems, step, *args):
+    """Result of one measuring step, or None with its reason kept, so that a
+    step that cannot be measured leaves the other figures to be printed."""
+    try:
+        return step(*args)
+    except STEP_ERRORS as exc:
+        problems.append(str(exc))
+        return None
+
+
+def read_words(t, w, vdd):
+    """Data, edge and error streams, each word read mid-word on a rising
+    edge of clk_word; returns the streams and the strobe instants."""
     strobes = measure.crossings(t, vector(w, "clk_word"), vdd / 2)
     strobes = strobes[(strobes > RESET_RELEASE + 1.5e-9) & (strobes < t[-1] - 0.1e-9)]
     words = {n: measure.word_stream(t, [vector(w, f"{n}{i}") for i in range(8)], strobes, vdd)
              for n in WORD_NAMES}
+    return words, strobes
+
+
+def analog_bits(summer, inst, is_even, plan):
+    """Summer decisions aligned to the sent bits: the decisions, their lag,
+    and the instants, halves and sent bits of the compared run."""
+    analog = (summer > 0).astype(np.int8)
+    lag, _, _ = measure.align(analog, plan.pattern, SETTLE_BITS, plan.min_compared,
+                              times=inst, sent_start=TX_START)
+    index = np.arange(inst.size) - lag
+    keep = (index >= SETTLE_BITS) & (index < plan.pattern.size)
+    if not np.array_equal(index[keep], np.arange(SETTLE_BITS, SETTLE_BITS + int(keep.sum()))):
+        raise LaneError("the sampled bits are not one run from the first compared bit")
+    return analog, lag, inst[keep], is_even[keep], plan.pattern[index[keep]]
+
+
+def word_checks(t, w, vdd, signals, inst, is_even, analog, lag, words, plan, apertures):
+    """Error and edge words against the analog levels, and the bang-bang
+    votes; returns the figures and the reasons the error words fail."""
+    s0, s1, c2 = signals
     data = words["data"]
-    _, errors, compared = measure.align(data, plan.pattern, SETTLE_BITS, plan.min_compared,
-                                        times=np.repeat(strobes, 8), sent_start=TX_START)
-    fig["sch_prbs_errors"] = errors
-    fig["sch_prbs_bits"] = compared
+    fig = {}
 
     # word bit i against analog decision i + shift
     # only decisions on sent bits after settling take part
-    first, end = lag_a + SETTLE_BITS, min(lag_a + plan.pattern.size, inst.size - 1)
-    shift_w, _, _ = measure.align(data, analog[:end], first, plan.min_compared, max_fraction=0.05)
-    pos = np.arange(data.size) - shift_w
+    first, end = lag + SETTLE_BITS, min(lag + plan.pattern.size, inst.size - 1)
+    shift, _, _ = measure.align(data, analog[:end], first, plan.min_compared, max_fraction=0.05)
+    pos = np.arange(data.size) - shift
     valid = (pos >= max(first, 0)) & (pos < end)
     pos = pos[valid]
     at, even_at = inst[pos], is_even[pos]
 
-    # error words against the summer level less the error slicer threshold
-    err_ref = np.where(even_at,
-                       measure.decided(t, s0, at, e_threshold, GUARD_TIME, GUARD_VOLTS_ERR),
-                       measure.decided(t, s1, at, e_threshold, GUARD_TIME, GUARD_VOLTS_ERR))
-    fig["sch_err_mismatches"], fig["sch_err_checked"] = \
-        measure.compare_decided(words["err"][valid], err_ref)
+    # error words against each error slicer's threshold fitted in the lane
+    checked, problems = error_check(t, s0, s1, at, even_at, words["err"][valid])
+    fig.update(checked)
 
     # edge words against the CTLE output at the edge instants
     x_inst = np.sort(np.concatenate([measure.crossings(t, vector(w, "ckxp"), vdd / 2),
-                                     measure.crossings(t, vector(w, "ckxn"), vdd / 2)])) + t_ap
+                                     measure.crossings(t, vector(w, "ckxn"), vdd / 2)])) + apertures["edge"]
     nxt = np.searchsorted(x_inst, at)
     following = inst[pos + 1]
     paired = nxt < x_inst.size
     paired[paired] &= x_inst[nxt[paired]] < following[paired]
-    c2 = vector(w, "c2p") - vector(w, "c2n")
     edge_ref = np.full(at.size, -1, dtype=np.int8)
     edge_ref[paired] = measure.decided(t, c2, x_inst[nxt[paired]], 0.0, GUARD_TIME, GUARD_VOLTS)
     fig["sch_edge_mismatches"], fig["sch_edge_checked"] = \
         measure.compare_decided(words["edge"][valid], edge_ref)
 
-    # bang-bang votes, over the run and at the two dither extremes
-    early, late = measure.votes(data, words["edge"])
-    fig["sch_edge_early_votes"], fig["sch_edge_late_votes"] = early, late
+    # bang-bang votes over the run
+    fig["sch_edge_early_votes"], fig["sch_edge_late_votes"] = measure.votes(data, words["edge"])
+    return fig, problems
+
+
+def measure_lane(w, vdd, plan, apertures):
+    """Figures of one segment, the reasons it fails, the window of its
+    compared bits (None when the bits do not align) and the eye traces."""
+    t = w["time"]
+    fig, problems = {}, []
+    s0 = vector(w, "s0p") - vector(w, "s0n")
+    s1 = vector(w, "s1p") - vector(w, "s1n")
+    c2 = vector(w, "c2p") - vector(w, "c2n")
     fig["sch_dither_words"] = len([x for x in plan.launches[1:] if x < t[-1]])
-    traces = {"t": t, "s0": s0, "s1": s1, "inst": k_inst, "even": k_even,
-              "scans": [h for _, h in scans]}
-    return fig, (k_inst[0], k_inst[-1]), traces
+
+    # PRBS errors on the data words
+    words = attempt(problems, read_words, t, w, vdd)
+    if words is not None:
+        words, strobes = words
+        got = attempt(problems, measure.align, words["data"], plan.pattern, SETTLE_BITS, plan.min_compared,
+                      np.repeat(strobes, 8), TX_START)
+        if got is not None:
+            fig["sch_prbs_errors"], fig["sch_prbs_bits"] = got[1], got[2]
+
+    # analog decisions aligned to the sent bits
+    inst, is_even = sampling_instants(t, w, vdd, apertures["data"])
+    aligned = attempt(problems, analog_bits, summer_at(t, s0, s1, inst, is_even), inst, is_even, plan)
+    if aligned is None:
+        return fig, None, None, problems
+    analog, lag, k_inst, k_even, sent = aligned
+    fig["sch_eye_bits"] = int(k_inst.size)
+
+    # eyes at the summer and CTLE outputs
+    eyes = attempt(problems, summer_eyes, t, s0, s1, c2, k_inst, k_even, sent, apertures["data"])
+    fig.update(eyes or {})
+
+    # sampling instant against the eye centre, even and odd apart
+    offsets = attempt(problems, phase_offsets, t, s0, s1, k_inst, k_even, sent)
+    scans = {}
+    if offsets is not None:
+        fig.update(offsets[0])
+        scans = offsets[1]
+
+    # even-to-odd spacing of the slicer clocks over the compared bits
+    fig.update(attempt(problems, clock_spacing, t, w, vdd, k_inst[0], k_inst[-1]) or {})
+
+    # summer mean from the first to the last compared bit
+    shift = attempt(problems, measure.drift, t, (s0 + s1) / 2, k_inst[0], k_inst[-1], DRIFT_BITS // 2 * UI)
+    if shift is not None:
+        fig["sch_summer_drift_mv"] = 1e3 * shift
+
+    # error and edge words
+    if words is not None:
+        checked = attempt(problems, word_checks, t, w, vdd, (s0, s1, c2), inst, is_even, analog, lag,
+                          words, plan, apertures)
+        if checked is not None:
+            fig.update(checked[0])
+            problems += checked[1]
+    traces = {"t": t, "s0": s0, "s1": s1, "inst": k_inst, "even": k_even, "scans": scans}
+    return fig, (k_inst[0], k_inst[-1]), traces, problems
 
 
 def energy(w, vdd, window):
@@ -517,15 +657,16 @@ def plot_eye(traces, corner, path):
     ax.set_xlabel("time from sampling instant (ps)")
     ax.set_ylabel("summer output (mV differential)")
     ax.set_title(f"Summer eyes, schematic lane at {corner}", fontsize=9)
-    offsets = np.arange(-40, 41)
-    for heights, name in zip(traces["scans"], ("even", "odd")):
-        scan.plot(offsets, 1e3 * heights, label=name)
+    for name, (offsets, heights) in traces["scans"].items():
+        scan.plot(offsets * 1e12, 1e3 * heights, label=name)
+    scan.axvspan(KICKBACK[0] * 1e12, KICKBACK[1] * 1e12, color="0.85", label="kickback, bridged")
     scan.axhline(50, color="r", lw=0.8, ls="--")
     scan.axvline(0, color="k", lw=0.8)
+    scan.set_ylim(bottom=0)
     scan.set_xlabel("sampling offset (ps)")
     scan.set_ylabel("eye height (mVppd)")
     scan.set_title("Margin scan", fontsize=9)
-    scan.legend(fontsize=8)
+    scan.legend(fontsize=7)
     fig.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
@@ -539,10 +680,12 @@ def setting():
     """Corner, header, block netlists and run folder, from signoff or from arguments."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--standin", default="", help="blocks to take from spice/standin")
+    parser.add_argument("--wscale-dfe", type=float, default=None,
+                        help="wire-load scale of the summer and data slicers, in place of the corner's")
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--codes", default=str(CODES))
-    parser.add_argument("--skip-loop", action="store_true", help="leave out the DFE loop bench")
+    parser.add_argument("--reuse", default=None,
+                        help="run folder of an earlier lane bench at this corner whose characterisation is used")
+    parser.add_argument("--workers", type=int, default=CHAR_WORKERS, help="characterisation decks side by side")
     parser.add_argument("--plot", default=None, help="PNG of the summer eye and its margin scan")
     parser.add_argument("--segments", type=int, default=SEGMENTS, help="lane segments run side by side")
     parser.add_argument("--numerics", choices=["ladder"] + sorted(NUMERICS), default="ladder",
@@ -555,14 +698,15 @@ def setting():
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         corner = args.corner
-        header = spice.header(corner)
-        standin = [b for b in args.standin.split(",") if b]
-        cells = "".join((ROOT / "spice" / ("standin" if b in standin else "") / f"{b}.sp").read_text()
-                        for b in spice.BLOCKS)
-        folder = Path(args.folder or ROOT / "build" / "work" / "lane" / corner)
+        overrides = {} if args.wscale_dfe is None else {"wscale_dfe": f"{args.wscale_dfe:g}"}
+        header = spice.header(corner, **overrides)
+        cells = spice.cells_text()
+        suffix = "" if args.wscale_dfe is None else f"_w{args.wscale_dfe:g}"
+        folder = Path(args.folder or ROOT / "build" / "work" / "lane" / f"{corner}{suffix}")
         vdd = spice.corners()[corner]["vdd"]
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    return corner, header, cells, folder, vdd, load_codes(args.codes), args
+    return corner, header, cells, folder, vdd, args
 
 
 def cost_per_bit(cpu_seconds, bits):
@@ -572,16 +716,31 @@ def cost_per_bit(cpu_seconds, bits):
     return cpu_seconds / bits
 
 
+WORST = {"sch_eye_mv", "sch_eye_even_mv", "sch_eye_odd_mv", "sch_eye_input_mv", "sch_eye_input_even_mv",
+         "sch_eye_input_odd_mv", "sch_eye_instant_mv", "sch_eye_instant_even_mv", "sch_eye_instant_odd_mv",
+         "sch_clock_spacing_data_min_ps", "sch_clock_spacing_edge_min_ps",
+         "model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv"}
+HIGHEST = {"sch_clock_spacing_data_max_ps", "sch_clock_spacing_edge_max_ps", "sch_err_highest_e0_mv",
+           "sch_err_highest_e1_mv"}
+LARGEST = {"sch_phase_offset_steps", "sch_phase_offset_even_steps", "sch_phase_offset_odd_steps",
+           "sch_summer_drift_mv"}
+
+
 def combine(figures):
-    """One set of lane figures from the segments: counts add, the eye and
-    its margins take the worst segment, energy takes the mean."""
+    """One set of lane figures from the segments: counts add, eyes and the
+    shortest spacing take the worst segment, the longest spacing the
+    highest, offsets and drift the largest in magnitude, the rest the mean
+    of the segments that give the figure."""
     out = {}
-    for name in figures[0]:
-        values = [f[name] for f in figures]
-        if name in ("sch_eye_mv", "sch_eye_even_mv", "sch_eye_odd_mv"):
+    names = sorted({name for f in figures for name in f})
+    for name in names:
+        values = [f[name] for f in figures if name in f]
+        if name in WORST:
             out[name] = measure.worst(values)
-        elif name in ("sch_phase_offset_steps", "sch_summer_drift_mv"):
-            out[name] = max(values, key=abs)
+        elif name in HIGHEST:
+            out[name] = max(values)
+        elif name in LARGEST:
+            out[name] = measure.largest(values)
         elif isinstance(values[0], (int, np.integer)):
             out[name] = int(sum(values))
         else:
@@ -589,78 +748,175 @@ def combine(figures):
     return out
 
 
-def main():
-    corner, header, cells, folder, vdd, codes, args = setting()
+def eye_error_pct(model_mv, sch_mv):
+    """Distance of the model's eye from the schematic's, in % of the schematic's."""
+    if not sch_mv > 0:
+        raise LaneError(f"schematic eye of {sch_mv:.1f} mVppd leaves nothing to compare")
+    return 100 * abs(model_mv - sch_mv) / sch_mv
+
+
+def cpu_now():
+    now = os.times()
+    return now.children_user + now.children_system + now.user + now.system
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+REQUIRED = ("sch_prbs_errors", "sch_prbs_bits", "sch_eye_mv", "sch_eye_input_mv", "sch_energy_pj",
+            "model_eye_mv", "eye_error_pct", "sch_dfe_loop_ps", "sch_phase_offset_steps",
+            "sch_clock_spacing_data_min_ps", "sch_clock_spacing_data_max_ps",
+            "sch_clock_spacing_edge_min_ps", "sch_clock_spacing_edge_max_ps",
+            "model_train_tap", "sch_err_mismatches", "sch_lane_cpu_s", "sch_bench_cpu_s")
+BENCH_ERRORS = (LaneError, characterise.CharacteriseError, model_bench.ModelError, spice.SpiceError,
+                measure.MeasureError, OSError, KeyError, ValueError)
+
+
+def measure_segment(k, plan, folder, vdd, apertures, params, codes, plot=None, corner=""):
+    """Figures of one finished segment and the reasons it fails."""
+    w = spice.read_raw(folder / f"segment{k}" / "lane.raw")
+    problems = []
+    seg = {"sch_dither_steps": plan.steps}
+    seg.update(attempt(problems, check_launches, w["time"], w, vdd, plan) or {})
+    got, window, traces, found = measure_lane(w, vdd, plan, apertures)
+    seg.update(got)
+    problems += found
+    if window is not None:
+        seg.update(attempt(problems, energy, w, vdd, window) or {})
+    if "sch_eye_bits" in seg:
+        eye = attempt(problems, model_eye, params, folder / "model", codes, k, seg["sch_eye_bits"])
+        if eye is not None:
+            seg.update({key: eye[key] for key in ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv")})
+            seg["model_eye_bits"] = int(eye["model_eye_bits"])
+    if plot and traces is not None:
+        plot_eye(traces, corner, plot)
+    return seg, problems
+
+
+def run(corner, header, cells, folder, vdd, args, fig, failures):
+    """Every step of the bench. Figures go into fig as they are made and the
+    lane's findings into failures; a step that cannot go on raises."""
     if args.numerics == "ladder":
         rungs = LADDER[LADDER.index(FIRST_RUNG.get(corner, "1p5")):]
     else:
         rungs = (args.numerics,)
     numerics = NUMERICS[rungs[0]]
-    start = os.times()
-    probe = Probe(header, cells, corner, folder / "probe")
-    t_ap = probe.aperture()
-    loop_ps = None if args.skip_loop else dfe_loop(header, cells, corner, folder / "loop")
+
+    # characterisation at the corner, or an earlier run's
+    boosts = characterise.boost_resets()
+    char_folder = Path(args.reuse).resolve() / "char" if args.reuse else folder / "char"
+    if not args.reuse:
+        char = characterise.characterise(header, cells, corner, char_folder, vdd, *boosts, workers=args.workers)
+        write_figures(char_folder / CHAR_FIGURES, char)
+    char = read_figures(char_folder / CHAR_FIGURES)
+    fig.update({k: v for k, v in char.items() if k.startswith("char_")})
+    params = char_folder / PARAMS
+    records = characterise.read_params(params)
+    check_origins(records)
+    if [int(b) for b in records["boost"]] != list(boosts):
+        raise LaneError(f"{params} was characterised at boost {records['boost']}, the logic resets to {boosts}")
+    apertures = {"data": char["char_aperture_data_ps"] * 1e-12, "edge": char["char_aperture_edge_ps"] * 1e-12}
+    fig["sch_aperture_ps"] = apertures["data"] * 1e12
+    fig["sch_aperture_edge_ps"] = apertures["edge"] * 1e12
+
+    # training on the model from reset
+    codes = train(params, folder / "model", boosts, fig)
+    print(f"lane: codes trained on the model at {corner}: pi_data {codes['pi_data']}, separation "
+          f"{codes['separation']}, tap {codes['tap']}, boost {boosts[0]}/{boosts[1]}, trims "
+          + ", ".join(f"{s} {codes['trim'][s]}" for s in SLICERS), flush=True)
+    for name in ("e0", "e1"):
+        fig[f"sch_err_table_{name}_mv"] = 1e3 * table_threshold(records, codes["trim"][name])
+
+    # short decks
+    fig["sch_dfe_loop_ps"] = dfe_loop(header, cells, corner, folder / "loop")
+    rise = logic_rise(header, cells, corner, vdd, codes["pi_data"], folder / "logic", numerics)
+    fig["sch_logic_rise_ps"] = rise * 1e12
 
     # segments side by side, one ngspice thread each
-    rise = logic_rise(header, cells, corner, vdd, codes["pi_data"], folder / "logic", numerics)
     segments = plans(codes, rise, args.segments)
-    before = os.times()
+
+    def one(k):
+        try:
+            return run_segment(header, cells, corner, codes, vdd, segments[k], rungs, folder / f"segment{k}")
+        except BENCH_ERRORS as exc:
+            return exc
+
+    before = cpu_now()
     with ThreadPoolExecutor(max_workers=len(segments)) as pool:
-        finished = list(pool.map(lambda k: run_segment(header, cells, corner, codes, vdd, segments[k], rungs,
-                                                       folder / f"segment{k}"), range(len(segments))))
-    after = os.times()
-    lane_cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    raws = [spice.read_raw(folder / f"segment{k}" / "lane.raw") for k in range(len(segments))]
+        finished = list(pool.map(one, range(len(segments))))
+    fig["sch_lane_cpu_s"] = cpu_now() - before
+    ran = [result for result in finished if not isinstance(result, Exception)]
+    if ran:
+        fig["sch_lane_step_ps"] = max(NUMERICS[rung]["step"] for rung, _ in ran) * 1e12
+        fig["sch_lane_retries"] = sum(retries for _, retries in ran)
 
-    # error slicer threshold at the CTLE's own common mode
-    e_words = {trim_word(codes, "e0"), trim_word(codes, "e1")}
-    if len(e_words) != 1:
-        raise LaneError("the two error slicers carry different trims; probe each")
-    common = ctle_common_mode(raws[0])
-    e_threshold = probe.error_threshold(trim_word(codes, "d0"), e_words.pop(), codes["tap"], common)
-    if e_threshold is None:
-        raise LaneError("the error slicer's trim puts its threshold outside the summer's range")
-
+    # measurements of each segment that ran
     figures = []
-    for k, (w, plan) in enumerate(zip(raws, segments)):
-        launches = check_launches(w["time"], w, vdd, plan)
-        fig, window, traces = measure_lane(w, vdd, codes, plan, t_ap, e_threshold)
-        fig.update(energy(w, vdd, window))
-        fig["sch_code_launches"] = launches
-        fig["sch_dither_steps"] = plan.steps
-        figures.append(fig)
-        if args.plot and k == 0:
-            plot_eye(traces, corner, args.plot)
-    fig = combine(figures)
-    if loop_ps is not None:
-        fig["sch_dfe_loop_ps"] = loop_ps
-    fig["sch_aperture_ps"] = t_ap * 1e12
-    fig["sch_error_threshold_mv"] = e_threshold * 1e3
-    fig["sch_ctle_common_mode_mv"] = common * 1e3
+    for k, plan in enumerate(segments):
+        if isinstance(finished[k], Exception):
+            failures.append(f"segment {k}: {finished[k]}")
+            continue
+        try:
+            seg, problems = measure_segment(k, plan, folder, vdd, apertures, params, codes,
+                                            args.plot if k == 0 else None, corner)
+        except BENCH_ERRORS as exc:
+            failures.append(f"segment {k}: {exc}")
+            continue
+        failures += [f"segment {k}: {p}" for p in problems]
+        figures.append(seg)
     fig["sch_segments"] = len(figures)
-    fig["sch_logic_rise_ps"] = rise * 1e12
-    fig["sch_lane_cpu_s"] = lane_cpu
-    fig["sch_cpu_s_per_bit"] = cost_per_bit(lane_cpu, fig["sch_prbs_bits"])
-    fig["sch_lane_step_ps"] = max(NUMERICS[rung]["step"] for rung, _ in finished) * 1e12
-    fig["sch_lane_retries"] = sum(retries for _, retries in finished)
-    end = os.times()
-    fig["sch_bench_cpu_s"] = (end.children_user + end.children_system) - (start.children_user + start.children_system)
+    if figures:
+        fig.update(combine(figures))
 
+    # the lane's cost, and model against schematic
+    if "sch_prbs_bits" in fig:
+        fig["sch_cpu_s_per_bit"] = cost_per_bit(fig["sch_lane_cpu_s"], fig["sch_prbs_bits"])
+    if "model_eye_mv" in fig and "sch_eye_mv" in fig:
+        fig["eye_error_pct"] = eye_error_pct(fig["model_eye_mv"], fig["sch_eye_mv"])
+
+
+def own_checks(fig, segments):
+    """The bench's own checks on the printed figures; a figure that is not
+    there fails. Error words that disagree with the summer are counted in
+    sch_err_mismatches and held by a row of the sign-off configuration, so
+    a miss there leaves the run's other figures to be judged."""
+    failures = []
+    missing = [name for name in REQUIRED if name not in fig]
+    if missing:
+        failures.append("no figure " + ", ".join(missing))
+    if abs(fig.get("sch_summer_drift_mv", 0.0)) > DRIFT_LIMIT * 1e3:
+        failures.append(f"summer mean drifts by {fig['sch_summer_drift_mv']:.2f} mV")
+    for name in ("data", "edge"):
+        if fig.get(f"sch_clock_irregular_{name}", 0):
+            failures.append(f"{fig[f'sch_clock_irregular_{name}']} {name} clock cycles miss or double an edge")
+    if fig.get("sch_edge_mismatches", 0):
+        failures.append(f"{fig['sch_edge_mismatches']} edge-word bits disagree with the CTLE output")
+    if fig.get("sch_code_launches_late", 0):
+        failures.append(f"{fig['sch_code_launches_late']} code launches land while clk_logic is low")
+    if fig.get("sch_prbs_bits", 0) < MIN_COMPARED:
+        failures.append(f"only {fig.get('sch_prbs_bits', 0)} bits compared")
+    if fig.get("sch_dither_steps", 0) < 2 * DITHER - segments + 1:
+        failures.append("the segments do not cover the whole dither triangle")
+    return failures
+
+
+def main():
+    corner, header, cells, folder, vdd, args = setting()
+    start, began = cpu_now(), time.monotonic()
+    fig, failures = {}, []
+    try:
+        run(corner, header, cells, folder, vdd, args, fig, failures)
+    except BENCH_ERRORS as exc:
+        failures.append(str(exc))
+    fig["sch_bench_cpu_s"] = cpu_now() - start
+    fig["sch_bench_wall_s"] = time.monotonic() - began
+
+    # every figure first, then the reasons the bench fails
     for name in sorted(fig):
         value = fig[name]
         print(f"{name} = {value:d}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4g}")
-
-    failures = []
-    if abs(fig["sch_summer_drift_mv"]) > DRIFT_LIMIT * 1e3:
-        failures.append(f"summer mean drifts by {fig['sch_summer_drift_mv']:.2f} mV")
-    if fig["sch_err_mismatches"]:
-        failures.append(f"{fig['sch_err_mismatches']} error-word bits disagree with the summer")
-    if fig["sch_edge_mismatches"]:
-        failures.append(f"{fig['sch_edge_mismatches']} edge-word bits disagree with the CTLE output")
-    if fig["sch_prbs_bits"] < MIN_COMPARED:
-        failures.append(f"only {fig['sch_prbs_bits']} bits compared")
-    if fig["sch_dither_steps"] < 2 * DITHER - len(figures) + 1:
-        failures.append("the segments do not cover the whole dither triangle")
+    sys.stdout.flush()
+    failures += own_checks(fig, args.segments)
     for f in failures:
         print(f"lane: {f}", file=sys.stderr)
     return 1 if failures else 0
@@ -669,6 +925,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, spice.SpiceError, measure.MeasureError, OSError, KeyError) as exc:
+    except (LaneError, spice.SpiceError, OSError, KeyError, ValueError) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         sys.exit(1)

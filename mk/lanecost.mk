@@ -3,7 +3,7 @@
 # ==============================================================================
 LANECOST_COMMIT ?= aa44e90
 LANECOST_DIR    ?= build/work/lanecost/cost
-LANECOST_BLOCKS ?= .
+LANECOST_REUSE  ?=
 
 .PHONY: lanecost lanecost-reference
 
@@ -16,9 +16,11 @@ lanecost-reference:
 	git archive $(LANECOST_COMMIT) | tar -x -C $(LANECOST_DIR)/reference_commit
 
 # ------------------------------------------------------------------------------
-# Both lanes side by side (three ngspice runs at once), CPU per bit and ratio
+# Both lanes side by side on their own blocks, CPU per bit and ratio
 # ------------------------------------------------------------------------------
-# LANECOST_BLOCKS=$(LANECOST_DIR)/reference_commit runs both on the landed blocks.
-lanecost: venv lanecost-reference
+# Four ngspice runs at once: the reference's two segments and the two here.
+# LANECOST_REUSE=build/work/lane/tt takes that run's characterisation, so
+# only the transistor lane runs beside the reference.
+lanecost: venv model lanecost-reference
 	$(PY) benches/lane_cost.py --reference $(LANECOST_DIR)/reference_commit \
-	  --blocks $(LANECOST_BLOCKS) --corner $(CORNER) --folder $(LANECOST_DIR)
+	  --corner $(CORNER) --folder $(LANECOST_DIR) $(if $(LANECOST_REUSE),--reuse $(LANECOST_REUSE))

@@ -1,7 +1,7 @@
 # ==============================================================================
 # measure.py -- lane measurements on simulated waveforms
 # ==============================================================================
-"""Alignment, error count, eye height, drift, energy, phase and votes."""
+"""Alignment, error count, eye height, drift, energy, phase, thresholds and votes."""
 
 import numpy as np
 
@@ -169,27 +169,66 @@ def drift(t, v, start, stop, window):
     return float(np.mean(sample(t, v, grid_b)) - np.mean(sample(t, v, grid_a)))
 
 
-def eye_centre(t, v, instants, bits, span=40e-12, resolution=1e-12):
+def eye_scan(t, v, instants, bits, offsets):
+    """Eye height at each offset from the sampling instants."""
+    instants = np.asarray(instants, dtype=float)
+    return np.array([eye_height(sample(t, v, instants + d), bits) for d in offsets])
+
+
+def masked(offsets, heights, window):
+    """Heights with those inside window (low, high) replaced by the straight
+    line between the nearest scan points either side of it."""
+    offsets = np.asarray(offsets, dtype=float)
+    heights = np.array(heights, dtype=float)
+    if window is None:
+        return heights
+    low, high = window
+    inside = (offsets >= low) & (offsets <= high)
+    if not np.any(inside):
+        return heights
+    if inside[0] or inside[-1]:
+        raise MeasureError("the masked window reaches the end of the scan")
+    heights[inside] = np.interp(offsets[inside], offsets[~inside], heights[~inside])
+    return heights
+
+
+def eye_centre(t, v, instants, bits, span=UI, resolution=0.5e-12, mask=None):
     """Offset from the sampling instants to the centre of the eye.
 
-    The eye height is scanned over +-span around the instants; the centre is
-    the mid-point of the contiguous range around the best opening where the
-    height stays within 10 % of it. A positive result means the eye centre
-    lies after the sampling instant.
+    The eye height is scanned over +-span. Offsets inside mask, the window
+    that the slicer's own kickback disturbs after its instant, are bridged by
+    a straight line. The centre is the midpoint of the eye width at half the
+    peak opening, each end interpolated between scan points. A positive
+    result means the eye centre lies after the sampling instant. Returns the
+    offset, the scan offsets and the heights as used.
     """
     offsets = np.arange(-span, span + resolution / 2, resolution)
-    heights = np.array([eye_height(sample(t, v, np.asarray(instants) + d), bits) for d in offsets])
+    heights = masked(offsets, eye_scan(t, v, instants, bits, offsets), mask)
     peak = int(np.argmax(heights))
     if heights[peak] <= 0:
         raise MeasureError("eye closed at every offset")
-    floor = heights[peak] - 0.1 * abs(heights[peak])
+    half = heights[peak] / 2
     lo = peak
-    while lo > 0 and heights[lo - 1] >= floor:
+    while lo > 0 and heights[lo - 1] >= half:
         lo -= 1
     hi = peak
-    while hi < len(heights) - 1 and heights[hi + 1] >= floor:
+    while hi < len(heights) - 1 and heights[hi + 1] >= half:
         hi += 1
-    return float((offsets[lo] + offsets[hi]) / 2), heights
+    if lo == 0 or hi == len(heights) - 1:
+        raise MeasureError("the eye stays above half its opening to the end of the scan")
+    left = np.interp(half, [heights[lo - 1], heights[lo]], [offsets[lo - 1], offsets[lo]])
+    right = np.interp(half, [heights[hi + 1], heights[hi]], [offsets[hi + 1], offsets[hi]])
+    return float((left + right) / 2), offsets, heights
+
+
+def largest(values):
+    """The value of largest magnitude, sign kept, whatever the order."""
+    values = [float(x) for x in values]
+    if not values:
+        raise MeasureError("nothing to pick from")
+    if not all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return max(values, key=abs)
 
 
 # ------------------------------------------------------------------------------
@@ -232,6 +271,61 @@ def compare_decided(words, reference):
         raise MeasureError("streams differ in length")
     mask = reference >= 0
     return int(np.count_nonzero(words[mask] != reference[mask])), int(np.count_nonzero(mask))
+
+
+def fit_threshold(values, decisions):
+    """Threshold of a slicer from the levels it saw and its decisions (1
+    above). Among the thresholds that misclassify the fewest decisions, the
+    middle of the widest gap between levels is taken. Returns the threshold
+    and the count misclassified. Both decisions must be present.
+    """
+    values = np.asarray(values, dtype=float)
+    decisions = np.asarray(decisions)
+    if values.ndim != 1 or values.shape != decisions.shape or values.size < 2:
+        raise MeasureError("levels and decisions must be equal one-dimensional series")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a level is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    if np.all(decisions == 1) or np.all(decisions == 0):
+        raise MeasureError("the slicer made only one decision, so its threshold is not seen")
+    order = np.argsort(values, kind="stable")
+    v, d = values[order], decisions[order]
+    # threshold between v[k-1] and v[k]: ones at or below it plus zeros above it
+    ones_below = np.concatenate([[0], np.cumsum(d == 1)])
+    zeros_above = np.concatenate([np.cumsum((d == 0)[::-1])[::-1], [0]])
+    wrong = ones_below + zeros_above
+    inner = np.arange(1, v.size)
+    fewest = wrong[inner].min()
+    best = inner[wrong[inner] == fewest]
+    k = best[np.argmax(v[best] - v[best - 1])]
+    return float((v[k - 1] + v[k]) / 2), int(fewest)
+
+
+def threshold_band(values, decisions):
+    """Levels between the highest decided 0 and the lowest decided 1, in
+    either order: where the decisions overlap, and where no level shows on
+    which side the threshold lies. Returns the threshold of fit_threshold,
+    the band's low and high ends and the count that the threshold
+    misclassifies."""
+    threshold, misfits = fit_threshold(values, decisions)
+    values = np.asarray(values, dtype=float)
+    decisions = np.asarray(decisions)
+    ends = sorted((float(values[decisions == 1].min()), float(values[decisions == 0].max())))
+    return threshold, ends[0], ends[1], misfits
+
+
+def decided_band(t, v, instants, low, high, guard_time=3e-12, guard_volts=5e-3):
+    """1 where v lies above high, 0 where it lies below low, each with the
+    guards of decided, and -1 elsewhere."""
+    if low > high:
+        raise MeasureError("band ends in the wrong order")
+    above = decided(t, v, instants, high, guard_time, guard_volts)
+    below = decided(t, v, instants, low, guard_time, guard_volts)
+    out = np.full(above.shape, -1, dtype=np.int8)
+    out[above == 1] = 1
+    out[below == 0] = 0
+    return out
 
 
 def votes(data, edge):

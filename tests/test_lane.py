@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_lane.py -- lane bench plan, segment merge and cost
+# test_lane.py -- lane bench plan, measurements, training and cost
 # ==============================================================================
 import sys
 from pathlib import Path
@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import lane  # noqa: E402
 
-CODES = {"pi_data": 70, "boost1": 3, "boost2": 3, "tap": 1, "dlev": 60, "trim": {}}
+CODES = {"pi_data": 70, "separation": 30, "boost1": 0, "boost2": 5, "tap": 9,
+         "trim": {"d0": 2, "d1": -1, "e0": 60, "e1": 57, "x0": 0, "x1": -4}}
 
 
 def test_cost_per_bit():
@@ -42,12 +43,19 @@ def test_dither_moves_one_step_a_word_after_settling():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_combine_takes_worst_eye_and_largest_drift_in_both_orders(order):
-    a = {"sch_eye_mv": 120.0, "sch_summer_drift_mv": -1.5, "sch_prbs_bits": 130, "sch_energy_pj": 0.2}
-    b = {"sch_eye_mv": 80.0, "sch_summer_drift_mv": 0.5, "sch_prbs_bits": 140, "sch_energy_pj": 0.4}
+def test_combine_takes_the_worst_of_each_figure_in_both_orders(order):
+    a = {"sch_eye_mv": 120.0, "sch_summer_drift_mv": -1.5, "sch_prbs_bits": 130, "sch_energy_pj": 0.2,
+         "sch_eye_input_mv": 60.0, "model_eye_mv": 110.0, "sch_phase_offset_even_steps": -2.5,
+         "sch_clock_spacing_data_min_ps": 82.0, "sch_clock_spacing_data_max_ps": 83.9}
+    b = {"sch_eye_mv": 80.0, "sch_summer_drift_mv": 0.5, "sch_prbs_bits": 140, "sch_energy_pj": 0.4,
+         "sch_eye_input_mv": 70.0, "model_eye_mv": 90.0, "sch_phase_offset_even_steps": 1.0,
+         "sch_clock_spacing_data_min_ps": 82.5, "sch_clock_spacing_data_max_ps": 84.2}
     out = lane.combine([a, b][::order])
     assert out["sch_eye_mv"] == 80.0
+    assert out["sch_eye_input_mv"] == 60.0 and out["model_eye_mv"] == 90.0
     assert out["sch_summer_drift_mv"] == -1.5
+    assert out["sch_phase_offset_even_steps"] == -2.5
+    assert out["sch_clock_spacing_data_min_ps"] == 82.0 and out["sch_clock_spacing_data_max_ps"] == 84.2
     assert out["sch_prbs_bits"] == 270
     assert out["sch_energy_pj"] == pytest.approx(0.3)
 
@@ -74,10 +82,25 @@ def test_landed_deck_keeps_the_first_lane_sources():
 
 
 def test_one_segment_holds_the_drift_windows_and_the_triangle():
-    plan = lane.plans(CODES, 0.3e-9)[0]
-    assert lane.SEGMENTS == 1
+    plan = lane.plans(CODES, 0.3e-9, 1)[0]
     assert plan.compared >= lane.DRIFT_BITS + 8
     assert plan.compared >= (2 * lane.DITHER + 2) * 16
+
+
+def test_segments_sit_on_the_trained_separation_and_shifted_patterns():
+    first, second = lane.plans(CODES, 0.3e-9, 2)
+    assert first.centre == second.centre == 100
+    assert list(first.pattern) == list(lane.bench.pattern(first.total_bits))
+    shifted = lane.bench.pattern(second.total_bits + lane.PATTERN_SHIFT)[lane.PATTERN_SHIFT:]
+    assert list(second.pattern) == list(shifted)
+
+
+def test_trim_words_carry_the_trained_codes():
+    assert lane.trim_word(CODES, "e0") == 60
+    assert lane.trim_word(CODES, "x1") == 128 + 4
+    deck = _deck("2p0")
+    assert "vte05 te05 0 0.7" in deck and "vte12 te12 0 0.0" in deck
+    assert "vtap0 tap0 0 0.7" in deck and "vtap3 tap3 0 0.7" in deck and "vtap1 tap1 0 0.0" in deck
 
 
 def _runner(outcomes, calls):
@@ -119,51 +142,414 @@ def test_ladder_steps_down_and_starts_lower_at_ff():
 
 
 # ------------------------------------------------------------------------------
-# Same-bits comparison of two lane runs
+# Eye centre, eye at the CTLE output, clock spacing
+# ------------------------------------------------------------------------------
+UI = lane.UI
+
+
+def _summers(even_centre, odd_centre, count=300):
+    """Raised-cosine summer outputs, the even one peaking even_centre after
+    each even instant and the odd one odd_centre after each odd instant."""
+    bits = lane.bench.pattern(count)
+    t = np.arange(0, (count + 2) * UI, 0.25e-12)
+    waves = {}
+    for name, centre in (("s0", even_centre), ("s1", odd_centre)):
+        v = np.zeros_like(t)
+        for n, b in enumerate(bits):
+            x = (t - n * UI - centre) / UI
+            v += (2 * b - 1) * 0.15 * np.where(np.abs(x) < 1, 0.5 * (1 + np.cos(np.pi * x)), 0.0)
+        waves[name] = v
+    instants = np.arange(20, count - 20) * UI
+    even = np.arange(20, count - 20) % 2 == 0
+    return t, waves, instants, even, bits[20:count - 20]
+
+
+@pytest.mark.parametrize("even_ps, odd_ps", [(5.2, -2.6), (-2.6, 5.2)])
+def test_phase_offsets_apart_and_the_worse_in_both_orders(even_ps, odd_ps):
+    t, w, instants, even, sent = _summers(even_ps * 1e-12, odd_ps * 1e-12)
+    fig, scans = lane.phase_offsets(t, w["s0"], w["s1"], instants, even, sent)
+    step = lane.STEP * 1e12
+    assert fig["sch_phase_offset_even_steps"] == pytest.approx(even_ps / step, abs=0.1)
+    assert fig["sch_phase_offset_odd_steps"] == pytest.approx(odd_ps / step, abs=0.1)
+    assert fig["sch_phase_offset_steps"] == pytest.approx(5.2 / step, abs=0.1)
+    assert set(scans) == {"even", "odd"}
+
+
+def test_summer_at_takes_each_instants_own_summer():
+    t = np.linspace(0, 1e-9, 1001)
+    s0, s1 = 1e8 * t, -1e8 * t
+    instants = np.array([0.2e-9, 0.3e-9, 0.4e-9])
+    even = np.array([True, False, True])
+    assert list(lane.summer_at(t, s0, s1, instants, even)) == pytest.approx([0.02, -0.03, 0.04])
+    assert list(lane.summer_at(t, s0, s1, instants, ~even)) == pytest.approx([-0.02, 0.03, -0.04])
+    with pytest.raises(lane.measure.MeasureError):
+        lane.summer_at(t, s0, s1, instants + 1e-9, even)
+
+
+def _kickback_case(levels, aperture=3e-12, count=120):
+    """Summer and CTLE outputs whose opening falls linearly through each
+    slicer clock crossing: the summer by 10 mV a picosecond, the CTLE output
+    rising by 5 mV a picosecond. levels gives the even and odd summers'
+    single-sided level at the crossing."""
+    bits = lane.bench.pattern(count)
+    crossings = 50e-12 + np.arange(count) * UI
+    t = np.arange(0, crossings[-1] + UI, 0.1e-12)
+    slot = np.clip(np.round((t - crossings[0]) / UI).astype(int), 0, count - 1)
+    sign = 2.0 * bits[slot] - 1
+    since = t - crossings[slot]
+    s0 = sign * (levels[0] - 1e10 * since)
+    s1 = sign * (levels[1] - 1e10 * since)
+    c2 = sign * (0.05 + 5e9 * since)
+    even = np.arange(count) % 2 == 0
+    inner = slice(4, count - 4)
+    return t, s0, s1, c2, crossings[inner] + aperture, even[inner], bits[inner]
+
+
+@pytest.mark.parametrize("levels", [(0.125, 0.110), (0.110, 0.125)])
+def test_summer_eye_at_the_clock_crossing_and_at_the_instant(levels):
+    t, s0, s1, c2, instants, even, sent = _kickback_case(levels)
+    fig = lane.summer_eyes(t, s0, s1, c2, instants, even, sent, 3e-12)
+    # at the crossing: 2 x level; 3 ps later: 60 mV less; 3 ps earlier it would be 60 mV more
+    assert fig["sch_eye_even_mv"] == pytest.approx(2e3 * levels[0], abs=0.5)
+    assert fig["sch_eye_odd_mv"] == pytest.approx(2e3 * levels[1], abs=0.5)
+    assert fig["sch_eye_mv"] == pytest.approx(220.0, abs=0.5)
+    assert fig["sch_eye_instant_even_mv"] == pytest.approx(2e3 * levels[0] - 60, abs=0.5)
+    assert fig["sch_eye_instant_mv"] == pytest.approx(160.0, abs=0.5)
+    # the CTLE output at the same crossings, not at the instants
+    assert fig["sch_eye_input_mv"] == pytest.approx(100.0, abs=0.5)
+    assert fig["sch_eye_input_even_mv"] == pytest.approx(100.0, abs=0.5)
+    assert 1e3 * min(levels) - 0.5 < fig["sch_ones_median_mv"] < 1e3 * max(levels) + 0.5
+
+
+def test_summer_eye_moves_with_the_aperture_and_the_summer_sign():
+    t, s0, s1, c2, instants, even, sent = _kickback_case((0.125, 0.110), aperture=3e-12)
+    # an aperture given with the wrong sign reads 6 ps after the crossing
+    wrong = lane.summer_eyes(t, s0, s1, c2, instants, even, sent, -3e-12)
+    assert wrong["sch_eye_mv"] == pytest.approx(220.0 - 120, abs=0.5)
+    # no aperture: the crossing and the instant coincide
+    none = lane.summer_eyes(t, s0, s1, c2, instants - 3e-12, even, sent, 0.0)
+    assert none["sch_eye_mv"] == pytest.approx(none["sch_eye_instant_mv"])
+    # summer outputs of the wrong sign close the eye
+    flipped = lane.summer_eyes(t, -s0, -s1, c2, instants, even, sent, 3e-12)
+    assert flipped["sch_eye_mv"] < 0
+
+
+def test_eye_figures_take_the_worse_of_even_and_odd():
+    values = np.array([0.20, -0.20, 0.10, -0.15, 0.30, -0.25])
+    sent = np.array([1, 0, 1, 0, 1, 0])
+    even = np.array([True, True, False, False, True, True])
+    fig = lane.eye_figures("sch_eye_input", values, sent, even)
+    assert fig["sch_eye_input_even_mv"] == pytest.approx(400.0)
+    assert fig["sch_eye_input_odd_mv"] == pytest.approx(250.0)
+    assert fig["sch_eye_input_mv"] == pytest.approx(250.0)
+    swapped = lane.eye_figures("sch_eye_input", values, sent, ~even)
+    assert swapped["sch_eye_input_mv"] == pytest.approx(250.0)
+
+
+def _clocks(data_spacing, edge_spacing, cycles=40):
+    t = np.arange(0, cycles * lane.bench.CYCLE, 0.5e-12)
+    w = {"time": t}
+    for name, delay in (("ckdp", 0.0), ("ckdn", data_spacing), ("ckxp", 40e-12), ("ckxn", 40e-12 + edge_spacing)):
+        phase = 2 * np.pi * (t - delay) / lane.bench.CYCLE
+        w[f"v(xlane.{name})"] = 0.35 - 0.35 * np.cos(phase)
+    return w
+
+
+def test_clock_spacing_known_answer_and_swapped_edges():
+    w = _clocks(80.0e-12, 85.5e-12)
+    fig = lane.clock_spacing(w["time"], w, 0.7, 0.5e-9, 5.0e-9)
+    assert fig["sch_clock_spacing_data_min_ps"] == pytest.approx(80.0, abs=0.01)
+    assert fig["sch_clock_spacing_data_max_ps"] == pytest.approx(80.0, abs=0.01)
+    assert fig["sch_clock_spacing_edge_min_ps"] == pytest.approx(85.5, abs=0.01)
+    # odd clock ahead of the even one: the spacing is the rest of the cycle
+    w = _clocks(-80.0e-12, 85.5e-12)
+    fig = lane.clock_spacing(w["time"], w, 0.7, 0.5e-9, 5.0e-9)
+    assert fig["sch_clock_spacing_data_max_ps"] == pytest.approx(1e12 * lane.bench.CYCLE - 80.0, abs=0.01)
+
+
+def test_clock_spacing_counts_missed_and_stopped_edges():
+    w = _clocks(83.3e-12, 83.3e-12)
+    assert lane.clock_spacing(w["time"], w, 0.7, 0.5e-9, 5.0e-9)["sch_clock_irregular_edge"] == 0
+    # the even edge clock held low over one cycle, so one rising edge is lost
+    skipped = dict(w)
+    held = (w["time"] > 2.04e-9) & (w["time"] < 2.04e-9 + lane.bench.CYCLE)
+    skipped["v(xlane.ckxp)"] = np.where(held, 0.0, w["v(xlane.ckxp)"])
+    fig = lane.clock_spacing(w["time"], skipped, 0.7, 0.5e-9, 5.0e-9)
+    assert fig["sch_clock_irregular_edge"] == 1 and fig["sch_clock_irregular_data"] == 0
+    assert fig["sch_clock_spacing_edge_max_ps"] == pytest.approx(83.3, abs=0.01)
+    stopped = dict(w)
+    stopped["v(xlane.ckdn)"] = np.where(w["time"] > 2e-9, 0.0, w["v(xlane.ckdn)"])
+    assert lane.clock_spacing(w["time"], stopped, 0.7, 0.5e-9, 5.0e-9)["sch_clock_irregular_data"] > 10
+
+
+def test_clock_spacing_fails_on_a_missing_vector_or_too_few_edges():
+    w = _clocks(83.3e-12, 83.3e-12)
+    with pytest.raises(lane.LaneError):
+        lane.clock_spacing(w["time"], w, 0.7, 6.6e-9, 9.0e-9)
+    del w["v(xlane.ckdn)"]
+    with pytest.raises(lane.LaneError):
+        lane.clock_spacing(w["time"], w, 0.7, 0.5e-9, 5.0e-9)
+
+
+# ------------------------------------------------------------------------------
+# Error words against the threshold fitted in the lane
+# ------------------------------------------------------------------------------
+def _error_case(thresholds=(0.12, 0.135), count=800, seed=3):
+    """Summer outputs holding a seeded level over each bit, and the error
+    bits that slicers with the given thresholds would give."""
+    rng = np.random.default_rng(seed)
+    levels = rng.uniform(-0.25, 0.25, (2, count))
+    t = np.arange(0, (count + 1) * UI, 1e-12)
+    slot = np.minimum((t / UI).astype(int), count - 1)
+    s0, s1 = levels[0][slot], levels[1][slot]
+    instants = (np.arange(count) + 0.5) * UI
+    even = np.arange(count) % 2 == 0
+    value = np.where(even, levels[0], levels[1])
+    words = np.where(even, value > thresholds[0], value > thresholds[1]).astype(np.int8)
+    return t, s0, s1, instants, even, words
+
+
+def test_error_check_fits_each_slicer_and_passes_its_own_words():
+    t, s0, s1, instants, even, words = _error_case()
+    fig, problems = lane.error_check(t, s0, s1, instants, even, words)
+    assert not problems
+    assert fig["sch_err_mismatches"] == 0 and fig["sch_err_fit_misfits"] == 0
+    assert fig["sch_err_checked"] > 0.8 * words.size / 2
+    assert fig["sch_err_threshold_e0_mv"] == pytest.approx(120, abs=6)
+    assert fig["sch_err_threshold_e1_mv"] == pytest.approx(135, abs=6)
+    doubled, _ = lane.error_check(t, 2 * s0, 2 * s1, instants, even, words)
+    assert doubled["sch_err_threshold_e0_mv"] == pytest.approx(240, abs=12)
+
+
+def test_error_check_counts_a_bit_against_the_summer():
+    t, s0, s1, instants, even, words = _error_case()
+    value = np.where(even, s0[(instants / 1e-12).astype(int)], s1[(instants / 1e-12).astype(int)])
+    # bits 2, 6, 10 ... are the even slicer's judged half
+    far = np.nonzero((np.arange(words.size) % 4 == 2) & (value < -0.1))[0][0]
+    words = words.copy()
+    words[far] = 1
+    fig, problems = lane.error_check(t, s0, s1, instants, even, words)
+    assert fig["sch_err_mismatches"] == 1 and not problems
+
+
+@pytest.mark.parametrize("fault", ["swap", "late", "early"])
+def test_error_check_catches_swapped_and_mistimed_error_bits(fault):
+    t, s0, s1, instants, even, words = _error_case()
+    if fault == "swap":
+        words = np.where(even, np.roll(words, -1), np.roll(words, 1))
+    else:
+        words = np.roll(words, 1 if fault == "late" else -1)
+    fig, problems = lane.error_check(t, s0, s1, instants, even, words)
+    assert len(problems) == 2 or fig["sch_err_mismatches"] > 0
+    assert problems
+
+
+def test_error_check_fails_on_unequal_lengths_and_one_decision():
+    t, s0, s1, instants, even, words = _error_case()
+    with pytest.raises(lane.LaneError):
+        lane.error_check(t, s0, s1, instants, even, words[:-1])
+    fig, problems = lane.error_check(t, s0, s1, instants, even, np.zeros_like(words))
+    assert len(problems) == 2 and fig["sch_err_ones_e0"] == 0
+    assert fig["sch_err_highest_e0_mv"] == pytest.approx(250, abs=2)
+
+
+# ------------------------------------------------------------------------------
+# Training, model eye and the characterisation they read
+# ------------------------------------------------------------------------------
+TRAINED = {"model_train_status": 1.0, "model_train_words": 52335.0, "model_train_pi_d": 21.0,
+           "model_train_pi_x": 62.0, "model_train_separation": 30.25, "model_train_tap": 6.0,
+           "model_train_trim_d0": 1.0, "model_train_trim_d1": -2.0, "model_train_trim_e0": 54.0,
+           "model_train_trim_e1": 55.0, "model_train_trim_x0": 0.0, "model_train_trim_x1": 3.0,
+           "model_train_h1_residual_mv": 2.67, "model_words": 54599.0}
+
+
+def test_train_takes_every_code_from_the_logic(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(lane.model_bench, "run_model",
+                        lambda params, folder, name, mode, extra: calls.append(extra) or dict(TRAINED))
+    fig = {}
+    codes = lane.train(tmp_path / "params.txt", tmp_path, (0, 5), fig)
+    assert codes == {"pi_data": 21, "separation": 30, "tap": 6, "boost1": 0, "boost2": 5,
+                     "trim": {"d0": 1, "d1": -2, "e0": 54, "e1": 55, "x0": 0, "x1": 3}}
+    assert fig["model_train_tap"] == 6 and isinstance(fig["model_train_tap"], int)
+    assert fig["model_train_separation"] == 30.25
+    assert "model_words" not in fig
+    assert "+offset_sigma_mv=0" in calls[0]
+
+
+@pytest.mark.parametrize("broken", [{"model_train_status": 7.0}, {"model_train_tap": None}])
+def test_train_fails_on_a_failed_training_or_a_missing_code(monkeypatch, tmp_path, broken):
+    got = dict(TRAINED)
+    for key, value in broken.items():
+        if value is None:
+            del got[key]
+        else:
+            got[key] = value
+    monkeypatch.setattr(lane.model_bench, "run_model", lambda *a: dict(got))
+    fig = {}
+    with pytest.raises(lane.LaneError):
+        lane.train(tmp_path / "params.txt", tmp_path, (0, 5), fig)
+    # the training figures stay for printing
+    assert fig["model_train_words"] == 52335
+    assert fig["model_train_status"] == int(got["model_train_status"])
+
+
+def test_model_eye_asks_for_the_segments_bits(monkeypatch, tmp_path):
+    calls = []
+
+    def run(params, folder, name, mode, extra):
+        calls.append(extra)
+        bits = int(next(x for x in extra if x.startswith("+bits=")).split("=")[1])
+        return {"model_eye_mv": 250.0, "model_eye_even_mv": 251.0, "model_eye_odd_mv": 250.0,
+                "model_eye_bits": float(bits)}
+    monkeypatch.setattr(lane.model_bench, "run_model", run)
+    lane.model_eye(tmp_path / "p", tmp_path, CODES, 1, 286)
+    assert "+prbs_skip=40" in calls[0] and "+bits=286" in calls[0] and "+settle_bits=32" in calls[0]
+    assert "+trim_e1=57" in calls[0] and "+pi_d=70" in calls[0] and "+noise=0" in calls[0]
+    monkeypatch.setattr(lane.model_bench, "run_model", lambda *a: {"model_eye_mv": 1.0, "model_eye_even_mv": 1.0,
+                                                                  "model_eye_odd_mv": 1.0, "model_eye_bits": 100.0})
+    with pytest.raises(lane.LaneError):
+        lane.model_eye(tmp_path / "p", tmp_path, CODES, 0, 286)
+
+
+def test_eye_error_known_answer_and_no_schematic_eye():
+    assert lane.eye_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.eye_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.eye_error_pct(200.0, 100.0) == pytest.approx(100.0)
+    with pytest.raises(lane.LaneError):
+        lane.eye_error_pct(100.0, -5.0)
+
+
+def test_table_threshold_and_time_origins():
+    records = {"trim_code": np.arange(-127, 128), "trim_data_v": np.arange(-127, 128) * 2.5e-3,
+               "tx_start": [lane.TX_START], "clock_first_rise": [lane.CLOCK_FIRST_RISE]}
+    assert lane.table_threshold(records, 54) == pytest.approx(0.135)
+    assert lane.table_threshold(records, -3) == pytest.approx(-0.0075)
+    with pytest.raises(lane.LaneError):
+        lane.table_threshold(records, 140)
+    lane.check_origins(records)
+    records["clock_first_rise"] = [lane.CLOCK_FIRST_RISE + 1e-12]
+    with pytest.raises(lane.LaneError):
+        lane.check_origins(records)
+
+
+def test_characterisation_figures_round_trip_and_fail_when_short(tmp_path):
+    path = tmp_path / "figures.txt"
+    lane.write_figures(path, {"char_aperture_data_ps": -0.4, "char_aperture_edge_ps": 1.2, "char_cpu_s": 400.0})
+    assert lane.read_figures(path)["char_aperture_edge_ps"] == pytest.approx(1.2)
+    lane.write_figures(path, {"char_aperture_data_ps": -0.4, "char_cpu_s": 400.0})
+    with pytest.raises(lane.LaneError):
+        lane.read_figures(path)
+
+
+# ------------------------------------------------------------------------------
+# Cost against the reference lane
 # ------------------------------------------------------------------------------
 import lane_cost  # noqa: E402
 
 
-def _lane_waves(delay, flip=None):
-    t = np.arange(0.0, 12e-9, 0.5e-12)
-    half = lane.bench.CYCLE / 2
-    w = {"time": t}
-    for name, phase in (("ckdp", 0.0), ("ckdn", half), ("ckxp", half / 2), ("ckxn", 1.5 * half)):
-        w[f"v(xlane.{name})"] = 0.35 + 0.35 * np.sin(2 * np.pi * (t - phase - delay) / lane.bench.CYCLE)
-    w["v(clk_word)"] = 0.35 + 0.35 * np.sin(2 * np.pi * (t - delay) / (8 * lane.UI))
-    w["v(clk_logic)"] = 0.35 + 0.35 * np.sin(2 * np.pi * (t - delay) / lane.bench.WORD)
-    # summer outputs flat at +-300 mV around each of their own sampling instants
-    bits = np.resize([1, 0, 0, 1, 1, 1, 0], 200)
-    slot = np.floor((t + lane.UI / 2) / lane.UI).astype(int) % bits.size
-    level = np.where(bits[slot] == 1, 0.3, -0.3)
-    for summer in ("s0", "s1"):
-        w[f"v(xlane.{summer}p)"] = 0.5 + level / 2
-        w[f"v(xlane.{summer}n)"] = 0.5 - level / 2
-    for word in lane.WORD_NAMES:
-        for i in range(8):
-            w[f"v({word}{i})"] = np.full(t.size, 0.7 if i % 2 else 0.0)
-    if flip:
-        w[f"v({flip})"] = 0.7 - w[f"v({flip})"]
-    return w
+def test_cost_ratio_known_answer():
+    figs = {"reference": {"sch_lane_cpu_s": 3300.0, "sch_prbs_bits": 572.0, "sch_prbs_errors": 0.0},
+            "current": {"sch_lane_cpu_s": 1200.0, "sch_prbs_bits": 472.0}}
+    out = lane_cost.cost_figures(figs)
+    assert out["reference_cpu_s_per_bit"] == pytest.approx(3300 / 572)
+    assert out["cost_ratio"] == pytest.approx((1200 / 472) / (3300 / 572))
+    assert out["reference_sch_prbs_errors"] == 0.0
+    swapped = lane_cost.cost_figures({"reference": figs["current"], "current": figs["reference"]})
+    assert swapped["cost_ratio"] == pytest.approx(1 / out["cost_ratio"])
 
 
-def test_same_bits_finds_the_clock_shift_and_equal_eyes():
-    out = lane_cost.same_bits(_lane_waves(0.0), _lane_waves(0.3e-12), 0.7, 0.0, 0.0)
-    assert out["clock_shift_ps"] == pytest.approx(0.3, abs=0.02)
-    assert out["eye_reference_mv"] == pytest.approx(600, abs=1)
-    assert out["eye_run_mv"] == pytest.approx(600, abs=1)
-    assert out["data_bits_differing"] == 0 and out["data_bits_read"] > 0
+def test_cost_fails_on_a_missing_lane_or_figure(tmp_path):
+    with pytest.raises(lane_cost.CostError):
+        lane_cost.cost_figures({"current": {"sch_lane_cpu_s": 1.0, "sch_prbs_bits": 1.0}})
+    with pytest.raises(lane_cost.CostError):
+        lane_cost.cost_figures({"reference": {"sch_lane_cpu_s": 1.0, "sch_prbs_bits": 0.0},
+                                "current": {"sch_lane_cpu_s": 1.0, "sch_prbs_bits": 1.0}})
+    log = tmp_path / "lane.log"
+    log.write_text("sch_prbs_bits = 472\n")
+    with pytest.raises(lane_cost.CostError):
+        lane_cost.lane_figures(log)
 
 
-@pytest.mark.parametrize("word", ["data3", "err0"])
-def test_same_bits_counts_a_stuck_word_bit(word):
-    out = lane_cost.same_bits(_lane_waves(0.0), _lane_waves(0.0, flip=word), 0.7, 0.0, 0.0)
-    name = word[:-1]
-    assert out[f"{name}_bits_differing"] == out[f"{name}_bits_read"] // 8
+# ------------------------------------------------------------------------------
+# Figures before failures
+# ------------------------------------------------------------------------------
+PASSING = {name: 1.0 for name in lane.REQUIRED}
+PASSING.update({"sch_prbs_errors": 0, "sch_prbs_bits": 572, "sch_dither_steps": 25, "sch_summer_drift_mv": 0.4,
+                "sch_err_mismatches": 0, "sch_edge_mismatches": 0, "sch_clock_irregular_data": 0,
+                "sch_clock_irregular_edge": 0, "sch_code_launches_late": 0})
 
 
-def test_same_bits_fails_on_a_missing_vector():
-    broken = _lane_waves(0.0)
-    del broken["v(xlane.ckxn)"]
-    with pytest.raises(lane.LaneError):
-        lane_cost.same_bits(_lane_waves(0.0), broken, 0.7, 0.0, 0.0)
+def test_own_checks_pass_a_whole_set_and_name_what_is_missing():
+    assert lane.own_checks(dict(PASSING), 2) == []
+    short = dict(PASSING)
+    del short["sch_eye_input_mv"], short["sch_dfe_loop_ps"]
+    failures = lane.own_checks(short, 2)
+    assert len(failures) == 1 and "sch_eye_input_mv" in failures[0] and "sch_dfe_loop_ps" in failures[0]
+
+
+def test_error_word_misses_are_left_to_their_row():
+    fig = dict(PASSING)
+    fig["sch_err_mismatches"] = 1
+    assert lane.own_checks(fig, 2) == []
+
+
+@pytest.mark.parametrize("name, value", [("sch_summer_drift_mv", -2.5),
+                                         ("sch_edge_mismatches", 2), ("sch_clock_irregular_edge", 1),
+                                         ("sch_code_launches_late", 1), ("sch_prbs_bits", 253),
+                                         ("sch_dither_steps", 24)])
+def test_own_checks_fail_each_check(name, value):
+    fig = dict(PASSING)
+    fig[name] = value
+    assert len(lane.own_checks(fig, 2)) == 1
+
+
+def _main(monkeypatch, tmp_path, steps):
+    import argparse
+    args = argparse.Namespace(segments=2)
+    monkeypatch.setattr(lane, "setting", lambda: ("tt", "* h\n", "* c\n", tmp_path, 0.7, args))
+    monkeypatch.setattr(lane, "run", steps)
+    return lane.main()
+
+
+def test_main_prints_every_figure_made_before_it_fails(monkeypatch, tmp_path, capsys):
+    def steps(corner, header, cells, folder, vdd, args, fig, failures):
+        fig.update({"model_train_tap": 7, "sch_dfe_loop_ps": 31.5})
+        failures.append("segment 0: error slicer e0 decided 0 on every bit")
+        raise lane.LaneError("clk_logic never rose after reset")
+    assert _main(monkeypatch, tmp_path, steps) == 1
+    out, err = capsys.readouterr()
+    assert "model_train_tap = 7\n" in out and "sch_dfe_loop_ps = 31.5\n" in out
+    assert "sch_bench_cpu_s = " in out and "sch_bench_wall_s = " in out
+    assert "decided 0 on every bit" in err and "clk_logic never rose" in err and "no figure" in err
+
+
+def test_main_passes_a_whole_clean_set(monkeypatch, tmp_path, capsys):
+    def steps(corner, header, cells, folder, vdd, args, fig, failures):
+        fig.update({k: v for k, v in PASSING.items() if k != "sch_bench_cpu_s"})
+    assert _main(monkeypatch, tmp_path, steps) == 0
+    out, err = capsys.readouterr()
+    assert "sch_prbs_bits = 572\n" in out and err == ""
+
+
+def test_attempt_keeps_the_reason_and_lets_other_errors_through():
+    problems = []
+    assert lane.attempt(problems, lane.measure.eye_height, [0.1, -0.1], [1, 0]) == pytest.approx(0.2)
+    assert lane.attempt(problems, lane.measure.eye_height, [0.1], [1]) is None
+    assert problems == ["eye needs both ones and zeros"]
+    with pytest.raises(ZeroDivisionError):
+        lane.attempt(problems, lambda: 1 / 0)
+
+
+def test_launches_counted_and_late_ones_found():
+    plan = lane.plans(CODES, 0.3e-9, 2)[0]
+    t = np.arange(0, 4e-9, 1e-12)
+    high = np.zeros_like(t, dtype=bool)
+    for x in plan.launches[1:]:
+        high |= (t > x - 100e-12) & (t < x + 100e-12)
+    w = {"time": t, "v(clk_logic)": np.where(high, 0.7, 0.0)}
+    got = lane.check_launches(t, w, 0.7, plan)
+    inside = len([x for x in plan.launches[1:] if x < t[-1]])
+    assert got == {"sch_code_launches": inside, "sch_code_launches_late": 0}
+    w["v(clk_logic)"] = np.where(high, 0.0, 0.7)
+    assert lane.check_launches(t, w, 0.7, plan)["sch_code_launches_late"] == inside

@@ -138,9 +138,65 @@ def test_eye_centre_follows_the_pulse_peak(centre):
     bits = prbs.prbs7(200)
     t, v = _pulse_train(bits, centre)
     instants = np.arange(20, 180) * UI
-    offset, heights = measure.eye_centre(t, v, instants, bits[20:180])
-    assert offset == pytest.approx(centre, abs=1e-12)
+    offset, offsets, heights = measure.eye_centre(t, v, instants, bits[20:180])
+    assert offset == pytest.approx(centre, abs=0.1e-12)
     assert heights.max() == pytest.approx(2.0, rel=1e-2)
+    assert offsets.size == heights.size
+
+
+def _kickback(t, v, instants, bits, depth, start=2e-12, stop=9e-12):
+    """Pulls every sample toward zero over a window after its instant, as a
+    slicer's kickback does to the node it samples."""
+    v = v.copy()
+    for instant, b in zip(instants, bits):
+        inside = (t > instant + start) & (t < instant + stop)
+        v[inside] -= (2 * b - 1) * depth
+    return v
+
+
+@pytest.mark.parametrize("depth", [1.6, 1.6 - 0.005])
+def test_eye_centre_bridges_the_kickback_dip(depth):
+    bits = prbs.prbs7(200)
+    centre = 4e-12
+    t, v = _pulse_train(bits, centre)
+    instants = np.arange(20, 180) * UI
+    dipped = _kickback(t, v, instants, bits[20:180], depth)
+    offset, _, _ = measure.eye_centre(t, dipped, instants, bits[20:180], mask=(0.25e-12, 12e-12))
+    assert offset == pytest.approx(centre, abs=0.1e-12)
+    # unbridged, the dip splits the eye and the centre lands elsewhere
+    bare, _, _ = measure.eye_centre(t, dipped, instants, bits[20:180])
+    assert abs(bare - centre) > 10e-12
+
+
+def test_eye_centre_fails_on_an_eye_open_to_the_scan_end_or_closed():
+    t = np.arange(0, 40 * UI, 0.5e-12)
+    bits = prbs.prbs7(40)
+    instants = np.arange(5, 30) * UI + UI / 2
+    with pytest.raises(MeasureError):
+        measure.eye_centre(t, np.full_like(t, 0.1), instants, bits[5:30])
+    flat = np.where(bits[np.minimum((t / (3 * UI)).astype(int), 39)] == 1, 0.2, -0.2)
+    with pytest.raises(MeasureError):
+        measure.eye_centre(t, flat, instants, bits[5:30], span=UI / 4)
+
+
+def test_masked_bridges_the_window_and_refuses_the_scan_end():
+    offsets = np.arange(-5.0, 6.0)
+    heights = np.array([0, 1, 2, 3, 4, 0, 0, 3, 2, 1, 0], dtype=float)
+    bridged = measure.masked(offsets, heights, (-0.5, 1.5))
+    assert list(bridged[4:8]) == [4.0, pytest.approx(11 / 3), pytest.approx(10 / 3), 3.0]
+    assert list(measure.masked(offsets, heights, None)) == list(heights)
+    with pytest.raises(MeasureError):
+        measure.masked(offsets, heights, (3.5, 9.0))
+
+
+def test_largest_keeps_the_sign_in_either_order():
+    assert measure.largest([1.5, -3.0]) == -3.0
+    assert measure.largest([-3.0, 1.5]) == -3.0
+    assert measure.largest([2.0, -0.5]) == 2.0
+    with pytest.raises(MeasureError):
+        measure.largest([])
+    with pytest.raises(MeasureError):
+        measure.largest([1.0, np.nan])
 
 
 # ------------------------------------------------------------------------------
@@ -171,6 +227,54 @@ def test_compare_decided_skips_undecided():
     assert measure.compare_decided([1, 0, 1, 1], [1, -1, 0, 1]) == (1, 3)
     with pytest.raises(MeasureError):
         measure.compare_decided([1, 0], [1])
+
+
+def test_fit_threshold_takes_the_middle_of_the_gap():
+    values = np.array([0.30, 0.10, 0.20, 0.35, 0.05, 0.26])
+    decisions = (values > 0.22).astype(int)
+    threshold, misfits = measure.fit_threshold(values, decisions)
+    assert threshold == pytest.approx(0.23)
+    assert misfits == 0
+    doubled, _ = measure.fit_threshold(2 * values, decisions)
+    assert doubled == pytest.approx(0.46)
+
+
+def test_fit_threshold_counts_a_decision_against_the_level():
+    values = np.linspace(0.0, 0.5, 51)
+    decisions = (values > 0.25).astype(int)
+    decisions[10] = 1
+    threshold, misfits = measure.fit_threshold(values, decisions)
+    assert misfits == 1
+    assert 0.24 < threshold < 0.26
+
+
+def test_fit_threshold_fails_on_one_decision_and_on_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.fit_threshold([0.1, 0.2, 0.3], [0, 0, 0])
+    with pytest.raises(MeasureError):
+        measure.fit_threshold([0.1, 0.2, 0.3], [0, 1])
+    with pytest.raises(MeasureError):
+        measure.fit_threshold([0.1, 0.2, 0.3], [0, 2, 1])
+    with pytest.raises(MeasureError):
+        measure.fit_threshold([0.1, np.nan, 0.3], [0, 1, 1])
+
+
+def test_threshold_band_spans_the_overlap_or_the_gap():
+    values = np.array([0.10, 0.20, 0.24, 0.26, 0.30, 0.40])
+    threshold, low, high, misfits = measure.threshold_band(values, [0, 0, 1, 0, 1, 1])
+    assert (low, high) == (0.24, 0.26) and misfits == 1
+    threshold, low, high, misfits = measure.threshold_band(values, [0, 0, 0, 1, 1, 1])
+    assert (low, high) == (0.24, 0.26) and misfits == 0
+    assert threshold == pytest.approx(0.25)
+
+
+def test_decided_band_judges_outside_the_band_only():
+    t = np.linspace(0, 100e-12, 101)
+    v = (t - 50e-12) * 1e9                      # 1 mV per ps through zero at 50 ps
+    out = measure.decided_band(t, v, [20e-12, 45e-12, 52e-12, 58e-12, 80e-12], -0.004, 0.002, 1e-12, 2e-3)
+    assert list(out) == [0, -1, -1, 1, 1]
+    with pytest.raises(MeasureError):
+        measure.decided_band(t, v, [20e-12], 0.01, -0.01)
 
 
 def test_votes_early_and_late():
