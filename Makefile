@@ -69,6 +69,10 @@ channel: venv
 standin: venv
 	$(PY) scripts/standin_deser.py
 
+# Model bench at one corner: characterisation, training and the loop runs
+model-bench-%: venv model
+	$(PY) benches/model.py --corner $* --folder build/work/model/$*
+
 # Block benches of the clock path and the deserialiser, by hand (CORNER as %)
 clock-%: venv
 	$(PY) benches/clock/clock_bench.py $*

@@ -9,6 +9,7 @@ Usage: pi_sweep.py CORNER [FOLDER]
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,7 @@ WORD = bench.WORD                  # ld = clk_logic, 750 MHz
 LD_EDGE = 15e-12
 LAUNCH = 40e-12                    # code launch after ld rises, before the bus skew
 SETTLE_WORDS = 2
+PARTS = 2                          # decks side by side, each from its own settling words
 FIRST_FALL = 1.0e-9
 SOURCE_OHMS = 50.0
 MAX_STEP = 1.75e-12
@@ -75,6 +77,22 @@ def plan():
     return words
 
 
+def parts(words, count=PARTS):
+    """The plan cut into count decks of about equal length. Each deck after
+    the first settles on the code that the one before it ends on, so every
+    step of the plan is run once, from the same held code."""
+    body = words[SETTLE_WORDS:]
+    size = -(-len(body) // count)
+    pieces = []
+    for k in range(count):
+        chunk = body[k * size:(k + 1) * size]
+        if not chunk:
+            break
+        held = words[SETTLE_WORDS - 1][0] if k == 0 else body[k * size - 1][0]
+        pieces.append([(held, 0.0)] * SETTLE_WORDS + chunk)
+    return pieces
+
+
 def timing(words):
     """ld rising and falling instants and the launch of every word's code.
 
@@ -105,9 +123,9 @@ def stop_time(falls):
     return falls[-1] + WORD / 2 + 2 * bench.CYCLE
 
 
-def stimulus(vdd):
+def stimulus(vdd, words=None):
     """Values of the deck's @...@ fields."""
-    words = plan()
+    words = plan() if words is None else words
     rises, falls, launches = timing(words)
     codes = [code for code, _ in words]
     return {
@@ -120,10 +138,10 @@ def stimulus(vdd):
     }
 
 
-def deck(corner, cells=None):
+def deck(corner, cells=None, words=None):
     vdd = spice.corners()[corner]["vdd"]
     body = DECK.read_text()
-    for field, text in stimulus(vdd).items():
+    for field, text in stimulus(vdd, words).items():
         body = body.replace(field, text)
     return spice.compose(body, corner, ["phase_interp", "clk_buf"], title="interpolator sweep", cells=cells)
 
@@ -134,15 +152,15 @@ def deck(corner, cells=None):
 IRREGULAR = 0.25                   # a period this far off a cycle is a lost or extra edge
 
 
-def clock_edges(waves, name, vdd):
+def clock_edges(waves, name, vdd, words=None):
     """Rising edges after the first ld fall; the unit filters settle from
     power-up over the first word."""
-    _, falls, _ = timing(plan())
+    _, falls, _ = timing(plan() if words is None else words)
     edges = clocks.rising_edges(waves["time"], waves[f"v({name})"], vdd / 2)
     return edges[edges > falls[0]]
 
 
-def figures(waves, vdd):
+def figures(waves, vdd, words=None):
     """Periods of both slicer clocks, their spacing and the irregular cycles.
 
     The spacing is taken after every sp edge followed by exactly one sn edge,
@@ -150,9 +168,10 @@ def figures(waves, vdd):
     step to the figure. A period more than a quarter cycle off, or an sp edge
     followed by no sn edge or by two, is an irregular cycle.
     """
-    _, falls, _ = timing(plan())
-    sp = clock_edges(waves, "sp", vdd)
-    sn = clock_edges(waves, "sn", vdd)
+    words = plan() if words is None else words
+    _, falls, _ = timing(words)
+    sp = clock_edges(waves, "sp", vdd, words)
+    sn = clock_edges(waves, "sn", vdd, words)
     last = stop_time(falls) - bench.CYCLE
     for name, edges in (("sp", sp), ("sn", sn)):
         if edges[-1] < last:
@@ -175,11 +194,42 @@ def figures(waves, vdd):
     }
 
 
-def run(corner, folder=None):
-    """Run the sweep; returns the waveforms."""
+def run(corner, folder=None, words=None):
+    """Run the sweep, or one part of it; returns the waveforms."""
     folder = Path(folder or spice.ROOT / "build" / "work" / "clock" / f"sweep_{corner}")
-    spice.run(deck(corner), folder, "pi_sweep")
+    spice.run(deck(corner, words=words), folder, "pi_sweep")
     return spice.read_raw(folder / "pi_sweep.raw")
+
+
+def combined(found):
+    """One set of figures from the parts: extremes of the extremes, counts
+    added."""
+    if not found:
+        raise clocks.ClockError("no part of the sweep ran")
+    out = {}
+    for key in found[0]:
+        values = [f[key] for f in found]
+        if key.endswith("_min_ps"):
+            out[key] = min(values)
+        elif key.endswith("_max_ps"):
+            out[key] = max(values)
+        else:
+            out[key] = sum(values)
+    return out
+
+
+def run_parts(corner, folder=None):
+    """Every part side by side, one ngspice thread each; the figures of all."""
+    folder = Path(folder or spice.ROOT / "build" / "work" / "clock" / f"sweep_{corner}")
+    vdd = spice.corners()[corner]["vdd"]
+    pieces = parts(plan())
+
+    def one(k):
+        words = pieces[k]
+        return figures(run(corner, folder / f"part{k}", words), vdd, words)
+
+    with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
+        return combined(list(pool.map(one, range(len(pieces)))))
 
 
 def cpu_seconds():
@@ -193,8 +243,7 @@ def main(argv):
         return 2
     corner = argv[1]
     try:
-        waves = run(corner, argv[2] if len(argv) == 3 else None)
-        found = figures(waves, spice.corners()[corner]["vdd"])
+        found = run_parts(corner, argv[2] if len(argv) == 3 else None)
     except (spice.SpiceError, clocks.ClockError) as error:
         print(f"pi_sweep: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,16 @@
-=================================================
-Rajolo 12 Gb/s NRZ receiver slice: datasheet (stub)
-=================================================
+======================================
+Rajolo 12 Gb/s NRZ receiver slice
+======================================
 
-This datasheet is a stub. It holds the ports and the operating conditions;
-the measured tables are filled in as the logic, the model and the corner
-runs land.
+Rajolo is a 12 Gb/s NRZ receiver slice on the ASAP7 predictive FinFET kit
+at 0.7 V. Its data path runs at half rate: a 100 ohm termination, two CTLE
+stages, a half-rate DFE with one tap, StrongARM data, error and edge
+slicers, two CMOS phase interpolators and a deserialiser to 8-bit words.
+``rx_logic`` at 750 MHz trains the slice from reset (offset calibration,
+timing lock, LMS, eye centring and a PRBS check) and runs the timing loop
+in mission. Every figure in this datasheet comes from the schematic
+(transistor netlists in ngspice 45) or from the real-number model, and
+names its run. Nothing is drawn yet.
 
 1. Operating conditions
 =======================
@@ -68,9 +74,10 @@ block also has ``vdd`` and ``vss``. Codes are static CMOS levels.
      - code captured while ``ld`` is low, retimed on AND(X, Y), zig-zag
        quadrant map, segmented thermometer mixer
    * - clk_buf
-     - inp inn sp sn dp dn
+     - inp inn sp sn dp dn en
      - complementary buffers to the slicers (sp, sn) and the deserialiser
-       (dp, dn)
+       (dp, dn); with ``en`` low the slicer pair stops low and the
+       deserialiser pair runs on
    * - deser
      - d0 d1 e0 e1 x0 x1 clkd clkdb clkx clkxb data[7:0] edge[7:0]
        err[7:0] clk_word clk_logic rst pd
@@ -84,3 +91,735 @@ The logic launches interpolator codes on the rising edge of ``clk_logic``.
 Each interpolator captures the whole code while ``ld`` (``clk_logic``) is
 low and retimes it at 6 GHz, so the logic's code outputs must settle within
 half a ``clk_logic`` period (667 ps) of its rising edge.
+
+4. Logic
+========
+
+``rx_logic`` is synthesisable SystemVerilog clocked by ``clk_logic``, the
+recovered 750 MHz word clock. The gearbox joins the two 8-bit deserialiser
+words of each cycle into 16 data, 16 edge and 16 error bits, bit 0 earliest.
+The timing loop, the offset calibration, the sign-sign LMS, the eye centring
+and the PRBS checker work on these 16-bit words under the training
+sequencer, and every code, setting and counter is reached through the
+register port. Concurrent assertions sit beside the logic and are left out
+when ``SYNTHESIS`` is defined.
+
+4.1 Ports
+---------
+
+The ports of ``rx_logic`` are listed in the table below. Every output is
+driven from a flip-flop except ``reg_rdata``, which follows ``reg_addr``
+combinationally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk_logic``
+     - in
+     - 1
+     - 750 MHz word clock from the deserialiser
+   * - ``rst``
+     - in
+     - 1
+     - Reset, active high, asserted asynchronously, released on the second
+       rising edge of ``clk_logic`` after it falls
+   * - ``data_word``, ``edge_word``, ``err_word``
+     - in
+     - 8 each
+     - Deserialiser words, captured on both edges of ``clk_logic``
+   * - ``pi_d``, ``pi_x``
+     - out
+     - 7 each
+     - Data and edge interpolator codes
+   * - ``tap``
+     - out
+     - 5
+     - DFE tap code of both summers
+   * - ``boost1``, ``boost2``
+     - out
+     - 3 each
+     - CTLE stage codes
+   * - ``trim_d0`` ... ``trim_x1``
+     - out
+     - 8 each
+     - Slicer trims, sign and magnitude (bit 7 set for a lower threshold)
+   * - ``cal``
+     - out
+     - 1
+     - Stage-1 isolation during offset calibration
+   * - ``pd``
+     - out
+     - 1
+     - Analog power-down (idle)
+   * - ``reg_write``, ``reg_addr``, ``reg_wdata``
+     - in
+     - 1, 6, 16
+     - Register write, sampled on the rising edge of ``clk_logic``
+   * - ``reg_rdata``
+     - out
+     - 16
+     - Register read data at ``reg_addr``
+   * - ``state``
+     - out
+     - 4
+     - Sequencer state (section 4.3)
+   * - ``status``
+     - out
+     - 4
+     - Training status (section 4.4)
+
+4.2 Register map
+----------------
+
+The registers are 16 bits wide. Writes take effect on the rising edge of
+``clk_logic`` that samples ``reg_write``. Unused addresses and unused bits
+read 0. Trim fields use the slicer's sign-and-magnitude format. Time-outs
+count in units of 16 words. Counters are 32 bits, saturate, and are read
+from a snapshot that a write of ``capture`` to COMMAND takes of all of them
+at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x00
+     - CONTROL
+     - rw
+     - 0x0001
+     - bit 0 ``train`` (training runs while set; clearing it returns to
+       reset with the codes held), bit 1 ``hold`` (the sequencer and its
+       time-out stop, the blocks of the state keep running), bit 2
+       ``idle``, bit 3 ``skip_check``, bit 4 ``adapt_mission`` (LMS keeps
+       running in mission), bit 5 ``cdr_freeze``, bit 6 ``lms_freeze``
+   * - 0x01
+     - COMMAND
+     - w
+     - 0x0000
+     - bit 0 clears every counter, bit 1 captures every counter, the phase
+       and the integral; reads 0
+   * - 0x02
+     - OVERRIDE
+     - rw
+     - 0x0000
+     - One bit a code: 0 ``pi_d``, 1 ``pi_x``, 2 ``tap``, 3 ``trim_d0``,
+       4 ``trim_d1``, 5 ``trim_e0``, 6 ``trim_e1``, 7 ``trim_x0``,
+       8 ``trim_x1``, 9 ``cal``, 10 ``pd``. A set bit drives the output from
+       the FORCE registers and loads the forced value into the block that
+       owns the code, so adaptation continues from it when the bit is
+       cleared. A forced ``pi_d`` also stops the loop filter.
+   * - 0x03
+     - FORCE_PI
+     - rw
+     - 0x0000
+     - [6:0] ``pi_d``, [14:8] ``pi_x``
+   * - 0x04
+     - FORCE_TAP
+     - rw
+     - 0x0000
+     - [4:0] ``tap``, bit 8 ``cal``, bit 9 ``pd``
+   * - 0x05
+     - FORCE_D
+     - rw
+     - 0x0000
+     - [7:0] ``trim_d0``, [15:8] ``trim_d1``
+   * - 0x06
+     - FORCE_E
+     - rw
+     - 0x0000
+     - [7:0] ``trim_e0``, [15:8] ``trim_e1``
+   * - 0x07
+     - FORCE_X
+     - rw
+     - 0x0000
+     - [7:0] ``trim_x0``, [15:8] ``trim_x1``
+   * - 0x08
+     - BOOST
+     - rw
+     - 0x0050
+     - [2:0] ``boost1`` (``BOOST1_RESET``), [6:4] ``boost2``
+       (``BOOST2_RESET``)
+   * - 0x09
+     - KP
+     - rw
+     - 6939
+     - Proportional gain in 2^-20 steps a vote
+   * - 0x0A
+     - KI
+     - rw
+     - 1126
+     - Integral gain in 2^-32 steps a vote
+   * - 0x0B
+     - ACQ_SHIFT
+     - rw
+     - 4
+     - [2:0] gain shift at the start of timing lock
+   * - 0x0C
+     - ACQ_LENGTH
+     - rw
+     - 3072
+     - Words spent at each gain shift
+   * - 0x0D
+     - DITHER
+     - rw
+     - 13
+     - [4:0] dither depth D in steps
+   * - 0x0E
+     - SEPARATION
+     - rw
+     - 32
+     - [6:0] separation of ``pi_x`` from ``pi_d``. A write moves ``pi_x``;
+       eye centring moves ``pi_d``. Reads the live value.
+   * - 0x0F
+     - DWELL
+     - rw
+     - 32
+     - Words discarded after every trim, tap or separation change
+   * - 0x10
+     - CAL_WINDOW
+     - rw
+     - 64
+     - Words counted in each offset-search window
+   * - 0x11
+     - LMS_WINDOW
+     - rw
+     - 64
+     - Words accumulated in each LMS window
+   * - 0x12
+     - LMS_SETTLE
+     - rw
+     - 0x0210
+     - [7:0] windows in a settling block (16), [15:8] largest net movement
+       of each code in a quiet block (2)
+   * - 0x13
+     - LOCK_WINDOW
+     - rw
+     - 4
+     - [7:0] dither periods in a lock window
+   * - 0x14
+     - SCAN_LEVEL
+     - rw
+     - 8
+     - [3:0] scan level in sixteenths of the way from each error slicer's
+       calibrated code to its dlev
+   * - 0x15
+     - SCAN_SPAN
+     - rw
+     - 24
+     - [5:0] steps scanned on each side of the separation
+   * - 0x16
+     - SCAN_WINDOW
+     - rw
+     - 64
+     - Words counted at each scan phase
+   * - 0x17
+     - SCAN_LIMIT
+     - rw
+     - 0
+     - Largest count of d = 1 bits below the scan level at an open phase
+   * - 0x18
+     - CHECK_LENGTH
+     - rw
+     - 1024
+     - Error-free words the check needs
+   * - 0x19
+     - PRBS_MODE
+     - rw
+     - 0x0000
+     - bit 0 PRBS31 (PRBS7 when clear), bit 1 inverted pattern
+   * - 0x1A
+     - TIMEOUT_CAL
+     - rw
+     - 1024
+     - Time-out of offset calibration
+   * - 0x1B
+     - TIMEOUT_LOCK
+     - rw
+     - 4096
+     - Time-out of timing lock
+   * - 0x1C
+     - TIMEOUT_ADAPT
+     - rw
+     - 2048
+     - Time-out of equalisation
+   * - 0x1D
+     - TIMEOUT_CENTRE
+     - rw
+     - 1024
+     - Time-out of eye centring
+   * - 0x1E
+     - TIMEOUT_CHECK
+     - rw
+     - 256
+     - Time-out of the check
+   * - 0x1F
+     - TIMEOUT_WAKE
+     - rw
+     - 64
+     - Time-out of wake
+   * - 0x20
+     - STATUS
+     - r
+     - 0x0000
+     - [3:0] status, [7:4] state, bit 8 PRBS lock, [15:10] end-of-range
+       flags of the offset search (d0, d1, e0, e1, x0, x1 from bit 10)
+   * - 0x21
+     - FLAGS
+     - r
+     - 0x0000
+     - bit 0 calibration done, bit 1 equalisation settled, [3:2] dlev
+       end-of-range flags (e0, e1), bit 4 no open eye phase, [10:8] live
+       gain shift
+   * - 0x22
+     - CODE_PI
+     - r
+     - 0x1300
+     - [6:0] ``pi_d``, [14:8] ``pi_x`` as driven
+   * - 0x23
+     - CODE_TAP
+     - r
+     - 0x0000
+     - [4:0] ``tap``, bit 8 ``cal``, bit 9 ``pd`` as driven
+   * - 0x24
+     - CODE_D
+     - r
+     - 0x0000
+     - [7:0] ``trim_d0``, [15:8] ``trim_d1`` as driven
+   * - 0x25
+     - CODE_E
+     - r
+     - 0x0000
+     - [7:0] ``trim_e0``, [15:8] ``trim_e1`` as driven
+   * - 0x26
+     - CODE_X
+     - r
+     - 0x0000
+     - [7:0] ``trim_x0``, [15:8] ``trim_x1`` as driven
+   * - 0x27
+     - DLEV
+     - r
+     - 0x0000
+     - [7:0] dlev of e0, [15:8] dlev of e1, the adapted levels (they differ
+       from CODE_E while the eye is scanned)
+   * - 0x28
+     - EYE
+     - r
+     - 0x0000
+     - [6:0] separation at the first open phase of the longest open run,
+       [14:8] separation at its last
+   * - 0x2A, 0x2B
+     - WORDS
+     - r
+     - 0
+     - Words since the counters were cleared (low, high half)
+   * - 0x2C, 0x2D
+     - BITS
+     - r
+     - 0
+     - Bits compared by the locked PRBS checker
+   * - 0x2E, 0x2F
+     - ERRORS
+     - r
+     - 0
+     - Bit errors found by the locked PRBS checker
+   * - 0x30, 0x31
+     - EARLY
+     - r
+     - 0
+     - Early votes of the timing loop
+   * - 0x32, 0x33
+     - LATE
+     - r
+     - 0
+     - Late votes of the timing loop
+   * - 0x34
+     - PHASE
+     - r
+     - 0x0000
+     - Phase accumulator, 7 integer and 9 fraction bits
+   * - 0x35 to 0x37
+     - INTEGRAL
+     - r
+     - 0
+     - Integral path in 2^-32 steps a word, bits [15:0], [31:16] and
+       [33:32] sign-extended
+
+4.3 Training sequence
+---------------------
+
+Training runs while CONTROL ``train`` is set, in the order of the table
+below. Each training state has a time-out of 16 times its TIMEOUT register
+in words; a time-out or a failure of the state moves the sequencer to
+``failed`` (state 9) with the status code of section 4.4, where the codes are
+held, ``cal`` is released and the timing loop is stopped. Clearing
+``train`` returns the sequencer to reset from any state, and setting it
+again restarts training from calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Name
+     - What runs
+     - Leaves when
+   * - 0
+     - reset
+     - nothing; codes hold
+     - ``train`` is set
+   * - 1
+     - calibrate
+     - ``cal`` asserted, offset search of all six slicers (section 4.5);
+       the tap is cleared to 0
+     - every slicer has stopped; a range flag fails with status 2
+   * - 2
+     - lock
+     - timing loop with the acquisition gains (section 4.7), tap at 0,
+       error slicers at their calibrated codes
+     - the gain shift has reached 0 and a lock window passes the lock rule
+   * - 3
+     - adapt
+     - timing loop and LMS (section 4.6), dlev starting from the calibrated
+       codes
+     - LMS has settled; a dlev range flag fails with status 6
+   * - 4
+     - centre
+     - timing loop and the eye scan (section 4.8)
+     - the separation is centred; no open phase fails with status 8
+   * - 5
+     - check
+     - timing loop and PRBS checker
+     - CHECK_LENGTH consecutive words without an error while locked
+       (skipped when ``skip_check`` is set)
+   * - 6
+     - mission
+     - timing loop; LMS when ``adapt_mission`` is set
+     - ``idle`` is set
+   * - 7
+     - idle
+     - ``pd`` asserted; the timing loop and every code hold
+     - ``idle`` is cleared
+   * - 8
+     - wake
+     - timing loop at the design gains from its held phase
+     - after DWELL words, a lock window passes the lock rule
+   * - 9
+     - failed
+     - nothing; codes hold
+     - ``train`` is cleared
+
+The lock rule counts the early and late votes over LOCK_WINDOW whole
+dither periods. The window passes when the votes number at least one a word
+and \|early − late\| is at most a quarter of their sum, which holds for an
+edge-clock error within about 3.4 steps at D = 13.
+
+Note that equalisation runs before eye centring, so the trained dlev
+belongs to the eye opening at the data clock's place before centring.
+Setting ``adapt_mission`` lets both levels and the tap follow the centred
+eye in mission.
+
+4.4 Status codes
+----------------
+
+The status output and STATUS[3:0] take the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Meaning
+   * - 0
+     - training running, or not started
+   * - 1
+     - trained: mission, idle or wake
+   * - 2
+     - a slicer reached the end of its trim range in offset calibration
+   * - 3
+     - offset calibration timed out
+   * - 4
+     - timing lock timed out
+   * - 5
+     - equalisation timed out
+   * - 6
+     - an error slicer's dlev reached the end of its trim range
+   * - 7
+     - eye centring timed out
+   * - 8
+     - eye centring found no open phase
+   * - 9
+     - the check timed out
+   * - 10
+     - wake timed out
+
+4.5 Offset search
+-----------------
+
+The search runs with ``cal`` asserted and starts every trim code at 0. Each
+slicer is counted from its own bits of the 16-bit words: d0 from the even
+data bits, d1 from the odd data bits, e0 and e1 from the even and odd error
+bits, x0 and x1 from the even and odd edge bits, 8 bits a slicer a word. All
+six slicers share one schedule of rounds. A round discards DWELL words and
+then counts each slicer's ones over the next CAL_WINDOW words, so a window
+holds 8 × CAL_WINDOW decisions a slicer. The first round starts when
+calibration starts.
+
+At the end of each round, every slicer that has not stopped is decided as
+follows, with N its ones, H = 4 × CAL_WINDOW and the deviation \|N − H\|:
+
+1. A deviation of at most CAL_WINDOW/2 (rounded down) is balanced. The
+   slicer stops at its code.
+2. Otherwise the wanted step is +1 code when N > H (too many ones, so the
+   threshold rises) and −1 code when N < H.
+3. If the slicer has stepped before and the wanted step is opposite to its
+   last step, its threshold has crossed its offset. The slicer stops. It
+   steps back one code to the code of the previous window when that
+   window's deviation was strictly smaller, and otherwise keeps its code.
+4. Otherwise, a slicer at +127 wanting +1 or at −127 wanting −1 stops and
+   sets its range flag.
+5. Otherwise the code moves one step as wanted, and the step and the
+   deviation are kept for the next round.
+
+A new round follows every decision, and calibration ends after the dwell of
+the round in which the last slicer stopped. A trim code changes on the clock
+edge that ends the decision and reaches the trim output one word later. A
+slicer whose OVERRIDE bit is set takes its forced code and counts as
+stopped.
+
+4.6 Equalisation
+----------------
+
+Equalisation is sign-sign LMS on the bits with d_k = +1 only, because the
+error slicer's threshold is +dlev. With s_k = +1 when the error bit of data
+bit k is 1 and −1 when it is 0, and d_(k−1) = ±1 the data bit before (bit 15
+of the previous word for k = 0), each window accumulates over LMS_WINDOW
+words:
+
+* S_e0 = Σ s_k over the even bits with d_k = 1, for dlev of e0,
+* S_e1 = Σ s_k over the odd bits with d_k = 1, for dlev of e1,
+* S_h = Σ s_k · d_(k−1) over all bits with d_k = 1, for the tap.
+
+At the end of a window each code moves one step by the sign of its sum and
+does not move when the sum is 0. A positive S_e raises dlev by one code, and
+a positive S_h raises the tap by one code, which is taken to cancel one more
+step of a positive first post-cursor. The tap stops at 0 and 31. A dlev that
+would pass +127 or −127 stays and sets its range flag. After a window in
+which any code moved, the next window starts after DWELL words, otherwise
+at once. dlev is each error slicer's own trim code, loaded from its
+calibrated code when calibration ends.
+
+The windows are grouped in blocks of N = LMS_SETTLE[7:0] windows (one window
+when the field is 0). A block is quiet when the net movement of each of the
+three codes over its N windows is at most LMS_SETTLE[15:8] codes. The last
+window of a quiet block does not step. Each code is set instead to its mean
+over the block, taken at the codes with which the N windows were counted and
+rounded to the nearest code, halves up, and equalisation has settled.
+Sign-sign LMS never stops, and near its fixed point each code dithers over
+two or three neighbouring codes. The mean puts the settled code at the
+middle of that dither rather than wherever the dither stood when the block
+ended, and a code that alternates between two neighbours settles on the
+upper one. The mean is loaded 17 words after the block's last window, and
+the next window follows after DWELL words when a code moved. With
+``adapt_mission`` set, every quiet block in mission ends the same way.
+
+The settled tap is the fixed point of the rule at the ones level. Where the
+summer compresses the ones, that point can lie below the tap that leaves the
+least h1 at the data threshold, a bias that belongs to the summer and the
+front-end gain.
+
+4.7 Timing loop
+---------------
+
+Each of the 16 edges of a word votes when the data bits on either side
+differ (edge bit k lies between data bits k and k+1, and edge 15 of the
+previous word closes the word). An edge sample equal to the earlier data bit
+is an early vote, which moves the phase later (a higher code); one equal to
+the later bit is a late vote. With v the early votes less the late votes of
+a word, the filter is
+
+* integral ← integral + KI · 4^shift · v,
+* phase ← phase + KP · 2^shift · v + integral of the word before,
+
+in which the integral and each word's phase step are held within ±1 step.
+The phase accumulator has 7 integer and 32 fraction bits and wraps at 128
+steps. ``pi_d`` moves at most one step a word toward the accumulator's
+integer part, the short way round. ``pi_x`` is ``pi_d`` plus the separation
+plus the dither offset. The dither is a triangle from −D to +D that moves
+one step a word and holds one extra word at each end, so its period is
+2(2D + 1) words and every offset is visited equally often. The detector
+slope is then 2/(2D + 1) votes a step for each transition, and A·K is
+2·N_t/(2D + 1) = 0.597 votes a step with N_t = 8.06 transitions a word of
+PRBS7.
+
+KP and KI come from the exponential design equations of "Effects of
+Transmitter Symbol Clock Jitter Upon Ground Receiver Performance",
+section II.B, with ζ = 5 and B_L·T = 0.001, printed by
+``scripts/loop_budget.py``. Timing lock starts at the gain shift ACQ_SHIFT
+and lowers it by one every ACQ_LENGTH words to 0, the design gains, which
+keeps ζ while the bandwidth is raised by 2^shift.
+
+4.8 Eye centring
+----------------
+
+Eye centring moves the data clock across its own eye while the timing loop
+keeps the edge clock on the transitions. A step of the separation moves
+``pi_d`` and the phase accumulator one step the other way in the same
+word, so ``pi_x`` does not move. The scan runs as follows:
+
+1. Each error slicer is set to its scan code, c + (d − c) · SCAN_LEVEL/16
+   with c its calibrated code and d its dlev, the product rounded toward c.
+   The level is taken from c rather than from code 0 because d also carries
+   the slicer's own offset. c is the code held when timing lock begins, so a
+   trim forced later does not move it. The fraction is exact in code, and in
+   threshold it follows the curvature of the trim table between c and d.
+   The scan waits DWELL words.
+2. The separation steps down SCAN_SPAN steps, one a word.
+3. At each of the 2·SCAN_SPAN + 1 phases, from the lowest separation up,
+   the scan waits DWELL words and counts over SCAN_WINDOW words the d = 1
+   bits whose error bit is 0 (below the scan level), even and odd together.
+   A phase with at most SCAN_LIMIT such bits is open. The separation then
+   steps up by one.
+4. The centre is the midpoint of the longest run of consecutive open
+   phases, the first and last open phase of the run averaged and rounded
+   down; of equal runs the first found is taken. With no open phase,
+   training fails with status 8.
+5. The separation steps down to the centre, one step a word, the error
+   slicers return to dlev, and the scan ends after DWELL words.
+
+The aim is the midpoint of the eye width at half the peak opening. Where
+the rule lands against that centre is measured on the model and the lane.
+
+4.9 PRBS checker
+----------------
+
+The checker runs PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), optionally
+inverted, on 16 bits a word. Unlocked, every bit is predicted from the
+received bits before it. Four words in a row without a mismatch, on a
+history that is not all zero, lock the checker, which then runs the pattern
+on from its own predictions so that a single bit error counts once. Four
+words in a row with four or more errors unlock it. The bit and error
+counters count only while locked and outside calibration and idle.
+
+4.10 Reset
+----------
+
+``rst`` sets a two-flop synchroniser at once, and its output resets every
+flip-flop of the logic asynchronously, because the deserialiser holds
+``clk_logic`` still while ``rst`` is high. The reset is released on the
+second rising edge of ``clk_logic`` after ``rst`` falls. At reset every
+code takes the value of the register map, ``pi_d`` is 0 and ``pi_x`` is
+19 (the separation less D, the first dither offset).
+
+5. Real-number model
+====================
+
+The model (``model/``) is SystemVerilog real-number code, one module a
+block, run in Verilator with ``rx_logic`` closing every loop. Its parameters
+are characterised from the transistor blocks at the bench's own corner by
+``rajolo/characterise.py`` and written into the run folder as
+``params.txt``. The parts and their characterisation are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Equation
+     - Characterised from
+   * - ``channel_model``
+     - summer input = sum of pulse responses of the bits sent, at the
+       transmitter's jittered launch instants, plus pad noise
+     - pulse response at the summer inputs through channel, pads, AC
+       coupling, rx_term and both CTLE stages at the boost reset values
+   * - ``dfe_summer_model``
+     - output = DC curve(input) + tap shift (balanced and steered h1, by
+       the previous data decision), delayed by the summer delay
+     - DC transfer curve over the whole input range, delay, h1 against tap
+       code with the main pair balanced and fully steered
+   * - ``strongarm_model``
+     - decides 1 when the input at its instant exceeds the trim table's
+       threshold plus offset and noise; the threshold follows a code change
+       as a first-order lag
+     - threshold against trim code for both signs, clocked by clk_buf at
+       its lane loads, ladder settling time constant, aperture
+   * - ``phase_interp_model``
+     - sampling instant = table(code), for each phase
+     - code to sampling instant for all 128 codes and both phases, through
+       clk_buf at its lane loads, on the time origin of the pulse responses
+   * - ``deser_model``
+     - words of 8 decisions, a fixed latency in words
+     - word latency and the launch window of the codes
+
+The transmitter carries sinusoidal jitter with seeded 1 ps rms random
+jitter and 2 mV rms noise at the pad. The slicer noise is a stated figure
+(1 mV rms). The BER of the tolerance run is an estimate after section III.A
+of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver
+Performance", from the noise and the timing error over the run, and is
+floored at 1e-99.
+
+6. Performance
+==============
+
+The figures below come from the lane bench (schematic, with the model's eye
+beside it) and the model bench, run on the blocks of this release at each
+corner (run folders ``build/work/lane/final_<corner>`` and
+``build/work/coord/model2_<corner>``). 572 PRBS7 bits a corner show that the
+lane carries data on the codes that ``rx_logic`` trained on the model; they
+prove no low error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRBS7 bit errors in 572 bits, schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Summer eye height, schematic (mVppd)
+     - 251.8
+     - 168.0
+     - 242.1
+     - at least 50
+   * - Summer eye height, model (mVppd)
+     - 253.8
+     - 177.7
+     - 247.6
+     - within 20 % of the schematic
+   * - Energy per bit, schematic (pJ)
+     - 0.208
+     - 0.156
+     - 0.277
+     - at most 1.4 at tt
+   * - Jitter transfer against H, model (dB)
+     - 0.10
+     - 0.54
+     - 0.03
+     - at most 1.5
+   * - Jitter peaking, model (dB)
+     - 0.11
+     - -0.46
+     - 0.07
+     - at most 0.25
+   * - Tolerance at 0.2 UI and 473 kHz, BER estimate, model
+     - 1e-99
+     - 3e-94
+     - 1e-99
+     - at most 1e-12
+   * - Trained DFE tap, model (codes)
+     - 7
+     - 9
+     - 8
+     - at least 6
+
+The tolerance estimate assumes 1 ps rms random jitter, 2 mV rms pad noise
+and 1 mV rms slicer noise. Its floor is 1e-99.
+

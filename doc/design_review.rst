@@ -225,7 +225,10 @@ below keeps each finding with its test or run.
      - serious
      - The centre is the midpoint of the eye width at half the peak
        opening, with 0.25 to 12 ps after the instant bridged, even and odd
-       apart; the worse is gated.
+       apart; the worse is gated. The eye height is read at the slicer
+       clock's crossing, ahead of the kickback that follows the slicer's
+       own decision (``sch_eye_mv``), and the eye at the instant is printed
+       beside it (``sch_eye_instant_mv``).
      - ``tests/test_measure.py``: known answers with a dip 5 mV shallower
        (the result moves by less than 0.1 ps) and with unequal even and
        odd eyes in both orders. The lane prints
@@ -233,11 +236,23 @@ below keeps each finding with its test or run.
        the worse as ``sch_phase_offset_steps``.
    * - L4
      - The interpolator's dynamic code latches must hold for a whole
-       750 MHz word at 100 °C; R4 clocks ld at 3 GHz.
+       750 MHz word at 100 °C; R4 clocks ld at 3 GHz. In the first tt lane
+       on trained codes the edge code stepped 64 to 63 and ckxp lost an
+       edge (one 329.3 ps period): ld fell at the end of the retime pulse
+       of the quadrant in force, so the two quadrant bits were caught half
+       changed and the mixer sat on a far quadrant for one cycle.
      - serious
-     - Not built yet.
-     - Not built yet: R4 with ld at 750 MHz and codes launched 40 ps after
-       ld rises. Pending key ``review_l4``.
+     - ld is sampled at the end of every retime pulse by a master-slave
+       latch; the code latches open only after a pulse has seen ld low and
+       close as soon as ld rises, so the held code changes just after a
+       pulse (``doc/failures.rst`` 4.9).
+     - ``make review-r4``: ld at 750 MHz, codes launched 40 ps after each
+       ld rise with the ±20 ps bus skew, every quadrant boundary crossed
+       both ways at nine ld phases about the retime pulse and the code
+       sweep at 16 phases, at tt, ss and ff; fails on any missed or doubled
+       edge (``pi_irregular_cycles``) as well as on periods and spacing.
+       The lane fails on any irregular clock cycle
+       (``sch_clock_irregular_*``).
    * - L5
      - Only the slicer's input and latch pairs carried mismatch, so an
        offset bench would report both offsets low.

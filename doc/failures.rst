@@ -1,6 +1,6 @@
-=====================
+======================
 Rajolo design failures
-=====================
+======================
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by
 block and kept in the order they were met. Every figure is from the
@@ -336,6 +336,138 @@ the sampling instants by at most 2.0 mV, the eye at the summer outputs was
 600.0 mVppd at 1 ps and 598.3 mVppd at 1.75 ps, and none of the 256 data,
 edge or error word bits read in that window differed.
 
+3.10 Eye centre stopped by the kickback dip
+-------------------------------------------
+The eye-centre measure took the middle of the range within 10 % of the
+peak opening. On the landed tt run (``build/work/lanecost/cost_final``,
+landed blocks, codes of the first search) the summer eye was flat at its
+clip from -9 to 0 ps and fell into the slicers' kickback dip from +1 to
++8 ps (600 to 533 mVppd), so the range ended at the dip and the measure
+gave -2.88 steps, the mean of even and odd. Read from the same waveforms,
+the midpoint of the eye width at half the peak opening, with 0.25 to 12 ps
+after the instant bridged by a straight line, gives +3.06 steps for the
+even eye and +5.23 for the odd one: the eye centre lies after the sampling
+instant, on the other side. The lane now prints both offsets signed
+(``sch_phase_offset_even_steps``, ``sch_phase_offset_odd_steps``) and the
+larger magnitude as ``sch_phase_offset_steps``. In the unit test a dip 5 mV
+shallower leaves the result within 0.1 ps, and the same dip without the
+bridge moves it by more than 10 ps.
+
+3.11 Error slicers against one threshold
+----------------------------------------
+The static probe's threshold was replaced by one fitted from the lane's
+own error words against the summer output at their instants, on every
+other bit of each error slicer, and the remaining bits were judged with the
+edge words' 5 mV guard. On the landed tt run the fit gave 331.2 mV (e0) and
+326.3 mV (e1), and the judged half still held one mismatch on e1, a bit
+7 mV from the threshold. e1's decisions overlapped over 12.9 mV: six of its
+118 fitted bits fell on the wrong side of any single threshold. The
+overlap follows the bit pattern. A one after a zero was decided high down
+to about 5 mV under the threshold and a one after a one was decided low up
+to about 3 mV over it, and after the slicer's own decision of 1 its
+threshold sat 9 mV lower (e0: 331.9 mV after a 0, 322.9 mV after a 1).
+Moving the instants later by 8 to 12 ps removed every overlap, but that
+window already carries the slicer's own kickback, which follows its
+decision, so it was not used. The check now judges only bits lying 5 mV or
+more outside the band between the highest level decided 0 and the lowest
+decided 1 on the fitted half, and prints the band
+(``sch_err_band_e0_mv``, ``sch_err_band_e1_mv``). A slicer whose decisions
+leave fewer than half of its judged bits outside the band fails the lane,
+which is how a swap of E0 and E1 or an error word one bit late shows: on
+the landed run both left 0 of 118 bits outside a band of about 700 mV.
+
+3.12 Error slicers idle on the trained level
+--------------------------------------------
+The first whole lane runs on trained codes (tt and ss, new blocks, two
+segments each, ``build/work/lane/tt_first`` and ``ss``) carried the data
+with no error, but the error slicers decided 0 on every bit. The trained
+dlev (code 54 at tt, 44 at ss) puts the error threshold at 143.1 mV at tt
+on the characterised table, and the highest summer level at an error
+slicer's instant was 141.2 mV at tt and 105.0 mV at ss. The slicers'
+kickback lowers the summer output between the clock crossing and the
+instant (the tt eye falls from 253 to 204 mVppd over those 3 ps), and the
+model, trained without it, places the ones about 18 % higher than the
+lane sees them at the instant. Read ahead of the kickback the highest one
+reached 156.7 mV at tt and still the slicers never fired. The threshold
+fit then had nothing to fit and the bench stopped with an exception. The
+bench now reports that case as a failure after printing every figure, with
+the highest summer level beside the slicer's name, and prints the eye at
+the clock crossing (``sch_eye_at_clock_mv``) beside the eye at the instant.
+The cause lay in the characterisation: its trim tables were taken with a
+bench clock in place of clk_buf (7.15).
+
+3.13 Edge clock drops a cycle on the quadrant step
+--------------------------------------------------
+In the second tt segment the spacing measure failed with two ckxn edges
+after one ckxp edge. The edge code stepped 64 to 63 (through 106 for
+40 ps, the bus skew) at 24.06 ns; ckxp rose at 24.364 ns, then stayed high
+until 24.624 ns and rose next at 24.693 ns, a period of 329.3 ps. The
+spacing is now measured over the regular cycles and the irregular ones are
+counted (``sch_clock_irregular_data``, ``sch_clock_irregular_edge``); any
+irregular cycle fails the lane. The interpolator's fault and its fix are
+in 4.9.
+
+3.14 Cost of the lane on the present blocks
+-------------------------------------------
+On the present blocks a tt segment of 30.9 ns at 1.75 ps took 1,293 s of
+ngspice analysis (41.9 CPU s a simulated ns), against 24.7 to 25.9 s a ns
+for the one-segment lane on the landed blocks at the same step. The
+interpolator grew from 260 to 414 devices and the lane from 1,283 to 1,607,
+and the R4 deck of the clock path doubled in cost on the same change, so
+the present phase_interp takes most of the rise. The drift check's two
+PRBS periods set the shortest segment (318 bits sent, 30.9 ns), so more
+segments side by side cut no wall time below that of one such segment.
+
+3.15 Summer eye read inside the kickback
+----------------------------------------
+The lane read ``sch_eye_mv`` at the slicer clock crossing plus the
+characterised aperture, the instant the model samples at. From the
+crossing to that instant the data and error slicers on each summer output
+kick it back, and the eye fell by about a fifth (tt, ``tt_first``: 249.3
+to 202.9 mVppd, against the model's 251.7). The kickback follows the
+slicer's decision and carries no signal, and the eye-centre measure
+already bridges it (3.10). ``sch_eye_mv`` is now read at the rising
+crossings of the slicer clock pins (``ckdp``, ``ckdn``), where the slicers
+decide, and ``sch_eye_input_mv`` at the same crossings. The eye at the
+crossing plus the aperture stays printed as ``sch_eye_instant_mv``, and
+``eye_error_pct`` compares ``model_eye_mv`` with ``sch_eye_mv``. The
+data-decision and error-word checks still read the summer at the instant.
+Read again from the old ff waveforms (``build/work/lane/ff``, segment 0)
+the two eyes are 245.6 and 194.0 mVppd against the model's 256.4.
+
+3.16 Figures lost when a step failed
+------------------------------------
+An exception in one step (a training status other than 1, a closed eye in
+the eye-centre scan, a late code launch, a segment that stopped) ended the
+bench before it printed anything, so a failed corner gave no figures to
+find the cause from. Each measuring step now keeps its reason and lets the
+others run, a failed segment leaves the other's figures, the training
+figures are kept before its status is judged, and the bench prints every
+figure it made, its CPU seconds included, before it lists the reasons it
+fails. A figure of the lane's list that could not be made fails the bench
+by name.
+
+3.17 One error-word bit against the band at ff
+----------------------------------------------
+The ff lane on the blocks with the clk_buf trim tables
+(``build/work/lane/final_ff``) carried 572 bits with no error, and the
+error slicers now fire on the trained dlev (code 38, 92 and 91 ones), but
+one e1 bit failed the error-word check. In segment 1 at 8.890 ns e1
+decided 0 on a summer level of 127.5 mV at its instant, 6.1 mV above the
+top of the band fitted on the other half of its bits (116.8 to 121.4 mV)
+and so 1.1 mV past the 5 mV guard. Its previous decision was 1. The level
+at the clock crossing was 147.1 mV. Over all 143 bits of that slicer the
+decisions overlap from 115.3 to 127.5 mV at the instant (11 misfits) but
+only from 142.4 to 147.1 mV at the crossing (3 misfits): between the
+crossing and the instant the kickback of d1 and e1, which follows their
+decisions, spreads the levels. Judged at the crossing, ff shows no
+mismatch, but at tt segment 1 only 35 of 71 e1 bits then lie outside the
+band (the trained dlev sits in the ones' cloud), so moving the reference
+would fail tt instead. The check was left as it is, and ff fails on it.
+The count is held by the row ``error_words`` of the sign-off configuration
+rather than by the bench's own exit, so the corner's other figures are
+still judged, and the ff miss stands in ``signoff/pending``.
+
 4. Clock path
 =============
 
@@ -426,6 +558,106 @@ landed blocks, 818 CPU s with the second mixer on the even selects and
 1,173 CPU s in its final form (tt 616 and 1,227 CPU s, ff 631 and 1,193).
 Putting back the landed three-stage output in place of one gate changed
 R4's shortest period at ss by less than 0.01 ps and was not kept.
+
+4.9 Quadrant step caught half done by the retime latches
+--------------------------------------------------------
+The figures below are schematic. The short decks were run from
+``build/work/interp/t1/repro.py``: phase_interp and clk_buf with the lane's
+clock loads (two slicer clock pins, 1.8 fF, on sp and sn and 0.6 fF on dp
+and dn, each with its wire), ld at 750 MHz from a 50 ohm source with 15 ps
+edges, the code launched a quarter word after each ld rise with the bus
+skew of ``bench.launched_code``, breakpoint-free sources, KLU and a 1.75 ps
+step.
+
+In the tt lane (``build/work/lane/tt_first/segment1``) the edge code stepped
+64 to 63 and ckxp lost an edge (one period of 329.3 ps). The code had
+settled long before ld fell at 24.3596 ns, but ld fell 35 ps after the rise
+of cqb, which opens the quiet window of quadrant 2, so the code latches
+opened at the end of the retime pulse. The held bits changed while the
+retime latches were closing: the two quadrant bits, which change together
+at this boundary and at 127 to 0, were caught at different or middle
+levels, the swap and y selects put the mixer on a far quadrant for one
+cycle, and the fine bits that change at a fold carry are exposed in the
+same way. R4 missed it because its ld ran at 3 GHz at one fixed phase that
+kept the held code clear of the pulse.
+
+The short deck reproduced it at once. With ld falling at the lane's phase
+against the quadrant in force, tt gave sp periods of 69.9 to 329.3 ps on
+the 63 to 64 and 64 to 63 crossings, the second exactly the lane's 329.3 ps
+(100.7 CPU s for 9 words). At ±6 ps from that phase, and at the other
+boundaries at offsets from -12 to +12 ps, nothing was lost at tt. At ss,
+offsets of +6 and +12 ps lost or added edges on 63 to 64, 64 to 63 and 127
+to 0 (205.6 CPU s). The window is a few picoseconds wide and sits at a
+different phase for each quadrant and corner.
+
+Fix: ld is sampled at the end of every pulse by a master-slave latch with a
+keeper, and the code latches open only while ld is low and the last pulse
+saw it low; they still close at once when ld rises. The held code then
+changes just after a pulse and has a whole cycle to settle before the next.
+20 devices were added (434 in all). On the same decks the fixed
+interpolator keeps every period within 164.5 to 167.9 ps at tt, ss and ff,
+the cycles after the deck's own jumps between boundaries left out (78.8 CPU s
+at tt for the 9-word deck, 446 CPU s for all four boundaries at five
+offsets, 228 and 240 CPU s for the 63/64 and 127/0 deck at ss and ff).
+ld must now stay low for at least two interpolator cycles, which the
+750 MHz word clock gives with 500 ps to spare.
+
+4.10 R4 at 3 GHz never held a code for a word
+---------------------------------------------
+R4 clocked ld at 3 GHz at one phase of ci, so it held no code for a whole
+word clock (L4) and never let ld fall near a retime pulse. It now runs ld
+at 750 MHz and launches each code 40 ps after an ld rise with the bus skew.
+Every ld fall is placed at a phase counted from the source edge that opens
+the quiet window of the quadrant in force: the sweep cycles through 16
+phases over the cycle, and each quadrant boundary is crossed up and down at
+offsets of 20 to 60 ps in 5 ps steps. The run is 332 words (443 ns), which
+costs 2,988, 2,961 and 3,148 CPU s at tt, ss and ff against 1,227, 1,173 and
+1,193 CPU s for the 3 GHz sweep; breakpoint-free sources, KLU and a 1.75 ps
+step keep it near 6.9 CPU s a simulated ns. R4's boundary crossings alone
+on the interpolator of commit 5b7119e (80 words,
+``build/work/interp/t1/r4_dance.py``) lose or add edges on 63 to 64 and
+64 to 63 at the 50 ps offset at tt (676 CPU s), at 55 and 60 ps at ss
+(675 CPU s) and at 45 ps at ff (723 CPU s), and nowhere else, so the fault's
+window is a few picoseconds wide and moves with the corner, and the 5 ps
+grid of R4 falls in it at every corner.
+
+4.11 Start-up edges read as a short period
+------------------------------------------
+The first ss run of the new R4 gave an sn period of 164.10 ps, 0.04 ps
+inside the limit, at 0.40 ns: an edge of the power-up transient, before the
+unit filters had settled and before the first ld fall. The measurement now
+starts at the first ld fall. Read from the same waveforms the shortest ss
+periods are 164.23 ps (sp) and 164.60 ps (sn), both on a 32 to 31 step.
+
+4.12 Integrating mixer for a linear step
+----------------------------------------
+To even out the 13-code mean step, the unit inputs were made fast (1 kohm,
+no coarse capacitor) and the mix nodes loaded heavily, so that the mix
+would integrate the two inputs' currents. On the characterisation sweep of
+quadrant 0 at tt (``build/work/interp/qsweep.py``, ld low) the 13-code mean
+step ran 0.784 to 1.194 of the mean with 250 fF and lvt units (71 CPU s)
+and 0.805 to 1.180 with 150 fF and rvt units (75 CPU s), against 0.858 to
+1.144 for the present mixer. The steps rose steadily across the quadrant
+(0.2 to 1.3 steps) and the coarse carry at code 7 doubled, so the mix still
+crossed before the later input had switched. With 400 fF (rvt) and 600 fF
+(lvt) the mix no longer switched the output on every cycle. Not kept.
+
+A mix capacitor of 30 fF in place of 10 fF on the present mixer, the best
+value of an earlier tt scan, gave 0.887 to 1.107 at tt and 0.836 to 1.161
+at ff (against 0.858 to 1.144 and 0.760 to 1.256) but 0.768 to 1.250 at ss
+(54, 55 and 62 CPU s), so no mix capacitor serves every corner. The 13-code
+target of ±5 % was not reached and phase_interp carries no change for it.
+
+4.13 R4 in one deck of 50 minutes
+---------------------------------
+The R4 sweep of 4.10 ran as one ngspice deck of 443 ns, about 50 minutes of
+wall time at each corner, longer than the whole CI run may take. The plan
+is now cut into two decks of 167 words each, run side by side; the second
+settles for two words on the code that the first ends on, so every step is
+run once from the same held code and ld phase. At tt the two decks gave
+the same periods (164.87 to 168.58 ps for sp, 165.01 to 168.24 ps for sn),
+spacing (82.85 to 84.02 ps) and no irregular cycle, for 2,878 CPU s against
+2,988, in 1,458 s of wall time.
 
 5. Logic
 ========
@@ -562,6 +794,18 @@ of 25 steps leaves a mission opening of 0.981, about 3.8 mV lower. The check
 now takes its expected level from the opening measured in mission, as the
 training check already did with the opening in equalisation, and keeps its
 margin of 3 LSB.
+
+5.9 Dwell case on the present blocks' parameter sets
+----------------------------------------------------
+The logic bench runs on parameter sets characterised from the blocks of
+commit 8d84239 (``tests/cases/model``). Sets characterised from the present
+blocks by ``scripts/model_case.py`` (trim tables clocked by clk_buf, first
+trim step 2.77 mV at tt against 1.92 mV) passed every case but
+``v3_one_word_dwell``: with a one-word dwell the search overshot by 2 codes
+with the trim lag and by 2 without it (1 at the reset dwell), so the case
+no longer separates the lag's overshoot. A larger step leaves less of the
+lag's residue in codes. The stated sets were kept and the case stays as it
+is; the finding stands in ``signoff/pending`` (``model_case_sets``).
 
 6. DFE summer and front-end gain
 ================================
@@ -797,6 +1041,86 @@ bench's own deck (``benches/dfe/summer_h1.cir``, one operating point a code,
 side and input), read by ``rajolo/taps.py``. It costs 68 CPU s at tt against
 about 8 s for the sweeps, and the whole characterisation took 567 CPU s at
 tt.
+
+7.15 Trim table taken with a bench clock
+----------------------------------------
+The trim tables were measured with the slicer clocked from a 50 ohm pulse
+source, while every slicer in the lane is clocked by clk_buf. With the bench
+clock the data table put trim code 54 at 143.1 mV. With clk_buf loaded as in
+the lane it is at 199.5 mV, and the data range grew from +-388.7 to
++-516.8 mV. The model trained the error slicers to code 54 at tt, and in the
+transistor lane (run ``build/work/lane/tt_first``) they never decided 1,
+because the summer's ones reached at most 156.7 mV at the clock crossing in
+segment 0 and 159.2 mV in segment 1. Both threshold decks now clock the slicer
+through clk_buf with its lane loads (the deserialiser pins as measured, two
+clock pins on the other line, the edge line's dummy). On the new parameters
+the model trains dlev to code 42 (145.2 mV on the table) at tt with status 1.
+
+The first clocked version cost 94.0 CPU s (data) and 86.7 CPU s (edge)
+against 43.0 and 22.4 CPU s for the bench clock in ``tt_first``, 9 codes of
+9 tries each, with the odd edge slicer clocked beside the edge slicer.
+
+7.16 Trim ladder and settling under a clock
+-------------------------------------------
+Both run with the slicer in reset. Clocked through clk_buf at code 54, the
+ladder voltage at the clock crossings was 59.17 to 59.25 mV against 59.14 mV
+from the DC sweep, and the settling time constant read at the crossings after
+a step to code 64 was 4.31 ns against 4.35 ns unclocked. Neither moves, so
+both decks stay unclocked.
+
+7.17 Operating points of the clock paths
+----------------------------------------
+Gmin stepping fails on the two interpolators of the paths run (dynamic and
+true gmin stepping both fail) and spends 36.1 CPU s before source stepping
+finds the operating point. Source stepping from the start takes 2.6 CPU s.
+The paths run fell from 62.5 (``tt_first``) to 18.7 CPU s, with its four
+results within 0.001 ps. The sweep's operating point took 9.1 CPU s of gmin
+stepping. With source stepping its table is within 1e-5 ps of the table of
+``tt_first``, and the paths run and the sweep still start from one solution.
+
+7.18 Threshold tries
+--------------------
+Each threshold try's operating point steps gmin through about 500 Newton
+iterations. Skipping the direct attempt (noopiter) leaves the solution
+unchanged and saves about 100 of them. Source stepping alone was faster but
+left the feedback latch at 0.41 V, a metastable point, and is not used there.
+Check code -127 is a mirrored bisection of knot 127 on a symmetric slicer, so
+its error was exactly 0 in every run; codes -36 and -86 still check that the
+table is odd. Eight tries resolve 0.7 mV at code 127, against a half step of
+2.4 mV there. With these three changes the data deck fell from 94.0 to
+53.7 CPU s, and the table moved by 0.05 mV or less at codes 1, 54 and 127.
+
+The odd edge slicer, clocked on the other phase beside the edge slicer,
+raised the edge thresholds by 0.4 mV at code 24 and 2.3 mV (0.6 %) at code
+127, and left code 1 unchanged, at a cost of 86.7 against 48.6 CPU s. It is
+left out, as it was before, and the edge deck now takes 35.0 CPU s.
+
+7.19 Pulse run time step
+------------------------
+At a 2 ps maximum step the pulse responses stay within 0.034 mV (input) and
+0.062 mV (output) of the 1 ps run, once aligned on time. The record's onset
+moved by one 1 ps sample. The run fell from 19.8 to 11.9 CPU s.
+
+7.20 Tried and not taken
+------------------------
+The sweep at a 2.5 ps maximum step took 147.3 against 177.5 CPU s, but its
+table moved by up to 0.15 ps against the 2 ps run after their common offset
+was removed, so the sweep stays at 2 ps.
+
+Five knots (1, 40, 72, 104 and 127) fit a dense data table (every eighth
+code, 176.4 CPU s) within 0.53 mV, against 0.42 mV for the six knots. The
+step from code 1 to code 40 raises the threshold-to-ladder ratio by 23 %,
+close to the +25 % end of the seeded bracket, so a missed bracket and a wide
+rerun would be likely at another corner. The six knots stay.
+
+7.21 Whole characterisation
+---------------------------
+With every change above, ``rajolo/characterise.py`` took 444.0, 422.7 and
+434.6 CPU s at tt, ss and ff, with other members' runs on the machine (the
+sweep alone 228, 220 and 257 s). The data tables reach +-516.8, +-451.5 and
++-584.7 mV and the edge tables +-368.7, +-339.1 and +-408.0 mV. No bracket
+missed. On these parameters the model trains dlev to codes 42, 37 and 38,
+with status 1 at every corner.
 
 8. Model
 ========

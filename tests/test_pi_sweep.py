@@ -203,3 +203,32 @@ def test_r4_without_a_figure_cannot_be_judged():
         del figures[key]
         with pytest.raises(review.ReviewError):
             review.judge_r4(figures)
+
+
+# ------------------------------------------------------------------------------
+# Parts run side by side
+# ------------------------------------------------------------------------------
+def test_parts_run_every_step_once_from_the_same_held_code():
+    pieces = pi_sweep.parts(WORDS)
+    assert len(pieces) == pi_sweep.PARTS
+    body = [w for piece in pieces for w in piece[pi_sweep.SETTLE_WORDS:]]
+    assert body == WORDS[pi_sweep.SETTLE_WORDS:]
+    for before, piece in zip(pieces, pieces[1:]):
+        settle = piece[:pi_sweep.SETTLE_WORDS]
+        assert settle == [(before[-1][0], 0.0)] * pi_sweep.SETTLE_WORDS
+
+
+def test_parts_take_the_worst_of_each_figure_in_either_order():
+    low = {"pi_period_min_ps": 164.2, "pi_period_max_ps": 167.0, "pi_irregular_cycles": 1, "pi_words": 10}
+    high = {"pi_period_min_ps": 165.0, "pi_period_max_ps": 168.5, "pi_irregular_cycles": 0, "pi_words": 12}
+    for found in ([low, high], [high, low]):
+        out = pi_sweep.combined(found)
+        assert out["pi_period_min_ps"] == 164.2
+        assert out["pi_period_max_ps"] == 168.5
+        assert out["pi_irregular_cycles"] == 1
+        assert out["pi_words"] == 22
+
+
+def test_no_part_cannot_be_judged():
+    with pytest.raises(pi_sweep.clocks.ClockError):
+        pi_sweep.combined([])

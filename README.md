@@ -1,6 +1,8 @@
 # Rajolo
 
-Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links across a board or a short cable, from the pad to a 16-bit word at 750 MHz. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V (±5 %, 0 to 100 °C). The data path runs at half rate with 6 GHz clocks: a 100 Ω termination, two source-degenerated CTLE stages, a current-summing half-rate DFE with one direct tap, StrongARM data, error and edge slicers with offset trim, two CMOS phase interpolators fed by bench quadrature clocks, and a deserialiser to 8-bit words at 1.5 GHz. The edge interpolator carries a triangular dither of ±13 steps that moves one step a word, which makes the bang-bang phase detector linear over the dither range. Every analog block is a hand-written SPICE subcircuit run in ngspice 45.
+Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links across a board or a short cable, from the pad to a 16-bit word at 750 MHz. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V (±5 %, 0 to 100 °C). The data path runs at half rate with 6 GHz clocks: a 100 Ω termination, two source-degenerated CTLE stages, a current-summing half-rate DFE with one direct tap, StrongARM data, error and edge slicers with offset trim, two CMOS phase interpolators fed by bench quadrature clocks, clock buffers with a gated slicer pair, and a deserialiser to 8-bit words at 1.5 GHz. Every analog block is a hand-written SPICE subcircuit run in ngspice 45.
+
+`rx_logic` (SystemVerilog, `rtl/`) trains the slice from reset: offset calibration of the six slicers with the input isolated, timing lock with the tap at zero, sign-sign LMS of the tap and of the error slicers' level while the timing loop tracks, eye centring of the data clock, and a PRBS check, then mission. The timing loop is a bang-bang detector linearised by a ±13-step triangular dither on the edge interpolator, with a proportional-integral filter whose gains come from `scripts/loop_budget.py`. A real-number model of every block (`model/`, Verilator) closes the loops around the real `rx_logic`, with parameters characterised from the transistors at the bench's own corner. Registers, ports, the training sequence and the model are in `doc/datasheet.rst`.
 
 ```
  bench TX ── channel ── AC caps ─┬─ rx_term ── ctle_stage ── ctle_stage ──┬── dfe_summer (even) ──┬── strongarm D0 (data)
@@ -10,61 +12,98 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
                                  │                                         └── strongarm X0, X1 (edge)
  bench I, Q 6 GHz ── phase_interp (data) ── clk_buf ── D0 D1 E0 E1, deser
                  └── phase_interp (edge) ── clk_buf ── X0 X1
- slicers ── deser ── 8-bit data, edge and error words at 1.5 GHz, clk_word, clk_logic (750 MHz)
+ slicers ── deser ── 8-bit data, edge and error words ── rx_logic (750 MHz) ── codes, trims, tap, cal
 ```
 
 ## Results
 
-The figures below come from the schematic, that is the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards. None comes from a model or a layout yet. Each names the run that made it.
+Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
-The lane figures are from the lane bench as `signoff run signoff/rajolo.toml` runs it in CI (`bash .ci/run` on a clean clone), with the codes in `codes/tt.toml` at every corner. Each corner runs two segments side by side, each with 32 settling bits and its half of the dither triangle.
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them), and compares the summer eye with the model's on the same codes and bits. The figures below are from `benches/lane.py --corner C` (and `--corner ss --wscale-dfe 2`) on the blocks of this commit, run folders `build/work/lane/final_tt`, `final_ss`, `final_ff` and `final_ss_w2`.
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
-| PRBS7 bit errors (`sch_prbs_errors`) | 0 | 0 | 0 | 0 |
+| PRBS7 bit errors (`sch_prbs_errors`), schematic | 0 | 0 | 0 | 0 |
 | Bits compared (`sch_prbs_bits`) | 572 | 572 | 572 | 572 |
-| Eye height at the summer outputs (`sch_eye_mv`, mVppd) | 599.9 | 385.4 | 433.6 | 376.6 |
-| Energy per bit with clock buffers (`sch_energy_pj`, pJ) | 0.169 | 0.126 | 0.231 | 0.127 |
-| DFE loop (`sch_dfe_loop_ps`, ps) | 32.1 | 41.4 | 26.8 | 52.3 |
-| Eye centre from the sampling instant, interpolator steps (`sch_phase_offset_signed_steps`) | -2.9 | -9.5 | +15.6 | -9.9 |
-| Edge votes, early / late | 137 / 181 | 21 / 297 | 240 / 79 | 18 / 302 |
-| Summer drift, bit 32 to the last (mV) | 0.13 | 0.17 | 0.14 | 0.18 |
+| Summer eye at the slicer clock crossing (`sch_eye_mv`, mVppd), schematic | 251.8 | 168.0 | 242.1 | 166.2 |
+| Same eye from the model, same codes and bits (`model_eye_mv`) | 253.8 | 177.7 | 247.6 | 178.3 |
+| Model against schematic (`eye_error_pct`, %) | 0.8 | 5.8 | 2.3 | 7.3 |
+| Summer eye at the slicers' instant, inside their kickback (`sch_eye_instant_mv`) | 205.7 | 144.9 | 195.4 | 145.6 |
+| Eye at the CTLE output, same instants (`sch_eye_input_mv`) | 122.0 | 93.6 | 102.7 | 91.2 |
+| Energy per bit with clock buffers (`sch_energy_pj`, pJ) | 0.208 | 0.156 | 0.277 | 0.157 |
+| DFE loop (`sch_dfe_loop_ps`, ps) | 30.8 | 39.3 | 25.2 | 48.8 |
+| Sampling instant from the eye centre, worse of even and odd (`sch_phase_offset_steps`) | 1.68 | 0.95 | 2.51 | 0.16 |
+| Data clock spacing, ckdp to ckdn (ps) | 83.41 to 83.53 | 83.49 to 83.59 | 82.94 to 83.01 | 83.75 to 83.83 |
+| Edge clock spacing, ckxp to ckxn (ps) | 82.92 to 83.85 | 83.12 to 84.64 | 82.92 to 83.47 | 83.08 to 84.65 |
+| Error-word bits against the fitted band (`sch_err_mismatches`) | 0 | 0 | 1 | 0 |
+| Trained codes on the model: pi_d, separation, tap, dlev (e0, e1) | 20, 32, 7, 42/42 | 8, 35, 9, 37/37 | 28, 31, 8, 38/38 | 7, 35, 9, 38/38 |
 
-572 bits carry no low error rate: they show that the lane carries data, not its bit error ratio. The phase offsets show what the codes searched at tt leave at the other corners; codes per corner wait for the logic and the model. The energy row of the specification is held at tt alone.
+572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. At ff the trained instant lies 2.51 steps before the eye centre, over the 2-step row, and one error-word bit lay 1.1 mV past the guard of its band (`doc/failures.rst` 3.17); both stand in `signoff/pending`. The eye is read where the slicers decide, at the crossing of their clock pins, because the kickback that follows their decision pulls the summer output in by about a fifth over the next 3 ps (`doc/failures.rst` 3.15).
 
-The design-review benches ran in the same CI run (`make review`):
+The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from `benches/model.py --corner C`, run folders `build/work/coord/model2_tt`, `model2_ss` and `model2_ff`. The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
 
-| Bench | tt | ss | ff | Limit |
+| Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| R4: shortest and longest `sp` period over the code sweep (ps) | 165.00 to 168.54 | 164.37 to 168.61 | 164.99 to 168.78 | 164.1 to 169.3 |
-| R5: summer residual with `cal` asserted and a live far end (mV) | not run | 0.263 | 0.601 | under 1 |
-| R8: DFE loop, summer and slicer (ps) | 32.1 | 41.4 | 26.8 | at most 70 |
+| Jitter transfer against H, worst tone (`model_jtran_error_db`, dB) | 0.10 | 0.54 | 0.03 | 1.5 |
+| Jitter peaking (`model_jtran_peaking_db`, dB) | 0.11 | -0.46 | 0.07 | 0.25 |
+| Tolerance at 0.2 UI, 473 kHz, BER estimate (`model_jtol_ber_log10`) | -99 | -93.5 | -99 | -12 |
+| Peak tracking error at the tolerance tone (UI) | 0.166 | 0.169 | 0.158 | 0.142 linear |
+| Errors at ±300 ppm (`model_ppm_errors`) | 0 | 0 | 0 | 0 |
+| S-curve slope against A·K, worst of ±1 to ±8 steps (%) | 2.0 | 1.1 | 1.7 | 10 |
+| Residual h1 at the data threshold after training (mV) | -1.3 | 4.2 | 0.4 | |
+| Trained tap (codes) | 8 | 9 | 8 | at least 6 |
 
-A lane run is costly. The lane holds 1,283 BSIM-CMG devices and needs a 1 ps step, so a segment of 318 bits takes about 35 CPU minutes, and a whole lane run at one corner took 4,142 CPU seconds at tt, 7.2 CPU seconds a compared bit (6.7 to 7.5 over the corners), against an aim of one (see `doc/failures.rst`, 3.6). CI runs the four lane corners side by side on eight cores, and the whole CI run that made these figures took 2,621 s (44 minutes) of wall time on this machine.
+The logic bench (`benches/logic.py`) runs 40 cases of training, calibration, time-outs, PRBS31 and register access on the stated parameter sets in `tests/cases/model/`, with 0 failures, and the Icarus reset test reports 0 unknown outputs.
 
+The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png`, `final_tt`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png` and `training_tt.png`, `model2_tt`), and the channel's loss (`channel_loss.png`).
+
+## Cost
+
+Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench against the budget of the architecture (section 6). The lane and model figures are from the bench runs named under Results, R4 at tt from `benches/review.py r4 tt` with its two decks side by side, and R4 at ss and ff from the same sweep run as one deck. The R4 figures put the review benches far over their budget (`signoff/pending`, `review_budget`).
+
+| Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
+|---|---|---|---|---|
+| lane, with its characterisation and training | 4 | 2,679 / 2,309 / 3,358 / 2,239 | 10,585 | 4 × 2,500 = 10,000 |
+| model, with its characterisation | 3 | 415 / 392 / 425 | 1,232 | 3 × 1,200 = 3,600 |
+| logic | 1 | 22 | 22 | 120 |
+| review: R4 (two decks side by side) | 3 | 2,878 / 2,961 / 3,148 | 8,987 | review benches 1,500 in all |
+| offset, flow, faults | | not built | | 3,600, 900, 4,500 |
 
 ## Commands
 
-Two commands do all the set-up on a fresh machine (they build a Python environment under `build/`):
+Two commands do all the set-up on a fresh machine (they build a Python environment under `build/` and the model under `build/model/`):
 
 | Command | What it does |
 |---|---|
-| `make lane` | The main job: PRBS7 through the channel into the transistor lane at the typical corner (`CORNER=ss` or `ff` for the others). It prints the bit errors, the bits compared, the eye height at the summer outputs, the energy per bit and the other lane figures, and writes the eye plot and margin scan to `build/lane/eye_tt.png`. |
-| `make test` | Everything CI runs: the project's own tests (`make unit`), then the design-review benches R4, R5 and R8 at their corners (`make review`) side by side with `signoff run signoff/rajolo.toml`. |
+| `make lane` | The main job: characterisation, training on the model and the transistor lane at the typical corner (`CORNER=ss` or `ff` for the others). It prints the bit errors, the bits compared, the eye heights, the model's eye beside the schematic's, the energy per bit and the other lane figures, and writes the eye plot to `build/lane/eye_tt.png`. |
+| `make test` | Everything CI runs: the project's own tests (`make unit`), the model build and the logic lint, then the design-review benches (`make review`) side by side with `signoff run signoff/rajolo.toml`. |
 
-The project needs `signoff`, the sign-off tool installed on this machine. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until every part of the specification is built, the run ends `SIGNOFF OPEN`, and every row or part that is not met is listed with its reason in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on this machine. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until every part of the specification is built the run ends `SIGNOFF OPEN`, and every row or part that is not met is listed with its reason in `signoff/pending`, which CI prints.
 
-Other targets: `make channel` regenerates `spice/channel.sp` and its loss plot, `make codes` searches the lane's codes at tt (long: pulse responses, clock-path phases and full lane runs), `make standin` regenerates the event-driven deserialiser stand-in, and `make clock-tt` and `make deser-tt` (or `-ss`, `-ff`) run the block benches of the clock path and the deserialiser.
+Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make model-bench-tt` (`-ss`, `-ff`) | Model bench at one corner, with the jitter-transfer and training plots in its run folder |
+| `make logic` | Lint with Verilator `-Wall`, Yosys synthesis, the Icarus reset test, the loop budget and the logic's own tests |
+| `make logic-bench` | Logic bench on the stated parameter sets |
+| `make review` | R4 (interpolator sweep with the logic's code launch), R5, R8, the summer bench and the clk_buf gate at their corners |
+| `make lanecost` | Landed and present lanes at tt side by side, CPU seconds a compared bit |
+| `make channel` | Regenerates `spice/channel.sp` and its loss plot |
+| `make clock-tt`, `make deser-tt` (or `-ss`, `-ff`) | Block benches of the clock path and the deserialiser |
 
 ## Layout of the repository
 
+The folders are listed below.
+
 | Path | Contents |
 |---|---|
-| `spice/` | One block a file, `rx_lane.sp` (the lane, included by the bench), `channel.sp` (generated) and `standin/` (behavioural stand-ins used to close the lane before the transistor blocks; never part of a signed-off run) |
-| `benches/` | The lane bench `lane.py`, the review benches `review.py`, deck bodies (`*.cir`) and each block's characterisation benches |
-| `rajolo/` | Measurements, bench sources, ngspice runs, the channel model |
-| `scripts/` | Generators: channel, codes search, deserialiser stand-in |
-| `codes/` | Lane codes at tt, generated by `scripts/search_codes.py` |
+| `spice/` | One block a file, `rx_lane.sp` (the lane, included by the benches), `channel.sp` (generated) and `standin/` (behavioural stand-ins, never part of a signed-off run) |
+| `rtl/` | `rx_logic` and its modules, SystemVerilog with assertions |
+| `model/` | Real-number model, one module a block |
+| `benches/` | Lane, model, logic and review benches, the characterisation decks (`char/`) and the block benches |
+| `rajolo/` | Measurements, characterisation, bench sources, ngspice runs, loop design, the channel model |
+| `scripts/` | Generators: channel, loop budget, model parameter sets, deserialiser stand-in |
 | `tests/` | The project's own tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
-| `doc/` | Datasheet (stub), design review table, design failures, plots |
+| `doc/` | Datasheet, design review table, design failures, plots |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
