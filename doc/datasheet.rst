@@ -767,7 +767,8 @@ floored at 1e-99.
 The figures below come from the lane bench (schematic, with the model's eye
 beside it) and the model bench, run on the blocks of this release at each
 corner (run folders ``build/work/lane/final_<corner>`` and
-``build/work/coord/model2_<corner>``). 572 PRBS7 bits a corner show that the
+``build/work/coord/model2_<corner>``); the CI run of commit 1d89d8c gave
+the same figures. 572 PRBS7 bits a corner show that the
 lane carries data on the codes that ``rx_logic`` trained on the model; they
 prove no low error rate.
 

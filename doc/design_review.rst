@@ -96,7 +96,9 @@ in ``signoff/pending`` under the key given.
        step at its input, with clk_buf at its real loads, on the pulse
        responses' time origin. The lane bench prints
        ``sch_phase_offset_steps`` on the codes trained on the model, held
-       to 2 steps at every corner by the row ``phase_offset``.
+       to 2 steps at every corner by the row ``phase_offset``: 1.68 steps at
+       tt and 0.95 at ss, but 2.51 at ff, which stands in
+       ``signoff/pending``.
    * - R8
      - Two NAND stages of SR latch take 37 to 43 ps at ss, so the DFE loop
        reaches 100 ps against one UI of 83.3 ps.
@@ -296,7 +298,8 @@ below keeps each finding with its test or run.
      - ``benches/lane_cost.py`` (``make lanecost``) runs the landed lane and
        the present one side by side. On the landed blocks the present lane
        took 0.44 of the landed lane's CPU a compared bit against the aim of
-       0.4 (``doc/failures.rst`` 3.9); pending key ``lane_cost``.
+       0.4 (``doc/failures.rst`` 3.9), and on the present blocks, with the
+       two-mixer interpolator, 0.64 (3.18); pending key ``lane_cost``.
    * - L9
      - The half-rate clocks put the even and odd eyes 17.4 ps apart at ss,
        because one mix node made both outputs and its duty cycle set the

@@ -468,6 +468,22 @@ The count is held by the row ``error_words`` of the sign-off configuration
 rather than by the bench's own exit, so the corner's other figures are
 still judged, and the ff miss stands in ``signoff/pending``.
 
+3.18 Lane cost against the landed lane at tt
+--------------------------------------------
+``benches/lane_cost.py --reference`` (a git archive of aa44e90)
+``--corner tt --reuse build/work/lane/final_tt``, run folder
+``build/work/lane/cost``, ran the landed lane (two segments at 1 ps, its
+own blocks and codes) and the present lane (two segments at 1.75 ps, the
+characterisation of ``final_tt``, training and short decks run again)
+side by side, four ngspice runs at once, beside the ``ss_w2`` lane for
+its first 13 minutes. The landed lane took 2,932 CPU s for 572 bits
+(5.13 s a bit), the present one 1,874 CPU s for 572 bits (3.28 s a bit),
+a ratio of 0.64 against the aim of 0.4. Both carried the data with no
+error, and the present lane gave the figures of ``final_tt`` again (eye
+251.8 mVppd). The whole cost run took 5,060 CPU s. As in 3.14, the
+present interpolator takes most of the rise from the 0.44 met on the
+landed blocks, so the aim stays open.
+
 4. Clock path
 =============
 

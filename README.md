@@ -19,7 +19,7 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them), and compares the summer eye with the model's on the same codes and bits. The figures below are from `benches/lane.py --corner C` (and `--corner ss --wscale-dfe 2`) on the blocks of this commit, run folders `build/work/lane/final_tt`, `final_ss`, `final_ff` and `final_ss_w2`.
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them), and compares the summer eye with the model's on the same codes and bits. The figures below are from the CI run of commit 1d89d8c (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`), which gave exactly the figures of the same bench run by hand on the same blocks (`benches/lane.py --corner C`, run folders `build/work/lane/final_tt`, `final_ss`, `final_ff` and `final_ss_w2`).
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
@@ -38,9 +38,9 @@ The lane bench (`benches/lane.py`) characterises the blocks at its corner, train
 | Error-word bits against the fitted band (`sch_err_mismatches`) | 0 | 0 | 1 | 0 |
 | Trained codes on the model: pi_d, separation, tap, dlev (e0, e1) | 20, 32, 7, 42/42 | 8, 35, 9, 37/37 | 28, 31, 8, 38/38 | 7, 35, 9, 38/38 |
 
-572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. At ff the trained instant lies 2.51 steps before the eye centre, over the 2-step row, and one error-word bit lay 1.1 mV past the guard of its band (`doc/failures.rst` 3.17); both stand in `signoff/pending`. The eye is read where the slicers decide, at the crossing of their clock pins, because the kickback that follows their decision pulls the summer output in by about a fifth over the next 3 ps (`doc/failures.rst` 3.15).
+572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. At ff the trained instant lies 2.51 steps after the eye centre, over the 2-step row, and one error-word bit lay 1.1 mV past the guard of its band (`doc/failures.rst` 3.17); both stand in `signoff/pending`. The eye is read where the slicers decide, at the crossing of their clock pins, because the kickback that follows their decision pulls the summer output in by about a fifth over the next 3 ps (`doc/failures.rst` 3.15).
 
-The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from `benches/model.py --corner C`, run folders `build/work/coord/model2_tt`, `model2_ss` and `model2_ff`. The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
+The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run, and equal those of `benches/model.py --corner C` run by hand (run folders `build/work/coord/model2_tt`, `model2_ss` and `model2_ff`). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -59,15 +59,21 @@ The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench against the budget of the architecture (section 6). The lane and model figures are from the bench runs named under Results, R4 at tt from `benches/review.py r4 tt` with its two decks side by side, and R4 at ss and ff from the same sweep run as one deck. The R4 figures put the review benches far over their budget (`signoff/pending`, `review_budget`).
+Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 1d89d8c against the budget of the architecture (section 6). That run took 2,895 s (48 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the review benches and the sign-off benches side by side.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 2,679 / 2,309 / 3,358 / 2,239 | 10,585 | 4 × 2,500 = 10,000 |
-| model, with its characterisation | 3 | 415 / 392 / 425 | 1,232 | 3 × 1,200 = 3,600 |
-| logic | 1 | 22 | 22 | 120 |
-| review: R4 (two decks side by side) | 3 | 2,878 / 2,961 / 3,148 | 8,987 | review benches 1,500 in all |
+| lane, with its characterisation and training | 4 | 2,469 / 2,096 / 3,079 / 2,100 | 9,744 | 4 × 2,500 = 10,000 |
+| model, with its characterisation | 3 | 414 / 399 / 395 | 1,208 | 3 × 1,200 = 3,600 |
+| logic | 1 | 23 | 23 | 120 |
+| review: R4, two decks side by side | 3 | 2,964 / 2,814 / 3,101 | 8,879 | |
+| review: R5, R8, summer, clk_buf gate | 11 | 91 (R5), 20 (R8), 241 (summer), 29 (gate) | 381 | |
+| review benches together | | | 9,260 | 1,500 |
 | offset, flow, faults | | not built | | 3,600, 900, 4,500 |
+
+R4 holds every code for a whole 750 MHz word, as L4 asks, and puts the review benches far over their budget (`signoff/pending`, `review_budget`).
+
+Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`), the present transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`).
 
 ## Commands
 
