@@ -484,6 +484,26 @@ error, and the present lane gave the figures of ``final_tt`` again (eye
 present interpolator takes most of the rise from the 0.44 met on the
 landed blocks, so the aim stays open.
 
+3.19 Trained data phase late against the lane's eye centre
+-----------------------------------------------------------
+On the trained codes the lane's eye centre lies before the sampling instant
+at every default corner: 1.55 and 1.68 steps (even, odd) at tt, 0.83 and
+0.95 at ss, 2.51 and 2.22 at ff, so ff misses the 2-step row
+(``phase_offset``). To split the cause, the model's own eye was scanned on
+the same parameters and codes (``build/model/Vmodel_top +mode=eye
++codes=given``, noise-free, 508 bits, the params of ``final_tt`` and
+``final_ff``, pi_d stepped about the trained code, tap as trained). The
+midpoint of the model's eye width at half its peak opening lies 0.25 steps
+before the trained pi_d at tt (peak 254.4 mVppd, half-height edges at -19.7
+and +19.2 steps) and 1.75 steps before it at ff (peak 257.5 mVppd, edges at
+-19.7 and +16.2 steps). At ff most of the offset is therefore already in
+the model, where the eye-centring scan of the training (run with 1 ps rms
+jitter and 2 mV rms pad noise) lands late of the half-height centre, and
+about 0.5 to 0.8 steps lie between the model's timing and the schematic's.
+At tt the model lands within 0.25 steps of its own centre and about 1.3 to
+1.4 steps lie between model and schematic. This is analysis only; no
+change has been tried yet, so the row stays open.
+
 4. Clock path
 =============
 
