@@ -416,19 +416,12 @@ def phase_offsets(t, s0, s1, instants, even, sent, mask=KICKBACK):
 
 
 def spacings(even, odd):
-    """Time from each even edge to the first odd edge after it, over the even
-    edges followed by exactly one odd edge before the next even edge, and
-    the count of those followed by none or by two or more (a missed, runt or
-    doubled clock edge)."""
-    even, odd = np.asarray(even, dtype=float), np.asarray(odd, dtype=float)
-    if even.size < 2 or odd.size == 0:
-        raise LaneError("too few clock edges to pair")
-    counts = np.diff(np.searchsorted(odd, even, side="right"))
-    nxt = np.searchsorted(odd, even[:-1], side="right")
-    regular = counts == 1
-    if not np.any(regular):
-        raise LaneError("no even clock edge is followed by one odd edge")
-    return odd[nxt[regular]] - even[:-1][regular], int(np.count_nonzero(~regular))
+    """Even-to-odd spacings over the regular cycles and the count of missed,
+    runt or doubled edges (clocks.regular_spacings), as a lane failure."""
+    try:
+        return clocks.regular_spacings(even, odd)
+    except clocks.ClockError as error:
+        raise LaneError(f"clock edges: {error}") from error
 
 
 def clock_spacing(t, w, vdd, start, stop):
