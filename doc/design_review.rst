@@ -96,9 +96,9 @@ in ``signoff/pending`` under the key given.
        step at its input, with clk_buf at its real loads, on the pulse
        responses' time origin. The lane bench prints
        ``sch_phase_offset_steps`` on the codes trained on the model, held
-       to 2 steps at every corner by the row ``phase_offset``: 1.68 steps at
-       tt and 0.95 at ss, but 2.51 at ff, which stands in
-       ``signoff/pending``.
+       to 2 steps at every corner by the row ``phase_offset``. In the CI run
+       of commit 1d89d8c (schematic lane) it gave 1.68 steps at tt and 0.95
+       at ss, but 2.51 at ff, which stands in ``signoff/pending``.
    * - R8
      - Two NAND stages of SR latch take 37 to 43 ps at ss, so the DFE loop
        reaches 100 ps against one UI of 83.3 ps.
@@ -379,8 +379,10 @@ with its test or run.
        highest level decided 0 and the lowest decided 1, with the edge
        words' 5 mV guard.
      - Lane bench: ``sch_err_mismatches`` with the fitted thresholds
-       (``sch_err_threshold_*``) and bands (``sch_err_band_*``); tests with
-       E0 and E1 swapped and an error word one bit late.
+       (``sch_err_threshold_*``) and bands (``sch_err_band_*``), held to 0
+       at every corner by the row ``error_words``; tests with E0 and E1
+       swapped and an error word one bit late. In the CI run of commit
+       1d89d8c it was 0 at tt and ss and 1 at ff (``signoff/pending``).
    * - V7
      - At ±300 ppm the proportional path slews 0.053 steps a word against
        0.31.
