@@ -11,8 +11,11 @@ the rising crossings of the slicer clock pins, where the slicers decide and
 ahead of their kickback, which follows the decision and carries no signal.
 The CTLE output eye (sch_eye_input_mv) is read at the same crossings, and
 the summer eye at the crossings plus the characterised aperture is printed
-as sch_eye_instant_mv. Every figure that could be made is printed before
-the bench fails on a check of its own.
+as sch_eye_instant_mv. Beside the schematic's phase offset the bench
+prints the model's own eye centre on the same codes, in time and in codes,
+so the training's share and the timing's share can be told apart. Every
+figure that could be made is printed before the bench fails on a check of
+its own.
 
 Inside `signoff run` the corner header, the block netlists and the run
 folder come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. By
@@ -69,6 +72,10 @@ CHAR_WORKERS = 2
 # random slicer offsets off; the stated jitter and pad noise stay on.
 TRAIN_ARGS = ("+offset_sigma_mv=0", "+rj_ps=1", "+pad_noise_mv=2", "+prbs_seed=127", "+after_words=2048")
 PARAMS = characterise.PARAMS
+# The model's own eye centre on the lane's codes is scanned over this many
+# codes either side of the trained one, each over four PRBS7 periods.
+MODEL_SCAN_CODES = 32
+MODEL_SCAN_BITS = 4 * 127
 CHAR_FIGURES = "figures.txt"
 COUNTS = ("_status", "_words", "_pi_d", "_pi_x", "_tap", "_errors", "_bits")
 
@@ -184,6 +191,48 @@ def model_eye(params, folder, codes, segment, bits):
     if int(got["model_eye_bits"]) != bits:
         raise LaneError(f"model eye took {int(got['model_eye_bits'])} bits, {bits} asked")
     return got
+
+
+def code_offsets(records, key, centre, codes):
+    """Instants of the given data codes less that of the centre code, from
+    the characterised table, each within one UI either way (s)."""
+    table = np.asarray(records[key], dtype=float)
+    if table.size != bench.STEPS:
+        raise LaneError(f"parameter {key} holds {table.size} codes, not {bench.STEPS}")
+    gap = table[np.asarray(codes) % bench.STEPS] - table[centre % bench.STEPS]
+    return (gap + UI) % (2 * UI) - UI
+
+
+def model_phase_offsets(params, folder, codes, records):
+    """Distance of the lane's data instants from the model's own eye centre,
+    even and odd apart, in interpolator steps (positive: centre after the
+    instant). The noise-free model eye is scanned over the data codes about
+    the trained one and its centre taken as the lane takes the schematic's."""
+    centre = codes["pi_data"]
+    scan = np.arange(centre - MODEL_SCAN_CODES, centre + MODEL_SCAN_CODES + 1)
+    heights = {"even": [], "odd": []}
+    for code in scan:
+        extra = ["+codes=given", f"+pi_d={code % bench.STEPS}", f"+tap={codes['tap']}",
+                 f"+settle_bits={SETTLE_BITS}", f"+bits={MODEL_SCAN_BITS}", "+prbs_seed=127",
+                 "+noise=0", "+offset_sigma_mv=0"]
+        extra += [f"+trim_{s}={codes['trim'][s]}" for s in SLICERS]
+        got = model_bench.run_model(params, folder, f"centre{code - centre:+d}", "eye", extra)
+        for name in heights:
+            if f"model_eye_{name}_mv" not in got:
+                raise LaneError(f"model eye at code {code % bench.STEPS} printed no model_eye_{name}_mv")
+            heights[name].append(got[f"model_eye_{name}_mv"])
+    fig = {}
+    for name in heights:
+        # in codes the centre is what the training aims at; in time it is
+        # what the lane measures, and the interpolator's INL lies between them
+        fig[f"model_centre_{name}_codes"] = measure.half_height_centre(scan - centre, heights[name])
+        offsets = code_offsets(records, f"inst_data_{name}", centre, scan)
+        order = np.argsort(offsets, kind="stable")
+        fig[f"model_phase_offset_{name}_steps"] = \
+            measure.half_height_centre(offsets[order], np.asarray(heights[name])[order]) / STEP
+    fig["model_phase_offset_steps"] = abs(measure.largest(
+        [fig["model_phase_offset_even_steps"], fig["model_phase_offset_odd_steps"]]))
+    return fig
 
 
 # ------------------------------------------------------------------------------
@@ -819,6 +868,8 @@ def run(corner, header, cells, folder, vdd, args, fig, failures):
           + ", ".join(f"{s} {codes['trim'][s]}" for s in SLICERS), flush=True)
     for name in ("e0", "e1"):
         fig[f"sch_err_table_{name}_mv"] = 1e3 * table_threshold(records, codes["trim"][name])
+    model_offsets = attempt(failures, model_phase_offsets, params, folder / "model_centre", codes, records)
+    fig.update(model_offsets or {})
 
     # short decks
     fig["sch_dfe_loop_ps"] = dfe_loop(header, cells, corner, folder / "loop")
@@ -866,6 +917,11 @@ def run(corner, header, cells, folder, vdd, args, fig, failures):
         fig["sch_cpu_s_per_bit"] = cost_per_bit(fig["sch_lane_cpu_s"], fig["sch_prbs_bits"])
     if "model_eye_mv" in fig and "sch_eye_mv" in fig:
         fig["eye_error_pct"] = eye_error_pct(fig["model_eye_mv"], fig["sch_eye_mv"])
+    # the part of the schematic's phase offset that the model does not see
+    for name in ("even", "odd"):
+        if f"sch_phase_offset_{name}_steps" in fig and f"model_phase_offset_{name}_steps" in fig:
+            fig[f"phase_gap_{name}_steps"] = \
+                fig[f"sch_phase_offset_{name}_steps"] - fig[f"model_phase_offset_{name}_steps"]
 
 
 def own_checks(fig, segments):

@@ -501,8 +501,206 @@ the model, where the eye-centring scan of the training (run with 1 ps rms
 jitter and 2 mV rms pad noise) lands late of the half-height centre, and
 about 0.5 to 0.8 steps lie between the model's timing and the schematic's.
 At tt the model lands within 0.25 steps of its own centre and about 1.3 to
-1.4 steps lie between model and schematic. This is analysis only; no
-change has been tried yet, so the row stays open.
+1.4 steps lie between model and schematic. The causes and the changes
+that followed are in 3.20 to 3.24.
+
+3.20 Trained data phase late: where the steps came from
+-------------------------------------------------------
+The figures of this entry come from the model (``build/model/Vmodel_top``,
+``+mode=train`` with 1 ps rms jitter and 2 mV rms
+pad noise as the lane trains, seed 1, the params of
+``build/work/lane/final_{tt,ss,ff}``) and from a private copy of the
+model and RTL with a print at the end of every scan window
+(``build/work/centre/probe``, not committed). Per scan position it gave
+the count of ones below the level, the mean ``pi_d`` over the window and
+the lowest one less the error slicer's threshold.
+
+Three causes add up at ff, where the trained ``pi_d`` sat 1.75 steps late
+of the model's own half-height centre:
+
+* The trained code was read at one word. In check and mission ``pi_d``
+  follows the dither triangle through the proportional path and swings
+  about one step either way over a period: at ff it sat at 26, 27 and 28
+  (mean 27.1), at tt at 19 and 20 (mean 19.6), at ss at 6, 7 and 8
+  (mean 7.1). Mission begins at nearly the same place in the triangle at
+  every corner, on the late swing, so the codes handed to the lane were
+  28, 20 and 8, 0.4 to 0.9 steps late of the mean.
+* At ff the longest open run was 32 positions long (8 to 39, one and three
+  ones below the level at its closed neighbours), so its midpoint fell
+  between two positions and the rule rounded to the lower separation, the
+  later data phase: 0.5 steps.
+* The remaining 0.35 steps lie in the scan. Noise and jitter in the window
+  pulled the early end of the run in by 2.1 steps against 1.4 at the late
+  end, where the summer eye closes faster (the ones' margin fell 8.8 mV a
+  step there against 7.5 on the early side).
+
+The scan level itself is not at fault. At level 8 the scan threshold was
+66.7 mV (ff), 64.1 mV (tt) and 46.5 mV (ss) above zero, 0.52, 0.50 and
+0.52 of the lowest one at the model's noise-free eye peak, so the scan's
+contour already sits at half the peak opening. SCAN_LEVEL stays 8.
+
+3.21 Even run rounded to the earlier phase
+------------------------------------------
+The first change took the larger separation (the earlier data phase)
+whenever an even run's midpoint fell between two positions. On the model
+it moved ff to ``pi_d`` 26. The logic case ``error_offset``
+(``tests/logic/logic_functions.sv``) then failed: separation 27 against
+24 ± 2. Its behavioural eye is symmetric, its open run was 30 positions
+long with one and 34 ones below at its closed neighbours, and the true
+centre, read from the bench's own eye, sat at separation 25.8. A fixed
+rounding moves a symmetric eye by half a step the wrong way half the time,
+so the rule was replaced (3.22).
+
+3.22 Even run rounded toward its more open end, code read over the dither
+-------------------------------------------------------------------------
+Two changes were kept:
+
+* ``rtl/eye_centre.sv``: the scan keeps the counts of the closed positions
+  on either side of the longest run (zero where the run reaches the end of
+  the scan). An even run takes the middle position on the side whose
+  neighbour counted fewer ones below the level, since the eye's edge lies
+  further out where it closes more slowly, and the upper position (the
+  earlier data phase) on equal counts. An odd run is unchanged. A new
+  assertion holds the centre inside its run. ``tests/test_eye_centre.py``
+  drives the block alone on scripted counts (nine cases, worked by hand
+  and by a Python copy of the rule); the old rule fails five of them.
+* ``model/model_top.sv``: the trained ``pi_d`` is the code nearest the mean
+  ``pi_d`` over the two dither periods the separation is already averaged
+  over, printed beside it as ``model_train_pi_d_mean``.
+
+On the model (same runs as 3.20), trained ``pi_d`` against the midpoint
+of the model's noise-free eye width at half its peak opening, in codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Open run (separation)
+     - ``pi_d`` (mean)
+     - Centre even, odd (codes after ``pi_d``)
+     - Before
+   * - tt
+     - 15 to 49
+     - 20 (19.59)
+     - −0.08, −0.24
+     - 20, same
+   * - ss
+     - 20 to 50
+     - 7 (7.11)
+     - −0.30, −0.35
+     - 8, −1.30 / −1.35
+   * - ff
+     - 16 to 47
+     - 26 (26.18)
+     - +0.22, +0.30
+     - 28, −1.78 / −1.70
+
+The behavioural logic cases gave separations of 26, 26, 25, 25, 25 and 25
+(``error_offset``, ``train``, ``expansive_trim``, ``frequency_offset``,
+``lms_from_rails``, ``prbs31``) against 26, 25, 25, 25, 25 and 25 with the
+old rule, all inside 24 ± 2. ``make logic`` passes (lint, synthesis at
+17,239 cells against 16,946 before, reset test, budget, 48 tests) and so
+does ``make logic-bench`` (40 of 40). The OpenROAD flow was not run on the
+three added 21-bit counts.
+
+3.23 Model against schematic: the interpolator's INL
+----------------------------------------------------
+The training centres the data clock in codes and the lane measures the
+eye centre in time. The characterised code-to-instant tables are far from
+uniform: one code moves the data instant by 0.56 to 1.59 nominal steps at
+ff (0.63 to 1.44 at tt, 0.26 to 1.53 at ss, even clock), an INL of 2.5
+(tt), 2.2 (ss) and 3.9 (ff) steps peak to peak. The model's own eye,
+scanned over the codes about the trained one and placed in time through
+the same tables, has its half-height centre at −1.40 / −1.42 steps from
+the trained instant at tt (even, odd), where in codes it sits at −0.08 /
+−0.24. The lane's schematic eye at the same code gave −1.55 / −1.68, so
+model and schematic timing differ by 0.15 to 0.26 steps and the rest of
+the 1.45-step gap at tt is the INL between code and time. The lane now
+prints the model's centre both ways on its own codes
+(``model_phase_offset_even_steps``, ``model_phase_offset_odd_steps``,
+``model_centre_even_codes``, ``model_centre_odd_codes``) and the schematic
+less the model (``phase_gap_even_steps``, ``phase_gap_odd_steps``).
+
+The logic cannot see the INL, so no fix in the training or the model
+follows from it.
+
+The same scan on the codes of the ``final_*`` runs and on the new codes
+gives the schematic less the model in time (``phase_gap``, even / odd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes of ``final_*``
+     - New codes
+   * - tt
+     - −0.15 / −0.26 (``pi_d`` 20)
+     - same codes, not rerun
+   * - ss
+     - −0.59 / −0.52 (``pi_d`` 8)
+     - −0.58 / −0.56 (``pi_d`` 7)
+   * - ff
+     - +0.20 / +0.19 (``pi_d`` 28)
+     - +0.13 / +0.14 (``pi_d`` 26)
+
+What is left between model and schematic is within 0.6 steps at every
+corner and was not traced further. ``rajolo/characterise.py`` and the
+model's timing are unchanged.
+
+3.24 Lane on the new codes
+--------------------------
+``benches/lane.py`` was run at ff and ss with the characterisation of
+``final_ff`` and ``final_ss`` reused (schematic lane, two segments, 572
+compared bits each). tt trained to the same codes as ``final_tt``
+(``pi_d`` 20, separation 32, tap 7, e0 and e1 42), so its deck is the same
+and it was not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff before
+     - ff now
+     - ss before
+     - ss now
+   * - ``pi_d`` / separation / tap
+     - 28 / 31 / 8
+     - 26 / 32 / 8
+     - 8 / 35 / 9
+     - 7 / 35 / 9
+   * - ``sch_phase_offset`` even, odd (steps)
+     - −2.51, −2.22
+     - −0.89, −0.59
+     - −0.83, −0.95
+     - +0.53, +0.20
+   * - ``model_phase_offset`` even, odd (steps)
+     - −2.72, −2.41
+     - −1.02, −0.73
+     - −0.24, −0.43
+     - +1.11, +0.76
+   * - ``sch_eye_mv``
+     - 242.1
+     - 246.1
+     - 168.0
+     - 166.0
+   * - ``model_eye_mv`` / ``eye_error_pct``
+     - 247.6 / 2.26
+     - 253.5 / 3.01
+     - 177.7 / 5.76
+     - 178.0 / 7.19
+   * - ``sch_prbs_errors`` / ``sch_err_mismatches``
+     - 0 / 1
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - ``sch_bench_cpu_s``
+     - 3358
+     - 2814
+     - 2309
+     - 1941
+
+The "before" columns of the model's phase offset come from the scan of
+3.23 on the ``final_*`` codes. The rest are the runs' own figures.
 
 4. Clock path
 =============

@@ -615,27 +615,45 @@ module model_top;
     return s;
   endfunction
 
-  function automatic void report_codes(input string prefix);
-    count_figure({prefix, "_pi_d"}, longint'(applied.pi_d));
-    count_figure({prefix, "_pi_x"}, longint'(applied.pi_x));
-    count_figure({prefix, "_tap"}, longint'(applied.tap));
-    count_figure({prefix, "_trim_d0"}, signed_trim(applied.trim[0]));
-    count_figure({prefix, "_trim_d1"}, signed_trim(applied.trim[1]));
-    count_figure({prefix, "_trim_e0"}, signed_trim(applied.trim[2]));
-    count_figure({prefix, "_trim_e1"}, signed_trim(applied.trim[3]));
-    count_figure({prefix, "_trim_x0"}, signed_trim(applied.trim[4]));
-    count_figure({prefix, "_trim_x1"}, signed_trim(applied.trim[5]));
+  function automatic void report_codes(input string prefix, input codes_t c);
+    count_figure({prefix, "_pi_d"}, longint'(c.pi_d));
+    count_figure({prefix, "_pi_x"}, longint'(c.pi_x));
+    count_figure({prefix, "_tap"}, longint'(c.tap));
+    count_figure({prefix, "_trim_d0"}, signed_trim(c.trim[0]));
+    count_figure({prefix, "_trim_d1"}, signed_trim(c.trim[1]));
+    count_figure({prefix, "_trim_e0"}, signed_trim(c.trim[2]));
+    count_figure({prefix, "_trim_e1"}, signed_trim(c.trim[3]));
+    count_figure({prefix, "_trim_x0"}, signed_trim(c.trim[4]));
+    count_figure({prefix, "_trim_x1"}, signed_trim(c.trim[5]));
   endfunction
 
-  // Mean pi_x - pi_d over whole dither periods gives the separation
-  task automatic report_separation(input string prefix, input int words_counted);
+  // Separation and data code over whole dither periods
+  // The proportional path carries the dither into pi_d, which swings about
+  // one step either way over a period, so a code read at one word can sit a
+  // step off the data clock's place. The trained pi_d is the code nearest
+  // the mean, and the separation is the mean of pi_x - pi_d.
+  task automatic report_timing(input string prefix, input int words_counted, output logic [6:0] data_code);
     longint sum;
-    sum = 0;
+    longint moved;
+    int     first;
+    int     delta;
+    real    mean;
+    sum   = 0;
+    moved = 0;
+    first = int'(applied.pi_d);
     for (int i = 0; i < words_counted; i++) begin
       run_words(1, 1'b0);
-      sum += longint'(separation_now(applied));
+      sum  += longint'(separation_now(applied));
+      delta = int'(applied.pi_d) - first;
+      if (delta > 63)  delta -= STEPS;
+      if (delta < -64) delta += STEPS;
+      moved += longint'(delta);
     end
+    mean      = real'(first) + real'(moved) / real'(words_counted);
+    mean      = mean - real'(STEPS) * $floor(mean / real'(STEPS));
+    data_code = 7'(int'($floor(mean + 0.5)));
     figure({prefix, "_separation"}, real'(sum) / real'(words_counted));
+    figure({prefix, "_pi_d_mean"}, mean);
   endtask
 
   // First post-cursor at the trained sampling phase against the tap (V4)
@@ -702,6 +720,7 @@ module model_top;
     longint measure_words;
     real    sj_ui;
     real    sj_hz;
+    codes_t entry;
     rng_t   draw;
 
     names = '{"d0", "d1", "e0", "e1", "x0", "x1"};
@@ -784,8 +803,9 @@ module model_top;
         count_figure("model_train_status", longint'(status));
         count_figure("model_train_words", trained_word);
         if (status == 4'd1) begin
-          report_codes("model_train");
-          report_separation("model_train", 54 * 4);
+          entry = applied;
+          report_timing("model_train", 54 * 4, entry.pi_d);
+          report_codes("model_train", entry);
           checking = 1'b1;
           clear_counts();
           run_words(int_arg("after_words", 2048), 1'b0);
@@ -835,7 +855,7 @@ module model_top;
         figure("model_eye_ones_clip_pct", (ones_sum[0] + ones_sum[1]) / real'(ones_count[0] + ones_count[1])
                                           / u_summer_even.clip * 100.0);
         count_figure("model_eye_errors", decision_errors + slips);
-        report_codes("model_eye");
+        report_codes("model_eye", applied);
         report_h1("model_eye");
       end
 
@@ -848,7 +868,7 @@ module model_top;
         assert (sj_ui > 0.0 && sj_hz > 0.0) else $fatal(1, "model: tone needs +sj_ui and +sj_hz");
         reset_logic();
         train(max_words, 1);
-        report_codes({"model_", mode});
+        report_codes({"model_", mode}, applied);
         u_channel.tone(sj_ui, sj_hz, u_pi_data.instant(cycle, 1'b0));
         run_words(settle_words, 1'b0);
         trace_on = trace_fd != 0;
@@ -902,7 +922,7 @@ module model_top;
         count_figure("model_run_state", longint'(state));
         count_figure("model_run_errors", decision_errors + slips);
         count_figure("model_run_bits", checked);
-        report_codes("model_run");
+        report_codes("model_run", applied);
       end
 
       default: $fatal(1, "model: unknown mode %s", mode);
@@ -957,7 +977,7 @@ module model_top;
 
     reset_logic();
     train(max_words, 1);
-    report_codes("model_scurve");
+    report_codes("model_scurve", applied);
     held_pi_d = applied.pi_d;
     hold_data = 1'b1;
     edge_offset = 0;

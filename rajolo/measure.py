@@ -198,12 +198,26 @@ def eye_centre(t, v, instants, bits, span=UI, resolution=0.5e-12, mask=None):
     The eye height is scanned over +-span. Offsets inside mask, the window
     that the slicer's own kickback disturbs after its instant, are bridged by
     a straight line. The centre is the midpoint of the eye width at half the
-    peak opening, each end interpolated between scan points. A positive
-    result means the eye centre lies after the sampling instant. Returns the
-    offset, the scan offsets and the heights as used.
+    peak opening (half_height_centre). A positive result means the eye
+    centre lies after the sampling instant. Returns the offset, the scan
+    offsets and the heights as used.
     """
     offsets = np.arange(-span, span + resolution / 2, resolution)
     heights = masked(offsets, eye_scan(t, v, instants, bits, offsets), mask)
+    return half_height_centre(offsets, heights), offsets, heights
+
+
+def half_height_centre(offsets, heights):
+    """Midpoint of the eye width at half the peak opening, each end
+    interpolated between scan points; offsets must increase."""
+    offsets = np.asarray(offsets, dtype=float)
+    heights = np.asarray(heights, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != heights.shape or offsets.size < 3:
+        raise MeasureError("offsets and heights must be one-dimensional, of equal length and at least 3 long")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(heights)):
+        raise MeasureError("eye scan holds a non-finite value")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("scan offsets must increase")
     peak = int(np.argmax(heights))
     if heights[peak] <= 0:
         raise MeasureError("eye closed at every offset")
@@ -218,7 +232,7 @@ def eye_centre(t, v, instants, bits, span=UI, resolution=0.5e-12, mask=None):
         raise MeasureError("the eye stays above half its opening to the end of the scan")
     left = np.interp(half, [heights[lo - 1], heights[lo]], [offsets[lo - 1], offsets[lo]])
     right = np.interp(half, [heights[hi + 1], heights[hi]], [offsets[hi + 1], offsets[hi]])
-    return float((left + right) / 2), offsets, heights
+    return float((left + right) / 2)
 
 
 def largest(values):

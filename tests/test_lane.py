@@ -412,6 +412,63 @@ def test_model_eye_asks_for_the_segments_bits(monkeypatch, tmp_path):
         lane.model_eye(tmp_path / "p", tmp_path, CODES, 0, 286)
 
 
+def _table(step_ps, start_ps=30.0):
+    """Interpolator table of the given step sizes (ps), modulo 2 UI (s)."""
+    instants = start_ps * 1e-12 + np.concatenate([[0.0], np.cumsum(step_ps) * 1e-12])
+    return np.mod(instants, 2 * lane.UI)
+
+
+def test_code_offsets_follow_the_table_across_the_wrap():
+    steps = np.full(127, 2 * lane.UI / 128 * 1e12)
+    steps[0], steps[1] = 2.0, 2 * steps[1] - 2.0
+    records = {"inst_data_even": _table(steps)}
+    got = lane.code_offsets(records, "inst_data_even", 0, np.array([-2, -1, 0, 1, 2]))
+    assert list(got / lane.STEP) == pytest.approx([-2, -1, 0, 2.0e-12 / lane.STEP, 2], abs=1e-6)
+    assert lane.code_offsets(records, "inst_data_even", 1, np.array([0]))[0] == pytest.approx(-2.0e-12)
+    with pytest.raises(lane.LaneError):
+        lane.code_offsets({"inst_data_even": _table(steps)[:100]}, "inst_data_even", 0, np.array([0]))
+
+
+def _model_eye_of(records, centres):
+    """A fake model whose even and odd eyes are tents of 20 steps' half
+    width, peaking at the given instants (s) from code 0's."""
+    def run(params, folder, name, mode, extra):
+        code = int(next(x for x in extra if x.startswith("+pi_d=")).split("=")[1])
+        got = {}
+        for name, centre in centres.items():
+            at = lane.code_offsets(records, f"inst_data_{name}", 0, np.array([code]))[0]
+            got[f"model_eye_{name}_mv"] = 200.0 * (1 - abs(at - centre) / (20 * lane.STEP))
+        return got
+    return run
+
+
+@pytest.mark.parametrize("even_steps, odd_steps", [(-2.5, 1.0), (1.0, -2.5)])
+def test_model_phase_offsets_in_time_and_in_codes(monkeypatch, tmp_path, even_steps, odd_steps):
+    # every code the scan reaches (96 to 127 and 0 to 32) takes 1.5 nominal
+    # steps, so a centre of n steps lies n/1.5 codes away
+    steps = np.full(127, 2 * lane.UI / 128 * 1e12)
+    steps[:40] *= 1.5
+    steps[88:] *= 1.5
+    steps[40:88] *= (126.5 - 1.5 * 79) / 48     # the turn from 127 to 0 takes 1.5 too
+    records = {"inst_data_even": _table(steps), "inst_data_odd": _table(steps, 113.3)}
+    centres = {"even": even_steps * lane.STEP, "odd": odd_steps * lane.STEP}
+    monkeypatch.setattr(lane.model_bench, "run_model", _model_eye_of(records, centres))
+    codes = dict(CODES, pi_data=0)
+    fig = lane.model_phase_offsets(tmp_path / "p", tmp_path, codes, records)
+    assert fig["model_phase_offset_even_steps"] == pytest.approx(even_steps, abs=0.02)
+    assert fig["model_phase_offset_odd_steps"] == pytest.approx(odd_steps, abs=0.02)
+    assert fig["model_phase_offset_steps"] == pytest.approx(2.5, abs=0.02)
+    assert fig["model_centre_even_codes"] == pytest.approx(even_steps / 1.5, abs=0.02)
+    assert fig["model_centre_odd_codes"] == pytest.approx(odd_steps / 1.5, abs=0.02)
+
+
+def test_model_phase_offsets_fail_on_a_missing_eye(monkeypatch, tmp_path):
+    records = {"inst_data_even": _table(np.full(127, 1.302)), "inst_data_odd": _table(np.full(127, 1.302))}
+    monkeypatch.setattr(lane.model_bench, "run_model", lambda *a: {"model_eye_even_mv": 100.0})
+    with pytest.raises(lane.LaneError):
+        lane.model_phase_offsets(tmp_path / "p", tmp_path, CODES, records)
+
+
 def test_eye_error_known_answer_and_no_schematic_eye():
     assert lane.eye_error_pct(110.0, 100.0) == pytest.approx(10.0)
     assert lane.eye_error_pct(90.0, 100.0) == pytest.approx(10.0)

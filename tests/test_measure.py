@@ -179,6 +179,32 @@ def test_eye_centre_fails_on_an_eye_open_to_the_scan_end_or_closed():
         measure.eye_centre(t, flat, instants, bits[5:30], span=UI / 4)
 
 
+@pytest.mark.parametrize("mirror", [1, -1])
+def test_half_height_centre_of_an_uneven_eye(mirror):
+    # rises 1 a unit to 10 at x = 3, falls 2 a unit after it: half edges at -2 and 5.5
+    x = np.arange(-20.0, 21.0)
+    peak = 3.0 * mirror
+    side = (x - peak) * mirror
+    heights = np.where(side < 0, 10 + side, 10 - 2 * side)
+    assert measure.half_height_centre(x, heights) == pytest.approx(1.75 * mirror)
+    assert measure.half_height_centre(x * 2e-12, heights) == pytest.approx(3.5e-12 * mirror)
+
+
+def test_half_height_centre_fails_on_garbled_or_open_scans():
+    x = np.arange(-5.0, 6.0)
+    tent = 5 - np.abs(x)
+    with pytest.raises(MeasureError):
+        measure.half_height_centre(x[:-1], tent)
+    with pytest.raises(MeasureError):
+        measure.half_height_centre(x[::-1], tent)
+    with pytest.raises(MeasureError):
+        measure.half_height_centre(x, np.where(x == 2, np.nan, tent))
+    with pytest.raises(MeasureError):
+        measure.half_height_centre(x, -np.ones_like(x))
+    with pytest.raises(MeasureError):
+        measure.half_height_centre(x, 10 - np.abs(x))
+
+
 def test_masked_bridges_the_window_and_refuses_the_scan_end():
     offsets = np.arange(-5.0, 6.0)
     heights = np.array([0, 1, 2, 3, 4, 0, 0, 3, 2, 1, 0], dtype=float)
