@@ -273,13 +273,43 @@ def by_code(codes, values):
     return out
 
 
+def swing_crossings(t, v, rising, fraction=0.5):
+    """Zero crossings of v that belong to a whole swing, from beyond
+    -fraction of its largest excursion to beyond +fraction (or the reverse
+    when falling), each the last crossing before the far level is reached."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
+        raise CharacteriseError("step waveform is garbled")
+    level = fraction * float(np.max(np.abs(v)))
+    if level <= 0:
+        raise CharacteriseError("step waveform never leaves zero")
+    sign = 1.0 if rising else -1.0
+    x = sign * v
+    times = []
+    armed = False
+    for i in range(t.size):
+        if x[i] < -level:
+            armed = True
+        elif x[i] > level and armed:
+            # last zero crossing before the far level
+            j = i
+            while j > 0 and x[j - 1] > 0:
+                j -= 1
+            if j > 0:
+                times.append(t[j - 1] + (0 - x[j - 1]) * (t[j] - t[j - 1]) / (x[j] - x[j - 1]))
+            armed = False
+    return np.asarray(times)
+
+
 def step_delay(t, vin, vout):
-    """Mean delay from each zero crossing of vin to the next crossing of vout
-    in the same direction."""
+    """Mean delay from each whole swing of vin through zero to the next of
+    vout in the same direction. The step starts at zero, so a start at zero
+    and a stray output glitch are not swings."""
     delays = []
     for rising in (True, False):
-        inputs = measure.crossings(t, vin, 0.0, rising)
-        outputs = measure.crossings(t, vout, 0.0, rising)
+        inputs = swing_crossings(t, vin, rising)
+        outputs = swing_crossings(t, vout, rising)
         for x in inputs:
             later = outputs[outputs > x]
             if later.size:

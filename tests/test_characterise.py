@@ -143,6 +143,24 @@ def test_step_delay_averages_rise_and_fall():
         ch.step_delay(t, vin, np.full(t.size, -1.0))
 
 
+def test_step_delay_ignores_start_at_zero_and_glitches():
+    # the step starts at exactly zero and falls; the output wobbles through
+    # zero early, then follows 7 ps (rise) and 9 ps (fall) late
+    t = np.arange(0, 500e-12, 0.25e-12)
+    vin = np.where(t < 25e-12, -t / 25e-12, -1.0)
+    vin = vin + (np.tanh((t - 100e-12) / 8e-12) + 1) - (np.tanh((t - 300e-12) / 8e-12) + 1)
+    vout = np.where(t < 25e-12, -t / 25e-12, -1.0) + 0.02 * np.sin(2 * np.pi * t / 2e-12) * (t < 3e-12)
+    vout = vout + (np.tanh((t - 107e-12) / 8e-12) + 1) - (np.tanh((t - 309e-12) / 8e-12) + 1)
+    assert ch.step_delay(t, vin, vout) == pytest.approx(8e-12, abs=0.05e-12)
+    # swapped edges read as a negative or missing delay, never 8 ps
+    with pytest.raises(CharacteriseError):
+        ch.step_delay(t, vin, -vout)
+    with pytest.raises(CharacteriseError):
+        ch.step_delay(t, vin, np.zeros(t.size))
+    with pytest.raises(CharacteriseError):
+        ch.step_delay(t, vin, vout[:-1])
+
+
 # ------------------------------------------------------------------------------
 # Slicer aperture and trim
 # ------------------------------------------------------------------------------
