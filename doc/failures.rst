@@ -1046,7 +1046,8 @@ is; the finding stands in ``signoff/pending`` (``model_case_sets``).
 
 Every figure below is from the schematic (ngspice 45, ASAP7 cards), from
 ``benches/summer.py``, ``benches/dfe/dfe_char.py`` or short DC and pulse decks
-of the same blocks run in ``build/work/summer/``. None is from a lane run.
+of the same blocks run in ``build/work/summer/``, and in 6.9 to 6.17 from
+the short kickback deck and the lane runs each entry names.
 
 6.1 Summer limits at the ones
 -----------------------------
@@ -1130,6 +1131,208 @@ and the comparison was fixed before the figures above were taken.
 -------
 ``benches/summer.py`` takes 64 to 80 CPU s a corner (pulse run 20 to 25 s,
 h1 sweep and DC curves the rest).
+
+6.9 Slicer kickback onto the summer output
+-------------------------------------------
+Every figure below is from the schematic. The short deck (a run folder deck,
+``build/work/kick/kick.py``, not committed) drives both summers from a
+bench source behind the CTLE stage's 420 ohm at the lane's CTLE common mode,
+with their real d and e slicers, the lane's cross-wired tap gates and one
+clk_buf clocked from a 50 ohm bench source with 25 ps edges and the
+deserialiser pins of the corner's characterisation as its load. The input
+ramps slowly (60 to 80 clock cycles, 0.5 ps maximum step) through the data
+threshold or through the error threshold at the trained dlev (codes 42, 37
+and 38 at tt, ss and ff). For each odd cycle the deck reads the odd summer's
+differential output at the rising crossing of ckn, at the crossing plus the
+characterised aperture (the instant: 3.07, 4.06 and 2.40 ps) and 10 ps
+after the instant, and the decisions of d1 and e1. Each run took 45 to
+120 CPU s.
+
+6.10 The step follows the previous bit, not the decision
+--------------------------------------------------------
+Near the data threshold at tt the step from the crossing to the instant
+jumped from -3.5 to +8.8 mV one cycle after d1's decision turned from 0 to
+1, and the jump stayed with every later cycle. Near dlev, e1's decision
+moved the step by less than 0.01 mV (step -18.1 mV at a level of
+142 mV, both decisions). A ramp with the odd summer's tap gates held static
+(fb0p high, or fb0n high) instead of driven by d0 showed no dependence on
+either slicer's own decision (below 0.01 mV), and the two gate states gave
+steps at the instant of +13.5 and -5.9 mV at the data threshold (19.4 mV
+apart), with tap code 0 and with the trained code 7 alike (19.0 mV apart).
+The data threshold, read at the clock crossing, sat at -11.4 and +6.2 mV,
+17.6 mV apart. The conducting tap device hangs the tap DAC's node (ntc) on
+one summer output, so the two outputs carry unequal capacitance that
+follows the previous data bit, and the slicers' common-mode kickback (the
+drains and the tail falling at the clock edge) becomes a differential step
+of either sign. This is what the lane's error-word check sees as levels
+spread by the previous decision (3.11 and 3.17). The same
+deck gives a step that falls with the level (slope -0.19 at tt, -0.20 at
+ff, -0.15 at ss), the linear part that takes the summer eye from the
+crossing to the instant down by about a fifth.
+
+6.11 Textbook neutralisation alone
+----------------------------------
+Cnp and Cnn of 80 aF (inp to dn, inn to dp, the input device's Cgd of
+77.8 aF in saturation from its operating point at tt, 67.7 aF of it
+extrinsic) cut the level slope at tt from -0.19 to -0.13 and took the data
+threshold shift from the error slicer at code 42 beside it from -3.05 mV to
+0.00 mV (tap gates static, code 42 against code 0). The previous-bit step
+at the instant grew from 19.4 to 23.1 mV and the threshold spread from
+17.6 to 25.9 mV, because the neutralising capacitors add their own
+common-mode kick, which the unequal summer load turns into a differential
+step like the rest. Cost at tt: summer bandwidth 43.65 to 40.42 GHz,
+slicer input capacitance in reset 0.135 to 0.215 fF, DFE loop (deck
+``benches/dfe_loop.cir``) 30.78 to 31.50 ps. Not taken alone.
+
+6.12 Common-mode kick returned from the clock
+---------------------------------------------
+Capacitors from each input to the slicer's own clock return charge of the
+opposite sign at the clock edge. At tt the previous-bit step at the instant
+(static tap gates) was 7.2 mV with 200 aF, 4.5 mV with 300 aF, and 2.9 mV
+with 400 aF beside 80 aF of neutralisation (threshold spreads 8.0, 5.5 and
+4.5 mV; level slope -0.08). With 400 aF and 80 aF the step was 7.6 mV at
+ff (27.9 without) and 3.8 mV at ss (13.7). The later part of the kick is
+not cancelled: 10 ps after the instant the previous-bit difference was
+about 17 mV at tt against 23 mV without, and it decays with the summer's
+own time constant.
+
+The ff and tt lanes on 400 aF and 80 aF stopped in the characterisation
+(``build/work/kick/lane_ff_n80c400`` and ``lane_tt_n80c400``): the paths run's
+edge-minus-data offset moved by 0.065 ps (ff) and 0.094 ps (tt) between its
+last two edges, against the 0.05 ps that it must settle to. Rerun on the
+same paths deck at tt, 400 aF to the clock alone gave offsets of -0.611,
+-0.646 and -0.556 ps, and 80 aF of neutralisation alone 0.361, 0.361 and
+0.355 ps, as the present slicer (0.362, 0.363 and 0.357 ps). The clock-coupled capacitors
+make the slicer's clock pin load depend on its input node, so a data line
+(two slicers behind the summer's 1.9 kohm) no longer matches an edge line
+(one slicer behind 420 ohm and the fixed dummy of rx_lane.sp), and the
+offset shifts by about 1 ps and wanders by up to 0.09 ps from edge to
+edge. Cost at tt of 400 aF and 80 aF: summer bandwidth 43.65 to 29.46 GHz,
+slicer input capacitance in reset 0.135 to 0.615 fF, DFE loop 30.78 to
+33.73 ps (tap settling 10.49 to 13.33 ps), 39.31 to 43.15 ps at ss.
+
+6.13 Neutralisation with 200 aF to the clock
+--------------------------------------------
+With 200 aF the paths deck's offsets were -0.224, -0.243 and -0.207 ps at
+tt and -0.502, -0.491 and -0.499 ps at ff, within the 0.05 ps settling
+check by 0.014 ps at tt. Against the present slicer, with static tap gates:
+
+========  ===================  ===================  ============  ============
+corner    step at instant      threshold spread     level slope   DFE loop
+          (mV, before/after)   (mV, before/after)   before/after  (ps)
+========  ===================  ===================  ============  ============
+tt        19.4 / 7.2           17.6 / 10.9          -0.19/-0.12   30.78/32.61
+ss        13.7 / 7.1           11.6 / 10.7          -0.15/-0.07   39.31/41.69
+ff        27.9 / 17.4          24.4 / 21.0          -0.20/-0.18   25.15/26.54
+========  ===================  ===================  ============  ============
+
+The error slicer at code 42 beside the data slicer moves the data threshold
+by -0.04 mV (-3.05 mV before). Summer bandwidth 43.65 to 34.06 GHz at tt
+(35.61 to 27.25 at ss, 51.08 to 41.29 at ff), gain at 6 GHz 1.800 to
+1.790, slicer input capacitance in reset 0.135 to 0.415 fF. The deck's
+supply energy per clock cycle (two summers, four slicers, clk_buf) rose from
+59.3 to 60.3 fJ at tt.
+
+6.14 Lanes on neutralisation with 200 aF to the clock
+-----------------------------------------------------
+``benches/lane.py`` at ff and tt (run folders ``build/work/kick/lane_ff``
+and ``lane_tt``, two segments each, characterised at the corner, trained
+on the model, 572 bits compared) against ``build/work/lane/final_ff`` and
+``final_tt`` of the main tree:
+
+==============================  ===============  ===============
+figure                          ff before/after  tt before/after
+==============================  ===============  ===============
+sch_prbs_errors                 0 / 0            0 / 0
+sch_err_mismatches              1 / 0            0 / 0
+sch_err_fit_misfits             21 / 4           19 / 11
+sch_err_band_e0_mv              7.27 / 3.80      7.11 / 2.54
+sch_err_band_e1_mv              6.37 / 4.71      9.44 / 5.03
+sch_err_checked                 186 / 211        162 / 198
+sch_err_threshold_e1_mv         119.0 / 128.8    127.7 / 124.6
+sch_err_table_e1_mv             152.9 / 154.7    145.2 / 146.9
+sch_eye_mv                      242.1 / 243.8    251.8 / 245.7
+sch_eye_instant_mv              195.4 / 222.0    205.7 / 227.2
+model_eye_mv                    247.6 / 252.3    253.8 / 251.2
+eye_error_pct                   2.26 / 3.47      0.77 / 2.23
+sch_phase_offset_steps          2.51 / 1.13      1.68 / 1.87
+sch_dfe_loop_ps                 25.15 / 26.54    30.78 / 32.61
+sch_energy_pj                   0.2772 / 0.2805  0.2075 / 0.2085
+model_train_tap                 8 / 8            7 / 8
+trained dlev (e0, e1)           38 / 52          42 / 58
+char_trim_lsb_mv                3.17 / 2.26      2.77 / 1.88
+char_trim_range_pos_mv          584.7 / 446.9    516.8 / 388.8
+char_aperture_data_ps           2.40 / 2.72      3.07 / 3.74
+sch_bench_cpu_s                 3358 / 3471      2679 / 2736
+==============================  ===============  ===============
+
+The clock spacings stayed within 0.2 ps of the earlier runs (data 82.96 to
+83.05 ps at ff, 83.42 to 83.54 ps at tt). The ff miss of ``error_words`` is
+gone and ff now meets the 2-step ``phase_offset`` row. The trim gain fell
+by about 30 % at both corners. Part of the old gain was the trim pair's own
+kick. The auxiliary pair's drain imbalance reached the inputs through the
+input pair's Cgd, which the neutralisation now cancels, so the table moved
+and the model trained dlev to higher codes. The first trim step now meets
+the 2.5 mV first-cut target at tt and ff.
+
+6.15 ss lane stopped on the summer delay
+----------------------------------------
+The ss lane (``build/work/kick/lane_ss``, 332.7 CPU s) stopped in the model:
+``summer_delay 1.24607e-10 s out of range``. The characterisation's step
+delay pairs every zero crossing of the summer input with the next output
+crossing, and the input starts at exactly zero, so a crossing at 0 ps is
+counted. The present slicer leaves an output crossing at 0.65 ps, which
+pairs with it, so the landed figures already average in a false 0.65 ps
+(final_ss: 2.59, 2.30 and 0.65 ps, mean 1.85 ps). With the new slicer the
+output has no crossing there, and the input crossing at 0 ps pairs with
+the output's crossing at 366.46 ps (true delays 3.85 and 3.51 ps), giving
+124.6 ps. The characterisation now takes the delay from whole swings of the input
+and output only (``rajolo/characterise.py``, ``swing_crossings``). On the
+present blocks it reads 2.20, 2.44 and 2.22 ps at tt, ss and ff (runs
+``final_*``, against 1.64, 1.85 and 1.62 before). The figure only feeds
+the model's check of its pulses' time origin, so no trained code moved.
+
+6.16 Data threshold moved by the error slicer beside it
+-------------------------------------------------------
+With the tap gates static and the deck's ramp, the data slicer's threshold
+at tt moves by -3.05 mV when its error slicer goes from trim code 0 to 42
+(present slicer), by 0.00 mV with 80 aF of neutralisation alone, and by
+-0.04 mV with neutralisation and 200 aF to the clock. The figure of
+``model_data_offset_kickback`` was -4.0 mV at code 42 on the
+characterisation's own threshold deck. That deck was not rerun.
+
+6.17 Clock-coupled cancellation fails R5, not taken
+---------------------------------------------------
+With the delay measure mended, the slicer of 6.13 was run in the lane at
+every corner beside the eye-centring change of 3.22 (run folders
+``build/work/comb/lane_{tt,ss,ff,ss_w2}``, schematic, 572 bits each) and
+in the review benches R5, R8, the summer bench and the clk_buf gate bench.
+
+=======================  ======  ======  ======  ======
+figure                   tt      ss      ff      ss_w2
+=======================  ======  ======  ======  ======
+sch_prbs_errors          0       0       0       0
+sch_err_mismatches       0       0       0       0
+sch_err_fit_misfits      11      22      4       20
+sch_eye_mv               245.7   169.4   243.8   170.4
+sch_eye_instant_mv       227.2   163.9   222.0   164.3
+eye_error_pct            2.23    2.47    3.47    3.58
+phase offset even, odd   -1.72,  1.76,   -1.13,  0.42,
+(steps)                  -1.87   1.58    -0.83   0.23
+sch_dfe_loop_ps          32.61   41.69   26.54   51.10
+char_trim_lsb_mv         1.88    1.66    2.26    1.77
+=======================  ======  ======  ======  ======
+
+Every lane row held, and R8, the summer bench and the gate bench passed at
+their corners, but R5 failed: the differential residual at the summer
+with ``cal`` asserted and PRBS7 at the pads rose to 4.43 mV at ss and
+6.87 mV at ff against 1 mV. The clock-coupled capacitors put the clock on
+both summer outputs, and the outputs' unequal load turns it into a
+differential step even with the inputs isolated. The slicer was therefore
+not changed. The cause of the previous-bit step is the summer's tap load,
+which follows the previous bit (6.10), so the fix belongs in the summer:
+a load that stays balanced whichever tap device conducts. That stands in
+``signoff/pending`` (``summer_tap_kickback``).
 
 7. Characterisation
 ===================
