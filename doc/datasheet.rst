@@ -685,13 +685,9 @@ word, so ``pi_x`` does not move. The scan runs as follows:
    A phase with at most SCAN_LIMIT such bits is open. The separation then
    steps up by one.
 4. The centre is the midpoint of the longest run of consecutive open
-   phases; of equal runs the first found is taken. The midpoint of a run of
-   an even number of phases falls between two, and the one on the side
-   whose closed neighbour counted fewer bits below the scan level is taken,
-   because the eye closes more slowly there and its edge lies further out.
-   A run that reaches the end of the scan counts zero at that end. On equal
-   counts the higher separation (the earlier data phase) is taken. With no
-   open phase, training fails with status 8.
+   phases, the first and last open phase of the run averaged and rounded
+   down; of equal runs the first found is taken. With no open phase,
+   training fails with status 8.
 5. The separation steps down to the centre, one step a word, the error
    slicers return to dlev, and the scan ends after DWELL words.
 

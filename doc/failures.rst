@@ -553,7 +553,7 @@ so the rule was replaced (3.22).
 
 3.22 Even run rounded toward its more open end, code read over the dither
 -------------------------------------------------------------------------
-Two changes were kept:
+Two changes were made:
 
 * ``rtl/eye_centre.sv``: the scan keeps the counts of the closed positions
   on either side of the longest run (zero where the run reaches the end of
@@ -701,6 +701,36 @@ and it was not rerun.
 
 The "before" columns of the model's phase offset come from the scan of
 3.23 on the ``final_*`` codes. The rest are the runs' own figures.
+
+3.25 Even-run rule moves the model's jitter transfer at ff, not taken
+---------------------------------------------------------------------
+In the CI run of commit 31cc0dd on a clean clone (both changes of 3.22)
+the lane met ``phase_offset`` and ``error_words`` at every corner, but the
+model bench at ff trained to ``pi_d`` 25 and separation 33 and its jitter
+transfer rose by 0.30 dB at every tone below the loop's corner:
+``model_jtran_peaking_db`` 0.375 against the 0.25 dB limit (0.07 before),
+``model_jtran_error_db`` 0.31 (0.03 before), and at ss the low tones fell
+from -0.46 to -0.68 dB. The transfer is taken from the data clock's
+instant through the characterised data table, while the loop holds the
+edge clock on the edges. Below the corner the data clock's swing therefore
+follows the ratio of the data table's local gain at ``pi_d`` to the edge
+table's at ``pi_x``, over the 0.1 UI tone (6.4 codes peak). With the INL
+of 3.23 (3.9 steps peak to peak at ff) one code of separation moves that
+ratio by several per cent. The same swing in codes (``model_jtran_code_*``)
+did not move (1.73 dB either way).
+
+The even-run rule in ``rtl/eye_centre.sv`` was withdrawn with its own
+test (``tests/test_eye_centre.py``), because it breaks a row that was
+met, and the mean ``pi_d`` of 3.22 was kept (the
+model prints it, and it does not enter the loop runs). The model bench at
+ff on the restored rule (``build/work/coord/model3_ff``) gave 0.03 dB and
+0.07 dB again. With the mean reading the lane is handed ``pi_d`` 20, 7, 27
+and 7 at tt, ss, ff and ss with doubled wires (separations 32, 35, 31 and
+35), so tt and ss_w2 keep the codes of ``final_tt`` and ``final_ss_w2``
+and ss takes the codes of the ss run of 3.24. The fix that would let the
+eye-centring rule land is a data interpolator whose gain does not move
+with the code (INL), or a training that centres in time through the
+characterised tables.
 
 4. Clock path
 =============

@@ -36,4 +36,4 @@ logic-budget:
 
 logic-test:
 	$(LOGIC_PY) -m pytest -q -p no:cacheprovider tests/test_loop_budget.py \
-	  tests/test_logic_reset.py tests/test_logic_functions.py tests/test_eye_centre.py
+	  tests/test_logic_reset.py tests/test_logic_functions.py

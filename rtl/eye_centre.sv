@@ -88,74 +88,52 @@ module eye_centre
   assign dwell_over    = timer + 16'd1 >= dwell;
   assign window_over   = timer + 16'd1 >= window;
 
-  // Longest run of open positions, with the counts of the closed positions
-  // either side of it
-  logic [6:0]  run_start;
-  logic [7:0]  run_length;
-  logic [20:0] run_before;
-  logic [20:0] closed_count;
-  logic [6:0]  best_start;
-  logic [7:0]  best_length;
-  logic [20:0] best_before;
-  logic [20:0] best_after;
-  logic [6:0]  centre;
-  logic [6:0]  start_now;
-  logic [7:0]  length_now;
-  logic        run_is_best;
-  logic        upper_middle;
+  // Longest run of open positions
+  logic [6:0] run_start;
+  logic [7:0] run_length;
+  logic [6:0] best_start;
+  logic [7:0] best_length;
+  logic [6:0] centre;
+  logic [6:0] start_now;
+  logic [7:0] length_now;
 
-  assign start_now   = run_length == 8'd0 ? position : run_start;
-  assign length_now  = run_length + 8'd1;
-  assign run_is_best = run_length != 8'd0 && run_start == best_start && run_length == best_length;
-
-  // The midpoint of an even run falls between two positions. The end whose
-  // closed neighbour counts fewer ones below the level is the end where the
-  // eye closes more slowly, so its true edge lies further out and the middle
-  // position on its side is taken. A run that reaches the end of the scan
-  // counts zero there. On equal counts the larger separation (the earlier
-  // data phase) is taken, because the summer eye closes more slowly on its
-  // early side.
-  assign upper_middle = !best_length[0] && best_after <= best_before;
-  assign centre       = best_start + 7'((best_length - 8'd1) >> 1) + 7'(upper_middle);
+  assign start_now  = run_length == 8'd0 ? position : run_start;
+  assign length_now = run_length + 8'd1;
+  assign centre     = best_start + 7'((best_length - 8'd1) >> 1);
 
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
-      step         <= STEP_IDLE;
-      timer        <= '0;
-      moves        <= '0;
-      position     <= '0;
-      base         <= '0;
-      below        <= '0;
-      run_start    <= '0;
-      run_length   <= '0;
-      run_before   <= '0;
-      closed_count <= '0;
-      best_start   <= '0;
-      best_length  <= '0;
-      best_before  <= '0;
-      best_after   <= '0;
-      scan         <= 1'b0;
-      sep_up       <= 1'b0;
-      sep_down     <= 1'b0;
-      done         <= 1'b0;
-      no_eye       <= 1'b0;
-      first_open   <= '0;
-      last_open    <= '0;
+      step        <= STEP_IDLE;
+      timer       <= '0;
+      moves       <= '0;
+      position    <= '0;
+      base        <= '0;
+      below       <= '0;
+      run_start   <= '0;
+      run_length  <= '0;
+      best_start  <= '0;
+      best_length <= '0;
+      scan        <= 1'b0;
+      sep_up      <= 1'b0;
+      sep_down    <= 1'b0;
+      done        <= 1'b0;
+      no_eye      <= 1'b0;
+      first_open  <= '0;
+      last_open   <= '0;
     end else begin
-      sep_up       <= 1'b0;
-      sep_down     <= 1'b0;
+      sep_up   <= 1'b0;
+      sep_down <= 1'b0;
 
       if (start) begin
-        step         <= STEP_LEVEL;
-        timer        <= '0;
-        position     <= '0;
-        below        <= '0;
-        run_length   <= '0;
-        closed_count <= '0;
-        best_length  <= '0;
-        scan         <= 1'b1;
-        done         <= 1'b0;
-        no_eye       <= 1'b0;
+        step        <= STEP_LEVEL;
+        timer       <= '0;
+        position    <= '0;
+        below       <= '0;
+        run_length  <= '0;
+        best_length <= '0;
+        scan        <= 1'b1;
+        done        <= 1'b0;
+        no_eye      <= 1'b0;
       end else begin
         case (step)
           STEP_LEVEL: begin
@@ -194,17 +172,12 @@ module eye_centre
               if (open) begin
                 run_start  <= start_now;
                 run_length <= length_now;
-                if (run_length == 8'd0) run_before <= closed_count;
                 if (length_now > best_length) begin
                   best_start  <= start_now;
                   best_length <= length_now;
-                  best_before <= run_length == 8'd0 ? closed_count : run_before;
-                  best_after  <= '0;
                 end
               end else begin
-                run_length   <= '0;
-                closed_count <= below_total;
-                if (run_is_best) best_after <= below_total;
+                run_length <= '0;
               end
 
               if (position == last_position) begin
@@ -266,10 +239,6 @@ module eye_centre
   centre_inside_scan: assert property (@(posedge clk) disable iff (!checking)
     step != STEP_RELEASE || centre <= last_position)
     else $error("eye centre outside the scan");
-
-  centre_inside_run: assert property (@(posedge clk) disable iff (!checking)
-    step != STEP_RELEASE || (centre >= best_start && 8'(centre - best_start) < best_length))
-    else $error("eye centre outside its open run");
 
   function automatic logic between(input logic [7:0] value, input logic [7:0] zero, input logic [7:0] code);
     return ($signed(value) >= $signed(zero) && $signed(value) <= $signed(code))
