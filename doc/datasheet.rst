@@ -765,10 +765,8 @@ floored at 1e-99.
 ==============
 
 The figures below come from the lane bench (schematic, with the model's eye
-beside it) and the model bench, run on the blocks of this release at each
-corner (run folders ``build/work/lane/final_<corner>`` and
-``build/work/coord/model2_<corner>``); the CI run of commit 1d89d8c gave
-the same figures. 572 PRBS7 bits a corner show that the
+beside it) and the model bench at each corner, in the CI run of commit
+11773d4 on a clean clone. 572 PRBS7 bits a corner show that the
 lane carries data on the codes that ``rx_logic`` trained on the model; they
 prove no low error rate.
 
@@ -787,18 +785,23 @@ prove no low error rate.
      - 0
    * - Summer eye height, schematic (mVppd)
      - 251.8
-     - 168.0
-     - 242.1
+     - 166.0
+     - 245.2
      - at least 50
    * - Summer eye height, model (mVppd)
      - 253.8
-     - 177.7
-     - 247.6
+     - 178.0
+     - 250.7
      - within 20 % of the schematic
+   * - Sampling instant from the eye centre, schematic (steps)
+     - 1.68
+     - 0.53
+     - 1.72
+     - at most 2
    * - Energy per bit, schematic (pJ)
      - 0.208
      - 0.156
-     - 0.277
+     - 0.279
      - at most 1.4 at tt
    * - Jitter transfer against H, model (dB)
      - 0.10

@@ -96,9 +96,10 @@ in ``signoff/pending`` under the key given.
        step at its input, with clk_buf at its real loads, on the pulse
        responses' time origin. The lane bench prints
        ``sch_phase_offset_steps`` on the codes trained on the model, held
-       to 2 steps at every corner by the row ``phase_offset``. In the CI run
-       of commit 1d89d8c (schematic lane) it gave 1.68 steps at tt and 0.95
-       at ss, but 2.51 at ff, which stands in ``signoff/pending``.
+       to 2 steps at every corner by the row ``phase_offset``, and prints the
+       model's own eye centre on the same codes beside it. In the CI run of
+       commit 11773d4 (schematic lane) it gave 1.68, 0.53, 1.72 and 0.16 steps at tt, ss, ff
+       and ss with doubled wires (``doc/failures.rst`` 3.20 to 3.25).
    * - R8
      - Two NAND stages of SR latch take 37 to 43 ps at ss, so the DFE loop
        reaches 100 ps against one UI of 83.3 ps.
@@ -382,7 +383,7 @@ with its test or run.
        (``sch_err_threshold_*``) and bands (``sch_err_band_*``), held to 0
        at every corner by the row ``error_words``; tests with E0 and E1
        swapped and an error word one bit late. In the CI run of commit
-       1d89d8c it was 0 at tt and ss and 1 at ff (``signoff/pending``).
+       11773d4 it was 0 at every corner.
    * - V7
      - At ±300 ppm the proportional path slews 0.053 steps a word against
        0.31.

@@ -19,28 +19,29 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them), and compares the summer eye with the model's on the same codes and bits. The figures below are from the CI run of commit 1d89d8c (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`), which gave exactly the figures of the same bench run by hand on the same blocks (`benches/lane.py --corner C`, run folders `build/work/lane/final_tt`, `final_ss`, `final_ff` and `final_ss_w2`).
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them), and compares the summer eye with the model's on the same codes and bits. The figures below are from the CI run of commit 11773d4 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`). On the same codes the bench run by hand gave the same figures (`benches/lane.py --corner C`, run folders `build/work/lane/final_tt` and `final_ss_w2`, `build/work/centre/lane_ss` and `build/work/coord/lane27_ff`).
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
 | PRBS7 bit errors (`sch_prbs_errors`), schematic | 0 | 0 | 0 | 0 |
 | Bits compared (`sch_prbs_bits`) | 572 | 572 | 572 | 572 |
-| Summer eye at the slicer clock crossing (`sch_eye_mv`, mVppd), schematic | 251.8 | 168.0 | 242.1 | 166.2 |
-| Same eye from the model, same codes and bits (`model_eye_mv`) | 253.8 | 177.7 | 247.6 | 178.3 |
-| Model against schematic (`eye_error_pct`, %) | 0.8 | 5.8 | 2.3 | 7.3 |
-| Summer eye at the slicers' instant, inside their kickback (`sch_eye_instant_mv`) | 205.7 | 144.9 | 195.4 | 145.6 |
-| Eye at the CTLE output, same instants (`sch_eye_input_mv`) | 122.0 | 93.6 | 102.7 | 91.2 |
-| Energy per bit with clock buffers (`sch_energy_pj`, pJ) | 0.208 | 0.156 | 0.277 | 0.157 |
+| Summer eye at the slicer clock crossing (`sch_eye_mv`, mVppd), schematic | 251.8 | 166.0 | 245.2 | 166.2 |
+| Same eye from the model, same codes and bits (`model_eye_mv`) | 253.8 | 178.0 | 250.7 | 178.3 |
+| Model against schematic (`eye_error_pct`, %) | 0.8 | 7.2 | 2.3 | 7.3 |
+| Summer eye at the slicers' instant, inside their kickback (`sch_eye_instant_mv`) | 205.7 | 142.5 | 195.1 | 145.6 |
+| Eye at the CTLE output, same instants (`sch_eye_input_mv`) | 122.0 | 91.2 | 102.4 | 91.2 |
+| Energy per bit with clock buffers (`sch_energy_pj`, pJ) | 0.208 | 0.156 | 0.279 | 0.157 |
 | DFE loop (`sch_dfe_loop_ps`, ps) | 30.8 | 39.3 | 25.2 | 48.8 |
-| Sampling instant from the eye centre, worse of even and odd (`sch_phase_offset_steps`) | 1.68 | 0.95 | 2.51 | 0.16 |
-| Data clock spacing, ckdp to ckdn (ps) | 83.41 to 83.53 | 83.49 to 83.59 | 82.94 to 83.01 | 83.75 to 83.83 |
-| Edge clock spacing, ckxp to ckxn (ps) | 82.92 to 83.85 | 83.12 to 84.64 | 82.92 to 83.47 | 83.08 to 84.65 |
-| Error-word bits against the fitted band (`sch_err_mismatches`) | 0 | 0 | 1 | 0 |
-| Trained codes on the model: pi_d, separation, tap, dlev (e0, e1) | 20, 32, 7, 42/42 | 8, 35, 9, 37/37 | 28, 31, 8, 38/38 | 7, 35, 9, 38/38 |
+| Sampling instant from the eye centre, worse of even and odd (`sch_phase_offset_steps`) | 1.68 | 0.53 | 1.72 | 0.16 |
+| Same on the model's own eye, same codes (`model_phase_offset_steps`) | 1.42 | 1.11 | 1.85 | 0.77 |
+| Data clock spacing, ckdp to ckdn (ps) | 83.41 to 83.53 | 83.75 to 83.83 | 82.95 to 83.02 | 83.75 to 83.83 |
+| Edge clock spacing, ckxp to ckxn (ps) | 82.92 to 83.85 | 83.08 to 84.64 | 82.92 to 83.46 | 83.08 to 84.65 |
+| Error-word bits against the fitted band (`sch_err_mismatches`) | 0 | 0 | 0 | 0 |
+| Trained codes on the model: pi_d, separation, tap, dlev (e0, e1) | 20, 32, 7, 42/42 | 7, 35, 9, 37/37 | 27, 31, 8, 38/38 | 7, 35, 9, 38/38 |
 
-572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. At ff the trained instant lies 2.51 steps after the eye centre, over the 2-step row, and one error-word bit lay 1.1 mV past the guard of its band (`doc/failures.rst` 3.17); both stand in `signoff/pending`. The eye is read where the slicers decide, at the crossing of their clock pins, because the kickback that follows their decision pulls the summer output in by about a fifth over the next 3 ps (`doc/failures.rst` 3.15).
+572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. The lane is handed the data code nearest the mean of `pi_d` over two dither periods, because the proportional path swings it a step either way (`doc/failures.rst` 3.20 to 3.25). The model's own eye, placed in time through the characterised tables, centres within about 0.6 steps of the schematic's. The rest of the offset is where the training lands: it centres the data clock in codes, and the data interpolator's INL (2.2 to 3.9 steps peak to peak) moves the instant in time away from the centre in codes (3.23). The eye is read where the slicers decide, at the crossing of their clock pins, because the kickback that follows their decision pulls the summer output in by about a fifth over the next 3 ps (`doc/failures.rst` 3.15).
 
-The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run, and equal those of `benches/model.py --corner C` run by hand (run folders `build/work/coord/model2_tt`, `model2_ss` and `model2_ff`). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
+The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run, and equal those of `benches/model.py --corner C` run by hand (run folders `build/work/coord/model2_tt`, `model2_ss` and `model3_ff`). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -59,19 +60,19 @@ The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 1d89d8c against the budget of the architecture (section 6). That run took 2,895 s (48 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the review benches and the sign-off benches side by side.
+Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 11773d4 against the budget of the architecture (section 6). That run took 3,043 s (51 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the review benches and the sign-off benches side by side. The same decks at tt and at ss with doubled wires took 9 to 11 % more CPU than in the CI run of commit 1d89d8c (2,895 s of wall time), so the machine ran slower than then.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 2,469 / 2,096 / 3,079 / 2,100 | 9,744 | 4 × 2,500 = 10,000 |
-| model, with its characterisation | 3 | 414 / 399 / 395 | 1,208 | 3 × 1,200 = 3,600 |
-| logic | 1 | 23 | 23 | 120 |
-| review: R4, two decks side by side | 3 | 2,964 / 2,814 / 3,101 | 8,879 | |
-| review: R5, R8, summer, clk_buf gate | 11 | 91 (R5), 20 (R8), 241 (summer), 29 (gate) | 381 | |
-| review benches together | | | 9,260 | 1,500 |
+| lane, with its characterisation and training | 4 | 2,692 / 2,333 / 3,273 / 2,333 | 10,631 | 4 × 2,500 = 10,000 |
+| model, with its characterisation | 3 | 463 / 435 / 434 | 1,332 | 3 × 1,200 = 3,600 |
+| logic | 1 | 24 | 24 | 120 |
+| review: R4, two decks side by side | 3 | 3,293 / 3,172 / 3,368 | 9,833 | |
+| review: R5, R8, summer, clk_buf gate | 11 | 102 (R5), 18 (R8), 279 (summer), 40 (gate) | 439 | |
+| review benches together | | | 10,272 | 1,500 |
 | offset, flow, faults | | not built | | 3,600, 900, 4,500 |
 
-R4 holds every code for a whole 750 MHz word, as L4 asks, and puts the review benches far over their budget (`signoff/pending`, `review_budget`).
+R4 holds every code for a whole 750 MHz word, as L4 asks, and puts the review benches far over their budget (`signoff/pending`, `review_budget`). The four lanes came to 10,631 CPU s in this run, 6 % over their budget (`lane_budget` in `signoff/pending`); on largely the same decks they took 9,744 CPU s in the CI run of commit 1d89d8c.
 
 Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`), the present transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`).
 
