@@ -177,13 +177,18 @@ def train(params, folder, boosts, fig):
     return codes
 
 
+def eye_args(codes, pi_d, bits, skip=0):
+    """Model arguments of a noise-free eye on the given codes and data code."""
+    extra = ["+codes=given", f"+pi_d={pi_d}", f"+tap={codes['tap']}",
+             f"+settle_bits={SETTLE_BITS}", f"+bits={bits}", "+prbs_seed=127",
+             f"+prbs_skip={skip}", "+noise=0", "+offset_sigma_mv=0"]
+    return extra + [f"+trim_{s}={codes['trim'][s]}" for s in SLICERS]
+
+
 def model_eye(params, folder, codes, segment, bits):
     """Noise-free model eye at the summer outputs on the lane's codes, over
     the bits that the segment compares."""
-    extra = [f"+codes=given", f"+pi_d={codes['pi_data']}", f"+tap={codes['tap']}",
-             f"+settle_bits={SETTLE_BITS}", f"+bits={bits}", "+prbs_seed=127",
-             f"+prbs_skip={PATTERN_SHIFT * segment}", "+noise=0", "+offset_sigma_mv=0"]
-    extra += [f"+trim_{s}={codes['trim'][s]}" for s in SLICERS]
+    extra = eye_args(codes, codes["pi_data"], bits, PATTERN_SHIFT * segment)
     got = model_bench.run_model(params, folder, f"eye{segment}", "eye", extra)
     for key in ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv", "model_eye_bits"):
         if key not in got:
@@ -212,10 +217,7 @@ def model_phase_offsets(params, folder, codes, records):
     scan = np.arange(centre - MODEL_SCAN_CODES, centre + MODEL_SCAN_CODES + 1)
     heights = {"even": [], "odd": []}
     for code in scan:
-        extra = ["+codes=given", f"+pi_d={code % bench.STEPS}", f"+tap={codes['tap']}",
-                 f"+settle_bits={SETTLE_BITS}", f"+bits={MODEL_SCAN_BITS}", "+prbs_seed=127",
-                 "+noise=0", "+offset_sigma_mv=0"]
-        extra += [f"+trim_{s}={codes['trim'][s]}" for s in SLICERS]
+        extra = eye_args(codes, code % bench.STEPS, MODEL_SCAN_BITS)
         got = model_bench.run_model(params, folder, f"centre{code - centre:+d}", "eye", extra)
         for name in heights:
             if f"model_eye_{name}_mv" not in got:

@@ -210,14 +210,9 @@ def eye_centre(t, v, instants, bits, span=UI, resolution=0.5e-12, mask=None):
 def half_height_centre(offsets, heights):
     """Midpoint of the eye width at half the peak opening, each end
     interpolated between scan points; offsets must increase."""
-    offsets = np.asarray(offsets, dtype=float)
-    heights = np.asarray(heights, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != heights.shape or offsets.size < 3:
-        raise MeasureError("offsets and heights must be one-dimensional, of equal length and at least 3 long")
-    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(heights)):
-        raise MeasureError("eye scan holds a non-finite value")
-    if np.any(np.diff(offsets) <= 0):
-        raise MeasureError("scan offsets must increase")
+    offsets, heights = _arrays(offsets, heights)
+    if offsets.size < 3:
+        raise MeasureError("an eye scan needs at least 3 points")
     peak = int(np.argmax(heights))
     if heights[peak] <= 0:
         raise MeasureError("eye closed at every offset")
