@@ -717,6 +717,20 @@ def plot_eye(traces, corner, path):
     plt.close(fig)
 
 
+def write_scans(scans, path):
+    """Margin scans of the plotted segment, for the wire-load study."""
+    if set(scans) != {"even", "odd"}:
+        return
+    offsets = scans["even"][0]
+    if not np.array_equal(offsets, scans["odd"][0]):
+        raise LaneError("even and odd margin scans are on different offsets")
+    rows = ["# margin scans of segment 0, written by benches/lane.py",
+            "offset_ps,even_mvppd,odd_mvppd"]
+    rows += [f"{1e12 * x:.4f},{1e3 * e:.4f},{1e3 * o:.4f}"
+             for x, e, o in zip(offsets, scans["even"][1], scans["odd"][1])]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -834,6 +848,7 @@ def measure_segment(k, plan, folder, vdd, apertures, params, codes, plot=None, c
             seg["model_eye_bits"] = int(eye["model_eye_bits"])
     if plot and traces is not None:
         plot_eye(traces, corner, plot)
+        write_scans(traces["scans"], Path(plot).with_suffix(".csv"))
     return seg, problems
 
 
@@ -904,7 +919,7 @@ def run(corner, header, cells, folder, vdd, args, fig, failures):
             continue
         try:
             seg, problems = measure_segment(k, plan, folder, vdd, apertures, params, codes,
-                                            args.plot if k == 0 else None, corner)
+                                            (args.plot or folder / "eye.png") if k == 0 else None, corner)
         except BENCH_ERRORS as exc:
             failures.append(f"segment {k}: {exc}")
             continue
