@@ -33,13 +33,13 @@ lane: venv model
 # ------------------------------------------------------------------------------
 # Tests: own tests, design-review benches, then sign-off
 # ------------------------------------------------------------------------------
-# The model binary is built first: the lane, model and logic benches run it.
-# The review benches and sign-off then run side by side; each target's
-# output is printed whole when it ends, so sign-off's verdict comes last.
+# The model binary is built first: the lane, model and logic benches and
+# the unit tests run it. The unit tests, the review benches and sign-off then
+# run side by side; each target's output is printed whole when it ends, so
+# sign-off's verdict comes last.
 test: venv
-	$(MAKE) unit
 	$(MAKE) model logic-lint
-	$(MAKE) -j8 --output-sync=target review signoff
+	$(MAKE) -j8 --output-sync=target unit review signoff
 
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests

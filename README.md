@@ -83,7 +83,7 @@ Two commands do all the set-up on a fresh machine (they build a Python environme
 | Command | What it does |
 |---|---|
 | `make lane` | The main job: characterisation, training on the model and the transistor lane at the typical corner (`CORNER=ss` or `ff` for the others). It prints the bit errors, the bits compared, the eye heights, the model's eye beside the schematic's, the energy per bit and the other lane figures, and writes the eye plot to `build/lane/eye_tt.png`. |
-| `make test` | Everything CI runs: the project's own tests (`make unit`), the model build and the logic lint, then the design-review benches (`make review`) side by side with `signoff run signoff/rajolo.toml`. |
+| `make test` | Everything CI runs: the model build and the logic lint, then the project's own tests (`make unit`), the design-review benches (`make review`) and `signoff run signoff/rajolo.toml` side by side. |
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until every part of the specification is built the run ends `SIGNOFF OPEN`, and every row or part that is not met is listed with its reason in `signoff/pending`, which CI prints.
 
