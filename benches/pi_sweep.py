@@ -31,7 +31,10 @@ SETTLE_WORDS = 2
 PARTS = 2                          # decks side by side, each from its own settling words
 FIRST_FALL = 1.0e-9
 SOURCE_OHMS = 50.0
-MAX_STEP = 1.75e-12
+
+# A part that stops on 'timestep too small' is run again at the next step.
+# The R4 figures at 2 ps lie within 0.04 ps of those at 1.75 ps.
+MAX_STEPS = (2.0e-12, 1.75e-12)
 
 # Each code change is taken when ld falls, at a phase counted from the rising
 # source edge that opens the quiet window of the quadrant in force. The sweep
@@ -123,7 +126,7 @@ def stop_time(falls):
     return falls[-1] + WORD / 2 + 2 * bench.CYCLE
 
 
-def stimulus(vdd, words=None):
+def stimulus(vdd, words=None, max_step=MAX_STEPS[0]):
     """Values of the deck's @...@ fields."""
     words = plan() if words is None else words
     rises, falls, launches = timing(words)
@@ -133,15 +136,15 @@ def stimulus(vdd, words=None):
         "@LD@": ld_source(rises, falls, vdd),
         "@CODE@": bench.launched_code("cs", codes, launches, vdd, breakpoints=False).rstrip(),
         "@CODE_OHMS@": f"{SOURCE_OHMS}",
-        "@MAX_STEP@": f"{MAX_STEP:.3e}",
+        "@MAX_STEP@": f"{max_step:.3e}",
         "@STOP@": f"{stop_time(falls):.6e}",
     }
 
 
-def deck(corner, cells=None, words=None):
+def deck(corner, cells=None, words=None, max_step=MAX_STEPS[0]):
     vdd = spice.corners()[corner]["vdd"]
     body = DECK.read_text()
-    for field, text in stimulus(vdd, words).items():
+    for field, text in stimulus(vdd, words, max_step).items():
         body = body.replace(field, text)
     return spice.compose(body, corner, ["phase_interp", "clk_buf"], title="interpolator sweep", cells=cells)
 
@@ -194,11 +197,23 @@ def figures(waves, vdd, words=None):
     }
 
 
-def run(corner, folder=None, words=None):
-    """Run the sweep, or one part of it; returns the waveforms."""
+def run(corner, folder=None, words=None, steps=MAX_STEPS):
+    """Run the sweep, or one part of it, down the steps; returns the
+    waveforms and the step that finished. Any other failure, or the last
+    step's, ends the sweep."""
     folder = Path(folder or spice.ROOT / "build" / "work" / "clock" / f"sweep_{corner}")
-    spice.run(deck(corner, words=words), folder, "pi_sweep")
-    return spice.read_raw(folder / "pi_sweep.raw")
+    for step in steps:
+        try:
+            spice.run(deck(corner, words=words, max_step=step), folder, "pi_sweep")
+            return spice.read_raw(folder / "pi_sweep.raw"), step
+        except spice.SpiceError:
+            # ngspice exits non-zero, so the reason is read from the log
+            log = folder / "pi_sweep.log"
+            stopped = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stopped or step == steps[-1]:
+                raise
+            log.rename(folder / f"pi_sweep_{step * 1e12:.2f}ps.log")
+    raise spice.SpiceError("no step given")
 
 
 def combined(found):
@@ -219,17 +234,20 @@ def combined(found):
 
 
 def run_parts(corner, folder=None):
-    """Every part side by side, one ngspice thread each; the figures of all."""
+    """Every part side by side, one ngspice thread each; the figures of all
+    and the step each part finished at."""
     folder = Path(folder or spice.ROOT / "build" / "work" / "clock" / f"sweep_{corner}")
     vdd = spice.corners()[corner]["vdd"]
     pieces = parts(plan())
 
     def one(k):
         words = pieces[k]
-        return figures(run(corner, folder / f"part{k}", words), vdd, words)
+        waves, step = run(corner, folder / f"part{k}", words)
+        return figures(waves, vdd, words), step
 
     with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
-        return combined(list(pool.map(one, range(len(pieces)))))
+        found = list(pool.map(one, range(len(pieces))))
+    return combined([f for f, _ in found]), [step for _, step in found]
 
 
 def cpu_seconds():
@@ -243,12 +261,14 @@ def main(argv):
         return 2
     corner = argv[1]
     try:
-        found = run_parts(corner, argv[2] if len(argv) == 3 else None)
+        found, steps = run_parts(corner, argv[2] if len(argv) == 3 else None)
     except (spice.SpiceError, clocks.ClockError) as error:
         print(f"pi_sweep: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.3f}" if name.endswith("_ps") else f"{name} = {value}")
+    for k, step in enumerate(steps):
+        print(f"pi_part{k}_step_ps = {step * 1e12:.2f}")
     print(f"pi_sweep_cpu_s = {cpu_seconds():.1f}")
     return 0
 

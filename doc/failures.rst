@@ -923,6 +923,148 @@ the same periods (164.87 to 168.58 ps for sp, 165.01 to 168.24 ps for sn),
 spacing (82.85 to 84.02 ps) and no irregular cycle, for 2,878 CPU s against
 2,988, in 1,458 s of wall time.
 
+4.14 Where the R4 sweep spends its time
+---------------------------------------
+The figures of 4.14 to 4.19 are schematic. They come from the first 52 words
+of the R4 plan at tt (the two settling words, codes 1 to 31, the 31/32
+crossings at all nine ld offsets and code 32, 70 ns), run as one deck of
+``benches/pi_sweep.py`` with ``rusage all`` in place of ``rusage time``, one
+ngspice thread each, two runs side by side, in ``build/work/r4/<name>``.
+CPU seconds are ngspice's user and system time. The machine was shared
+with other runs, and the load time of one Newton iteration ranged from 2.50
+to 3.10 ms for the same deck, so the iteration and point counts, which do
+not depend on the load, are given beside every CPU figure.
+
+The deck as it stood (``base52``) took 40,037 points and 145,772 Newton
+iterations (3.64 a point) with no rejected point, so the step is always the
+1.75 ps maximum and the cost is set by the stop time over the step. Device
+loading took 91 % of the analysis time, factoring 3.4 %, truncation error
+1.7 % and the solve 0.8 %. The circuit has 1,162 unknowns, and ngspice held
+380 MB for the 70 ns, a copy of every unknown at every point. Two runs of the
+same deck gave identical figures and 495 and 475 CPU s.
+
+4.15 Code and ld tables of the B sources
+----------------------------------------
+With phase_interp and clk_buf taken out and every bench node loaded with
+1 fF and 1 Mohm, the whole 332-word plan ran 253,382 points in 3.8 CPU s
+(``src_full``). With the ld and code tables replaced by a ramp of time it
+took 4.6 CPU s (``src_notab``, 506,762 iterations). The tables of up to
+1,400 points therefore cost well under 0.1 % of a 3,300 CPU s corner, and no
+other form of the code and ld sources was tried.
+
+4.16 Every unknown kept at every point
+--------------------------------------
+The deck wrote eight vectors but, with no ``.save``, ngspice kept all 1,162
+unknowns at every point, about 1.2 GB for each part of the whole plan. With
+``.save`` of the written vectors (``save52``) the raw file is identical bit
+for bit, the program size is 27 MB instead of 380 MB and the run took
+458 CPU s against 475 for ``base52b`` side by side (3.6 % less: the
+non-load time fell from 41 to 36 s and the load time by 2.5 %). Kept.
+
+4.17 Maximum step
+-----------------
+The table below gives the prefix at four maximum steps against the 1.75 ps
+deck (shifts in ps).
+
+=====  =======  ========  ==========  ==========  ==========  ==========  ==========  ==========
+Step   Points   Newton    sp min      sp max      sn min      sn max      spacing     spacing
+(ps)            iter.                                                     min         max
+=====  =======  ========  ==========  ==========  ==========  ==========  ==========  ==========
+1.5    46,709   164,707   +0.020      -0.015      +0.012      +0.028      +0.004      -0.051
+1.75   40,037   145,772   164.975     168.558     165.011     168.236     83.023      83.943
+2.0    35,034   131,381   -0.017      -0.027      -0.025      -0.007      +0.003      +0.013
+2.5    28,029   109,926   -0.027      -0.051      -0.088      +0.033      -0.021      +0.056
+=====  =======  ========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The iterations a point rise from 3.53 at 1.5 ps to 3.92 at 2.5 ps, so 2 ps
+saves 10 % of the iterations and 2.5 ps 25 %. The shifts do not follow the
+step smoothly: the 1.75 ps deck itself moves by up to 0.051 ps when its step
+is cut to 1.5 ps, and by up to 0.033 ps (sn max) when its whole time grid is
+shifted by one word (4.19). The figures of the present deck are therefore
+not defined more finely than about 0.05 ps. The agreement asked of a cheaper
+deck is 0.05 ps on every period and spacing figure and the same count of
+irregular cycles. That is 2 % of R4's ±2.6 ps and ±2.5 ps windows and a
+third of the smallest margin on record (ss, shortest sp period 164.23 ps
+against 164.07 ps). 2 ps is inside it, with the largest shift, 0.027 ps,
+on the longest sp period, away from its limit, and 0.025 ps on the shortest
+sn period, toward it. 2.5 ps moves the shortest sn period by 0.088 ps toward
+its limit and was not kept.
+
+The lane stopped with 'timestep too small' at 2 ps at tt (failures 3.9), so
+a part that stops on it is run again at 1.75 ps, and the bench prints the
+step each part finished at (``pi_part0_step_ps``, ``pi_part1_step_ps``).
+Kept at 2 ps.
+
+4.18 Relative tolerance
+-----------------------
+``reltol=2e-3`` in the sweep deck (``rt2_52``, 1.75 ps) took 142,864
+iterations against 145,772 (2.0 % fewer) and moved no figure by more than
+0.0023 ps. Together with 2 ps (``cand52``) it took 129,010 iterations, 11.5 %
+fewer than the 1.75 ps deck, and moved the figures by -0.016, -0.027, -0.029,
+-0.008, +0.002 and +0.014 ps (sp min and max, sn min and max, spacing min and
+max). Kept.
+
+4.19 One settling word a part
+-----------------------------
+With one settling word instead of two (``settle1_51``, the same 50 steps),
+the prefix took 143,040 iterations against 145,772 (one word of 52), which
+is 0.6 % of a whole part of 167 words. The figures moved by up to 0.033 ps
+(sn max), although the steps and their ld phases were the same, because the
+time grid moved by one word against the circuit. The saving, about 20 CPU s
+a corner, is well inside the machine's spread from run to run, and the first
+step of each part would come 1.3 ns after the first ld fall instead of 2.7 ns,
+closer to the power-up transient of 4.11, with no run to show that every
+held node has settled by then. Not kept.
+
+4.20 R4 at 2 ps with saved vectors
+----------------------------------
+The kept deck runs at a 2 ps maximum step (1.75 ps for a part that stops on
+'timestep too small'), with ``reltol=2e-3`` and ``.save`` of the eight
+written vectors. The plan, the checks, the limits and the circuits are those
+of 4.13. Whole R4 runs, two parts side by side
+(``build/work/r4/full_new_CORNER``, the old deck in ``full_old_CORNER``),
+gave the figures below. No part stopped, so every part ran at 2 ps.
+
+======  ============  ========  ========  ========  ========  ========  ========  =====  ======
+Corner  Deck          sp min    sp max    sn min    sn max    spacing   spacing   Irr.   CPU s
+                                                              min       max
+======  ============  ========  ========  ========  ========  ========  ========  =====  ======
+tt      1.75 ps (a)   164.87    168.58    165.01    168.24    82.85     84.02     0      3,293
+tt      2 ps          164.875   168.543   164.982   168.232   82.869    84.003    0      2,810
+ss      1.75 ps (b)   164.227   168.551   164.603   168.391   82.902    84.625    0      2,908
+ss      2 ps          164.218   168.568   164.588   168.424   82.869    84.633    0      2,704
+ff      1.75 ps (c)   164.98    168.81    164.96    168.49    82.66     83.51     0      3,368
+ff      2 ps          164.967   168.808   164.938   168.464   82.633    83.507    0      2,175
+======  ============  ========  ========  ========  ========  ========  ========  =====  ======
+
+(a) Figures of the two-deck run of 4.13, CPU of the CI run of commit 11773d4.
+(b) The deck of 4.13 rerun in this session, just after the 2 ps run.
+(c) Figures of the one-deck run behind 4.10 and 4.11 on the same blocks (the
+two-deck figures at ff are not on record), CPU of the CI run of 11773d4.
+
+At ss, where both decks ran here, every sp and sn edge of the 2 ps deck lies
+within 0.087 ps of the 1.75 ps deck's, every period within 0.092 ps and every
+spacing within 0.102 ps (rms 0.038 ps), and the six figures within 0.033 ps.
+The shortest sp and sn periods moved 0.009 and 0.015 ps toward their limit,
+against a margin of 0.15 ps; on the tt prefix, cutting the old deck's step to
+1.5 ps moved single periods by up to 0.066 ps and single spacings by up to
+0.092 ps, so these shifts are of the size of the old deck's own step error.
+At tt and ff the figures agree with the records within 0.037 ps (sp max at
+tt, away from its limit).
+
+The CPU figures come from runs under different loads from other work on the
+machine: the ss pair ran 20 minutes apart, and the ff run met a lighter load
+than the others. The load-free measure is the prefix of 4.18: 11.5 % fewer
+Newton iterations, and 3.6 % less time an iteration from the saved vectors.
+Run side by side at the end of the session on the 52-word prefix at tt, the
+old deck (``ab_old52``) took 348 CPU s and the kept deck (``ab_new52``) 302,
+13 % less, with the iteration counts of 4.14 and 4.18. At that ratio the
+three corners of the last CI run, 9,833 CPU s, would take about 8,550, still
+far over the 1,500 CPU s that architecture section 6 gives all the review
+benches together. Nothing else measured here comes near the remaining
+factor: the device loading of the unchanged circuits is 91 % of the run, the
+point count is set by the step, and the figures move by 0.088 ps at 2.5 ps.
+
 5. Logic
 ========
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_pi_sweep.py -- known answers for the interpolator sweep figures
 # ==============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -232,3 +233,78 @@ def test_parts_take_the_worst_of_each_figure_in_either_order():
 def test_no_part_cannot_be_judged():
     with pytest.raises(pi_sweep.clocks.ClockError):
         pi_sweep.combined([])
+
+
+# ------------------------------------------------------------------------------
+# Deck and step ladder
+# ------------------------------------------------------------------------------
+def test_deck_keeps_exactly_the_vectors_it_writes():
+    text = pi_sweep.deck("tt", cells="", words=WORDS[:4])
+    saved = re.search(r"^\.save\s+(.+)$", text, re.M).group(1).split()
+    written = re.search(r"^write pi_sweep\.raw\s+(.+)$", text, re.M).group(1).split()
+    assert saved == written
+    assert {"v(sp)", "v(sn)", "v(ci)"} <= set(saved)
+
+
+def test_deck_carries_the_step_asked_for():
+    for step in (2.0e-12, 1.75e-12):
+        text = pi_sweep.deck("tt", cells="", words=WORDS[:4], max_step=step)
+        tran = re.search(r"^\.tran\s+(\S+)\s+(\S+)$", text, re.M)
+        assert float(tran.group(1)) == pytest.approx(step, rel=1e-6)
+
+
+class FakeSpice:
+    """ngspice stand-in that stops on 'timestep too small' above a step."""
+
+    def __init__(self, finest, message="doAnalyses: TRAN:  Timestep too small; initial timepoint"):
+        self.finest = finest
+        self.message = message
+        self.steps = []
+
+    def run(self, deck, folder, name):
+        step = float(re.search(r"^\.tran\s+(\S+)", deck, re.M).group(1))
+        self.steps.append(step)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        log = Path(folder) / f"{name}.log"
+        if step > self.finest * 1.001:
+            log.write_text(self.message + "\n")
+            raise pi_sweep.spice.SpiceError(f"{log}: ngspice exited with 1")
+        log.write_text("Total analysis time (seconds) = 1\n")
+        return {}
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    def make(finest, **kwargs):
+        stand_in = FakeSpice(finest, **kwargs)
+        monkeypatch.setattr(pi_sweep.spice, "run", stand_in.run)
+        monkeypatch.setattr(pi_sweep.spice, "read_raw", lambda path: {"time": np.zeros(2)})
+        return stand_in
+    return make
+
+
+def test_a_part_that_stops_is_run_again_at_the_next_step(fake, tmp_path):
+    stand_in = fake(1.75e-12)
+    _, step = pi_sweep.run("tt", tmp_path, WORDS[:4])
+    assert step == 1.75e-12
+    assert stand_in.steps == pytest.approx([2.0e-12, 1.75e-12])
+    assert (tmp_path / "pi_sweep_2.00ps.log").exists()
+
+
+def test_a_part_that_runs_keeps_the_first_step(fake, tmp_path):
+    stand_in = fake(2.0e-12)
+    assert pi_sweep.run("tt", tmp_path, WORDS[:4])[1] == 2.0e-12
+    assert stand_in.steps == pytest.approx([2.0e-12])
+
+
+def test_a_stop_at_the_last_step_fails(fake, tmp_path):
+    fake(1.0e-12)
+    with pytest.raises(pi_sweep.spice.SpiceError):
+        pi_sweep.run("tt", tmp_path, WORDS[:4])
+
+
+def test_any_other_failure_is_not_retried(fake, tmp_path):
+    stand_in = fake(1.0e-12, message="Error: unknown subckt: phase_interp")
+    with pytest.raises(pi_sweep.spice.SpiceError):
+        pi_sweep.run("tt", tmp_path, WORDS[:4])
+    assert len(stand_in.steps) == 1
