@@ -325,23 +325,32 @@ def op(corner):
 # ------------------------------------------------------------------------------
 # Code-to-phase curve from the sweep
 # ------------------------------------------------------------------------------
+def sweep_phases(folder, vdd):
+    """Codes of the whole plan in order and the sp phase that each word
+    settles to, from the parts that pi_sweep.py ran side by side. The
+    settling words of every part after the first repeat the code before
+    them and are left out."""
+    codes, phases = [], []
+    for k, words in enumerate(pi_sweep.parts(pi_sweep.plan())):
+        waves = spice.read_raw(folder / f"part{k}" / "pi_sweep.raw")
+        t = waves["time"]
+        ci = rising(t, waves["v(ci)"], vdd / 2)
+        sp = rising(t, waves["v(sp)"], vdd / 2)
+        _, falls, _ = pi_sweep.timing(words)
+        ends = np.append(falls[1:], pi_sweep.stop_time(falls))
+        for j, ((code, _), fall, end) in enumerate(zip(words, falls, ends)):
+            if k and j < pi_sweep.SETTLE_WORDS:
+                continue
+            edges = sp[(sp > fall + 2 * CYCLE) & (sp <= end)]
+            edge = edges[-1]
+            codes.append(code)
+            phases.append((edge - ci[ci <= edge].max()) % CYCLE)
+    return codes, np.array(phases)
+
+
 def curve(corner):
     folder = WORK / f"sweep_{corner}"
-    waves = spice.read_raw(folder / "pi_sweep.raw")
-    vdd = vdd_of(corner)
-    t = waves["time"]
-    ci = rising(t, waves["v(ci)"], vdd / 2)
-    sp = rising(t, waves["v(sp)"], vdd / 2)
-    words = pi_sweep.plan()
-    _, falls, _ = pi_sweep.timing(words)
-    ends = np.append(falls[1:], pi_sweep.stop_time(falls))
-    phases = []
-    for fall, end in zip(falls, ends):
-        edges = sp[(sp > fall + 2 * CYCLE) & (sp <= end)]
-        edge = edges[-1]
-        phases.append((edge - ci[ci <= edge].max()) % CYCLE)
-    phases = np.array(phases)
-    codes = [code for code, _ in words]
+    codes, phases = sweep_phases(folder, vdd_of(corner))
     first = [codes.index(code) for code in range(128)]
     last = [len(codes) - 1 - codes[::-1].index(code) for code in range(128)]
     up = unwrap(phases[first])
