@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .subckt ctle_stage inp inn outp outn boost0 boost1 boost2 cal pd vct vdd vss
++ dvt_inp=0 dvt_inn=0
 
 * ------------------------------------------------------------------------------
 * Calibration isolation
@@ -29,11 +30,13 @@ Nshort  gp    calb   gn    vdd  pmos_lvt  l=20n nfin=16   $ differential shunt f
 * ------------------------------------------------------------------------------
 * The load sets the front end's gain, so that the ones stay inside the
 * summer's linear range at every corner with the boost register's reset value.
+* The cards lower Vt for a positive delvtrand, so each dvt enters negated and a
+* positive value raises the threshold of its device.
 Rloadp  vdd   outp   {420*rscale}                       $ 0.17 V drop at 0.4 mA, output CM 0.53 V
 Rloadn  vdd   outn   {420*rscale}                       $ as Rloadp
 
-Ninp    outn  gp     srcp  vss  nmos_slvt l=20n nfin=100  $ 4 uA per fin, gm/Id near 15, source near 0.24 V
-Ninn    outp  gn     srcn  vss  nmos_slvt l=20n nfin=100  $ as Ninp
+Ninp    outn  gp     srcp  vss  nmos_slvt l=20n nfin=100 delvtrand={-dvt_inp}  $ 4 uA per fin, gm/Id near 15, source near 0.24 V
+Ninn    outp  gn     srcn  vss  nmos_slvt l=20n nfin=100 delvtrand={-dvt_inn}  $ as Ninp
 
 Ntailp  srcp  bias   vss   vss  nmos_lvt  l=20n nfin=40   $ 20x the diode, 0.4 mA at tt
 Ntailn  srcn  bias   vss   vss  nmos_lvt  l=20n nfin=40   $ as Ntailp

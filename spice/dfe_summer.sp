@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .subckt dfe_summer inp inn tapp tapn outp outn tap0 tap1 tap2 tap3 tap4 pd vdd vss
++ dvt_mp=0 dvt_mn=0 dvt_tp=0 dvt_tn=0
 
 * ------------------------------------------------------------------------------
 * Supply switch and loads
@@ -18,9 +19,11 @@ Rln   vtop  outn  {1.9k*rscale}                        $ matches Rlp
 * ------------------------------------------------------------------------------
 * An rvt pair at about 5 uA a fin keeps its source low, so the device that
 * holds an output low stays near saturation when fully steered and loads the
-* tap's output little. The tail then runs with about 0.13 V across it.
-Nmp   outn  inp   ncs   vss  nmos_rvt  l=20n nfin=16   $ linear to about 125 mV in at tt
-Nmn   outp  inn   ncs   vss  nmos_rvt  l=20n nfin=16   $ matches Nmp
+* tap's output little. The tail then runs with about 0.13 V across it. The
+* cards lower Vt for a positive delvtrand, so each dvt enters negated and a
+* positive value raises the threshold of its device.
+Nmp   outn  inp   ncs   vss  nmos_rvt  l=20n nfin=16 delvtrand={-dvt_mp} $ linear to about 125 mV in at tt
+Nmn   outp  inn   ncs   vss  nmos_rvt  l=20n nfin=16 delvtrand={-dvt_mn} $ matches Nmp
 Ntail ncs   nbias vss   vss  nmos_rvt  l=20n nfin=12   $ 12:1 mirror, about 150 uA at tt
 
 * The bias diode runs hard, so its rise at the slow corner offsets the lower
@@ -31,8 +34,8 @@ Nbias nbias nbias vss   vss  nmos_rvt  l=20n nfin=1    $ one fin for a high Vgs
 * ------------------------------------------------------------------------------
 * Tap pair and 5-bit tap DAC
 * ------------------------------------------------------------------------------
-Ntp   outp  tapp  ntc   vss  nmos_slvt l=20n nfin=24   $ 1.3 fF gate, low drop at 40 uA
-Ntn   outn  tapn  ntc   vss  nmos_slvt l=20n nfin=24   $ matches Ntp
+Ntp   outp  tapp  ntc   vss  nmos_slvt l=20n nfin=24 delvtrand={-dvt_tp} $ 1.3 fF gate, low drop at 40 uA
+Ntn   outn  tapn  ntc   vss  nmos_slvt l=20n nfin=24 delvtrand={-dvt_tn} $ matches Ntp
 
 * Mirror legs with their switches at the bottom keep their current down to
 * about 0.2 V at ntc, below the output that the main pair holds low. The

@@ -4,6 +4,7 @@
 
 .subckt strongarm inp inn clk fbp fbn q qb trim0 trim1 trim2 trim3 trim4 trim5
 + trim6 trim7 vdd vss dvt_inp=0 dvt_inn=0 dvt_nxp=0 dvt_nxn=0 dvt_pxp=0 dvt_pxn=0
++ dvt_auxp=0 dvt_auxn=0
 
 * ------------------------------------------------------------------------------
 * StrongARM core
@@ -61,8 +62,8 @@ Nqbn  qb    fbp   vss   vss  nmos_lvt  l=20n nfin=3    $ matches Nqp
 * which is vzero plus 0.2 of the R-2R output. Both levels take 0.7 of their
 * weight from the input common mode, so the auxiliary and input pairs keep
 * about the same bias and the trim gain holds over input CM and corner.
-Nauxp dp    ap    ntail vss  nmos_slvt l=20n nfin=22   $ 1.3-2.0 mV LSB, 290 mV full scale
-Nauxn dn    an    ntail vss  nmos_slvt l=20n nfin=22   $ matches Nauxp
+Nauxp dp    ap    ntail vss  nmos_slvt l=20n nfin=22 delvtrand={-dvt_auxp} $ 1.3-2.0 mV LSB, 290 mV full scale
+Nauxn dn    an    ntail vss  nmos_slvt l=20n nfin=22 delvtrand={-dvt_auxn} $ matches Nauxp
 
 * Sign select: trim7 = 0 gives an = lad (threshold above zero), trim7 = 1
 * gives ap = lad. PMOS passes alone suffice because both levels stay above
