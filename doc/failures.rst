@@ -8,7 +8,7 @@ schematic or the model, as each section says. Those of section 1 come
 from ``scripts/channel_gen.py`` and the channel tests, those of section 2
 from ``benches/frontend/run_frontend.py``, those of section 3 from the lane
 bench ``benches/lane.py`` and those of section 4 from ``make review-r4`` and
-the short sweeps behind it. Sections 5 to 8 name their own runs.
+the short sweeps behind it. Sections 5 to 10 name their own runs.
 
 1. Channel
 ==========
@@ -1786,3 +1786,222 @@ trained pi_d = 19 the data clock moves 1.066 LSB a code against the 1.039 that
 the dithered edge clock averages at pi_x = 51, which adds 0.22 dB at every
 tone. The fix lies in the interpolator's linearity; the model reports both
 figures (model_jtran_peaking_db and model_jtran_code_peaking_db).
+
+9. Crossed corners
+==================
+
+The figures of these entries come from ``scripts/crossed_corners.py`` on
+the blocks of commit 1cb74f5: the seven short benches at the four
+crossings (run ``crossed``, 3,717 CPU s) and at ss and ff (run ``locked``,
+1,982 CPU s), the first 53 words of R4 at ss_rc_low (run ``r4``, 541 CPU s)
+and single operating-point decks of the interpolator. All are schematic
+figures. ``doc/corners.rst`` holds the whole table.
+
+9.1 Summer past its linear range at ss_cold
+-------------------------------------------
+At ss models, 0.665 V, 0 C and R and C × 1.15, ``benches/summer.py`` gave
+a gain at the ones level of 56.0 % of the gain at zero against 70 % (75.2 %
+at ss). The summer's supply current is the same as at ss (124 against
+126 µA), but its pair's overdrive is lower at 0 C: the gain at zero rises
+from 1.491 to 1.769 and the input at 70 % of it falls from 130 to 112 mV.
+The CTLE gains in the same way, so the ones level rises from 105.8 to
+125.2 mV. With the ss ones level the cold summer would still give 67.1 %.
+The ISI beyond h1 is 34.1 mV against the 30 mV allocation (22.0 at ss).
+Not mended. See 9.4.
+
+9.2 Summer past its linear range at ff_rc_high
+----------------------------------------------
+At ff models, 0.735 V, 0 C and R and C × 1.15, the gain at the ones level
+is 43.1 % (76.8 % at ff) and h1 steered is -10.7 % from balanced at code 7
+(limit 10 %, 5.7 % at ff). The CTLE current follows its bias resistor only
+in part (1.114 to 0.945 mA for R × 1.35), so each stage's load drop and
+gain rise, and the main cursor at the summer output goes from 151.6 to
+285.4 mV and the ones level to 154.4 mV, against a 70 % point of 114 mV.
+The summer's output common mode falls from 0.568 to 0.531 V, so the
+steered main device sits nearer triode. Not mended. See 9.4.
+
+9.3 Main cursor halved at ss_rc_low
+-----------------------------------
+At ss models, 0.665 V, 100 C and R and C × 0.85, the main cursor at the
+summer output is 50.6 mV against the 100 mV allocation (104.1 at ss), the
+one-tap eye estimate 72.0 mVppd (163.9 at ss) and h1 6.03 tap codes
+against L6's 6. For R × 0.74 the CTLE current rises 12 % and the summer's
+8 %, so each of the three stages loses about a fifth of its gain. Not
+mended. See 9.4.
+
+9.4 Mend for 9.1 to 9.3, not tried
+----------------------------------
+The three share one cause: the gain of each resistor-loaded stage follows
+R and the pair's transconductance, and the diode-and-resistor references
+let both move. The smallest mend seen is a constant-gm reference (beta
+multiplier on the kit's resistor) for the CTLE and summer tails, so that
+gm·R is a resistor ratio. It was not tried: it is a new bias circuit in
+two cells, changes every locked figure and needs the front-end and summer
+benches at every corner and the lane. A degenerated summer pair alone
+cannot mend the three, since ss_rc_low needs more gain and ff_rc_high less.
+
+9.5 Interpolator operating point at ss_cold
+-------------------------------------------
+``clock_bench.py op`` at ss_cold: code 127 with ``ld`` low failed, 11 of 12
+cases clean (12 of 12 at ss and ff). Newton, both gmin steppings, source
+stepping and the transient operating point all ended in NaN node voltages
+(sparse solver). Codes 125 and 126 with ``ld`` low are clean. The same deck
+converges with ``.options rshunt=1e12`` or with ``.nodeset v(outp)=0``, run
+on that case only, so a DC solution exists. Not mended in the bench or the
+circuit. The lane deck at that code and corner was not run.
+
+10. Offset bench
+================
+
+Every figure below is from the schematic (ngspice 45, ASAP7 cards) at tt,
+from ``benches/offset.py`` or short decks of the same chain run in
+``build/work/offset/``. CPU figures are children's
+user plus system seconds on this machine, which other runs shared; the same
+deck took 39 to 70 CPU s for the same 27 cycles under different load.
+
+10.1 Simultaneous bisection of both data slicers
+------------------------------------------------
+Bisecting every slicer of a chain at once gave thresholds that landed on the
+bisection's own earlier levels (d0 at 9.9 to 10.0 mV, d1 and e1 at 19.8 to
+20.0 mV, e0 and x0 at -5.2 to -5.0 mV). The cause is the summer's tap pair:
+with tap code 0 the conducting tap device still hangs the tap DAC's node on
+one summer output, so the opposite data slicer's held decision shifts the
+summer output at the sampling instant. With d1 held at one and at zero, d0's
+threshold is 8.98 and 21.17 mV and e0's -17.42 and -5.39 mV; d0 moves d1 by
+11.6 mV the same way. The edge slicers move the data and error thresholds by
+about 1 mV each through the CTLE output; the error slicers move nothing. Fix:
+a data or error slicer keeps one threshold for each decision of the opposite
+data slicer, and the scheduler steers the opposite slicer's decision when a
+condition is still wanted.
+
+10.2 Two events at one pause
+----------------------------
+The first control-script bisection gave d0 and e0 each its own stop at the
+same instant, and ngspice skipped one of them, so reads landed 250 ps apart
+instead of 167 ps. Fix: one pause for each slicer phase.
+
+10.3 Time step
+--------------
+Against 0.25 ps (within 0.25 mV of 0.5 ps), a 1 ps maximum step leaves up to
+0.4 mV of threshold error, 2 ps and 1.5 ps with trtol = 1 up to 1.75 mV. A
+20 ps maximum with truncation-error control alone stopped with 'timestep too
+small' at the pad node. 1 ps is kept; it costs about 200 time points and 3.2
+Newton iterations a 6 GHz cycle, 1.1 to 1.5 CPU s a cycle for one chain.
+
+10.4 Operating point
+--------------------
+Every operating point of a chain needs gmin stepping (a single input device
+over its tail already does), about 750 iterations for one chain and 2,400 to
+3,500 for two (true gmin stepping after dynamic stepping fails). Nodesets from
+an earlier solution on all 491 outer nodes, itl1 = 400 or 2,000, rshunt and
+noopiter did not let plain Newton converge. In the shared library a repeated
+op or tran also steps again from scratch (14 CPU s for two chains each time).
+Fix: one operating point a deck, one continuous transient through all codes,
+with the trim network taken to its settled levels at a code change.
+
+10.5 AC coupling to an idle transmitter
+---------------------------------------
+100 nF from each pad to a 50 ohm idle source gave 'timestep too small' at the
+transmitter pad. With cal asserted the pads see the far end through open
+gates only, so the pads are left on the termination.
+
+10.6 Trim network settling
+--------------------------
+The trim network reaches ap and an through PMOS passes into 50 fF, a time
+constant of about 5 ns. Scaling every strongarm resistor by 1/1000 for a
+cycle settled lad and vzero but not ap and an: the scaled input resistors
+pulled the input common mode to 0.31 V and the passes nearly off. Tying every
+node of the network to its DC level (a linear solve of the resistors with
+the inputs' mean over the last cycle) matches the clocked steady state: after
+100 cycles from a fresh operating point ap - an came to within 0.005 mV and
+its common mode within 0.1 mV of the solve, while the fresh operating point
+itself sat 5.9 mV low in common mode and moved thresholds by up to 3 mV.
+Releasing a hard tie left the mean of ap and an off by the kickback ripple at
+the release instant (2 to 5 mV common, 0.1 to 0.6 mV apart), decaying over
+5 ns. Fix: the tie aims off by that ripple, estimated from the cycle before
+and then measured; each slicer is released in its own reset half-cycle, where
+the ripple does not follow the last decision. A first code change still takes
+two passes (first-pass ap - an error 0.08 to 0.32 mV against 0.1 mV), later
+ones mostly one.
+
+10.7 Thresholds at code 0 without settling
+------------------------------------------
+At code 0 ap and an are equal whatever their level. Measured from the
+operating point, with the network left unsettled, the thresholds at code 0
+moved by at most 1.0 mV against a settled run (12 steps, one chain), so the
+raw phase starts from the operating point.
+
+10.8 Deadlock of the scheduler
+------------------------------
+With a finished data slicer set to a decision by a 0.45 V test level, its
+error slicer's steps were not counted (the large input changed the kick on
+the shared summer output). Both data slicers could then be held for the
+other side's error slicer forever (made-up chain, no end in 400 cycles).
+Fix: a finished data slicer is set 10 mV past its own threshold and the
+error slicer beside it counts.
+
+10.9 One condition a round
+--------------------------
+Measuring one condition of each data and error slicer in rounds whose codes
+still moved, with the other taken from the raw shift between the two, misled
+the search: e1's shift fell from 14.4 mV at code 0 to 11.1 mV at code 16, so
+the derived condition was 3.3 mV off and one chain took 102 cycles in four
+rounds (e1's mean residual 11.3 mV). Reverted; every round measures both.
+
+10.10 Model of threshold against code
+-------------------------------------
+The gain fitted between code 0 (4 mV resolution) and a round two codes away
+was off by tens of percent; the next search sent d1 from code 2 to 61 and its
+bracket missed after three widenings. Fix: the gain past the outer anchors is
+the table's own until two anchors span 30 mV of table voltage, then held to
+0.8 to 1.25, and a missed bracket widens by doubling.
+
+10.11 Search that never settles
+-------------------------------
+The search on the measured thresholds jumps between end states of the
+coupled data slicers (one chain: d1 at codes 2, 16, 5, 5; another still
+moving after four rounds). Fix: at most two rounds are checked, a third is
+measured at the codes the last search reached and judged there, and the
+bench prints the chains whose search would still move.
+
+10.12 CPU attempts (17 chains unless stated)
+--------------------------------------------
+- Control-script bisection of a whole deck with an op each run: 1.9 CPU s a
+  cycle for one chain with the op; about 2,600 CPU s projected.
+- Shared library, 2 chains: 457 CPU s (scaled-resistor settling, one deck).
+- 2 chains, one op a deck, forced settling, full-cycle passes: 422 CPU s.
+- 2 chains, quarter-cycle ties, release at one phase: 348 CPU s.
+- 2 chains, release in each slicer's reset: 278 CPU s.
+- 17 chains, one chain a deck, rounds to consistency: 1,464 CPU s, chain 16
+  failed (search still moving after four rounds).
+- 17 chains, bounded rounds, partial rounds, raw at 4 mV: 1,240 CPU s, chain
+  2 failed (bracket missed after the gain blow-up above).
+
+10.13 Residual after trim at tt
+-------------------------------
+The whole bench at tt (17 chains, 102 slicers, 1,197 CPU s) gave a worst
+offset of 94.1 mV before trim (sigma 32.0 mV) and a worst residual of
+13.0 mV after trim against the 10 mV limit (data slicers 13.0, error
+slicers 11.9, edge slicers 2.2 mV). The residual is the mean of the two
+thresholds that each data and error slicer has, one for each decision of
+the opposite data slicer. They lie up to 16.4 mV apart because of the
+summer's tap load (the entry of 10.1). offset_cal balances the count of
+ones, which does not centre the mean of two thresholds. That the spread
+sets the residual is read from the figures (half of 16.4 mV plus a trim
+step of up to 4.8 mV covers 13.0 mV), not traced slicer by slicer. The edge
+slicers, which sit on the CTLE output, are within 2.2 mV. The mend is the summer's
+balanced tap load (``summer_tap_kickback`` in ``signoff/pending``), not yet
+built. Runs before this one: 1,448 CPU s and 10.4 mV, and 1,240 CPU s with
+a chain stopped (10.12).
+
+10.14 Stops at ss and ff
+------------------------
+The same bench, run by hand at ss and at ff on the same cells and code
+(run folders ``build/work/offset/ss`` and ``ff``), stopped in one chain at
+each corner: at ss a latch of chain 7's d0 was still unresolved at its read
+(op 0.353 V, on 0.336 V), after 1,391 CPU s, and at ff chain 15's d1 had its
+two conditions further apart than the bound that their bisections share,
+after 1,554 CPU s. The read instant and the coupling bound were both set
+from the tt runs, and the cause at each corner has not been traced. The
+bench stays out of the sign-off configuration until it runs at every
+corner, and its rows stay on the pending list.
