@@ -827,3 +827,165 @@ prove no low error rate.
 The tolerance estimate assumes 1 ps rms random jitter, 2 mV rms pad noise
 and 1 mV rms slicer noise. Its floor is 1e-99.
 
+7. Offset calibration
+=====================
+
+Each slicer's offset is trimmed by ``offset_cal`` with ``cal`` asserted, so
+the front end's input is isolated and the slicers see the offset of the
+whole chain in front of them. The offset bench (``benches/offset.py``)
+builds that chain with every differential pair mismatched: rx_term, both
+CTLE stages, the even and odd summers, and the six slicers (data, error
+and edge) on the clocks of ``clk_buf`` at their lane loads. Each device of
+the CTLE pairs, the summers' main and tap pairs and the slicers' input,
+latch and trim pairs takes a threshold shift from a normal draw of
+vt_sigma/√2 (7.07 mV at vt_sigma = 10 mV), so each pair's difference has a
+sigma of 10 mV. The draws come from seed 20251 and are the same at every
+corner. 17 chains give 102 slicers.
+
+Each slicer's threshold is found by bisection on its own decisions, with a
+test voltage in series with its two inputs, in one transient of ngspice's
+shared library that stops at every read. A data or
+error slicer has two thresholds, one for each decision of the opposite data
+slicer, and its offset is their mean. The trim search is ``offset_cal``
+itself (Icarus), run on each slicer's decisions against trim code, which
+come from thresholds measured at code 0 and at the codes the search
+reaches, with the characterised trim table between them. The thresholds at
+the final codes are measured again on the transistors, and the residual
+that is judged comes from them. The search sees no noise, and the trim
+ladder's settling within the dwell is not simulated: the ladder is taken to
+its settled levels at each code change.
+
+The bench runs at tt by hand (``make offset-tt``) and is not yet in the
+sign-off configuration, because it stops at ss and at ff
+(``doc/failures.rst`` 10.14). The figures below come from the bench of commit 6b85be2 run by hand at tt (run folder
+``build/work/offset/tt``)
+(schematic, 102 slicers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, schematic)
+     - Value
+     - Limit
+   * - Slicers judged (``sch_samples``)
+     - 102
+     - at least 100
+   * - Worst offset before trim (``sch_raw_mv``, mV)
+     - 94.1
+     - reported only
+   * - Sigma of the offsets before trim (mV)
+     - 32.1
+     -
+   * - Worst residual after trim (``sch_trimmed_mv``, mV)
+     - 10.3
+     - at most 10
+   * - Worst residual, data / error / edge slicers (mV)
+     - 10.3 / 9.2 / 2.7
+     -
+   * - Largest threshold shift with the opposite data decision (mV)
+     - 16.3
+     -
+   * - Trim reach, first step and largest step (mV)
+     - ±516.8, 2.77, 4.84
+     - ±250, at most 2.5 (architecture budget)
+   * - Error slicers' margin over the ones level of 337.0 mV plus the worst offset (mV)
+     - 76.2
+     - positive
+   * - Largest trim code reached, slicers at the range end
+     - 40, 0
+     -
+   * - CPU seconds
+     - 1,163
+     - 1,200 (architecture budget)
+
+The residual misses the 10 mV limit. Each data and error slicer's two
+thresholds lie up to 16.3 mV apart, because the conducting device of the
+summer's tap pair hangs the tap DAC's node on one output, and the trim
+balances the count of ones rather than the mean of the two. The edge
+slicers, on the CTLE output, trim to within 2.7 mV. A summer whose tap
+load stays balanced is the mend (``signoff/pending``,
+``summer_tap_kickback``).
+
+8. Wire-load study
+==================
+
+Nothing analog is drawn on ASAP7, so the wire loads of the DFE summer and
+its slicers stand in for layout. Every internal net of ``dfe_summer`` and
+``strongarm`` carries a wire capacitor of 0.15 fF times ``wscale_dfe``. The
+DFE loop deck (``benches/dfe_loop.cir``) also puts 1 fF times
+``wscale_dfe`` on the summer outputs and the tap feedback lines, while the
+lane deck has no route capacitor of its own there. The study doubles all of
+them (``wscale_dfe = 2``) at ss.
+
+The table below sets the figures side by side. They come from the lane
+bench at ss and at ss with ``wscale_dfe = 2`` in the CI run of commit
+075a804 (schematic, 572 PRBS7 bits each); the DFE loop is the lane's own
+loop deck. ``scripts/wire_study.py`` prints the table and draws the plot
+from the two run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ss, schematic)
+     - 1x wires
+     - 2x wires
+     - Limit
+   * - PRBS7 bit errors in 572 bits
+     - 0
+     - 0
+     - 0
+   * - Summer eye height (mVppd)
+     - 166.0
+     - 166.2
+     - at least 50 (35 with 2x wires)
+   * - Summer eye at the slicers' instant (mVppd)
+     - 142.5
+     - 145.6
+     -
+   * - Eye at the CTLE output, same instants (mVppd)
+     - 91.2
+     - 91.2
+     -
+   * - DFE loop (ps)
+     - 39.3
+     - 48.8
+     - at most 70
+   * - Sampling instant from the eye centre (steps)
+     - 0.53
+     - 0.16
+     - at most 2
+
+The DFE loop is the figure that moves. Split in the loop deck at ss
+(``benches/dfe_loop.cir``, run by hand), the wires inside the cells alone
+add 3.0 ps (the feedback lines are reached 30.3 ps after the clock against
+26.9 ps), and the routes alone add 6.7 ps, mostly in the tap's settling at
+the summer output (17.3 ps against 12.4 ps). Both together give 48.8 ps
+against 39.3 ps, inside the 70 ps of the loop budget. The eye height does
+not move beyond the run's resolution, because the summer output still
+settles well within a UI. With the same trained codes at both (data code
+7, separation 35, tap 9), the eye centre sits 0.16 steps from the
+sampling instant at 2x against 0.53 at 1x. The offsets at 2x wait
+for the offset bench to run at ss. No row fails with doubled wires, so no
+circuit was changed for them.
+
+The figure below shows the margin scans of both runs (segment 0 of each,
+eye height at the summer output against the sampling offset).
+
+.. image:: wire_study.png
+
+9. Crossed corners
+==================
+
+Besides the three locked corners, each block's shortest bench was run
+outside CI at four crossings that the specification's ranges allow: ss
+models at 0 C, ff models at 100 C and 0.665 V, ss with R and C at 0.85 and
+ff with R and C at 1.15 (``doc/corners.rst``, ``make corners-crossed``).
+Every bench ran to its end. The summer left its linear range at the ones
+level (56.0 % of its gain at zero with ss models at 0 C and 43.1 % at ff
+with R and C at 1.15, against 70 %), the main cursor at the summer output
+halved with ss models and R and C at 0.85 (50.6 mV against the 100 mV
+budget), and the interpolator's operating point at code 127 with ld low
+did not converge with ss models at 0 C. The front end's gain follows R and
+temperature through its tail references, and a constant-gm reference is
+the mend seen. These cases are listed in ``signoff/pending`` and are not
+mended yet.

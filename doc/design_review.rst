@@ -118,8 +118,9 @@ in ``signoff/pending`` under the key given.
        each corner (``char_trim_range_*``, ``char_trim_max_step_mv``); the
        logic bench adapts at ff with the error slicers' offsets at ±126 mV,
        three times the chain's estimated σ (case ``r9_ff_offset``). The
-       offset bench with every pair mismatched is not built yet (pending
-       key ``review_r9``).
+       offset bench prints the trim reach and the error slicers' margin
+       (table reach ±516.8 mV, margin 76.2 mV over the ones level of 337.0 mV plus the worst offset, tt by hand); it is not yet in CI (pending key
+       ``review_r9``).
    * - R10
      - A transmitter starting on a data level leaves the AC coupling
        uncharged; settling takes about 1,900 bits.
@@ -255,15 +256,24 @@ below keeps each finding with its test or run.
        sweep at 16 phases, at tt, ss and ff; fails on any missed or doubled
        edge (``pi_irregular_cycles``) as well as on periods and spacing.
        The lane fails on any irregular clock cycle
-       (``sch_clock_irregular_*``).
+       (``sch_clock_irregular_*``). In the CI run of commit 075a804 the
+       codes held through every word at every corner: periods 164.88 to
+       168.54 ps at tt, 164.22 to 168.57 ps at ss and 164.94 to 168.81 ps
+       at ff against 164.1 to 169.3 ps, no irregular cycle, spacing 82.63
+       to 84.63 ps (schematic), so the code latches needed no change.
    * - L5
      - Only the slicer's input and latch pairs carried mismatch, so an
        offset bench would report both offsets low.
      - serious
-     - Not built yet.
-     - Not built yet: the offset bench from rx_term through both CTLE
-       stages and the summers to the slicers, every pair mismatched.
-       Pending key ``review_l5``.
+     - Every differential pair of the chain carries a threshold parameter:
+       both CTLE pairs, the summers' main and tap pairs, and the slicers'
+       input, latch and trim pairs.
+     - ``make offset-tt``: rx_term, both CTLE stages with cal asserted,
+       both summers and the six slicers, every pair mismatched (102
+       slicers, seed 20251), thresholds on the transistors and the search
+       of ``offset_cal``. It runs at tt by hand (raw offset 94.1 mV worst, sigma 32.1 mV, residual 10.3 mV after trim, schematic, run folder ``build/work/offset/tt``) and stops
+       at ss and ff, so it is not yet in CI (pending key ``review_l5``,
+       ``doc/failures.rst`` 10).
    * - L6
      - The follower tap legs lost headroom on the low output when the main
        pair was steered (h1 at 74 % of balanced at tt and 70 % at ff), and

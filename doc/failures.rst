@@ -1979,20 +1979,20 @@ bench prints the chains whose search would still move.
 
 10.13 Residual after trim at tt
 -------------------------------
-The whole bench at tt (17 chains, 102 slicers, 1,197 CPU s) gave a worst
-offset of 94.1 mV before trim (sigma 32.0 mV) and a worst residual of
-13.0 mV after trim against the 10 mV limit (data slicers 13.0, error
-slicers 11.9, edge slicers 2.2 mV). The residual is the mean of the two
-thresholds that each data and error slicer has, one for each decision of
-the opposite data slicer. They lie up to 16.4 mV apart because of the
-summer's tap load (the entry of 10.1). offset_cal balances the count of
-ones, which does not centre the mean of two thresholds. That the spread
-sets the residual is read from the figures (half of 16.4 mV plus a trim
-step of up to 4.8 mV covers 13.0 mV), not traced slicer by slicer. The edge
-slicers, which sit on the CTLE output, are within 2.2 mV. The mend is the summer's
-balanced tap load (``summer_tap_kickback`` in ``signoff/pending``), not yet
-built. Runs before this one: 1,448 CPU s and 10.4 mV, and 1,240 CPU s with
-a chain stopped (10.12).
+The bench of commit 6b85be2 at tt (run folder ``build/work/offset/tt``, 17
+chains, 102 slicers, 1,163 CPU s) gave a worst offset of 94.1 mV before
+trim (sigma 32.1 mV) and a worst residual of 10.3 mV after trim against the
+10 mV limit (data slicers 10.3, error slicers 9.2, edge slicers 2.7 mV).
+The residual is the mean of the two thresholds that each data and error
+slicer has, one for each decision of the opposite data slicer. They lie up
+to 16.3 mV apart because of the summer's tap load (the entry of 10.1).
+offset_cal balances the count of ones, which does not centre the mean of
+two thresholds. That the spread sets the residual is read from the figures
+(half of 16.3 mV plus a trim step of up to 4.8 mV covers 10.3 mV), not
+traced slicer by slicer. The edge slicers, which sit on the CTLE output,
+are within 2.7 mV. The mend is the summer's balanced tap load
+(``summer_tap_kickback`` in ``signoff/pending``), not yet built. Runs of
+the bench while it was being built gave 10.4 and 13.0 mV (10.12).
 
 10.14 Stops at ss and ff
 ------------------------

@@ -19,7 +19,7 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them), and compares the summer eye with the model's on the same codes and bits. The figures below are from the CI run of commit 11773d4 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`). On the same codes the bench run by hand gave the same figures (`benches/lane.py --corner C`, run folders `build/work/lane/final_tt` and `final_ss_w2`, `build/work/centre/lane_ss` and `build/work/coord/lane27_ff`).
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them), and compares the summer eye with the model's on the same codes and bits. The figures below are from the CI run of commit 075a804 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`), and equal those of the CI run of commit 11773d4. On the same codes the bench run by hand gave the same figures (`benches/lane.py --corner C`, run folders `build/work/lane/final_tt` and `final_ss_w2`, `build/work/centre/lane_ss` and `build/work/coord/lane27_ff`).
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The lane bench (`benches/lane.py`) characterises the blocks at its corner, train
 
 572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. The lane is handed the data code nearest the mean of `pi_d` over two dither periods, because the proportional path swings it a step either way (`doc/failures.rst` 3.20 to 3.25). The model's own eye, placed in time through the characterised tables, centres within about 0.6 steps of the schematic's. The rest of the offset is where the training lands: it centres the data clock in codes, and the data interpolator's INL (2.2 to 3.9 steps peak to peak) moves the instant in time away from the centre in codes (3.23). The eye is read where the slicers decide, at the crossing of their clock pins, because the kickback that follows their decision pulls the summer output in by about a fifth over the next 3 ps (`doc/failures.rst` 3.15).
 
-The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run, and equal those of `benches/model.py --corner C` run by hand (run folders `build/work/coord/model2_tt`, `model2_ss` and `model3_ff`). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
+The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run (and equal those of 11773d4), and equal those of `benches/model.py --corner C` run by hand (run folders `build/work/coord/model2_tt`, `model2_ss` and `model3_ff`). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -56,23 +56,26 @@ The model bench (`benches/model.py`) characterises the blocks at its corner and 
 
 The logic bench (`benches/logic.py`) runs 40 cases of training, calibration, time-outs, PRBS31 and register access on the stated parameter sets in `tests/cases/model/`, with 0 failures, and the Icarus reset test reports 0 unknown outputs.
 
-The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png`, `final_tt`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png` and `training_tt.png`, `model2_tt`), and the channel's loss (`channel_loss.png`).
+The offset bench (`benches/offset.py`, `make offset-tt`) builds the calibrated chain with every differential pair mismatched (102 slicers from seed 20251) and runs the trim search of `offset_cal` on their transistor thresholds. It runs at tt by hand and is not yet in CI, because it stops in one chain at ss and at ff; at tt its worst residual after trim misses the 10 mV limit, because each data and error slicer's threshold follows the opposite data slicer's decision through the summer's tap load (`doc/datasheet.rst` section 7, `doc/failures.rst` 10). The wire-load study of the summer and slicers at ss is in section 8 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
+
+The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png`, `final_tt`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png` and `training_tt.png`, `model2_tt`), the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, from the lane folders of the CI run of 075a804 by `scripts/wire_study.py`), and the channel's loss (`channel_loss.png`).
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 11773d4 against the budget of the architecture (section 6). That run took 3,043 s (51 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the review benches and the sign-off benches side by side. The same decks at tt and at ss with doubled wires took 9 to 11 % more CPU than in the CI run of commit 1d89d8c (2,895 s of wall time), so the machine ran slower than then.
+Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 075a804 against the budget of the architecture (section 6). That run took 3,194 s (53 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests, the review benches and the sign-off benches side by side. The ff lane ended last: its two segments shared the cores with every other bench for most of the run, and it took 3,006 s of wall time for 3,513 CPU s. The same lane and model decks took 5 to 14 % more CPU than in the CI run of commit 11773d4 (3,043 s of wall time).
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 2,692 / 2,333 / 3,273 / 2,333 | 10,631 | 4 × 2,500 = 10,000 |
-| model, with its characterisation | 3 | 463 / 435 / 434 | 1,332 | 3 × 1,200 = 3,600 |
+| lane, with its characterisation and training | 4 | 2,911 / 2,514 / 3,513 / 2,462 | 11,400 | 4 × 2,500 = 10,000 |
+| model, with its characterisation | 3 | 520 / 494 / 490 | 1,504 | 3 × 1,200 = 3,600 |
 | logic | 1 | 24 | 24 | 120 |
-| review: R4, two decks side by side | 3 | 3,293 / 3,172 / 3,368 | 9,833 | |
-| review: R5, R8, summer, clk_buf gate | 11 | 102 (R5), 18 (R8), 279 (summer), 40 (gate) | 439 | |
-| review benches together | | | 10,272 | 1,500 |
-| offset, flow, faults | | not built | | 3,600, 900, 4,500 |
+| review: R4, two decks side by side | 3 | 3,044 / 2,940 / 3,136 | 9,120 | |
+| review: R5, R8, summer, clk_buf gate | 11 | 118 (R5), 20 (R8), 290 (summer), 39 (gate) | 467 | |
+| review benches together | | | 9,587 | 1,500 |
+| offset | | 1,163 at tt by hand (`build/work/offset/tt`), not in CI | | 3 × 1,200 = 3,600 |
+| flow, faults | | not built | | 900, 4,500 |
 
-R4 holds every code for a whole 750 MHz word, as L4 asks, and puts the review benches far over their budget (`signoff/pending`, `review_budget`). The four lanes came to 10,631 CPU s in this run, 6 % over their budget (`lane_budget` in `signoff/pending`); on largely the same decks they took 9,744 CPU s in the CI run of commit 1d89d8c.
+R4 holds every code for a whole 750 MHz word, as L4 asks, and puts the review benches far over their budget (`signoff/pending`, `review_budget`). Its deck now runs at a 2 ps step with saved vectors only, 13 % less CPU than before on the same 52-word prefix run side by side (`doc/failures.rst` 4.14 to 4.20); under the load of this CI run the three corners still took 9,120 CPU s. The four lanes came to 11,400 CPU s in this run, 14 % over their budget (`lane_budget` in `signoff/pending`), on the same decks as in the run of 11773d4 (10,631).
 
 Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`), the present transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`).
 
@@ -96,6 +99,8 @@ Other targets are listed below.
 | `make logic-bench` | Logic bench on the stated parameter sets |
 | `make review` | R4 (interpolator sweep with the logic's code launch), R5, R8, the summer bench and the clk_buf gate at their corners |
 | `make lanecost` | Landed and present lanes at tt side by side, CPU seconds a compared bit |
+| `make offset-tt` (`-ss`, `-ff`, `offset-wire2x`) | Offset bench at one corner by hand: every pair mismatched, raw and trimmed offsets, trim reach and the error slicers' margin |
+| `make corners-crossed` (`corners-locked`, `corners-table`) | Block benches at the four crossed corners outside CI, and their table (`doc/corners.rst`) |
 | `make channel` | Regenerates `spice/channel.sp` and its loss plot |
 | `make clock-tt`, `make deser-tt` (or `-ss`, `-ff`) | Block benches of the clock path and the deserialiser |
 
