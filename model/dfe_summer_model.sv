@@ -1,5 +1,5 @@
 // ==============================================================================
-// dfe_summer_model.sv -- DFE summer: clip after dynamics, steered tap
+// dfe_summer_model.sv -- DFE summer: clip after dynamics, steered tap, kick
 // ==============================================================================
 // The characterised pulse at the summer output carries the summer's own
 // dynamics and delay on its linear part. The clip follows the dynamics
@@ -9,6 +9,13 @@
 //   out  = main - d_(k-1) * h1(tap, s),   s = clamp(-d_(k-1) * main / clip, 0, 1)
 // where h1 moves from its balanced to its steered value as the main pair
 // pulls down the same output as the tap.
+//
+// The slicers' common-mode kick at their clock edge pulls the output in by
+// the same factor for every bit by the sampling instant:
+//   v_instant = g_kick * out
+// out is the level ahead of the kick. The trim tables were found by moving
+// that level, so the slicers decide on out, and g_kick scales only the
+// levels reported at the instant (the eye figures).
 module dfe_summer_model;
   import model_pkg::*;
 
@@ -24,6 +31,7 @@ module dfe_summer_model;
   real h1_steered  [32];
   real tap_dnl;
   real steer_ratio;
+  real kick_gain;
 
   // ----------------------------------------------------------------------------
   // Loading
@@ -36,6 +44,8 @@ module dfe_summer_model;
     assert (points <= MAX_CURVE) else $fatal(1, "model: summer curve of %0d points is too long", points);
     delay = scalar("summer_delay");
     assert (delay > -20.0e-12 && delay < 80.0e-12) else $fatal(1, "model: summer_delay %g s out of range", delay);
+    kick_gain = scalar("slicer_kick_gain");
+    assert (kick_gain > 0.5 && kick_gain <= 1.05) else $fatal(1, "model: slicer_kick_gain %g out of range", kick_gain);
 
     for (int i = 0; i < points; i++) begin
       curve_in[i]  = value("summer_dc_in", i);
@@ -108,6 +118,10 @@ module dfe_summer_model;
     real main;
     main = curve(input_of(y_out_linear) + noise_in);
     return main - real'(d_previous) * tap_h1(tap, -real'(d_previous) * main / clip);
+  endfunction
+
+  function automatic real at_instant(input real v_ahead);
+    return kick_gain * v_ahead;
   endfunction
 
 endmodule

@@ -657,6 +657,8 @@ module model_top;
   endtask
 
   // First post-cursor at the trained sampling phase against the tap (V4)
+  // The cursors are levels ahead of the slicers' kick, the reference of the
+  // trim tables and of the tap's h1 table, so they carry no kick gain.
   function automatic void report_h1(input string prefix);
     real rel;
     real h1_channel;
@@ -686,6 +688,7 @@ module model_top;
     figure("model_summer_gain", u_summer_even.gain);
     figure("model_summer_clip_mv", u_summer_even.clip * 1.0e3);
     figure("model_summer_delay_ps", u_summer_even.delay * 1.0e12);
+    figure("model_summer_kick_gain", u_summer_even.kick_gain);
     figure("model_tap_steered_ratio", u_summer_even.steer_ratio);
     figure("model_tap_dnl_mv", u_summer_even.tap_dnl * 1.0e3);
     figure("model_front_gain", u_channel.front_gain);
@@ -722,6 +725,9 @@ module model_top;
     real    sj_hz;
     codes_t entry;
     rng_t   draw;
+    real    eye_ahead   [2];
+    real    eye_instant [2];
+    real    ones_mean;
 
     names = '{"d0", "d1", "e0", "e1", "x0", "x1"};
     mode  = string_arg("mode", "");
@@ -846,14 +852,20 @@ module model_top;
         assert (eye_count[0] > 8 && eye_count[1] > 8) else $fatal(1, "model: too few bits in the eye");
         assert (ones_min[0] < 1.0e8 && ones_min[1] < 1.0e8 && zeros_max[0] > -1.0e8 && zeros_max[1] > -1.0e8)
           else $fatal(1, "model: the eye needs both ones and zeros");
-        figure("model_eye_even_mv", (ones_min[0] - zeros_max[0]) * 1.0e3);
-        figure("model_eye_odd_mv", (ones_min[1] - zeros_max[1]) * 1.0e3);
-        figure("model_eye_mv", ((ones_min[0] - zeros_max[0]) < (ones_min[1] - zeros_max[1])
-                                ? (ones_min[0] - zeros_max[0]) : (ones_min[1] - zeros_max[1])) * 1.0e3);
+
+        // eye at the instant
+        eye_ahead[0]   = ones_min[0] - zeros_max[0];
+        eye_ahead[1]   = ones_min[1] - zeros_max[1];
+        eye_instant[0] = u_summer_even.at_instant(eye_ahead[0]);
+        eye_instant[1] = u_summer_odd.at_instant(eye_ahead[1]);
+        ones_mean      = (ones_sum[0] + ones_sum[1]) / real'(ones_count[0] + ones_count[1]);
+        figure("model_eye_even_mv", eye_instant[0] * 1.0e3);
+        figure("model_eye_odd_mv", eye_instant[1] * 1.0e3);
+        figure("model_eye_mv", (eye_instant[0] < eye_instant[1] ? eye_instant[0] : eye_instant[1]) * 1.0e3);
+        figure("model_eye_ahead_mv", (eye_ahead[0] < eye_ahead[1] ? eye_ahead[0] : eye_ahead[1]) * 1.0e3);
         count_figure("model_eye_bits", eye_count[0] + eye_count[1]);
-        figure("model_eye_ones_mean_mv", (ones_sum[0] + ones_sum[1]) / real'(ones_count[0] + ones_count[1]) * 1.0e3);
-        figure("model_eye_ones_clip_pct", (ones_sum[0] + ones_sum[1]) / real'(ones_count[0] + ones_count[1])
-                                          / u_summer_even.clip * 100.0);
+        figure("model_eye_ones_mean_mv", u_summer_even.at_instant(ones_mean) * 1.0e3);
+        figure("model_eye_ones_clip_pct", ones_mean / u_summer_even.clip * 100.0);
         count_figure("model_eye_errors", decision_errors + slips);
         report_codes("model_eye", applied);
         report_h1("model_eye");

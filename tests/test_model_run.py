@@ -31,6 +31,7 @@ H0 = 0.100
 H1 = 0.020
 TAP_STEP = 2e-3
 PEAK_CODE = 20
+KICK = 0.8
 
 
 @pytest.fixture(scope="module")
@@ -73,7 +74,7 @@ def triangle(samples, centre, height):
     return height * np.clip(1 - np.abs(i - centre) / 64, 0, None)
 
 
-def known_records(clip=None):
+def known_records(clip=None, kick=KICK):
     """Triangle main cursor two UI wide and a first post-cursor, on a grid of
     1/64 UI, with the even data clock on the summer-output peak at PEAK_CODE."""
     samples = 768
@@ -97,6 +98,7 @@ def known_records(clip=None):
         "trim_code": codes, "trim_data_v": 2.5e-3 * codes, "trim_edge_v": 2.5e-3 * codes,
         "inst_data_even": even, "inst_data_odd": np.mod(even + UI, 2 * UI),
         "inst_edge_even": edge, "inst_edge_odd": np.mod(edge + UI, 2 * UI),
+        "slicer_kick_gain": [kick],
     })
     return list(records.items())
 
@@ -119,9 +121,10 @@ def known(tmp_path_factory):
 def test_eye_at_peak_with_tap(binary, known, tap, expected):
     code, fig, text = run(binary, known, "eye", f"+pi_d={PEAK_CODE}", f"+tap={tap}")
     assert code == 0, text
-    assert fig["model_eye_even_mv"] == pytest.approx(1e3 * expected, abs=0.05)
-    assert fig["model_eye_odd_mv"] == pytest.approx(1e3 * expected, abs=0.05)
-    assert fig["model_eye_mv"] == pytest.approx(1e3 * expected, abs=0.05)
+    assert fig["model_eye_even_mv"] == pytest.approx(1e3 * KICK * expected, abs=0.05)
+    assert fig["model_eye_odd_mv"] == pytest.approx(1e3 * KICK * expected, abs=0.05)
+    assert fig["model_eye_mv"] == pytest.approx(1e3 * KICK * expected, abs=0.05)
+    assert fig["model_eye_ahead_mv"] == pytest.approx(1e3 * expected, abs=0.05)
     assert fig["model_eye_errors"] == 0
 
 
@@ -131,7 +134,7 @@ def test_eye_off_peak(binary, known):
     expected = 2 * (main - GAIN * 0.125 * H0 - abs(GAIN * 0.875 * H1 - 15 * TAP_STEP))
     code, fig, text = run(binary, known, "eye", f"+pi_d={PEAK_CODE + 8}", "+tap=15")
     assert code == 0, text
-    assert fig["model_eye_mv"] == pytest.approx(1e3 * expected, abs=0.05)
+    assert fig["model_eye_mv"] == pytest.approx(1e3 * KICK * expected, abs=0.05)
 
 
 def test_eye_through_summer_clip(binary, tmp_path):
@@ -139,7 +142,38 @@ def test_eye_through_summer_clip(binary, tmp_path):
     case.write(known_records(clip=0.2), path, ["clipping summer"])
     code, fig, text = run(binary, path, "eye", f"+pi_d={PEAK_CODE}", "+tap=0")
     assert code == 0, text
-    assert fig["model_eye_mv"] == pytest.approx(1e3 * 2 * 0.2 * math.tanh(GAIN * (H0 - H1) / 0.2), abs=0.2)
+    ahead = 2 * 0.2 * math.tanh(GAIN * (H0 - H1) / 0.2)
+    assert fig["model_eye_mv"] == pytest.approx(1e3 * KICK * ahead, abs=0.2)
+    assert fig["model_eye_ahead_mv"] == pytest.approx(1e3 * ahead, abs=0.2)
+
+
+# ------------------------------------------------------------------------------
+# Slicers' kick
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("kick", [0.7, 1.0])
+def test_kick_scales_the_levels_at_the_instant_only(binary, tmp_path, kick):
+    path = tmp_path / "kick.txt"
+    case.write(known_records(kick=kick), path, ["kick gain"])
+    code, fig, text = run(binary, path, "eye", f"+pi_d={PEAK_CODE}", "+tap=15")
+    assert code == 0, text
+    assert fig["model_summer_kick_gain"] == pytest.approx(kick)
+    assert fig["model_eye_mv"] == pytest.approx(1e3 * kick * 2 * GAIN * H0, abs=0.05)
+    assert fig["model_eye_ones_mean_mv"] == pytest.approx(1e3 * kick * GAIN * H0, abs=0.05)
+    assert fig["model_eye_ones_clip_pct"] == pytest.approx(100 * GAIN * H0 / (GAIN * 0.4), abs=0.01)
+    assert fig["model_eye_h0_even_mv"] == pytest.approx(1e3 * GAIN * H0, abs=0.05)
+
+
+@pytest.mark.parametrize("trim, errors", [(54, False), (64, True)])
+def test_slicers_decide_on_the_level_ahead_of_the_kick(binary, known, trim, errors):
+    # Ones sit at +150 mV ahead of the kick and +120 mV at the instant. A
+    # threshold of 135 mV (code 54) passes them only if the trim table and
+    # the decision share the level ahead of the kick; 160 mV (code 64) fails them.
+    args = [f"+trim_{s}={trim}" for s in ("d0", "d1")]
+    code, fig, text = run(binary, known, "eye", f"+pi_d={PEAK_CODE}", "+tap=15", *args)
+    assert code == 0, text
+    assert (fig["model_eye_errors"] > 0) == errors
+    if not errors:
+        assert fig["model_eye_mv"] == pytest.approx(1e3 * KICK * 2 * GAIN * H0, abs=0.05)
 
 
 # ------------------------------------------------------------------------------
@@ -194,6 +228,11 @@ def edited(synthetic, tmp_path, change):
     (lambda lines: [" ".join(l.split()[:-1]) if l.startswith("h1_steered ") else l for l in lines], "h1_steered"),
     (lambda lines: [l.replace("boost 2 ", "boost 3 1 ") if l.startswith("boost ") else l for l in lines], "boost"),
     (lambda lines: lines + ["ui 1 8.3333e-11"], "given twice"),
+    (lambda lines: [l for l in lines if not l.startswith("slicer_kick_gain ")], "no record slicer_kick_gain"),
+    (lambda lines: [l.replace("slicer_kick_gain 1 0.81", "slicer_kick_gain 1 1.62") for l in lines],
+     "slicer_kick_gain"),
+    (lambda lines: [l.replace("slicer_kick_gain 1 0.81", "slicer_kick_gain 2 0.81 0.81") for l in lines],
+     "slicer_kick_gain"),
 ])
 def test_garbled_parameters_fail(binary, synthetic, tmp_path, change, message):
     path = edited(synthetic, tmp_path, change)
