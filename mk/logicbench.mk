@@ -13,7 +13,8 @@ logic-bench-test: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_logic_bench.py
 
 # Parameter sets of the bench, characterised from the schematic one corner at
-# a time (about 400 CPU s each)
+# a time (about 600 CPU s each). Each set carries the digest of the netlists
+# and decks it came from, which tests/test_model_case.py holds to the tree.
 logic-bench-cases: venv
 	$(PY) scripts/model_case.py --corner tt
 	$(PY) scripts/model_case.py --corner ss

@@ -8,12 +8,15 @@ The synthetic set is made from closed-form shapes, not from a simulation:
 a gamma-shaped channel with a slow tail, a tanh summer curve, a linear tap,
 an expansive trim table and a linear interpolator. It serves the model's own
 tests. With --corner the set is characterised from the schematic at that
-corner instead. Usage: model_case.py [--corner tt] [--out FILE].
+corner instead, and carries a digest of the files the characterisation
+read. Usage: model_case.py [--corner tt] [--workers N] [--out FILE].
 """
 
 import argparse
 import hashlib
+import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -40,6 +43,7 @@ TAP_STEERED = 0.90
 TRIM_STEP = 2.65e-3
 TRIM_CURVE = 5e-5              # V per code squared beyond code 50
 TRIM_TAU = 5e-9
+KICK_GAIN = 0.81               # summer output at the instant over its level ahead of the kick
 FIRST_SAMPLE = 150e-12         # data instant of code 0 after the rise of ci
 EDGE_SKEW = 4e-12
 ODD_SKEW = -1.5e-12
@@ -129,6 +133,7 @@ def synthetic():
         ("inst_edge_even", edge_even),
         ("inst_edge_odd", np.mod(edge_even + UI + ODD_SKEW, 2 * UI)),
         ("slicer_noise", [1e-3]),
+        ("slicer_kick_gain", [KICK_GAIN]),
         ("deser_latency_words", [2]),
         ("code_latency_words", [1]),
     ]
@@ -143,32 +148,100 @@ def write(records, path, header):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def characterised(corner, out):
+# ------------------------------------------------------------------------------
+# Digest of the characterisation's sources
+# ------------------------------------------------------------------------------
+SOURCES = ("spice/*.sp", "benches/char/*.cir", "benches/dfe/summer_h1.cir")
+DIGEST = re.compile(r"# digest sha256 ([0-9a-f]{64}) of (.+)")
+
+
+class DigestError(RuntimeError):
+    """A set whose digest is missing or garbled, or a tree that gives none."""
+
+
+def source_files(root=ROOT):
+    """Netlists and decks that the characterisation reads, in a fixed order."""
+    root = Path(root)
+    files = []
+    for pattern in SOURCES:
+        found = sorted(root.glob(pattern))
+        if not found:
+            raise DigestError(f"no file {pattern} under {root}")
+        files += found
+    return files
+
+
+def digest(root=ROOT, corners=None):
+    """sha256 over the names and text of the source files and the corner
+    table of the locked limits."""
+    root = Path(root)
+    if corners is None:
+        sys.path.insert(0, str(ROOT))
+        from rajolo import spice
+
+        corners = spice.corners()
+    h = hashlib.sha256()
+    for path in source_files(root):
+        name = path.relative_to(root).as_posix().encode()
+        text = path.read_bytes()
+        h.update(f"{len(name)} {len(text)}\n".encode() + name + text)
+    table = json.dumps(corners, sort_keys=True).encode()
+    h.update(f"corners {len(table)}\n".encode() + table)
+    return h.hexdigest()
+
+
+def digest_line(value):
+    return f"digest sha256 {value} of {' '.join(SOURCES)} and the corner table"
+
+
+def read_digest(path):
+    """Digest of a characterised set; fails on none, two or a garbled one."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("# digest")]
+    if len(lines) != 1:
+        raise DigestError(f"{path}: {len(lines)} digest lines, one expected")
+    match = DIGEST.fullmatch(lines[0])
+    if not match:
+        raise DigestError(f"{path}: garbled digest line")
+    if f"# {digest_line(match.group(1))}" != lines[0]:
+        raise DigestError(f"{path}: digest over other files than {', '.join(SOURCES)}")
+    return match.group(1)
+
+
+# ------------------------------------------------------------------------------
+# Characterised sets
+# ------------------------------------------------------------------------------
+def characterised(corner, out, workers, folder=None):
     """Characterise the schematic at a corner and keep its parameter file."""
     sys.path.insert(0, str(ROOT))
     from rajolo import characterise, spice
 
-    folder = ROOT / "build" / "work" / "model_case" / corner
+    # The blocks come from spice/, never from $SIGNOFF_NETLIST, because the
+    # digest names the files of the tree.
+    before = digest()
+    cells = "".join((ROOT / "spice" / f"{b}.sp").read_text() for b in spice.BLOCKS)
+    folder = Path(folder or ROOT / "build" / "work" / "model" / f"case_{corner}")
     boosts = characterise.boost_resets()
-    fig = characterise.characterise(spice.header(corner), spice.cells_text(), corner, folder,
-                                    spice.corners()[corner]["vdd"], *boosts)
+    fig = characterise.characterise(spice.header(corner), cells, corner, folder,
+                                    spice.corners()[corner]["vdd"], *boosts, workers=workers)
+    if digest() != before:
+        raise DigestError("a netlist or deck changed while the set was characterised")
     records = characterise.read_params(folder / characterise.PARAMS)
-    digest = hashlib.sha1(spice.cells_text().encode()).hexdigest()[:12]
     write([(name, records[name]) for name, _ in characterise.RECORDS], out, [
         f"Model parameters characterised from the schematic at corner {corner} "
         f"(boost {boosts[0]}/{boosts[1]}, {fig['char_cpu_s']:.0f} CPU s) by rajolo/characterise.py.",
         f"Generated by scripts/model_case.py --corner {corner}; do not edit.",
-        f"Blocks: {', '.join(f'spice/{b}.sp' for b in spice.BLOCKS)}, sha1 of their text {digest}.",
+        digest_line(before),
     ])
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None, help="characterise at this corner instead")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
     if args.corner:
-        characterised(args.corner, args.out or OUT.with_name(f"params_{args.corner}.txt"))
+        characterised(args.corner, args.out or OUT.with_name(f"params_{args.corner}.txt"), args.workers)
         return
     write(synthetic(), args.out or OUT, [
         "Synthetic model parameters: closed-form shapes, not characterised from any circuit.",

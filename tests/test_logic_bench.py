@@ -306,6 +306,55 @@ def test_trim_table_reading():
     assert logic.trim_lsb(records, 64) == pytest.approx(0.34 / 63)
 
 
+# ------------------------------------------------------------------------------
+# Kick gain in the rebuild
+# ------------------------------------------------------------------------------
+def test_kick_gain_is_read_and_a_missing_or_bad_record_fails():
+    assert logic.kick_gain({"slicer_kick_gain": np.array([0.81])}) == pytest.approx(0.81)
+    for bad in ({}, {"slicer_kick_gain": np.array([0.81, 0.81])}, {"slicer_kick_gain": np.array([1.6])},
+                {"slicer_kick_gain": np.array([0.0])}):
+        with pytest.raises(BenchError):
+            logic.kick_gain(bad)
+
+
+class StubModel:
+    """Prints the eye figures of a model whose kick gain is `printed`."""
+
+    def __init__(self, records, printed, skew=(0.0, 0.0)):
+        self.records, self.printed, self.skew = records, printed, skew
+
+    def run(self, name, params, mode, args=()):
+        rel = 1e-9 + 180e-12
+        levels, bits = logic.summer_levels(self.records, rel, 0)
+        eye = logic.eye_of(levels, bits)
+        figures = {"model_eye_ahead_mv": 1e3 * eye["eye"],
+                   "model_eye_ones_mean_mv": 1e3 * self.printed * eye["ones_sum"] / eye["ones"]}
+        for side, skew in zip(("even", "odd"), self.skew):
+            figures[f"model_eye_{side}_mv"] = 1e3 * self.printed * eye["eye"] + skew
+            figures[f"model_eye_sample_{side}_ps"] = 40.0
+            figures[f"model_eye_h1_channel_{side}_mv"] = 20.0
+        return logic.Run(figures)
+
+
+def test_rebuilt_eye_takes_the_kick_gain_of_the_records():
+    records = dict(records_for(), slicer_kick_gain=np.array([0.8]))
+    parity = logic.held_eye(StubModel(records, 0.8), records, None, "eye", 20, 0)
+    # levels stay ahead of the kick: ones at 0.10 +- 0.02
+    assert parity["even"]["eye"] == pytest.approx(0.16)
+    assert set(np.round(parity["odd"]["ones_levels"], 6)) == {0.08, 0.12}
+    with pytest.raises(BenchError):
+        logic.held_eye(StubModel(records, 1.0), records, None, "eye", 20, 0)
+    with pytest.raises(BenchError):
+        logic.held_eye(StubModel(records, 0.8), records_for(), None, "eye", 20, 0)
+
+
+@pytest.mark.parametrize("skew", [(0.2, 0.0), (0.0, 0.2)])
+def test_rebuilt_eye_off_on_either_side_fails(skew):
+    records = dict(records_for(), slicer_kick_gain=np.array([0.8]))
+    with pytest.raises(BenchError):
+        logic.held_eye(StubModel(records, 0.8, skew), records, None, "eye", 20, 0)
+
+
 def test_lag_free_set_changes_only_the_trim_lag(tmp_path):
     source = tmp_path / "params_tt.txt"
     source.write_text("# generated\nui 1 8.3333e-11\ntrim_tau 1 5e-09\nslicer_noise 1 0.001\n")
@@ -321,7 +370,8 @@ def test_planted_failing_case_is_counted():
     text, code = logic.report(results, 0, 1.5)
     lines = text.splitlines()
     assert lines[0] == "failures = 1"
-    assert "FAIL" in lines[2] and "tap=2" in lines[2]
+    assert lines[1] == "listed_misses = 0"
+    assert "FAIL" in lines[3] and "tap=2" in lines[3]
     assert "reset_unknown_outputs = 0" in lines
     assert lines[-1] == "logic_cpu_s = 1.50"
     assert code == 1
@@ -334,6 +384,42 @@ def test_clean_report_and_errors():
     assert text.splitlines()[0] == "failures = 1" and code == 2
     text, code = logic.report([Result("a", "R3", True)], None, 1.0)
     assert code == 2 and "reset_unknown_outputs" not in text
+
+
+LISTED = {"v3_one_word_dwell": "measures the pipeline"}
+
+
+def test_listed_miss_is_printed_and_not_counted():
+    results = [Result("a", "R3", True), Result("v3_one_word_dwell", "V3", False, {"overshoot_codes": 2})]
+    text, code = logic.report(results, 0, 1.0, LISTED)
+    lines = text.splitlines()
+    assert lines[:3] == ["failures = 0", "listed_misses = 1", "listed miss v3_one_word_dwell: measures the pipeline"]
+    assert any(l.startswith("case v3_one_word_dwell") and " miss " in l for l in lines)
+    assert code == 0
+
+
+def test_listed_miss_that_passes_is_printed():
+    results = [Result("v3_one_word_dwell", "V3", True), Result("b", "R3", False)]
+    text, code = logic.report(results, 0, 1.0, LISTED)
+    lines = text.splitlines()
+    assert lines[:3] == ["failures = 1", "listed_misses = 0",
+                         "listed miss v3_one_word_dwell passes: measures the pipeline"]
+    assert code == 1
+
+
+def test_listed_case_that_cannot_run_is_counted():
+    results = [Result("v3_one_word_dwell", "V3", False, note="model crashed", error=True)]
+    text, code = logic.report(results, 0, 1.0, LISTED)
+    assert text.splitlines()[:2] == ["failures = 1", "listed_misses = 0"]
+    assert code == 2
+
+
+def test_committed_list_names_its_reason():
+    assert set(logic.LISTED_MISSES) == {"v3_one_word_dwell"}
+    assert "pipeline" in logic.LISTED_MISSES["v3_one_word_dwell"]
+    line = logic.report([Result("v3_one_word_dwell", "V3", False)], 0, 1.0)[0].splitlines()[2]
+    assert line.startswith("listed miss v3_one_word_dwell: ")
+    assert logic.FIGURE.search(line) is None
 
 
 def test_case_lines_are_not_figures():
