@@ -34,6 +34,25 @@ cckn ckn 0 {2*cslicer_clk*cscale}
 cckd ckd 0 {6f*cscale}
 cckdb ckdb 0 {6f*cscale}
 
+* wire loads of the lane's nets
+cwpadp padp 0 {cwire*cscale}
+cwpadn padn 0 {cwire*cscale}
+cwvct  vct  0 {cwire*cscale}
+cwc1p  c1p  0 {cwire*cscale}
+cwc1n  c1n  0 {cwire*cscale}
+cwc2p  c2p  0 {cwire*cscale}
+cwc2n  c2n  0 {cwire*cscale}
+cwsp   sp   0 {cwire*cscale*wscale_dfe}
+cwsn   sn   0 {cwire*cscale*wscale_dfe}
+cwfbp  fbp  0 {cwire*cscale*wscale_dfe}
+cwfbn  fbn  0 {cwire*cscale*wscale_dfe}
+cwcp   cp   0 {cwire*cscale}
+cwcn   cn   0 {cwire*cscale}
+cwck   ck   0 {cwire*cscale}
+cwckn  ckn  0 {cwire*cscale}
+cwckd  ckd  0 {cwire*cscale}
+cwckdb ckdb 0 {cwire*cscale}
+
 .tran 1p @STOP@
 .control
 run

@@ -2,29 +2,26 @@
 # ==============================================================================
 # lane.py -- PRBS7 lane on trained codes, against the model
 # ==============================================================================
-"""Lane bench.
+"""Lane bench: PRBS7 through the channel into the transistor lane on the
+codes that rx_logic trained on the model, with the model's eye beside it.
 
-Characterises the blocks at the corner, trains rx_logic on the model, runs
-the transistor lane with PRBS7 through the channel on the trained codes and
-compares its eye with the model's. The summer eye (sch_eye_mv) is read at
-the rising crossings of the slicer clock pins, where the slicers decide and
-ahead of their kickback, which follows the decision and carries no signal.
-The CTLE output eye (sch_eye_input_mv) is read at the same crossings, and
-the summer eye at the crossings plus the characterised aperture is printed
-as sch_eye_instant_mv. Beside the schematic's phase offset the bench
-prints the model's own eye centre on the same codes, in time and in codes,
-so the training's share and the timing's share can be told apart. Every
-figure that could be made is printed before the bench fails on a check of
-its own.
+Every eye is read at the sampling instant, the rising crossing of a slicer
+clock pin plus the characterised aperture. The model samples there and the
+error words are checked there, so sch_eye_mv, sch_eye_input_mv and
+model_eye_mv (same codes, same bits) compare like with like in
+eye_error_pct. The summer eye at the clock pin's own crossing, ahead of
+the slicers' kick, is printed as sch_eye_pin_mv and gates nothing.
 
 Inside `signoff run` the corner header, the block netlists and the run
-folder come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. By
-hand: lane.py --corner tt [--wscale-dfe 2] [--folder F] [--reuse F].
+folder come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR.
 """
 
 import argparse
 import os
+import shutil
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -59,11 +56,13 @@ DRIFT_LIMIT = 2e-3
 DRIFT_BITS = 2 * 127                # a PRBS period at each end
 GUARD_TIME = 5e-12
 GUARD_VOLTS = 5e-3
-# The slicers' kickback pulls the summer output in from the clock crossing to
-# about 10 ps after the instant. The eye scan bridges the part after the
-# instant, so the dip there cannot cut the eye width short.
+# The slicers' kick pulls the summer output in from the clock crossing to
+# about 10 ps after the instant. The eye-centre scan bridges this window
+# after the instant with a straight line, so the dip cannot cut the eye
+# width short. The height at the instant itself is never bridged.
 KICKBACK = (0.25e-12, 12e-12)
 CHAR_WORKERS = 2
+PROGRESS_SECONDS = 60
 
 # ------------------------------------------------------------------------------
 # Training on the model
@@ -289,18 +288,29 @@ def plans(codes, logic_rise, segments=SEGMENTS):
     return [Plan(codes, logic_rise, s, segments) for s in range(segments)]
 
 
+def compared_bits(segment, segments):
+    """Bits that one segment compares: its share of the whole, the words of
+    its part of the dither triangle, and two PRBS periods for its drift
+    check, whichever is most."""
+    steps = len(dither_chunk(segment, segments)) - 1
+    return max(-(-MIN_COMPARED // segments) + 8, (steps + 2) * 16, DRIFT_BITS + 8)
+
+
+def eye_bits(segment, segments):
+    """Bits of a segment's eye: every bit it sends after settling."""
+    return compared_bits(segment, segments) + 24
+
+
 class Plan:
     """Bits, dither codes and launch instants of one lane segment."""
 
     def __init__(self, codes, logic_rise, segment=0, segments=1):
         self.segment = segment
         self.delay = channel_delay()
-        steps = len(dither_chunk(segment, segments)) - 1
-        # each segment compares its share of the bits and the words of its part
-        # of the dither triangle, and holds two PRBS periods for its drift check
         self.min_compared = -(-MIN_COMPARED // segments)
-        compared = self.compared = max(self.min_compared + 8, (steps + 2) * 16, DRIFT_BITS + 8)
-        self.total_bits = SETTLE_BITS + compared + 24
+        self.compared = compared_bits(segment, segments)
+        self.eye_bits = eye_bits(segment, segments)
+        self.total_bits = SETTLE_BITS + self.eye_bits
         self.stop = TX_START + self.delay + self.total_bits * UI + TAIL
         shift = PATTERN_SHIFT * segment
         self.pattern = bench.pattern(self.total_bits + shift)[shift:]
@@ -377,14 +387,33 @@ def lane_deck(header, cells, corner, codes, vdd, plan, numerics=NUMERICS["1p75"]
                          header_text=header, cells=cells)
 
 
-def run_segment(header, cells, corner, codes, vdd, plan, rungs, folder):
+def run_ngspice(deck, folder, name, spent):
+    """One ngspice run as spice.run makes it. Its own CPU seconds are added
+    to spent before the log is judged, so that the lane's cost counts a
+    stopped run and leaves out the model runs beside it."""
+    folder = Path(folder)
+    spice.write_spiceinit(folder)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise spice.SpiceError("ngspice is not on PATH")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        child = subprocess.Popen([ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    spent.append(usage.ru_utime + usage.ru_stime)
+    spice.check_log(log.read_text(errors="replace"), child.returncode, log)
+
+
+def run_segment(header, cells, corner, codes, vdd, plan, rungs, folder, spent):
     """Run one segment down the ladder of solver settings; returns the rung
     that finished and the number of runs that stopped on a step too small.
     Any other failure, or the last rung's, ends the bench."""
     for retries, rung in enumerate(rungs):
         deck = lane_deck(header, cells, corner, codes, vdd, plan, NUMERICS[rung])
         try:
-            spice.run(deck, folder, "lane")
+            run_ngspice(deck, folder, "lane", spent)
             return rung, retries
         except spice.SpiceError:
             # ngspice exits non-zero, so the reason is read from the log
@@ -394,6 +423,59 @@ def run_segment(header, cells, corner, codes, vdd, plan, rungs, folder):
                 raise
             log.rename(Path(folder, f"lane_{rung}.log"))
     raise LaneError("no solver setting given")
+
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+def say(message):
+    print(f"lane: {message}", file=sys.stderr, flush=True)
+
+
+def simulated_time(log, tail=4096):
+    """Last simulated time that ngspice reported in a log, or None before
+    its first report. ngspice writes ' Reference value : T' lines to its
+    log about four times a second while a transient runs."""
+    try:
+        with open(log, "rb") as f:
+            f.seek(0, os.SEEK_END)
+            f.seek(max(0, f.tell() - tail))
+            text = f.read().decode(errors="replace")
+    except FileNotFoundError:
+        return None
+    for line in reversed(text.replace("\r", "\n").splitlines()):
+        words = line.split(":")
+        if len(words) == 2 and words[0].strip() == "Reference value":
+            try:
+                return float(words[1])
+            except ValueError:
+                continue
+    return None
+
+
+class Progress:
+    """Each running segment's simulated time on stderr about once a minute."""
+
+    def __init__(self, logs, stops, jobs, seconds=PROGRESS_SECONDS):
+        self.logs, self.stops, self.jobs, self.seconds = logs, stops, jobs, seconds
+        self.done = threading.Event()
+        self.thread = threading.Thread(target=self.report, daemon=True)
+
+    def __enter__(self):
+        self.thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.done.set()
+        self.thread.join()
+
+    def report(self):
+        while not self.done.wait(self.seconds):
+            for k, (log, stop, job) in enumerate(zip(self.logs, self.stops, self.jobs)):
+                now = simulated_time(log)
+                if job.done() or now is None:
+                    continue
+                say(f"segment {k} at {1e9 * now:.2f} of {1e9 * stop:.2f} ns simulated")
 
 
 # ------------------------------------------------------------------------------
@@ -440,15 +522,15 @@ def eye_figures(prefix, values, sent, even):
 
 
 def summer_eyes(t, s0, s1, c2, instants, even, sent, aperture):
-    """Summer eye at the slicer clock pin's crossings (instants less the
-    aperture), the CTLE output eye at the same crossings, and the summer eye
-    at the instants themselves."""
-    crossing = np.asarray(instants, dtype=float) - aperture
-    at_clock = summer_at(t, s0, s1, crossing, even)
-    fig = eye_figures("sch_eye", at_clock, sent, even)
-    fig.update(eye_figures("sch_eye_input", measure.sample(t, c2, crossing), sent, even))
-    fig.update(eye_figures("sch_eye_instant", summer_at(t, s0, s1, instants, even), sent, even))
-    fig["sch_ones_median_mv"] = 1e3 * float(np.median(at_clock[np.asarray(sent) == 1]))
+    """Summer and CTLE output eyes at the sampling instants, and the summer
+    eye at the slicer clock pin's crossings (the instants less the
+    aperture)."""
+    instants = np.asarray(instants, dtype=float)
+    at_instant = summer_at(t, s0, s1, instants, even)
+    fig = eye_figures("sch_eye", at_instant, sent, even)
+    fig.update(eye_figures("sch_eye_input", measure.sample(t, c2, instants), sent, even))
+    fig.update(eye_figures("sch_eye_pin", summer_at(t, s0, s1, instants - aperture, even), sent, even))
+    fig["sch_ones_median_mv"] = 1e3 * float(np.median(at_instant[np.asarray(sent) == 1]))
     return fig
 
 
@@ -671,10 +753,10 @@ def energy(w, vdd, window):
     fig = {}
     total = 0.0
     for g in GROUPS:
-        e = 1e12 * measure.energy_per_bit(t, -vdd * w[f"i(vdd_{g})"], *window)
+        e = 1e12 * measure.energy_per_bit(t, -vdd * vector(w, f"i(vdd_{g})"), *window)
         fig[f"sch_energy_{g}_pj"] = e
         total += e
-    clock = sum(w[f"v({c})"] * -w[f"i(v{c})"] for c in CLOCKS)
+    clock = sum(vector(w, f"v({c})") * -vector(w, f"i(v{c})") for c in CLOCKS)
     fig["sch_energy_clock_in_pj"] = 1e12 * measure.energy_per_bit(t, clock, *window)
     fig["sch_energy_pj"] = total + fig["sch_energy_clock_in_pj"]
     return fig
@@ -775,7 +857,7 @@ def cost_per_bit(cpu_seconds, bits):
 
 
 WORST = {"sch_eye_mv", "sch_eye_even_mv", "sch_eye_odd_mv", "sch_eye_input_mv", "sch_eye_input_even_mv",
-         "sch_eye_input_odd_mv", "sch_eye_instant_mv", "sch_eye_instant_even_mv", "sch_eye_instant_odd_mv",
+         "sch_eye_input_odd_mv", "sch_eye_pin_mv", "sch_eye_pin_even_mv", "sch_eye_pin_odd_mv",
          "sch_clock_spacing_data_min_ps", "sch_clock_spacing_edge_min_ps",
          "model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv"}
 HIGHEST = {"sch_clock_spacing_data_max_ps", "sch_clock_spacing_edge_max_ps", "sch_err_highest_e0_mv",
@@ -830,7 +912,7 @@ BENCH_ERRORS = (LaneError, characterise.CharacteriseError, model_bench.ModelErro
                 measure.MeasureError, OSError, KeyError, ValueError)
 
 
-def measure_segment(k, plan, folder, vdd, apertures, params, codes, plot=None, corner=""):
+def measure_segment(k, plan, folder, vdd, apertures, plot=None, corner=""):
     """Figures of one finished segment and the reasons it fails."""
     w = spice.read_raw(folder / f"segment{k}" / "lane.raw")
     problems = []
@@ -841,15 +923,32 @@ def measure_segment(k, plan, folder, vdd, apertures, params, codes, plot=None, c
     problems += found
     if window is not None:
         seg.update(attempt(problems, energy, w, vdd, window) or {})
-    if "sch_eye_bits" in seg:
-        eye = attempt(problems, model_eye, params, folder / "model", codes, k, seg["sch_eye_bits"])
-        if eye is not None:
-            seg.update({key: eye[key] for key in ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv")})
-            seg["model_eye_bits"] = int(eye["model_eye_bits"])
     if plot and traces is not None:
         plot_eye(traces, corner, plot)
         write_scans(traces["scans"], Path(plot).with_suffix(".csv"))
     return seg, problems
+
+
+def model_beside(seg, eye):
+    """The model's eye figures of a segment, from a run on the bits that
+    its plan compares, and the reason they do not match the schematic's
+    bits. The schematic's count is known only once the segment is
+    measured, so a segment that could not align its bits has none."""
+    seg.update({key: eye[key] for key in ("model_eye_mv", "model_eye_even_mv", "model_eye_odd_mv")})
+    seg["model_eye_bits"] = int(eye["model_eye_bits"])
+    if "sch_eye_bits" in seg and seg["sch_eye_bits"] != seg["model_eye_bits"]:
+        return (f"the model's eye took {seg['model_eye_bits']} bits, "
+                f"the schematic's {seg['sch_eye_bits']}")
+    return None
+
+
+def outcome(job, problems):
+    """Result of a finished job, or None with its reason kept."""
+    try:
+        return job.result()
+    except BENCH_ERRORS as exc:
+        problems.append(str(exc))
+        return None
 
 
 def run(corner, header, cells, folder, vdd, args, fig, failures):
@@ -859,14 +958,15 @@ def run(corner, header, cells, folder, vdd, args, fig, failures):
         rungs = LADDER[LADDER.index(FIRST_RUNG.get(corner, "1p5")):]
     else:
         rungs = (args.numerics,)
-    numerics = NUMERICS[rungs[0]]
 
     # characterisation at the corner, or an earlier run's
     boosts = characterise.boost_resets()
     char_folder = Path(args.reuse).resolve() / "char" if args.reuse else folder / "char"
     if not args.reuse:
+        say(f"characterisation at {corner} started")
         char = characterise.characterise(header, cells, corner, char_folder, vdd, *boosts, workers=args.workers)
         write_figures(char_folder / CHAR_FIGURES, char)
+        say(f"characterisation done, {char['char_cpu_s']:.0f} CPU s")
     char = read_figures(char_folder / CHAR_FIGURES)
     fig.update({k: v for k, v in char.items() if k.startswith("char_")})
     params = char_folder / PARAMS
@@ -879,57 +979,84 @@ def run(corner, header, cells, folder, vdd, args, fig, failures):
     fig["sch_aperture_edge_ps"] = apertures["edge"] * 1e12
 
     # training on the model from reset
+    say("training on the model started")
     codes = train(params, folder / "model", boosts, fig)
-    print(f"lane: codes trained on the model at {corner}: pi_data {codes['pi_data']}, separation "
-          f"{codes['separation']}, tap {codes['tap']}, boost {boosts[0]}/{boosts[1]}, trims "
-          + ", ".join(f"{s} {codes['trim'][s]}" for s in SLICERS), flush=True)
-    for name in ("e0", "e1"):
-        fig[f"sch_err_table_{name}_mv"] = 1e3 * table_threshold(records, codes["trim"][name])
-    model_offsets = attempt(failures, model_phase_offsets, params, folder / "model_centre", codes, records)
-    fig.update(model_offsets or {})
+    say(f"codes trained on the model at {corner}: pi_data {codes['pi_data']}, separation "
+        f"{codes['separation']}, tap {codes['tap']}, boost {boosts[0]}/{boosts[1]}, trims "
+        + ", ".join(f"{s} {codes['trim'][s]}" for s in SLICERS))
+
+    # The model's eye centre and its eye on each segment's bits need only
+    # the codes and the plan, so they run on one worker beside the decks.
+    with ThreadPoolExecutor(max_workers=1) as model_pool:
+        centre_job = model_pool.submit(model_phase_offsets, params, folder / "model_centre", codes, records)
+        eye_jobs = [model_pool.submit(model_eye, params, folder / "model", codes, k, eye_bits(k, args.segments))
+                    for k in range(args.segments)]
+        lane_runs(header, cells, corner, folder, vdd, codes, rungs, args, apertures, (centre_job, eye_jobs),
+                  fig, failures)
+
+
+def lane_runs(header, cells, corner, folder, vdd, codes, rungs, args, apertures, model_jobs, fig, failures):
+    """Short decks, the segments and their measurement, with the model's
+    results from the jobs that run beside them."""
+    centre_job, eye_jobs = model_jobs
+    numerics = NUMERICS[rungs[0]]
 
     # short decks
+    say("short decks (DFE loop, first clk_logic edge) started")
     fig["sch_dfe_loop_ps"] = dfe_loop(header, cells, corner, folder / "loop")
     rise = logic_rise(header, cells, corner, vdd, codes["pi_data"], folder / "logic", numerics)
     fig["sch_logic_rise_ps"] = rise * 1e12
+    say("short decks done")
 
     # segments side by side, one ngspice thread each
     segments = plans(codes, rise, args.segments)
+    spent = [[] for _ in segments]
 
     def one(k):
         try:
-            return run_segment(header, cells, corner, codes, vdd, segments[k], rungs, folder / f"segment{k}")
+            return run_segment(header, cells, corner, codes, vdd, segments[k], rungs, folder / f"segment{k}",
+                               spent[k])
         except BENCH_ERRORS as exc:
             return exc
 
-    before = cpu_now()
+    say(f"{len(segments)} segments started, {1e9 * segments[0].stop:.2f} ns simulated each")
     with ThreadPoolExecutor(max_workers=len(segments)) as pool:
-        finished = list(pool.map(one, range(len(segments))))
-    fig["sch_lane_cpu_s"] = cpu_now() - before
+        jobs = [pool.submit(one, k) for k in range(len(segments))]
+        logs = [folder / f"segment{k}" / "lane.log" for k in range(len(segments))]
+        with Progress(logs, [plan.stop for plan in segments], jobs):
+            finished = [job.result() for job in jobs]
+    fig["sch_lane_cpu_s"] = sum(sum(cpu) for cpu in spent)
+    say(f"segments done, {fig['sch_lane_cpu_s']:.0f} CPU s")
     ran = [result for result in finished if not isinstance(result, Exception)]
     if ran:
         fig["sch_lane_step_ps"] = max(NUMERICS[rung]["step"] for rung, _ in ran) * 1e12
         fig["sch_lane_retries"] = sum(retries for _, retries in ran)
 
-    # measurements of each segment that ran
+    # measurements of each segment that ran, with the model's eye on its bits
+    say("measurement started")
+    fig.update(outcome(centre_job, failures) or {})
     figures = []
     for k, plan in enumerate(segments):
         if isinstance(finished[k], Exception):
             failures.append(f"segment {k}: {finished[k]}")
             continue
         try:
-            seg, problems = measure_segment(k, plan, folder, vdd, apertures, params, codes,
+            seg, problems = measure_segment(k, plan, folder, vdd, apertures,
                                             (args.plot or folder / "eye.png") if k == 0 else None, corner)
         except BENCH_ERRORS as exc:
             failures.append(f"segment {k}: {exc}")
             continue
+        eye = outcome(eye_jobs[k], problems)
+        mismatch = model_beside(seg, eye) if eye is not None else None
+        if mismatch:
+            problems.append(mismatch)
         failures += [f"segment {k}: {p}" for p in problems]
         figures.append(seg)
     fig["sch_segments"] = len(figures)
     if figures:
         fig.update(combine(figures))
 
-    # the lane's cost, and model against schematic
+    # the lane's cost, and model against schematic at the same instant
     if "sch_prbs_bits" in fig:
         fig["sch_cpu_s_per_bit"] = cost_per_bit(fig["sch_lane_cpu_s"], fig["sch_prbs_bits"])
     if "model_eye_mv" in fig and "sch_eye_mv" in fig:
@@ -939,6 +1066,7 @@ def run(corner, header, cells, folder, vdd, args, fig, failures):
         if f"sch_phase_offset_{name}_steps" in fig and f"model_phase_offset_{name}_steps" in fig:
             fig[f"phase_gap_{name}_steps"] = \
                 fig[f"sch_phase_offset_{name}_steps"] - fig[f"model_phase_offset_{name}_steps"]
+    say("measurement done")
 
 
 def own_checks(fig, segments):

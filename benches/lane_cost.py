@@ -33,7 +33,7 @@ from rajolo import spice  # noqa: E402
 
 ROOT = spice.ROOT
 NAMES = ("reference", "current")
-LANE_FIGURES = ("sch_prbs_errors", "sch_prbs_bits", "sch_eye_mv", "sch_eye_instant_mv", "sch_err_mismatches",
+LANE_FIGURES = ("sch_prbs_errors", "sch_prbs_bits", "sch_eye_mv", "sch_eye_pin_mv", "sch_err_mismatches",
                 "sch_edge_mismatches", "sch_summer_drift_mv", "sch_phase_offset_steps", "sch_lane_step_ps",
                 "sch_lane_retries")
 

@@ -658,14 +658,35 @@ def input_pair(prefix, common, differential, resistance):
     ])
 
 
+# ------------------------------------------------------------------------------
+# Loads as in the lane
+# ------------------------------------------------------------------------------
+WIRE = "{cwire*cscale}"
+WIRE_DFE = "{cwire*cscale*wscale_dfe}"
+TAP_GATE = "{1.3f*cscale}"
+DESER_PIN = "{1f*cscale}"
+
+
+def wires(nets, dfe=False):
+    """The lane's wire capacitor on each net; dfe for the summer outputs
+    and the tap lines, which the wire-load study doubles."""
+    value = WIRE_DFE if dfe else WIRE
+    return "\n".join(f"cw{net} {net} 0 {value}" for net in nets)
+
+
 def slicer_outputs(names, feedback):
-    """Loads on slicer outputs: feedback nodes driving a tap pair get its gate
-    (1.3 fF), the others a wire; q and qb drive a deserialiser input."""
+    """Loads on slicer outputs as in the lane. A data slicer's feedback pair
+    is a tap line, with the tap pair's gate; the other slicers leave theirs
+    unused. q drives a deserialiser input and qb nothing."""
     lines = []
     for name in names:
-        fb = "{1.3f*cscale}" if name in feedback else "{cwire*cscale}"
-        lines += [f"c{name}fp f{name}p 0 {fb}", f"c{name}fn f{name}n 0 {fb}",
-                  f"c{name}q q{name} 0 {{1f*cscale}}", f"c{name}qb q{name}b 0 {{1f*cscale}}"]
+        fb = (f"f{name}p", f"f{name}n")
+        if name in feedback:
+            lines += [f"c{name}fp f{name}p 0 {TAP_GATE}", f"c{name}fn f{name}n 0 {TAP_GATE}",
+                      wires(fb, dfe=True)]
+        else:
+            lines.append(wires(fb))
+        lines += [f"c{name}q q{name} 0 {DESER_PIN}", wires((f"q{name}", f"q{name}b"))]
     return "\n".join(lines)
 
 
@@ -693,7 +714,8 @@ class Runner:
     def frontend_fields(self, boost1, boost2, analysis):
         return {"TRANSMITTER": bench.transmitter([1], TX_START, return_to_zero=True),
                 "AC_CAP": f"{bench.AC_CAP:g}", "BOOST1": nodes(boost1, 3),
-                "BOOST2": nodes(boost2, 3), "ANALYSIS": analysis}
+                "BOOST2": nodes(boost2, 3), "ANALYSIS": analysis,
+                "SLICER_OUTPUTS": slicer_outputs(("d0", "e0", "d1", "e1", "x0", "x1"), ("d0", "d1"))}
 
     def operating_point(self, boost1, boost2):
         analysis = "\n".join([
@@ -733,7 +755,8 @@ class Runner:
                   "STEP_HIGH": f"{SUMMER_STEP:g}", "DC_LOW": f"{-SUMMER_SPAN:g}",
                   "DC_HIGH": f"{SUMMER_SPAN:g}", "DC_STEP": f"{SUMMER_DC_STEP:g}",
                   "AC_POINTS": str(n // 2),
-                  "AC_START": f"{df:.9e}", "AC_STOP": f"{df * (n // 2):.9e}"}
+                  "AC_START": f"{df:.9e}", "AC_STOP": f"{df * (n // 2):.9e}",
+                  "SLICER_OUTPUTS": slicer_outputs(("d", "e"), ("d",))}
         where, log, _ = self.run("summer", "summer", fields)
         dc = spice.read_raw(where / "summer_dc.raw")
         vin, vout, gain, clip, end = summer_curve(dc["v(inp)"] - dc["v(inn)"], dc["v(outp)"] - dc["v(outn)"])
@@ -761,11 +784,13 @@ class Runner:
     def clock_pins(self, op):
         first = CLOCK_FIRST_RISE + (PINS_EDGE_NO - 1) * CYCLE
         word = [f"c{w}{i} {w}{i} 0 {{1f*cscale}}" for w in ("data", "edge", "err") for i in range(8)]
-        word += ["cclk_word clk_word 0 {1f*cscale}", "cclk_logic clk_logic 0 {1f*cscale}"]
+        word += ["cclk_word clk_word 0 {1f*cscale}", "cclk_logic clk_logic 0 {1f*cscale}", wires(("clk_logic",))]
         fields = self.clock_fields()
         fields.update({"RELEASE": seconds(5e-12), "RELEASE_END": seconds(15e-12),
                        "EDGE_NO": PINS_EDGE_NO, "WORD_LOADS": "\n".join(word),
-                       "SLICER_INPUTS": input_pair("s0", op["summer_cm"], SLICER_INPUT, R_SUMMER_OUT),
+                       "SLICER_INPUTS": "\n".join([input_pair("s0", op["summer_cm"], SLICER_INPUT, R_SUMMER_OUT),
+                                                   wires(("s0p", "s0n"), dfe=True)]),
+                       "SLICER_OUTPUTS": slicer_outputs(("s",), ("s",)),
                        "WINDOW_P_FROM": seconds(first - 5e-12),
                        "WINDOW_P_TO": seconds(first + bench.EDGE + 40e-12),
                        "WINDOW_N_FROM": seconds(first + CYCLE / 2 - 5e-12),
@@ -782,9 +807,10 @@ class Runner:
     # Clock path ---------------------------------------------------------------
     def slicer_inputs(self, op, edge=False):
         text = [input_pair("s0", op["summer_cm"], SLICER_INPUT, R_SUMMER_OUT),
-                input_pair("s1", op["summer_cm"], -SLICER_INPUT, R_SUMMER_OUT)]
+                input_pair("s1", op["summer_cm"], -SLICER_INPUT, R_SUMMER_OUT),
+                wires(("s0p", "s0n", "s1p", "s1n"), dfe=True)]
         if edge:
-            text.append(input_pair("c2", op["ctle_cm"], SLICER_INPUT, R_CTLE_OUT))
+            text += [input_pair("c2", op["ctle_cm"], SLICER_INPUT, R_CTLE_OUT), wires(("c2p", "c2n"))]
         return "\n".join(text)
 
     def sweep(self, op, pins):
@@ -846,11 +872,12 @@ class Runner:
                 "* stage 2 also drives both summers and the odd edge slicer",
                 "vtap tz 0 0",
                 "xsum0 inp inn tz tz o0p o0n 0 0 0 0 0 0 vdd 0 dfe_summer",
-                "xsum1 inp inn tz tz o1p o1n 0 0 0 0 0 0 vdd 0 dfe_summer"])
+                "xsum1 inp inn tz tz o1p o1n 0 0 0 0 0 0 vdd 0 dfe_summer",
+                wires(("inp", "inn")), wires(("o0p", "o0n", "o1p", "o1n"), dfe=True)])
             companion = "\n".join([
                 "cdum ckp 0 {cslicer_clk*cscale}",
                 "xx1 inp inn 0 fxp fxn qx qxb 0 0 0 0 0 0 0 0 vdd 0 strongarm",
-                "cfxp fxp 0 {cwire*cscale}", "cfxn fxn 0 {cwire*cscale}"])
+                slicer_outputs(("x",), ())])
             swing, cp, cn = APERTURE_SWING_CTLE, pins["c_clkx"], pins["c_clkxb"]
         else:
             driver = "\n".join([
@@ -858,15 +885,16 @@ class Runner:
                 "edp dps cm vs 0 0.5", "edn dns cm vs 0 -0.5",
                 f"rdp dps ip {R_CTLE_OUT}", f"rdn dns in {R_CTLE_OUT}",
                 "vtap tz 0 0",
-                "xsum ip in tz tz inp inn 0 0 0 0 0 0 vdd 0 dfe_summer"])
+                "xsum ip in tz tz inp inn 0 0 0 0 0 0 vdd 0 dfe_summer",
+                wires(("ip", "in")), wires(("inp", "inn"), dfe=True)])
             companion = "\n".join([
                 "xe inp inn ckp fep fen qe qeb 0 0 0 0 0 0 0 0 vdd 0 strongarm",
-                "cfep fep 0 {cwire*cscale}", "cfen fen 0 {cwire*cscale}",
-                "cqe qe 0 {1f*cscale}", "cqeb qeb 0 {1f*cscale}"])
+                slicer_outputs(("e",), ())])
             swing, cp, cn = APERTURE_SWING_SUMMER, pins["c_clkd"], pins["c_clkdb"]
         fields = self.clock_fields()
         fields.update({"C_LINE_N": "{2*cslicer_clk*cscale}", "C_CLKD": farads(cp), "C_CLKDB": farads(cn),
                        "SWING": f"{swing:g}", "DRIVER": driver, "COMPANION": companion,
+                       "DUT_OUTPUTS": slicer_outputs(("d",), () if edge else ("d",)),
                        "LOW": seconds(pin - APERTURE_SPAN), "HIGH_T": seconds(pin + APERTURE_SPAN),
                        "STEPS": APERTURE_TRIES, "EDGE_NO": APERTURE_EDGE_NO,
                        "READ_AFTER": seconds(APERTURE_READ), "STOP": seconds(pin + APERTURE_READ + 40e-12)})
@@ -905,8 +933,7 @@ class Runner:
             r = f"{resistance:.5g}"
             companion = "\n".join([
                 "xe inp inn clk fep fen qe qeb 0 0 0 0 0 0 0 0 vdd 0 strongarm",
-                "cfep fep 0 {cwire*cscale}", "cfen fen 0 {cwire*cscale}",
-                "cqe qe 0 {1f*cscale}", "cqeb qeb 0 {1f*cscale}",
+                slicer_outputs(("e",), ()),
                 ".nodeset v(fep)=0 v(fen)={vdd}"])
         else:
             # The odd edge slicer on the other phase is left out. It moves the
@@ -914,8 +941,10 @@ class Runner:
             # nearly doubles the run.
             r, companion = R_CTLE_OUT, "cdum clk 0 {cslicer_clk*cscale}"
         fields = self.buffer_fields(pins, edge=name == "edge")
-        fields.update({"VCM": f"{common:.6f}", "DRIVER": f"rdp dps inp {r}\nrdn dns inn {r}",
-                       "COMPANION": companion, "STEPS": TRIM_TRIES, "EDGE_NO": TRIM_EDGE_NO,
+        driver = "\n".join([f"rdp dps inp {r}", f"rdn dns inn {r}", wires(("inp", "inn"), dfe=name == "data")])
+        fields.update({"VCM": f"{common:.6f}", "DRIVER": driver, "COMPANION": companion,
+                       "DUT_OUTPUTS": slicer_outputs(("d",), ("d",) if name == "data" else ()),
+                       "STEPS": TRIM_TRIES, "EDGE_NO": TRIM_EDGE_NO,
                        "BELOW": f"{TRIM_BELOW:g}", "ABOVE": f"{TRIM_ABOVE:g}",
                        "FLOOR": f"{TRIM_FLOOR:g}",
                        "READ_AFTER": seconds(TRIM_READ),

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from rajolo import spice  # noqa: E402
 
-FIGURES = ("sch_eye_mv", "sch_eye_input_mv", "sch_eye_instant_mv", "sch_dfe_loop_ps",
+FIGURES = ("sch_eye_mv", "sch_eye_input_mv", "sch_eye_pin_mv", "sch_dfe_loop_ps",
            "sch_phase_offset_steps", "sch_prbs_errors", "sch_prbs_bits")
 COLUMNS = ("offset_ps", "even_mvppd", "odd_mvppd")
 

@@ -48,17 +48,8 @@ xe1 s1p s1n ckdn fe1p fe1n qe1 qe1b te10 te11 te12 te13 te14 te15 te16 te17 vdd_
 xx0 c2p c2n ckxp fx0p fx0n qx0 qx0b tx00 tx01 tx02 tx03 tx04 tx05 tx06 tx07 vdd_sl vss strongarm
 xx1 c2p c2n ckxn fx1p fx1n qx1 qx1b tx10 tx11 tx12 tx13 tx14 tx15 tx16 tx17 vdd_sl vss strongarm
 
-* Error and edge slicers leave fbp/fbn unused. The edge clock lines carry one
-* slicer each, so a dummy equal to one slicer's clock pin keeps the edge
-* path's delay equal to the data path's.
-cfe0p fe0p vss {cwire*cscale}
-cfe0n fe0n vss {cwire*cscale}
-cfe1p fe1p vss {cwire*cscale}
-cfe1n fe1n vss {cwire*cscale}
-cfx0p fx0p vss {cwire*cscale}
-cfx0n fx0n vss {cwire*cscale}
-cfx1p fx1p vss {cwire*cscale}
-cfx1n fx1n vss {cwire*cscale}
+* The edge clock lines carry one slicer each, so a dummy equal to one
+* slicer's clock pin keeps the edge path's delay equal to the data path's.
 cdumxp ckxp vss {cslicer_clk*cscale}
 cdumxn ckxn vss {cslicer_clk*cscale}
 
@@ -78,5 +69,69 @@ xdes qd0 qd1 qe0 qe1 qx0 qx1 clkd clkdb clkx clkxb
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
 + err0 err1 err2 err3 err4 err5 err6 err7
 + clk_word clk_logic rst pd vdd_ds vss deser
+
+* ------------------------------------------------------------------------------
+* Wire loads on the nets between blocks
+* ------------------------------------------------------------------------------
+* Nets held by the bench's code, trim and control sources carry none, because
+* a source holds them whatever their load.
+
+* pads and front end
+cwpadp  padp  vss {cwire*cscale}
+cwpadn  padn  vss {cwire*cscale}
+cwvct   vct   vss {cwire*cscale}
+cwc1p   c1p   vss {cwire*cscale}
+cwc1n   c1n   vss {cwire*cscale}
+cwc2p   c2p   vss {cwire*cscale}
+cwc2n   c2n   vss {cwire*cscale}
+
+* summer outputs and tap lines, doubled by the wire-load study
+cws0p   s0p   vss {cwire*cscale*wscale_dfe}
+cws0n   s0n   vss {cwire*cscale*wscale_dfe}
+cws1p   s1p   vss {cwire*cscale*wscale_dfe}
+cws1n   s1n   vss {cwire*cscale*wscale_dfe}
+cwfb0p  fb0p  vss {cwire*cscale*wscale_dfe}
+cwfb0n  fb0n  vss {cwire*cscale*wscale_dfe}
+cwfb1p  fb1p  vss {cwire*cscale*wscale_dfe}
+cwfb1n  fb1n  vss {cwire*cscale*wscale_dfe}
+
+* feedback outputs that the error and edge slicers leave unused
+cwfe0p  fe0p  vss {cwire*cscale}
+cwfe0n  fe0n  vss {cwire*cscale}
+cwfe1p  fe1p  vss {cwire*cscale}
+cwfe1n  fe1n  vss {cwire*cscale}
+cwfx0p  fx0p  vss {cwire*cscale}
+cwfx0n  fx0n  vss {cwire*cscale}
+cwfx1p  fx1p  vss {cwire*cscale}
+cwfx1n  fx1n  vss {cwire*cscale}
+
+* slicer outputs to the deserialiser
+cwqd0   qd0   vss {cwire*cscale}
+cwqd0b  qd0b  vss {cwire*cscale}
+cwqd1   qd1   vss {cwire*cscale}
+cwqd1b  qd1b  vss {cwire*cscale}
+cwqe0   qe0   vss {cwire*cscale}
+cwqe0b  qe0b  vss {cwire*cscale}
+cwqe1   qe1   vss {cwire*cscale}
+cwqe1b  qe1b  vss {cwire*cscale}
+cwqx0   qx0   vss {cwire*cscale}
+cwqx0b  qx0b  vss {cwire*cscale}
+cwqx1   qx1   vss {cwire*cscale}
+cwqx1b  qx1b  vss {cwire*cscale}
+
+* clock path
+cwpdo   pdo   vss {cwire*cscale}
+cwpdob  pdob  vss {cwire*cscale}
+cwpxo   pxo   vss {cwire*cscale}
+cwpxob  pxob  vss {cwire*cscale}
+cwckdp  ckdp  vss {cwire*cscale}
+cwckdn  ckdn  vss {cwire*cscale}
+cwckxp  ckxp  vss {cwire*cscale}
+cwckxn  ckxn  vss {cwire*cscale}
+cwclkd  clkd  vss {cwire*cscale}
+cwclkdb clkdb vss {cwire*cscale}
+cwclkx  clkx  vss {cwire*cscale}
+cwclkxb clkxb vss {cwire*cscale}
+cwlogic clk_logic vss {cwire*cscale}
 
 .ends rx_lane

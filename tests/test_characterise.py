@@ -269,7 +269,7 @@ def test_threshold_deck_clocks_through_the_buffer_with_its_own_line_pins(tmp_pat
     assert (data["C_CLKD"], data["C_CLKDB"]) == ("4.0000e-16", "6.0000e-16")
     assert (edge["C_CLKD"], edge["C_CLKDB"]) == ("5.0000e-16", "7.0000e-16")
 
-    fields = dict(data, VCM="0.54", DRIVER="", COMPANION="", STEPS=8, EDGE_NO=2, BELOW=0.08,
+    fields = dict(data, VCM="0.54", DRIVER="", COMPANION="", DUT_OUTPUTS="", STEPS=8, EDGE_NO=2, BELOW=0.08,
                   ABOVE=0.25, FLOOR=5e-4, READ_AFTER="3e-11", STOP="2.5e-10")
     fields.update(ch.trim_plan({c: 1.1e-3 * c for c in range(-127, 128)}))
     deck = ch.fill((ch.DECKS / "trim_threshold.cir").read_text(), fields)

@@ -2,6 +2,7 @@
 # test_lane.py -- lane bench plan, measurements, training and cost
 # ==============================================================================
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -104,34 +105,64 @@ def test_trim_words_carry_the_trained_codes():
 
 
 def _runner(outcomes, calls):
-    def run(deck, folder, name):
+    def run(deck, folder, name, spent):
         calls.append(deck)
+        spent.append(100.0 + len(calls))
         outcome = outcomes.pop(0)
         (folder / f"{name}.log").write_text(f"Circuit: lane\n{outcome or ''}\n")
         if outcome:
             raise lane.spice.SpiceError(f"{folder}/{name}.log: ngspice exited with 1")
-        return {}
     return run
 
 
 def test_segment_steps_down_the_ladder_on_a_step_too_small(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(lane.spice, "run", _runner(
+    calls, spent = [], []
+    monkeypatch.setattr(lane, "run_ngspice", _runner(
         ["doAnalyses: TRAN:  Timestep too small; time = 4.8e-09", None], calls))
     plan = lane.plans(CODES, 0.3e-9)[0]
-    rung, retries = lane.run_segment("* h\n", "* c\n", "tt", CODES, 0.7, plan, lane.LADDER, tmp_path)
+    rung, retries = lane.run_segment("* h\n", "* c\n", "tt", CODES, 0.7, plan, lane.LADDER, tmp_path, spent)
     assert (rung, retries) == ("1p75", 1)
     assert ".tran 2.000e-12 " in calls[0] and ".tran 1.750e-12 " in calls[1]
     assert (tmp_path / "lane_2p0.log").exists()
+    # the stopped run's CPU counts too
+    assert spent == [101.0, 102.0]
 
 
 @pytest.mark.parametrize("outcomes", [["Error: no such vector"],
                                       ["doAnalyses: TRAN:  Timestep too small"] * 5])
 def test_segment_fails_on_other_errors_and_on_the_last_rung(tmp_path, monkeypatch, outcomes):
-    monkeypatch.setattr(lane.spice, "run", _runner(list(outcomes), []))
+    spent = []
+    monkeypatch.setattr(lane, "run_ngspice", _runner(list(outcomes), []))
     plan = lane.plans(CODES, 0.3e-9)[0]
     with pytest.raises(lane.spice.SpiceError):
-        lane.run_segment("* h\n", "* c\n", "tt", CODES, 0.7, plan, lane.LADDER, tmp_path)
+        lane.run_segment("* h\n", "* c\n", "tt", CODES, 0.7, plan, lane.LADDER, tmp_path, spent)
+    assert len(spent) == len(outcomes)
+
+
+RC_DECK = """* rc
+v1 a 0 sin(0 1 1g)
+r1 a b 1k
+c1 b 0 1p
+.tran 1p {stop}
+.control
+run
+{end}
+.endc
+.end
+"""
+
+
+def test_ngspice_run_counts_its_own_cpu_and_fails_on_an_error(tmp_path):
+    spent = []
+    lane.run_ngspice(RC_DECK.format(stop="120n", end="rusage time"), tmp_path / "a", "rc", spent)
+    assert len(spent) == 1 and spent[0] > 0
+    # ngspice reports its simulated time about every 0.25 CPU s, which the progress lines read
+    assert 0 < lane.simulated_time(tmp_path / "a" / "rc.log") <= 120e-9
+    # an error in the log fails the run, and its CPU is still counted
+    with pytest.raises(lane.spice.SpiceError):
+        lane.run_ngspice(RC_DECK.format(stop="40n", end="meas tran x find v(nowhere) at=1n\nrusage time"), tmp_path / "b", "rc",
+                         spent)
+    assert len(spent) == 2 and spent[1] > 0
 
 
 def test_ladder_steps_down_and_starts_lower_at_ff():
@@ -186,51 +217,66 @@ def test_summer_at_takes_each_instants_own_summer():
         lane.summer_at(t, s0, s1, instants + 1e-9, even)
 
 
-def _kickback_case(levels, aperture=3e-12, count=120):
-    """Summer and CTLE outputs whose opening falls linearly through each
-    slicer clock crossing: the summer by 10 mV a picosecond, the CTLE output
-    rising by 5 mV a picosecond. levels gives the even and odd summers'
-    single-sided level at the crossing."""
+def _kickback_case(levels, count=120, vdd=0.7):
+    """Summer and CTLE outputs whose opening changes linearly through each
+    slicer clock crossing: the summer falls by 10 mV a picosecond, the CTLE
+    output rises by 5 mV a picosecond. levels gives the even and odd
+    summers' single-sided level at the crossing. The clock pins ckdp and
+    ckdn rise through vdd/2 at the even and odd crossings."""
     bits = lane.bench.pattern(count)
     crossings = 50e-12 + np.arange(count) * UI
     t = np.arange(0, crossings[-1] + UI, 0.1e-12)
     slot = np.clip(np.round((t - crossings[0]) / UI).astype(int), 0, count - 1)
     sign = 2.0 * bits[slot] - 1
     since = t - crossings[slot]
+    w = {"time": t}
+    for name, first in (("ckdp", crossings[0]), ("ckdn", crossings[1])):
+        w[f"v(xlane.{name})"] = vdd / 2 - vdd / 2 * np.cos(np.pi * ((t - first) / lane.bench.CYCLE * 2 + 0.5))
     s0 = sign * (levels[0] - 1e10 * since)
     s1 = sign * (levels[1] - 1e10 * since)
     c2 = sign * (0.05 + 5e9 * since)
     even = np.arange(count) % 2 == 0
     inner = slice(4, count - 4)
-    return t, s0, s1, c2, crossings[inner] + aperture, even[inner], bits[inner]
+    return t, w, s0, s1, c2, crossings[inner], even[inner], bits[inner]
+
+
+def test_sampling_instants_follow_the_clock_pins_plus_the_aperture():
+    t, w, s0, s1, c2, crossings, even, sent = _kickback_case((0.125, 0.110))
+    instants, is_even = lane.sampling_instants(t, w, 0.7, 3e-12)
+    inside = (instants > crossings[0]) & (instants < crossings[-1] + 10e-12)
+    assert instants[inside] == pytest.approx(crossings + 3e-12, abs=1e-15)
+    assert list(is_even[inside]) == list(even)
+    late, _ = lane.sampling_instants(t, w, 0.7, -3e-12)
+    assert late[inside] == pytest.approx(crossings - 3e-12, abs=1e-15)
 
 
 @pytest.mark.parametrize("levels", [(0.125, 0.110), (0.110, 0.125)])
-def test_summer_eye_at_the_clock_crossing_and_at_the_instant(levels):
-    t, s0, s1, c2, instants, even, sent = _kickback_case(levels)
-    fig = lane.summer_eyes(t, s0, s1, c2, instants, even, sent, 3e-12)
-    # at the crossing: 2 x level; 3 ps later: 60 mV less; 3 ps earlier it would be 60 mV more
-    assert fig["sch_eye_even_mv"] == pytest.approx(2e3 * levels[0], abs=0.5)
-    assert fig["sch_eye_odd_mv"] == pytest.approx(2e3 * levels[1], abs=0.5)
-    assert fig["sch_eye_mv"] == pytest.approx(220.0, abs=0.5)
-    assert fig["sch_eye_instant_even_mv"] == pytest.approx(2e3 * levels[0] - 60, abs=0.5)
-    assert fig["sch_eye_instant_mv"] == pytest.approx(160.0, abs=0.5)
-    # the CTLE output at the same crossings, not at the instants
-    assert fig["sch_eye_input_mv"] == pytest.approx(100.0, abs=0.5)
-    assert fig["sch_eye_input_even_mv"] == pytest.approx(100.0, abs=0.5)
-    assert 1e3 * min(levels) - 0.5 < fig["sch_ones_median_mv"] < 1e3 * max(levels) + 0.5
+def test_every_eye_is_read_at_the_instant_and_the_pin_eye_at_the_crossing(levels):
+    t, w, s0, s1, c2, crossings, even, sent = _kickback_case(levels)
+    fig = lane.summer_eyes(t, s0, s1, c2, crossings + 3e-12, even, sent, 3e-12)
+    # 3 ps after the crossing the summer has lost 60 mV and the CTLE output gained 30 mV
+    assert fig["sch_eye_even_mv"] == pytest.approx(2e3 * levels[0] - 60, abs=0.5)
+    assert fig["sch_eye_odd_mv"] == pytest.approx(2e3 * levels[1] - 60, abs=0.5)
+    assert fig["sch_eye_mv"] == pytest.approx(160.0, abs=0.5)
+    assert fig["sch_eye_input_mv"] == pytest.approx(130.0, abs=0.5)
+    assert fig["sch_eye_input_even_mv"] == pytest.approx(130.0, abs=0.5)
+    assert fig["sch_eye_pin_even_mv"] == pytest.approx(2e3 * levels[0], abs=0.5)
+    assert fig["sch_eye_pin_mv"] == pytest.approx(220.0, abs=0.5)
+    assert 1e3 * min(levels) - 30.5 < fig["sch_ones_median_mv"] < 1e3 * max(levels) - 29.5
 
 
-def test_summer_eye_moves_with_the_aperture_and_the_summer_sign():
-    t, s0, s1, c2, instants, even, sent = _kickback_case((0.125, 0.110), aperture=3e-12)
-    # an aperture given with the wrong sign reads 6 ps after the crossing
-    wrong = lane.summer_eyes(t, s0, s1, c2, instants, even, sent, -3e-12)
-    assert wrong["sch_eye_mv"] == pytest.approx(220.0 - 120, abs=0.5)
-    # no aperture: the crossing and the instant coincide
-    none = lane.summer_eyes(t, s0, s1, c2, instants - 3e-12, even, sent, 0.0)
-    assert none["sch_eye_mv"] == pytest.approx(none["sch_eye_instant_mv"])
+def test_eye_moves_with_the_aperture_and_the_summer_sign():
+    t, w, s0, s1, c2, crossings, even, sent = _kickback_case((0.125, 0.110))
+    # an aperture of the wrong sign reads 3 ps ahead of the crossing
+    instants, is_even = lane.sampling_instants(t, w, 0.7, -3e-12)
+    inside = (instants > crossings[0] - 10e-12) & (instants < crossings[-1])
+    wrong = lane.summer_eyes(t, s0, s1, c2, instants[inside], is_even[inside], sent, -3e-12)
+    assert wrong["sch_eye_mv"] == pytest.approx(220.0 + 60, abs=0.5)
+    # no aperture: the pin and the instant coincide
+    none = lane.summer_eyes(t, s0, s1, c2, crossings, even, sent, 0.0)
+    assert none["sch_eye_mv"] == pytest.approx(none["sch_eye_pin_mv"])
     # summer outputs of the wrong sign close the eye
-    flipped = lane.summer_eyes(t, -s0, -s1, c2, instants, even, sent, 3e-12)
+    flipped = lane.summer_eyes(t, -s0, -s1, c2, crossings + 3e-12, even, sent, 3e-12)
     assert flipped["sch_eye_mv"] < 0
 
 
@@ -610,3 +656,139 @@ def test_launches_counted_and_late_ones_found():
     assert got == {"sch_code_launches": inside, "sch_code_launches_late": 0}
     w["v(clk_logic)"] = np.where(high, 0.0, 0.7)
     assert lane.check_launches(t, w, 0.7, plan)["sch_code_launches_late"] == inside
+
+
+# ------------------------------------------------------------------------------
+# Model eye beside the segments, on the bits the plan compares
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("segments", [1, 2, 3])
+def test_plan_knows_its_eye_bits_before_the_logic_clock(segments):
+    for k in range(segments):
+        plan = lane.Plan(CODES, 0.3e-9, k, segments)
+        assert plan.eye_bits == lane.eye_bits(k, segments) == plan.total_bits - lane.SETTLE_BITS
+        assert lane.Plan(CODES, 0.7e-9, k, segments).eye_bits == plan.eye_bits
+        assert plan.eye_bits >= plan.compared
+
+
+def test_every_bit_sent_after_settling_is_in_the_eye():
+    plan = lane.plans(CODES, 0.3e-9, 2)[1]
+    rng = np.random.default_rng(5)
+    lead, after = 7, 12
+    decisions = np.concatenate([rng.integers(0, 2, lead), plan.pattern, rng.integers(0, 2, after)])
+    inst = lane.TX_START + 60e-12 + (np.arange(decisions.size) - lead) * UI
+    summer = np.where(decisions == 1, 0.1, -0.1)
+    is_even = np.arange(decisions.size) % 2 == 0
+    _, lag, k_inst, k_even, sent = lane.analog_bits(summer, inst, is_even, plan)
+    assert lag == lead
+    assert k_inst.size == plan.eye_bits
+    assert list(sent) == list(plan.pattern[lane.SETTLE_BITS:])
+
+
+def _eye(bits):
+    return {"model_eye_mv": 150.0, "model_eye_even_mv": 150.0, "model_eye_odd_mv": 160.0,
+            "model_eye_bits": float(bits)}
+
+
+def test_model_eye_joins_its_segment_on_equal_bits():
+    seg = {"sch_eye_bits": 310, "sch_eye_mv": 140.0}
+    assert lane.model_beside(seg, _eye(310)) is None
+    assert seg["model_eye_bits"] == 310 and seg["model_eye_odd_mv"] == 160.0
+
+
+@pytest.mark.parametrize("schematic, model", [(310, 309), (309, 310)])
+def test_model_eye_on_other_bits_fails(schematic, model):
+    seg = {"sch_eye_bits": schematic}
+    reason = lane.model_beside(seg, _eye(model))
+    assert reason and str(model) in reason and str(schematic) in reason
+
+
+def test_outcome_keeps_the_reason_of_a_failed_job():
+    from concurrent.futures import ThreadPoolExecutor
+
+    def broken():
+        raise lane.model_bench.ModelError("model run eye0 exited with 1")
+    problems = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        assert lane.outcome(pool.submit(lambda: {"a": 1.0}), problems) == {"a": 1.0}
+        assert lane.outcome(pool.submit(broken), problems) is None
+    assert problems == ["model run eye0 exited with 1"]
+
+
+# ------------------------------------------------------------------------------
+# Energy per bit
+# ------------------------------------------------------------------------------
+def _supplies(vdd=0.7, stop=10e-9):
+    """Each block group draws its own constant current, which its source
+    reports as negative; each bench clock delivers its own constant power."""
+    t = np.linspace(0, stop, 1001)
+    w = {"time": t}
+    drawn = {g: (k + 1) * 100e-6 for k, g in enumerate(lane.GROUPS)}
+    for g, amps in drawn.items():
+        w[f"i(vdd_{g})"] = np.full_like(t, -amps)
+    for k, c in enumerate(lane.CLOCKS):
+        w[f"v({c})"] = np.full_like(t, vdd)
+        w[f"i(v{c})"] = np.full_like(t, -(k + 1) * 10e-6)
+    return w, drawn
+
+
+def test_energy_known_answer_per_group_and_in_total():
+    w, drawn = _supplies()
+    fig = lane.energy(w, 0.7, (1e-9, 9e-9))
+    for g, amps in drawn.items():
+        assert fig[f"sch_energy_{g}_pj"] == pytest.approx(1e12 * 0.7 * amps * UI, rel=1e-9)
+    clock = 1e12 * 0.7 * 100e-6 * UI
+    assert fig["sch_energy_clock_in_pj"] == pytest.approx(clock, rel=1e-9)
+    # 2.1 mA from the supplies and 0.1 mA from the clocks at 0.7 V
+    assert fig["sch_energy_pj"] == pytest.approx(1e12 * 0.7 * 2.2e-3 * UI, rel=1e-9)
+
+
+def test_energy_catches_a_flipped_sign_and_a_dropped_group():
+    w, _ = _supplies()
+    right = lane.energy(w, 0.7, (1e-9, 9e-9))["sch_energy_pj"]
+    flipped = dict(w, **{"i(vdd_dfe)": -w["i(vdd_dfe)"]})
+    assert lane.energy(flipped, 0.7, (1e-9, 9e-9))["sch_energy_pj"] < right - 1e-3
+    for g in lane.GROUPS:
+        dropped = {k: v for k, v in w.items() if k != f"i(vdd_{g})"}
+        with pytest.raises(lane.LaneError):
+            lane.energy(dropped, 0.7, (1e-9, 9e-9))
+    with pytest.raises(lane.measure.MeasureError):
+        lane.energy(w, 0.7, (1e-9, 11e-9))
+
+
+# ------------------------------------------------------------------------------
+# Progress of the segments
+# ------------------------------------------------------------------------------
+def test_simulated_time_is_the_last_reference_value(tmp_path):
+    log = tmp_path / "lane.log"
+    assert lane.simulated_time(log) is None
+    log.write_text("Circuit: lane\nDoing analysis at TEMP = 100.000000\n")
+    assert lane.simulated_time(log) is None
+    log.write_text("Circuit: lane\n Reference value :  1.20000e-09\r Reference value :  3.45600e-09\r"
+                   " Reference value :  garbled\r")
+    assert lane.simulated_time(log) == pytest.approx(3.456e-9)
+    # only the tail is read, so a long log costs nothing
+    log.write_text(" Reference value :  1.00000e-12\r" * 20000 + " Reference value :  2.50000e-08\r")
+    assert lane.simulated_time(log) == pytest.approx(2.5e-8)
+
+
+class _Job:
+    def __init__(self, done):
+        self._done = done
+
+    def done(self):
+        return self._done
+
+
+def test_progress_reports_running_segments_only(tmp_path, capsys):
+    logs = [tmp_path / "segment0.log", tmp_path / "segment1.log", tmp_path / "segment2.log"]
+    logs[0].write_text(" Reference value :  4.25000e-09\r")
+    logs[1].write_text(" Reference value :  9.00000e-09\r")
+    with lane.Progress(logs, [30e-9, 30e-9, 30e-9], [_Job(False), _Job(True), _Job(False)], seconds=0.01):
+        for _ in range(500):
+            if "segment 0" in capsys.readouterr().err:
+                break
+            time.sleep(0.01)
+        else:
+            pytest.fail("no progress line")
+    err = capsys.readouterr().err
+    assert "segment 1" not in err and "segment 2" not in err

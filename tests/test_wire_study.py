@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import lane  # noqa: E402
 import wire_study  # noqa: E402
 
-LOG = """sch_eye_mv = 166
+LOG = """sch_eye_mv = 142.5
 sch_eye_input_mv = 91.2
-sch_eye_instant_mv = 142.5
+sch_eye_pin_mv = 166
 sch_dfe_loop_ps = 39.31
 sch_phase_offset_steps = 0.5264
 sch_prbs_errors = 0

@@ -24,6 +24,12 @@ xbuf    cp cn ckp ckn ckd ckdb vdd vdd 0 clk_buf
 cckn    ckn     0       @C_LINE_N@
 cckd    ckd     0       @C_CLKD@
 cckdb   ckdb    0       @C_CLKDB@
+cwcp    cp      0       {cwire*cscale}
+cwcn    cn      0       {cwire*cscale}
+cwckp   ckp      0       {cwire*cscale}
+cwckn   ckn     0       {cwire*cscale}
+cwckd   ckd     0       {cwire*cscale}
+cwckdb  ckdb    0       {cwire*cscale}
 
 * ------------------------------------------------------------------------------
 * Input step and the slicers on it
@@ -31,11 +37,8 @@ cckdb   ckdb    0       @C_CLKDB@
 vstep   vs      0       pulse(@SWING@ -@SWING@ 300p @EDGE@ @EDGE@ 1n 2n)
 @DRIVER@
 xdut    inp inn ckp fdp fdn qd qdb 0 0 0 0 0 0 0 0 vdd 0 strongarm
+@DUT_OUTPUTS@
 @COMPANION@
-cfdp    fdp     0       {cwire*cscale}
-cfdn    fdn     0       {cwire*cscale}
-cqd     qd      0       {cwire*cscale}
-cqdb    qdb     0       {cwire*cscale}
 
 .csparam vmid = {vdd/2}
 .control

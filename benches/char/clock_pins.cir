@@ -31,10 +31,7 @@ xdes    din din din din din din clkd clkdb clkx clkxb
 
 @SLICER_INPUTS@
 xsl     s0p s0n clks fsp fsn qs qsb 0 0 0 0 0 0 0 0 vdd 0 strongarm
-csfp    fsp     0       {1.3f*cscale}
-csfn    fsn     0       {1.3f*cscale}
-csq     qs      0       {1f*cscale}
-csqb    qsb     0       {1f*cscale}
+@SLICER_OUTPUTS@
 
 .csparam vdd_c = {vdd}
 .control

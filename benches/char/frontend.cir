@@ -34,5 +34,21 @@ xd1     s1p s1n 0 fd1p fd1n qd1 qd1b 0 0 0 0 0 0 0 0 vdd 0 strongarm
 xe1     s1p s1n 0 fe1p fe1n qe1 qe1b 0 0 0 0 0 0 0 0 vdd 0 strongarm
 xx0     c2p c2n 0 fx0p fx0n qx0 qx0b 0 0 0 0 0 0 0 0 vdd 0 strongarm
 xx1     c2p c2n 0 fx1p fx1n qx1 qx1b 0 0 0 0 0 0 0 0 vdd 0 strongarm
+@SLICER_OUTPUTS@
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cwpadp  padp    0       {cwire*cscale}
+cwpadn  padn    0       {cwire*cscale}
+cwvct   vct     0       {cwire*cscale}
+cwc1p   c1p     0       {cwire*cscale}
+cwc1n   c1n     0       {cwire*cscale}
+cwc2p   c2p     0       {cwire*cscale}
+cwc2n   c2n     0       {cwire*cscale}
+cws0p   s0p     0       {cwire*cscale*wscale_dfe}
+cws0n   s0n     0       {cwire*cscale*wscale_dfe}
+cws1p   s1p     0       {cwire*cscale*wscale_dfe}
+cws1n   s1n     0       {cwire*cscale*wscale_dfe}
 
 @ANALYSIS@

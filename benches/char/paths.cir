@@ -41,6 +41,22 @@ cclkdb  clkdb   0       @C_CLKDB@
 cclkx   clkx    0       @C_CLKX@
 cclkxb  clkxb   0       @C_CLKXB@
 
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cwpdo   pdo     0       {cwire*cscale}
+cwpdob  pdob    0       {cwire*cscale}
+cwpxo   pxo     0       {cwire*cscale}
+cwpxob  pxob    0       {cwire*cscale}
+cwckdp  ckdp    0       {cwire*cscale}
+cwckdn  ckdn    0       {cwire*cscale}
+cwckxp  ckxp    0       {cwire*cscale}
+cwckxn  ckxn    0       {cwire*cscale}
+cwclkd  clkd    0       {cwire*cscale}
+cwclkdb clkdb   0       {cwire*cscale}
+cwclkx  clkx    0       {cwire*cscale}
+cwclkxb clkxb   0       {cwire*cscale}
+
 * Start the operating point with source stepping. Gmin stepping fails on the
 * two interpolators' latches and spends about 35 s before source stepping
 * takes over.

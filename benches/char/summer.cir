@@ -38,6 +38,11 @@ xsum    inp inn tapp tapn outp outn tc0 tc1 tc2 tc3 tc4 0 vdd 0 dfe_summer
 iout    outp    outn    dc 0 ac 0
 xd      outp outn 0 fdp fdn qd qdb 0 0 0 0 0 0 0 0 vdd 0 strongarm
 xe      outp outn 0 fep fen qe qeb 0 0 0 0 0 0 0 0 vdd 0 strongarm
+@SLICER_OUTPUTS@
+cwinp   inp     0       {cwire*cscale}
+cwinn   inn     0       {cwire*cscale}
+cwoutp  outp    0       {cwire*cscale*wscale_dfe}
+cwoutn  outn    0       {cwire*cscale*wscale_dfe}
 
 * Start the slicers' feedback latches on a definite side.
 .nodeset v(fdp)=0 v(fdn)={vdd} v(fep)=0 v(fen)={vdd}

@@ -25,6 +25,12 @@ xbuf    pio pion ckp ckn ckd ckdb vdd vdd 0 clk_buf
 @LOADS@
 cckd    ckd     0       @C_CLKD@
 cckdb   ckdb    0       @C_CLKDB@
+cwpio   pio     0       {cwire*cscale}
+cwpion  pion    0       {cwire*cscale}
+cwckp   ckp     0       {cwire*cscale}
+cwckn   ckn     0       {cwire*cscale}
+cwckd   ckd     0       {cwire*cscale}
+cwckdb  ckdb    0       {cwire*cscale}
 
 * Start the operating point with source stepping, which the paths run needs
 * too, so both runs start from one solution. Gmin stepping spends about 9 s.

@@ -11,10 +11,15 @@ vcm     cm      0       @VCM@
 rip     cm      inp     @R_SOURCE@
 rin     cm      inn     @R_SOURCE@
 xdut    inp inn 0 fbp fbn q qb 0 0 0 0 0 0 t6 0 vdd 0 strongarm
-cfbp    fbp     0       {cwire*cscale}
-cfbn    fbn     0       {cwire*cscale}
-cq      q       0       {cwire*cscale}
-cqb     qb      0       {cwire*cscale}
+cwinp   inp     0       {cwire*cscale*wscale_dfe}
+cwinn   inn     0       {cwire*cscale*wscale_dfe}
+cfbp    fbp     0       {1.3f*cscale}
+cfbn    fbn     0       {1.3f*cscale}
+cwfbp   fbp     0       {cwire*cscale*wscale_dfe}
+cwfbn   fbn     0       {cwire*cscale*wscale_dfe}
+cq      q       0       {1f*cscale}
+cwq     q       0       {cwire*cscale}
+cwqb    qb      0       {cwire*cscale}
 vt6     t6      0       pwl(0 0 @T_STEP@ 0 @T_STEP_END@ {vdd})
 
 .nodeset v(fbp)=0 v(fbn)={vdd}

@@ -26,6 +26,12 @@ xbuf    cp cn clk ckn ckd ckdb vdd vdd 0 clk_buf
 cckn    ckn     0       @C_LINE_N@
 cckd    ckd     0       @C_CLKD@
 cckdb   ckdb    0       @C_CLKDB@
+cwcp    cp      0       {cwire*cscale}
+cwcn    cn      0       {cwire*cscale}
+cwckp   clk      0       {cwire*cscale}
+cwckn   ckn     0       {cwire*cscale}
+cwckd   ckd     0       {cwire*cscale}
+cwckdb  ckdb    0       {cwire*cscale}
 
 * ------------------------------------------------------------------------------
 * Driver, slicer under test and its companion
@@ -35,12 +41,9 @@ vx      vx      0       0
 edp     dps     cm      vx      0       0.5
 edn     dns     cm      vx      0       -0.5
 @DRIVER@
-xdut    inp inn clk fbp fbn q qb t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 strongarm
+xdut    inp inn clk fdp fdn qd qdb t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 strongarm
+@DUT_OUTPUTS@
 @COMPANION@
-cfbp    fbp     0       {1.3f*cscale}
-cfbn    fbn     0       {1.3f*cscale}
-cq      q       0       {1f*cscale}
-cqb     qb      0       {1f*cscale}
 vt0     t0      0       0
 vt1     t1      0       0
 vt2     t2      0       0
@@ -50,7 +53,7 @@ vt5     t5      0       0
 vt6     t6      0       0
 vt7     t7      0       0
 
-.nodeset v(fbp)=0 v(fbn)={vdd}
+.nodeset v(fdp)=0 v(fdn)={vdd}
 
 * Every try's operating point needs gmin stepping, so the direct attempt that
 * always fails is skipped.
