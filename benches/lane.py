@@ -1019,7 +1019,7 @@ def lane_runs(header, cells, corner, folder, vdd, codes, rungs, args, apertures,
         except BENCH_ERRORS as exc:
             return exc
 
-    say(f"{len(segments)} segments started, {1e9 * segments[0].stop:.2f} ns simulated each")
+    say("segments started, " + ", ".join(f"{k} to {1e9 * plan.stop:.2f} ns" for k, plan in enumerate(segments)))
     with ThreadPoolExecutor(max_workers=len(segments)) as pool:
         jobs = [pool.submit(one, k) for k in range(len(segments))]
         logs = [folder / f"segment{k}" / "lane.log" for k in range(len(segments))]
