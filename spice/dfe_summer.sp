@@ -63,6 +63,16 @@ Ns3   e3    tap3  vss   vss  nmos_lvt  l=20n nfin=8    $ binary weight, as Ns0
 Ns4   e4    tap4  vss   vss  nmos_lvt  l=20n nfin=16   $ binary weight, as Ns0
 
 * ------------------------------------------------------------------------------
+* Dummy tap pair
+* ------------------------------------------------------------------------------
+* The conducting tap device hangs ntc on one output. The dummy pair hangs ntd,
+* which carries no current, on the other output, so both outputs load the
+* slicers' common-mode kick alike whichever way the tap points.
+Nbp   outn  tapp  ntd   vss  nmos_slvt l=20n nfin=24   $ as Ntp, on outn
+Nbn   outp  tapn  ntd   vss  nmos_slvt l=20n nfin=24   $ as Ntn, on outp
+Nbl   ntd   vss   vss   vss  nmos_rvt  l=20n nfin=16   $ off, matches the legs' drain load seen by the kick
+
+* ------------------------------------------------------------------------------
 * Common-mode hold for the two MSBs
 * ------------------------------------------------------------------------------
 * tap3 and tap4 each pull current out of the bias diode, so the main tail gives
@@ -94,5 +104,6 @@ Cw16  e3    vss   {cwire*cscale*wscale_dfe}
 Cw17  e4    vss   {cwire*cscale*wscale_dfe}
 Cw18  x3    vss   {cwire*cscale*wscale_dfe}
 Cw19  x4    vss   {cwire*cscale*wscale_dfe}
+Cw20  ntd   vss   {cwire*cscale*wscale_dfe}
 
 .ends dfe_summer
