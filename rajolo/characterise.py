@@ -663,7 +663,7 @@ def input_pair(prefix, common, differential, resistance):
 # ------------------------------------------------------------------------------
 WIRE = "{cwire*cscale}"
 WIRE_DFE = "{cwire*cscale*wscale_dfe}"
-TAP_GATE = "{1.3f*cscale}"
+TAP_GATE = "{2.6f*cscale}"         # tap pair and its dummy, 1.3 fF each
 DESER_PIN = "{1f*cscale}"
 
 
@@ -676,8 +676,9 @@ def wires(nets, dfe=False):
 
 def slicer_outputs(names, feedback):
     """Loads on slicer outputs as in the lane. A data slicer's feedback pair
-    is a tap line, with the tap pair's gate; the other slicers leave theirs
-    unused. q drives a deserialiser input and qb nothing."""
+    is a tap line, with the gates of the opposite summer's tap pair and its
+    dummy; the other slicers leave theirs unused. q drives a deserialiser
+    input and qb nothing."""
     lines = []
     for name in names:
         fb = (f"f{name}p", f"f{name}n")

@@ -114,7 +114,7 @@ def capture(monkeypatch, tmp_path):
 
 OP = {"ctle_cm": 0.45, "summer_cm": 0.54}
 PINS = {"c_clkd": 4e-15, "c_clkdb": 4e-15, "c_clkx": 3e-15, "c_clkxb": 3e-15, "c_slicer": 0.9e-15}
-TAP_LINE = ("{1.3f*cscale}", WIRE_DFE)
+TAP_LINE = ("{2.6f*cscale}", WIRE_DFE)
 
 
 def expect(caps, plain=(), dfe=(), tap_lines=(), deser=(), bare=()):

@@ -13,8 +13,8 @@ rin     cm      inn     @R_SOURCE@
 xdut    inp inn 0 fbp fbn q qb 0 0 0 0 0 0 t6 0 vdd 0 strongarm
 cwinp   inp     0       {cwire*cscale*wscale_dfe}
 cwinn   inn     0       {cwire*cscale*wscale_dfe}
-cfbp    fbp     0       {1.3f*cscale}
-cfbn    fbn     0       {1.3f*cscale}
+cfbp    fbp     0       {2.6f*cscale}
+cfbn    fbn     0       {2.6f*cscale}
 cwfbp   fbp     0       {cwire*cscale*wscale_dfe}
 cwfbn   fbn     0       {cwire*cscale*wscale_dfe}
 cq      q       0       {1f*cscale}
