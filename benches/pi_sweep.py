@@ -4,9 +4,10 @@
 # ==============================================================================
 """Interpolator sweep of R4, codes launched as the logic launches them.
 
-Usage: pi_sweep.py CORNER [FOLDER]
+Usage: pi_sweep.py [--short] CORNER [FOLDER]
 """
 
+import argparse
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -50,6 +51,17 @@ def quadrant(code):
     return (code % bench.STEPS) // 32
 
 
+def fold(code):
+    """Zig-zag fold of phase_interp: the low five bits, each inverted when
+    bit 5 is set."""
+    code %= bench.STEPS
+    return (code & 31) ^ (31 if code & 32 else 0)
+
+
+def coarse(code):
+    return fold(code) >> 3
+
+
 def crossing(low, high, offsets=BOUNDARY_OFFSETS):
     """Words that cross from low to high and back once for every offset."""
     words = []
@@ -80,6 +92,52 @@ def plan():
     return words
 
 
+# ------------------------------------------------------------------------------
+# Short plan
+# ------------------------------------------------------------------------------
+# A quadrant boundary alone changes no thermometer bit (the fold maps 31 and
+# 32 to 31, 63 and 64 to 0), so the short plan crosses the coarse carries too.
+# Each crossing takes the next of the boundary offsets in turn, because the
+# bits of a carry meet the retime pulse as the quadrant bits do.
+SITES = tuple(c for c in range(bench.STEPS)
+              if quadrant(c) != quadrant(c - 1) or coarse(c) != coarse(c - 1))
+FIRST_SITE = 8                     # carry of the recorded ss failure, 8 to 7
+
+
+def short_plan():
+    """Every site crossed up and down once, settling on the first site's
+    lower code.
+
+    Between sites the code jumps eight codes in one word, over the site just
+    crossed. The logic never moves the code that far in a word, so figures()
+    judges only the lost and extra edges of such a word.
+    """
+    phases = [k * bench.CYCLE / SWEEP_PHASES for k in range(SWEEP_PHASES)]
+    order = sorted(SITES, key=lambda c: (c - FIRST_SITE) % bench.STEPS)
+    words = [((order[0] - 1) % bench.STEPS, 0.0)] * SETTLE_WORDS
+    crossings = jumps = 0
+    for site in order:
+        low = (site - 1) % bench.STEPS
+        if words[-1][0] != low:
+            words.append((low, phases[jumps % SWEEP_PHASES]))
+            jumps += 1
+        for code in (site, low):
+            words.append((code, BOUNDARY_OFFSETS[crossings % len(BOUNDARY_OFFSETS)]))
+            crossings += 1
+    return words
+
+
+def jump_words(words):
+    """Indices of the words whose code is more than one step from the one
+    before."""
+    codes = np.array([code for code, _ in words])
+    moves = (np.diff(codes) + bench.STEPS // 2) % bench.STEPS - bench.STEPS // 2
+    return [int(k) + 1 for k in np.flatnonzero(np.abs(moves) > 1)]
+
+
+# ------------------------------------------------------------------------------
+# Parts, timing and deck
+# ------------------------------------------------------------------------------
 def parts(words, count=PARTS):
     """The plan cut into count decks of about equal length. Each deck after
     the first settles on the code that the one before it ends on, so every
@@ -163,16 +221,34 @@ def clock_edges(waves, name, vdd, words=None):
     return edges[edges > falls[0]]
 
 
+def jump_windows(words):
+    """From the ld fall of each jump word to the next ld fall."""
+    _, falls, _ = timing(words)
+    ends = np.append(falls[1:], stop_time(falls))
+    return [(falls[k], ends[k]) for k in jump_words(words)]
+
+
+def judged(times, windows):
+    """True for every instant outside the windows."""
+    keep = np.ones(len(times), dtype=bool)
+    for start, end in windows:
+        keep &= (times < start) | (times >= end)
+    return keep
+
+
 def figures(waves, vdd, words=None):
     """Periods of both slicer clocks, their spacing and the irregular cycles.
 
     The spacing is taken after every sp edge followed by exactly one sn edge,
     including those with a code step between the two, which add up to one
     step to the figure. A period more than a quarter cycle off, or an sp edge
-    followed by no sn edge or by two, is an irregular cycle.
+    followed by no sn edge or by two, is an irregular cycle. Periods that end
+    in a jump word, and spacings with an edge in one, are left out of the
+    extremes, but their irregular cycles count.
     """
     words = plan() if words is None else words
     _, falls, _ = timing(words)
+    windows = jump_windows(words)
     sp = clock_edges(waves, "sp", vdd, words)
     sn = clock_edges(waves, "sn", vdd, words)
     last = stop_time(falls) - bench.CYCLE
@@ -180,20 +256,36 @@ def figures(waves, vdd, words=None):
         if edges[-1] < last:
             raise clocks.ClockError(f"{name} stops at {edges[-1]:.4e} s, before the last code "
                                     f"is in force at {last:.4e} s")
-    spacing, unpaired = clocks.regular_spacings(sp, sn[sn > sp[0]])
-    low, high = clocks.extremes(spacing)
-    periods = {name: np.diff(edges) for name, edges in (("sp", sp), ("sn", sn))}
-    off = sum(int(np.count_nonzero(np.abs(p - bench.CYCLE) > IRREGULAR * bench.CYCLE))
-              for p in periods.values())
+
+    # spacing
+    following = sn[sn > sp[0]]
+    spacing, unpaired = clocks.regular_spacings(sp, following)
+    counts = np.diff(np.searchsorted(following, sp, side="right"))
+    starts = sp[:-1][counts == 1]
+    keep = judged(starts, windows) & judged(starts + spacing, windows)
+    low, high = clocks.extremes(spacing[keep])
+
+    # periods
+    found = {}
+    off = 0
+    for name, edges in (("sp", sp), ("sn", sn)):
+        periods = np.diff(edges)
+        off += int(np.count_nonzero(np.abs(periods - bench.CYCLE) > IRREGULAR * bench.CYCLE))
+        kept = periods[judged(edges[1:], windows)]
+        if kept.size == 0:
+            raise clocks.ClockError(f"no {name} period outside the jump words")
+        found[name] = kept
+
     return {
-        "pi_period_min_ps": periods["sp"].min() * 1e12,
-        "pi_period_max_ps": periods["sp"].max() * 1e12,
-        "pi_sn_period_min_ps": periods["sn"].min() * 1e12,
-        "pi_sn_period_max_ps": periods["sn"].max() * 1e12,
+        "pi_period_min_ps": found["sp"].min() * 1e12,
+        "pi_period_max_ps": found["sp"].max() * 1e12,
+        "pi_sn_period_min_ps": found["sn"].min() * 1e12,
+        "pi_sn_period_max_ps": found["sn"].max() * 1e12,
         "pi_spacing_min_ps": low * 1e12,
         "pi_spacing_max_ps": high * 1e12,
         "pi_irregular_cycles": off + unpaired,
         "pi_words": len(falls),
+        "pi_jump_words": len(windows),
     }
 
 
@@ -233,12 +325,12 @@ def combined(found):
     return out
 
 
-def run_parts(corner, folder=None):
+def run_parts(corner, folder=None, words=None, count=PARTS):
     """Every part side by side, one ngspice thread each; the figures of all
     and the step each part finished at."""
     folder = Path(folder or spice.ROOT / "build" / "work" / "clock" / f"sweep_{corner}")
     vdd = spice.corners()[corner]["vdd"]
-    pieces = parts(plan())
+    pieces = parts(plan() if words is None else words, count)
 
     def one(k):
         words = pieces[k]
@@ -256,12 +348,19 @@ def cpu_seconds():
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in spice.corners():
-        print(f"usage: {argv[0]} CORNER [FOLDER]", file=sys.stderr)
-        return 2
-    corner = argv[1]
+    parser = argparse.ArgumentParser(prog="pi_sweep.py", description="R4 interpolator sweep at one corner.")
+    parser.add_argument("--short", action="store_true",
+                        help="quadrant boundaries and coarse carries only, one deck")
+    parser.add_argument("corner", choices=sorted(spice.corners()))
+    parser.add_argument("folder", nargs="?")
+    args = parser.parse_args(argv[1:])
+    if args.short:
+        folder = args.folder or spice.ROOT / "build" / "work" / "clock" / f"short_{args.corner}"
+        words, count = short_plan(), 1
+    else:
+        folder, words, count = args.folder, plan(), PARTS
     try:
-        found, steps = run_parts(corner, argv[2] if len(argv) == 3 else None)
+        found, steps = run_parts(args.corner, folder, words, count)
     except (spice.SpiceError, clocks.ClockError) as error:
         print(f"pi_sweep: {error}", file=sys.stderr)
         return 1

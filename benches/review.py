@@ -4,9 +4,12 @@
 # ==============================================================================
 """Run one design-review bench at one corner and judge it.
 
-    review.py r4 CORNER   interpolator sweep with the logic's launch, every period
-                          within 166.7 +- 2.6 ps, no missed or doubled edge,
-                          even-to-odd spacing within 83.3 +- 2.5 ps
+    review.py r4 CORNER   interpolator with the logic's launch across the quadrant
+                          boundaries and coarse carries, every period within
+                          166.7 +- 2.6 ps, no missed or doubled edge, even-to-odd
+                          spacing within 83.3 +- 2.5 ps
+    review.py r4full CORNER
+                          the same over every code both ways
     review.py r5 CORNER   live far end in cal, summer residual under 1 mV
     review.py r8 CORNER   DFE loop, at most 70 ps
 """
@@ -46,8 +49,18 @@ def folder(name, corner):
 # ------------------------------------------------------------------------------
 # R4: interpolator sweep
 # ------------------------------------------------------------------------------
-def r4(corner):
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "pi_sweep.py"), corner],
+def r4(corner, where=None):
+    """Quadrant boundaries and coarse carries, in CI."""
+    return sweep(corner, ["--short"], where or folder("r4", corner))
+
+
+def r4_full(corner, where=None):
+    """Every code both ways, by hand after a change to the clock path."""
+    return sweep(corner, [], where or ROOT / "build" / "work" / "r4" / f"full_{corner}")
+
+
+def sweep(corner, options, where):
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "pi_sweep.py"), *options, corner, str(where)],
                          cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(run.stdout)
     if run.returncode != 0:
@@ -127,7 +140,7 @@ def r8(corner):
     return fig["dfe_loop_ps"] <= LOOP_LIMIT_PS, f"loop {fig['dfe_loop_ps']:.1f} ps against {LOOP_LIMIT_PS:.0f} ps"
 
 
-BENCHES = {"r4": r4, "r5": r5, "r8": r8}
+BENCHES = {"r4": r4, "r4full": r4_full, "r5": r5, "r8": r8}
 
 
 def main(argv):

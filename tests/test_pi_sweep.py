@@ -75,16 +75,18 @@ def test_ld_runs_at_the_word_clock_and_the_code_follows_its_rise():
 # ------------------------------------------------------------------------------
 # Waveforms with known answers
 # ------------------------------------------------------------------------------
-def unwrapped_codes():
-    codes = np.array([code for code, _ in WORDS])
+def unwrapped_codes(words=WORDS):
+    codes = np.array([code for code, _ in words])
     moves = (np.diff(codes) + 64) % 128 - 64
     return np.concatenate([[codes[0]], codes[0] + np.cumsum(moves)])
 
 
-def code_at(times):
+def code_at(times, words=WORDS):
     """Unwrapped code in force at each time: each code acts 200 ps after ld falls."""
-    index = np.searchsorted(FALLS + 200e-12, times, side="right") - 1
-    return np.where(index < 0, 0, unwrapped_codes()[np.clip(index, 0, None)])
+    falls = pi_sweep.timing(words)[1]
+    codes = unwrapped_codes(words)
+    index = np.searchsorted(falls + 200e-12, times, side="right") - 1
+    return np.where(index < 0, codes[0], codes[np.clip(index, 0, None)])
 
 
 def clock(t, rises, duty):
@@ -96,18 +98,18 @@ def clock(t, rises, duty):
     return np.interp(t, times, levels, left=0.0, right=0.0)
 
 
-def placed(nominal):
+def placed(nominal, words=WORDS):
     """Edges that carry the code in force 60 ps before each edge."""
     edges = nominal.copy()
     for _ in range(4):
-        edges = nominal + STEP * code_at(edges - 60e-12)
+        edges = nominal + STEP * code_at(edges - 60e-12, words)
     return edges
 
 
-def edge_times(spacing, stop=STOP):
+def edge_times(spacing, stop=STOP, words=WORDS):
     count = int(stop / CYCLE) + 2
     nominal = 20e-12 + CYCLE * np.arange(count)
-    return placed(nominal), placed(nominal + spacing)
+    return placed(nominal, words), placed(nominal + spacing, words)
 
 
 def waves(even, odd, stop=STOP):
@@ -174,6 +176,147 @@ def test_missing_odd_clock_fails():
     found["v(sn)"] = np.zeros_like(found["time"])
     with pytest.raises(ClockError):
         pi_sweep.figures(found, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Short plan
+# ------------------------------------------------------------------------------
+SHORT = pi_sweep.short_plan()
+SHORT_FALLS = pi_sweep.timing(SHORT)[1]
+SHORT_STOP = pi_sweep.stop_time(SHORT_FALLS)
+
+# steps that change a quadrant or a coarse bit of the netlist's fold
+SITE_PAIRS = {(7, 8), (15, 16), (23, 24), (31, 32), (39, 40), (47, 48), (55, 56), (63, 64),
+              (71, 72), (79, 80), (87, 88), (95, 96), (103, 104), (111, 112), (119, 120), (127, 0)}
+
+
+def steps_of(words):
+    return [(before, after) for (before, _), (after, _) in zip(words, words[1:])]
+
+
+def test_fold_is_the_netlists_xor_with_bit_5():
+    for code in range(128):
+        bits = [((code >> i) & 1) ^ ((code >> 5) & 1) for i in range(5)]
+        assert pi_sweep.fold(code) == sum(bit << i for i, bit in enumerate(bits))
+    assert [pi_sweep.fold(code) for code in (31, 32, 95, 96)] == [31] * 4
+    assert [pi_sweep.fold(code) for code in (63, 64, 127, 0)] == [0] * 4
+
+
+def test_sites_are_the_quadrant_boundaries_and_coarse_carries():
+    assert {((site - 1) % 128, site) for site in pi_sweep.SITES} == SITE_PAIRS
+    carries = {(a, b) for a, b in SITE_PAIRS if pi_sweep.coarse(a) != pi_sweep.coarse(b)}
+    assert len(carries) == 12
+    assert all(pi_sweep.quadrant(a) == pi_sweep.quadrant(b) for a, b in carries)
+
+
+def test_short_plan_crosses_every_site_both_ways_in_single_steps():
+    steps = steps_of(SHORT)
+    for low, high in SITE_PAIRS:
+        assert steps.count((low, high)) == 1
+        assert steps.count((high, low)) == 1
+
+
+def test_short_plan_holds_the_recorded_ss_failure():
+    k = steps_of(SHORT).index((8, 7)) + 1
+    assert k not in pi_sweep.jump_words(SHORT)
+
+
+def test_jumps_pass_only_sites_already_crossed_both_ways():
+    steps = steps_of(SHORT)
+    jumps = pi_sweep.jump_words(SHORT)
+    assert len(jumps) == 15
+    for k in jumps:
+        before, after = steps[k - 1]
+        move = (after - before) % 128
+        assert move == 8
+        passed = {((before + i - 1) % 128, (before + i) % 128) for i in range(1, move + 1)} & SITE_PAIRS
+        assert len(passed) == 1
+        low, high = passed.pop()
+        assert (low, high) in steps[:k - 1] and (high, low) in steps[:k - 1]
+
+
+def test_short_crossings_take_every_boundary_offset():
+    jumps = set(pi_sweep.jump_words(SHORT))
+    offsets = [offset for k, (_, offset) in enumerate(SHORT) if k >= pi_sweep.SETTLE_WORDS and k not in jumps]
+    assert len(offsets) == 32
+    assert set(offsets) == set(pi_sweep.BOUNDARY_OFFSETS)
+    assert offsets[:10] == list(pi_sweep.BOUNDARY_OFFSETS) + [pi_sweep.BOUNDARY_OFFSETS[0]]
+
+
+def test_short_plan_keeps_the_word_clock_and_launch():
+    rises, falls, launches = pi_sweep.timing(SHORT)
+    assert len(SHORT) == 49
+    assert np.allclose(falls - rises, bench.WORD / 2)
+    assert np.allclose(launches - rises, 40e-12)
+    assert np.all(np.abs(np.diff(rises) - bench.WORD) <= CYCLE + 1e-15)
+    assert np.all(rises[1:] - falls[:-1] >= 3 * CYCLE)
+
+
+def short_waves(spacing=74.65e-12, even_shift=None):
+    even, odd = edge_times(spacing, SHORT_STOP, SHORT)
+    if even_shift is not None:
+        even = even_shift(even)
+    return waves(even, odd, SHORT_STOP)
+
+
+def clocks_of(found):
+    edges = [pi_sweep.clocks.rising_edges(found["time"], found[f"v({name})"], VDD / 2) for name in ("sp", "sn")]
+    return [e[e > SHORT_FALLS[0]] for e in edges]
+
+
+def test_short_figures_leave_the_jumps_out():
+    figures = pi_sweep.figures(short_waves(), VDD, SHORT)
+    for clock_name in ("pi", "pi_sn"):
+        assert figures[f"{clock_name}_period_min_ps"] == pytest.approx((CYCLE - STEP) * 1e12, abs=0.02)
+        assert figures[f"{clock_name}_period_max_ps"] == pytest.approx((CYCLE + STEP) * 1e12, abs=0.02)
+    assert figures["pi_spacing_min_ps"] == pytest.approx(74.65 - STEP * 1e12, abs=0.02)
+    assert figures["pi_spacing_max_ps"] == pytest.approx(74.65 + STEP * 1e12, abs=0.02)
+    assert figures["pi_irregular_cycles"] == 0
+    assert figures["pi_jump_words"] == 15
+    assert figures["pi_words"] == 49
+
+
+def test_without_the_jump_mask_the_jumps_would_show():
+    found = short_waves()
+    periods = np.diff(clocks_of(found)[0])
+    assert periods.max() == pytest.approx((CYCLE + 8 * STEP), abs=0.02e-12)
+
+
+def test_short_period_on_the_8_to_7_carry_fails():
+    # the recorded ss failure: one sp period of 163.41 ps just after 8 to 7
+    k = steps_of(SHORT).index((8, 7)) + 1
+
+    def early(even):
+        inside = np.flatnonzero((even >= SHORT_FALLS[k]) & (even < SHORT_FALLS[k + 1]))
+        periods = even[inside] - even[inside - 1]
+        first = inside[np.argmin(periods)]
+        shifted = even.copy()
+        shifted[first] = even[first - 1] + 163.41e-12
+        return shifted
+
+    figures = pi_sweep.figures(short_waves(83.3e-12, early), VDD, SHORT)
+    assert figures["pi_period_min_ps"] == pytest.approx(163.41, abs=0.02)
+    assert figures["pi_irregular_cycles"] == 0
+    assert not review.judge_r4(figures)[0]
+
+
+def test_a_lost_edge_in_a_jump_word_still_fails():
+    k = pi_sweep.jump_words(SHORT)[3]
+
+    def lose(even):
+        inside = np.flatnonzero((even >= SHORT_FALLS[k]) & (even < SHORT_FALLS[k + 1]))
+        return np.delete(even, inside[3])
+
+    figures = pi_sweep.figures(short_waves(83.3e-12, lose), VDD, SHORT)
+    assert figures["pi_irregular_cycles"] == 2
+    assert not review.judge_r4(figures)[0]
+
+
+def test_short_run_cut_short_fails():
+    stop = SHORT_STOP - bench.WORD
+    even, odd = edge_times(83.3e-12, stop, SHORT)
+    with pytest.raises(ClockError):
+        pi_sweep.figures(waves(even, odd, stop), VDD, SHORT)
 
 
 # ------------------------------------------------------------------------------
