@@ -6,7 +6,7 @@ VENV          := build/venv
 PY            := $(VENV)/bin/python
 CORNER        ?= tt
 
-.PHONY: all venv lane test unit review review-r4 review-r5 review-r8 signoff \
+.PHONY: all venv lane test unit review review-r4 review-r4-full review-r5 review-r8 signoff \
         channel standin clean
 
 all: lane
@@ -52,6 +52,15 @@ review-r8: review-r8-tt review-r8-ss review-r8-ff
 
 review-r4-%: venv
 	$(PY) benches/review.py r4 $*
+
+# Whole R4 sweep outside CI, to be run after every change to phase_interp or
+# clk_buf and recorded with its digest in doc/design_review.rst. The corners
+# run one after another, two decks at a time, and a failing corner does not
+# stop the others.
+review-r4-full: venv
+	@status=0; for corner in tt ss ff; do \
+	  $(PY) benches/review.py r4full $$corner || status=1; \
+	done; exit $$status
 review-r5-%: venv
 	$(PY) benches/review.py r5 $*
 review-r8-%: venv

@@ -22,11 +22,21 @@ rc6     cs6     c6 @CODE_OHMS@
 xpi     ci cib cq cqb c0 c1 c2 c3 c4 c5 c6 ld pi_p pi_n pd vdd_pi 0 phase_interp
 xbuf    pi_p pi_n sp sn dp dn vdd_buf vdd_buf 0 clk_buf
 
-* Two slicer clock pins and wire on each slicer clock, deserialiser clocks
-csp     sp      0 {5e-15*cscale}
-csn     sn      0 {5e-15*cscale}
-cdp     dp      0 {6e-15*cscale}
-cdn     dn      0 {6e-15*cscale}
+* Clock pins of the lane: two slicers on sp and on sn, clkd and clkdb of the
+* deserialiser on dp and dn
+csp     sp      0 @C_SLICERS@
+csn     sn      0 @C_SLICERS@
+cdp     dp      0 @C_CLKD@
+cdn     dn      0 @C_CLKDB@
+
+* Wire on the nets between blocks, as in the lane
+cwld    ld      0 {cwire*cscale}
+cwpip   pi_p    0 {cwire*cscale}
+cwpin   pi_n    0 {cwire*cscale}
+cwsp    sp      0 {cwire*cscale}
+cwsn    sn      0 {cwire*cscale}
+cwdp    dp      0 {cwire*cscale}
+cwdn    dn      0 {cwire*cscale}
 
 * Kept vectors, those written below. Without this line ngspice holds every
 * node at every point, about 1.2 GB a deck.

@@ -8,6 +8,7 @@ Usage: pi_sweep.py [--short] CORNER [FOLDER]
 """
 
 import argparse
+import hashlib
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -184,9 +185,19 @@ def stop_time(falls):
     return falls[-1] + WORD / 2 + 2 * bench.CYCLE
 
 
-def stimulus(vdd, words=None, max_step=MAX_STEPS[0]):
+# Clock pins on the buffer's outputs in the lane, as the characterisation's
+# clock_pins deck measures them at each process corner (charge over vdd on a
+# rising edge, F). They are transistor gates, so cscale does not apply.
+#                two slicers  clkd       clkdb
+PIN_LOADS = {
+    "tt":       (1.751e-15,  0.458e-15, 0.621e-15),
+    "ss":       (1.554e-15,  0.414e-15, 0.547e-15),
+    "ff":       (2.062e-15,  0.524e-15, 0.732e-15),
+}
+
+
+def stimulus(vdd, words, max_step, loads):
     """Values of the deck's @...@ fields."""
-    words = plan() if words is None else words
     rises, falls, launches = timing(words)
     codes = [code for code, _ in words]
     return {
@@ -194,15 +205,19 @@ def stimulus(vdd, words=None, max_step=MAX_STEPS[0]):
         "@LD@": ld_source(rises, falls, vdd),
         "@CODE@": bench.launched_code("cs", codes, launches, vdd, breakpoints=False).rstrip(),
         "@CODE_OHMS@": f"{SOURCE_OHMS}",
+        "@C_SLICERS@": f"{loads[0]:.4e}",
+        "@C_CLKD@": f"{loads[1]:.4e}",
+        "@C_CLKDB@": f"{loads[2]:.4e}",
         "@MAX_STEP@": f"{max_step:.3e}",
         "@STOP@": f"{stop_time(falls):.6e}",
     }
 
 
 def deck(corner, cells=None, words=None, max_step=MAX_STEPS[0]):
-    vdd = spice.corners()[corner]["vdd"]
+    words = plan() if words is None else words
+    table = spice.corners()[corner]
     body = DECK.read_text()
-    for field, text in stimulus(vdd, words, max_step).items():
+    for field, text in stimulus(table["vdd"], words, max_step, PIN_LOADS[table["process"]]).items():
         body = body.replace(field, text)
     return spice.compose(body, corner, ["phase_interp", "clk_buf"], title="interpolator sweep", cells=cells)
 
@@ -342,6 +357,17 @@ def run_parts(corner, folder=None, words=None, count=PARTS):
     return combined([f for f, _ in found]), [step for _, step in found]
 
 
+DIGEST_FILES = ("spice/phase_interp.sp", "spice/clk_buf.sp", "benches/pi_sweep.cir", "benches/pi_sweep.py")
+
+
+def digest(root=spice.ROOT, files=DIGEST_FILES):
+    """sha256 of the files one after another, as cat FILES | sha256sum."""
+    sha = hashlib.sha256()
+    for name in files:
+        sha.update((Path(root) / name).read_bytes())
+    return sha.hexdigest()
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -354,6 +380,7 @@ def main(argv):
     parser.add_argument("corner", choices=sorted(spice.corners()))
     parser.add_argument("folder", nargs="?")
     args = parser.parse_args(argv[1:])
+    swept = digest()
     if args.short:
         folder = args.folder or spice.ROOT / "build" / "work" / "clock" / f"short_{args.corner}"
         words, count = short_plan(), 1
@@ -369,6 +396,7 @@ def main(argv):
     for k, step in enumerate(steps):
         print(f"pi_part{k}_step_ps = {step * 1e12:.2f}")
     print(f"pi_sweep_cpu_s = {cpu_seconds():.1f}")
+    print(f"pi_sweep sha256 {swept}")
     return 0
 
 

@@ -389,6 +389,22 @@ def test_deck_keeps_exactly_the_vectors_it_writes():
     assert {"v(sp)", "v(sn)", "v(ci)"} <= set(saved)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_deck_carries_the_lane_clock_pins_of_its_corner(corner):
+    text = pi_sweep.deck(corner, cells="", words=WORDS[:4])
+    slicers, clkd, clkdb = pi_sweep.PIN_LOADS[corner]
+    for name, node, value in (("csp", "sp", slicers), ("csn", "sn", slicers),
+                              ("cdp", "dp", clkd), ("cdn", "dn", clkdb)):
+        line = re.search(rf"^{name}\s+{node}\s+0\s+(\S+)$", text, re.M)
+        assert float(line.group(1)) == pytest.approx(value, rel=1e-3)
+
+
+def test_deck_puts_wire_on_every_net_between_blocks():
+    text = pi_sweep.deck("ss", cells="", words=WORDS[:4])
+    for node in ("ld", "pi_p", "pi_n", "sp", "sn", "dp", "dn"):
+        assert len(re.findall(rf"^c\w+\s+{node}\s+0\s+\{{cwire\*cscale\}}$", text, re.M)) == 1
+
+
 def test_deck_carries_the_step_asked_for():
     for step in (2.0e-12, 1.75e-12):
         text = pi_sweep.deck("tt", cells="", words=WORDS[:4], max_step=step)
