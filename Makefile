@@ -6,7 +6,7 @@ VENV          := build/venv
 PY            := $(VENV)/bin/python
 CORNER        ?= tt
 
-.PHONY: all venv lane test unit review review-r4 review-r4-full review-r5 review-r8 signoff \
+.PHONY: all venv lane test unit review review-r4 review-r4-full review-r5 review-r8 review-kick signoff \
         channel standin clean
 
 all: lane
@@ -44,11 +44,12 @@ test: venv
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-review: review-r4 review-r5 review-r8 summer clock-gate
+review: review-r4 review-r5 review-r8 review-kick summer clock-gate
 
 review-r4: review-r4-tt review-r4-ss review-r4-ff
 review-r5: review-r5-ss review-r5-ff
 review-r8: review-r8-tt review-r8-ss review-r8-ff
+review-kick: review-kick-tt review-kick-ss review-kick-ff
 
 review-r4-%: venv
 	$(PY) benches/review.py r4 $*
@@ -65,6 +66,8 @@ review-r5-%: venv
 	$(PY) benches/review.py r5 $*
 review-r8-%: venv
 	$(PY) benches/review.py r8 $*
+review-kick-%: venv
+	$(PY) benches/kickback.py $*
 
 signoff: venv model
 	signoff run signoff/rajolo.toml

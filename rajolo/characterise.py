@@ -26,7 +26,7 @@ from scipy.interpolate import CubicSpline
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rajolo import bench, measure, spice, taps  # noqa: E402
+from rajolo import bench, kickback, measure, spice, taps  # noqa: E402
 
 ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "char"
@@ -108,6 +108,17 @@ PINS_EDGE_NO = 2
 SLICER_NOISE = 1.0e-3
 DESER_LATENCY = 0.5
 CODE_LATENCY = 1.0
+
+# The odd summer's input ramps through the eye's levels with the previous
+# bit at one and then at zero, set by the even data slicer through the real
+# tap lines.
+KICK_TAP = 8                       # trained taps are 7 to 9 at every corner
+KICK_ERROR_CODE = 40               # error slicers near the trained dlev
+KICK_HOLD = 0.1                    # even summer input, holds its slicer's decision
+KICK_HALF = 0.06                   # ramp half span at the odd summer input
+KICK_CYCLES = 12                   # a state
+KICK_MAX_STEP = "1p"               # within 0.1 mV of a 0.5 ps step on the steps
+KICK_READ = 80e-12                 # decision read after the crossing
 
 
 class CharacteriseError(RuntimeError):
@@ -570,8 +581,8 @@ RECORDS = [
     ("summer_delay", 1), ("h1_balanced", 32), ("h1_steered", 32),
     ("trim_code", 0), ("trim_data_v", "trim_code"), ("trim_edge_v", "trim_code"), ("trim_tau", 1),
     ("inst_data_even", STEPS), ("inst_data_odd", STEPS), ("inst_edge_even", STEPS),
-    ("inst_edge_odd", STEPS), ("slicer_noise", 1), ("deser_latency_words", 1),
-    ("code_latency_words", 1),
+    ("inst_edge_odd", STEPS), ("slicer_noise", 1), ("slicer_kick_gain", 1),
+    ("deser_latency_words", 1), ("code_latency_words", 1),
 ]
 
 
@@ -965,6 +976,35 @@ class Runner:
             measured.update(again)
         return volts, measured
 
+    # Kickback -----------------------------------------------------------------
+    def kick_fields(self, op, pins, ramp, state, analysis):
+        fields = self.clock_fields()
+        fields.update({"C_CLKD": farads(pins["c_clkd"]), "C_CLKDB": farads(pins["c_clkdb"]),
+                       "VCM": f"{op['ctle_cm']:.6f}", "RAMP": kickback.pwl(ramp),
+                       "STATE": kickback.pwl(state), "TAP": nodes(KICK_TAP, 5),
+                       "TRIM": nodes(KICK_ERROR_CODE, 8), "FB0P": f"{self.vdd:g}", "FB0N": "0",
+                       "ANALYSIS": analysis})
+        return fields
+
+    def kick_cycles(self, op, pins, aperture, centres, half, cycles, name="kick"):
+        """Levels, instants and decisions of the odd data slicer's cycles in
+        each state of the previous bit."""
+        ramp, state, windows, stop = kickback.plan(centres, half, cycles, KICK_HOLD)
+        analysis = "\n".join([
+            ".control", f"tran 0.25p {seconds(stop)} 0 {KICK_MAX_STEP}",
+            "write kick.raw v(s1p) v(s1n) v(ckdn) v(fb1p) v(fb1n) v(fb0p) v(fb0n)",
+            "rusage time", ".endc"])
+        where, _, _ = self.run("kick", name, self.kick_fields(op, pins, ramp, state, analysis))
+        w = spice.read_raw(where / "kick.raw")
+        return kickback.read(w["time"], w["v(s1p)"] - w["v(s1n)"], w["v(ckdn)"], w["v(fb1p)"] - w["v(fb1n)"],
+                             w["v(fb0p)"] - w["v(fb0n)"], self.vdd, windows, aperture, KICK_READ)
+
+    def kick(self, op, pins, aperture):
+        """The slicers' kick as a gain at the data slicers' instant, and the
+        fit's rms residual."""
+        cycles = self.kick_cycles(op, pins, aperture, (0.0, 0.0), KICK_HALF, KICK_CYCLES)
+        return kickback.gain(cycles)
+
     def trim_settle(self, common):
         fields = {"VCM": f"{common:.6f}", "R_SOURCE": R_SUMMER_OUT, "T_STEP": seconds(TRIM_STEP_AT),
                   "T_STEP_END": seconds(TRIM_STEP_AT + bench.EDGE),
@@ -1054,7 +1094,7 @@ def trim_records(data, edge):
     return out, worst
 
 
-def assemble(vdd, boosts, pulse, summer, sweep, paths, apertures, trims, tau):
+def assemble(vdd, boosts, pulse, summer, sweep, paths, apertures, trims, tau, kick):
     """Records of the parameter file and the figures of a characterisation."""
     records = {
         "corner_vdd": [vdd], "ui": [UI], "tx_start": [TX_START],
@@ -1064,6 +1104,7 @@ def assemble(vdd, boosts, pulse, summer, sweep, paths, apertures, trims, tau):
         "pulse_pad": pulse["pad"], "summer_dc_in": summer["in"], "summer_dc_out": summer["out"],
         "summer_delay": [summer["delay"]], "h1_balanced": summer["h1_balanced"],
         "h1_steered": summer["h1_steered"], "trim_tau": [tau], "slicer_noise": [SLICER_NOISE],
+        "slicer_kick_gain": [kick],
         "deser_latency_words": [DESER_LATENCY], "code_latency_words": [CODE_LATENCY],
     }
     tables, offsets = clock_tables(sweep, paths, apertures)
@@ -1096,6 +1137,7 @@ def assemble(vdd, boosts, pulse, summer, sweep, paths, apertures, trims, tau):
         "char_trim_tau_ns": 1e9 * tau,
         "char_aperture_data_ps": 1e12 * apertures["data"],
         "char_aperture_edge_ps": 1e12 * apertures["edge"],
+        "char_kick_gain": kick,
         "char_sweep_offset_even_ps": 1e12 * offsets["sweep_even"],
         "char_sweep_offset_odd_ps": 1e12 * offsets["sweep_odd"],
         "char_path_offset_even_ps": 1e12 * offsets["path_even"],
@@ -1173,12 +1215,14 @@ def characterise(header, cells, corner, folder, vdd, boost1, boost2, workers=WOR
             "aperture_edge": pool.submit(runner.aperture, op, pins, True),
             "tau": pool.submit(runner.trim_settle, op["summer_cm"]),
         })
+        jobs["kick"] = pool.submit(lambda: runner.kick(op, pins, jobs["aperture_data"].result()[0]))
         done = gather(pool, jobs)
 
     apertures = {"data": done["aperture_data"][0], "edge": done["aperture_edge"][0]}
     trims = (done["trim_data"], done["trim_edge"])
     records, fig = assemble(vdd, (boost1, boost2), done["pulse"], done["summer"], done["sweep"],
-                            done["paths"], apertures, trims, done["tau"])
+                            done["paths"], apertures, trims, done["tau"], done["kick"][0])
+    fig["char_kick_fit_mv"] = 1e3 * done["kick"][1]
     fig["char_ctle_cm_mv"] = 1e3 * op["ctle_cm"]
     fig["char_summer_cm_mv"] = 1e3 * op["summer_cm"]
     for key, value in pins.items():

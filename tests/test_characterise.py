@@ -446,7 +446,7 @@ def synthetic_parts():
 def test_assemble_gives_every_record_and_the_datasheet_figures():
     pulse, summer, sweep, paths = synthetic_parts()
     records, fig = ch.assemble(0.7, (3, 3), pulse, summer, sweep, paths, {"data": 3e-12, "edge": 3e-12},
-                               (synthetic_trim(), synthetic_trim(0.8)), 4.5e-9)
+                               (synthetic_trim(), synthetic_trim(0.8)), 4.5e-9, 0.81)
     ch.check_records(records)
     assert np.argmax(records["pulse_out"]) == np.argmax(pulse["in"]) + 3
     assert fig["char_h0_mv"] == pytest.approx(300, rel=1e-3)
@@ -454,6 +454,8 @@ def test_assemble_gives_every_record_and_the_datasheet_figures():
     assert fig["char_trim_range_pos_mv"] == pytest.approx(1e3 * expansive(0.1397), rel=1e-3)
     assert fig["char_trim_range_neg_mv"] == pytest.approx(-1e3 * expansive(0.1397), rel=1e-3)
     assert fig["char_trim_tau_ns"] == pytest.approx(4.5)
+    assert fig["char_kick_gain"] == pytest.approx(0.81)
+    assert list(records["slicer_kick_gain"]) == [0.81]
     assert fig["char_settle_even_ps"] == pytest.approx(0.08)
     assert fig["char_settle_carry_even_ps"] == pytest.approx(0.4)
     assert fig["char_settle_odd_ps"] == pytest.approx(0.02)
@@ -466,7 +468,7 @@ def test_assemble_gives_every_record_and_the_datasheet_figures():
 def some_records():
     pulse, summer, sweep, paths = synthetic_parts()
     records, _ = ch.assemble(0.7, (3, 3), pulse, summer, sweep, paths, {"data": 3e-12, "edge": 3e-12},
-                             (synthetic_trim(), synthetic_trim(0.8)), 4.5e-9)
+                             (synthetic_trim(), synthetic_trim(0.8)), 4.5e-9, 0.81)
     return records
 
 
@@ -489,9 +491,10 @@ def test_params_writer_refuses_bad_records(tmp_path):
     uneven = dict(records, pulse_out=records["pulse_out"][:-1])
     with pytest.raises(CharacteriseError):
         ch.write_params(tmp_path / "p.txt", uneven)
-    missing = {k: v for k, v in records.items() if k != "trim_tau"}
-    with pytest.raises(CharacteriseError):
-        ch.write_params(tmp_path / "p.txt", missing)
+    for name in ("trim_tau", "slicer_kick_gain"):
+        missing = {k: v for k, v in records.items() if k != name}
+        with pytest.raises(CharacteriseError):
+            ch.write_params(tmp_path / "p.txt", missing)
     bad = dict(records, summer_delay=[float("inf")])
     with pytest.raises(CharacteriseError):
         ch.write_params(tmp_path / "p.txt", bad)
@@ -502,6 +505,7 @@ def test_params_writer_refuses_bad_records(tmp_path):
 
 @pytest.mark.parametrize("edit", [
     lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("trim_tau ")),
+    lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("slicer_kick_gain ")),
     lambda t: t.replace("slicer_noise 1 ", "slicer_noise 2 "),
     lambda t: t.replace("summer_delay 1 4e-12", "summer_delay 1 nan"),
     lambda t: t.replace("ui 1 ", "ui x "),
