@@ -6,7 +6,8 @@
 
 Inside `signoff run` the corner header, the block netlists and the run
 folder come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. By
-hand: offset.py --corner tt [--folder F] [--wscale-dfe 2] [--chains N].
+hand: offset.py --corner tt [--folder F] [--wscale-dfe 2] [--chains N]
+[--workers N].
 """
 
 import argparse
@@ -26,7 +27,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scipy import special  # noqa: E402
 
-from rajolo import bench, characterise, ngshared, spice  # noqa: E402
+from rajolo import bench, characterise, ngshared, pulse, spice  # noqa: E402
+from rajolo.measure import MeasureError  # noqa: E402
 
 ROOT = spice.ROOT
 RX_PKG = ROOT / "rtl" / "rx_pkg.sv"
@@ -72,6 +74,11 @@ SETTLE_NODE = 1.5e-3               # ap or an off its settled level
 ROUNDS = 2                         # measuring rounds whose codes the search may still move
 WORD_LIMIT = 40000                 # clk_logic words of one search
 
+ONES_PRE = 2                       # cursors ahead of the main one in the ones level
+ONES_POST_MIN = 12                 # fewest post-cursors the pulse record must hold
+SUMMER_SPAN = 0.4                  # summer DC curves over +-0.4 V differential
+SUMMER_DC_STEP = 2e-3
+
 # offset_cal's slicer order, where each one sits in a 6 GHz cycle, its clock,
 # the net that drives it and the data slicer whose decision shifts it
 SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
@@ -80,14 +87,23 @@ CLOCK = {"d0": "ckdp", "e0": "ckdp", "d1": "ckdn", "e1": "ckdn", "x0": "ckxp", "
 SOURCE = {"d0": "s0", "e0": "s0", "d1": "s1", "e1": "s1", "x0": "c2", "x1": "c2"}
 OPPOSITE = {"d0": "d1", "e0": "d1", "d1": "d0", "e1": "d0"}
 
-# Mismatched devices of one chain, by instance and dvt parameter
+# Mismatched devices of one chain, by instance and dvt parameter. Each group
+# is drawn for every chain before the next, so a group added at the end
+# leaves the draws of the groups before it unchanged.
 PAIRS = (
     ("c1", ("inp", "inn")),
     ("c2", ("inp", "inn")),
     ("s0", ("mp", "mn", "tp", "tn")),
     ("s1", ("mp", "mn", "tp", "tn")),
 ) + tuple((name, ("inp", "inn", "nxp", "nxn", "pxp", "pxn", "auxp", "auxn")) for name in SLICERS)
-DEVICES = sum(len(pins) for _, pins in PAIRS)
+CTLE_TAILS = (
+    ("c1", ("tailp", "tailn")),
+    ("c2", ("tailp", "tailn")),
+)
+GROUPS = (PAIRS, CTLE_TAILS)
+DEVICES = sum(len(pins) for group in GROUPS for _, pins in group)
+SUBCIRCUIT = {"c1": "ctle_stage", "c2": "ctle_stage", "s0": "dfe_summer", "s1": "dfe_summer",
+              **{name: "strongarm" for name in SLICERS}}
 
 
 class OffsetError(RuntimeError):
@@ -116,8 +132,15 @@ def vt_sigma(header):
 def draws(sigma, chains, seed=SEED):
     """delvtrand of every mismatched device, chains x DEVICES. Each device
     takes sigma/sqrt(2), so a pair's difference has sigma."""
+    if chains < 1:
+        raise OffsetError("at least one chain is needed")
     rng = np.random.default_rng(seed)
-    return rng.normal(0.0, sigma / math.sqrt(2), size=(chains, DEVICES))
+    # Each group is drawn for at least the full bench's chains, so a short
+    # run sees the same devices as the first chains of a full one.
+    rows = max(chains, CHAINS)
+    blocks = [rng.normal(0.0, sigma / math.sqrt(2), size=(rows, sum(len(pins) for _, pins in group)))
+              for group in GROUPS]
+    return np.hstack(blocks)[:chains]
 
 
 def device_params(row):
@@ -126,10 +149,43 @@ def device_params(row):
     if row.shape != (DEVICES,) or not np.all(np.isfinite(row)):
         raise OffsetError(f"a chain needs {DEVICES} finite draws")
     out, i = {}, 0
-    for name, pins in PAIRS:
-        out[name] = " ".join(f"dvt_{p}={row[i + j]:.6e}" for j, p in enumerate(pins))
-        i += len(pins)
+    for group in GROUPS:
+        for name, pins in group:
+            words = [f"dvt_{p}={row[i + j]:.6e}" for j, p in enumerate(pins)]
+            out[name] = " ".join(filter(None, [out.get(name, "")] + words))
+            i += len(pins)
     return out
+
+
+def subcircuit_params(cells, name):
+    """The dvt parameters a subcircuit declares on its .subckt line."""
+    lines = cells.splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            text = line
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                text += " " + more[1:]
+            return sorted(re.findall(r"\b(dvt_\w+)\s*=", text))
+    raise OffsetError(f"the blocks hold no {name} subcircuit")
+
+
+def check_mismatch(cells):
+    """Every dvt parameter of a chain's subcircuits gets a draw, and no draw
+    names a parameter that a subcircuit lacks."""
+    wanted = {}
+    for group in GROUPS:
+        for name, pins in group:
+            wanted.setdefault(SUBCIRCUIT[name], {}).setdefault(name, set()).update(f"dvt_{p}" for p in pins)
+    for block, instances in wanted.items():
+        declared = set(subcircuit_params(cells, block))
+        for name, given in instances.items():
+            if given != declared:
+                missing = sorted(declared - given) or sorted(given - declared)
+                raise OffsetError(f"{name} ({block}): the draws and the subcircuit's dvt parameters "
+                                  f"differ at {missing[0]}")
 
 
 # ------------------------------------------------------------------------------
@@ -231,6 +287,14 @@ def slicer_node(chain, name):
     return f"x{name}_{chain}"
 
 
+WIRE = "{cwire*cscale}"
+WIRE_DFE = "{cwire*cscale*wscale_dfe}"
+
+
+def wires(chain, nets, value=WIRE):
+    return [f"cw{net}_{chain} {net}_{chain} 0 {value}" for net in nets]
+
+
 def chain_text(chain, row, boosts, pins, vdd, forced, codes=None):
     """One chain: termination, both CTLE stages with cal asserted, the even
     and odd summers at tap code 0, six slicers, two clock buffers and their
@@ -261,16 +325,20 @@ def chain_text(chain, row, boosts, pins, vdd, forced, codes=None):
             f"{slicer_node(k, name)} i{name}p_{k} i{name}n_{k} {CLOCK[name]}_{k} f{name}p_{k} f{name}n_{k} "
             f"q{name}_{k} q{name}b_{k} {trims} vdd 0 strongarm {dvt[name]}",
             f"cq{name}_{k} q{name}_{k} 0 {{1f*cscale}}",
-            f"cqb{name}_{k} q{name}b_{k} 0 {{1f*cscale}}",
         ]
         levels = trim_levels(codes[name] if codes else 0, vdd)
         lines += [f"vt{name}{i}_{k} t{name}{i}_{k} 0 dc {levels[i]:.6g}" for i in range(8)]
         for node in forced:
             lines += [f"rf{name}{node}_{k} {slicer_node(k, name)}.{node} f{name}{node}_{k} {OPEN_OHMS:g}",
                       f"vf{name}{node}_{k} f{name}{node}_{k} 0 dc 0"]
-        if not name.startswith("d"):
-            lines += [f"cf{name}p_{k} f{name}p_{k} 0 {{cwire*cscale}}",
-                      f"cf{name}n_{k} f{name}n_{k} 0 {{cwire*cscale}}"]
+    lines += [
+        "* wire on the nets between blocks, as in rx_lane",
+        *wires(k, ("pp", "pn", "vct", "c1p", "c1n", "c2p", "c2n")),
+        *wires(k, ("s0p", "s0n", "s1p", "s1n", "fd0p", "fd0n", "fd1p", "fd1n"), WIRE_DFE),
+        *wires(k, [f"f{n}{leg}" for n in SLICERS if not n.startswith("d") for leg in ("p", "n")]),
+        *wires(k, [f"q{n}{leg}" for n in SLICERS for leg in ("", "b")]),
+        *wires(k, ("ci", "cib", "cq", "cqb", "ckdp", "ckdn", "ckxp", "ckxn", "clkd", "clkdb", "clkx", "clkxb")),
+    ]
     lines += [
         f"rci_{k} ci ci_{k} {bench.SOURCE_OHMS}",
         f"rcib_{k} cib cib_{k} {bench.SOURCE_OHMS}",
@@ -1024,9 +1092,16 @@ def worker(job_path):
         shared.load(job["deck"])
         shared.command("save time " + " ".join(
             f"v({slicer_node(k, n)}.op) v({slicer_node(k, n)}.on) v({slicer_node(k, n)}.ap) "
-            f"v({slicer_node(k, n)}.an) v(i{n}p_{k}) v(i{n}n_{k})" for k in chains for n in SLICERS))
+            f"v({slicer_node(k, n)}.an) v(i{n}p_{k}) v(i{n}n_{k})" for k in chains for n in SLICERS)
+            + " " + " ".join(f"v(c2p_{k}) v(c2n_{k})" for k in chains))
         stream = Stream(shared, chains, vdd)
         stream.idle(PRIME_CYCLES)
+
+        # CTLE output with cal asserted, the offset ahead of the summers
+        front = {}
+        for k in chains:
+            p, n = stream.mean(f"v(c2p_{k})"), stream.mean(f"v(c2n_{k})")
+            front[str(k)] = [p - n, (p + n) / 2]
 
         # Every raw bisection starts at 0 V, so the odd data slicer's first
         # decision is the one it takes on its own before the search starts.
@@ -1088,7 +1163,7 @@ def worker(job_path):
                   "cpu_s": cpu_seconds(),
                   "raw": {str(k): raw[k] for k in chains}, "final": {str(k): final[k] for k in chains},
                   "codes": {str(k): codes[k] for k in chains}, "search": history[-1],
-                  "start_odd": start_odd}
+                  "start_odd": start_odd, "front": front}
         Path(job["result"]).write_text(json.dumps(result, indent=1))
     finally:
         (folder / "ngspice.log").write_text(shared.log())
@@ -1109,8 +1184,9 @@ def trim_characterisation(header, cells, corner, folder, vdd):
     data = runner.trim(op, pins, "data", rout)
     edge = runner.trim(op, pins, "edge")
     records, _ = characterise.trim_records(data, edge)
+    ones = ones_at_input(runner.pulse(*boosts)["in"])
     return {"tables": {"data": np.asarray(records["trim_data_v"]), "edge": np.asarray(records["trim_edge_v"])},
-            "clip": clip, "pins": pins, "boosts": boosts}
+            "clip": clip, "pins": pins, "boosts": boosts, "ones_in": ones}
 
 
 def summer_clip(runner, op):
@@ -1121,7 +1197,8 @@ def summer_clip(runner, op):
     fields = {"VCM": f"{op['ctle_cm']:.6f}", "STEP_LOW": f"{-characterise.SUMMER_STEP:g}",
               "STEP_HIGH": f"{characterise.SUMMER_STEP:g}", "DC_LOW": f"{-characterise.SUMMER_SPAN:g}",
               "DC_HIGH": f"{characterise.SUMMER_SPAN:g}", "DC_STEP": f"{characterise.SUMMER_DC_STEP:g}",
-              "AC_POINTS": str(n // 2), "AC_START": f"{df:.9e}", "AC_STOP": f"{df * (n // 2):.9e}"}
+              "AC_POINTS": str(n // 2), "AC_START": f"{df:.9e}", "AC_STOP": f"{df * (n // 2):.9e}",
+              "SLICER_OUTPUTS": characterise.slicer_outputs(("d", "e"), ("d",))}
     where, log, _ = runner.run("summer", "summer", fields)
     dc = spice.read_raw(where / "summer_dc.raw")
     _, _, _, clip, _ = characterise.summer_curve(dc["v(inp)"] - dc["v(inn)"], dc["v(outp)"] - dc["v(outn)"])
@@ -1136,6 +1213,130 @@ def trim_figures(table):
     steps = np.diff(table)
     return {"range_pos_mv": 1e3 * table[-1], "range_neg_mv": 1e3 * table[0],
             "lsb_mv": 1e3 * (table[128] - table[127]), "step_max_mv": 1e3 * float(np.max(steps))}
+
+
+# ------------------------------------------------------------------------------
+# Summer gain at the ones level
+# ------------------------------------------------------------------------------
+def ones_at_input(record, dt=characterise.PULSE_DT):
+    """Highest level a one reaches at the summer input: the main cursor at
+    the peak of the pulse plus the magnitude of every other cursor that the
+    record holds."""
+    y = np.asarray(record, dtype=float)
+    if y.ndim != 1 or y.size < 3 or not np.all(np.isfinite(y)):
+        raise OffsetError("the pulse record at the summer input is empty or garbled")
+    t = np.arange(y.size) * dt
+    peak = t[int(np.argmax(y))]
+    post = int((t[-1] - peak) / bench.UI + 1e-9)
+    if peak < ONES_PRE * bench.UI or post < ONES_POST_MIN:
+        raise OffsetError("the pulse peak lies too near an end of its record for the ones level")
+    try:
+        k, h = pulse.cursors(t, y, peak, ONES_PRE, post)
+        return pulse.ones_level(k, h)
+    except MeasureError as exc:
+        raise OffsetError(f"ones level: {exc}") from exc
+
+
+def front_offsets(results, chains):
+    """CTLE output offset and common mode of each chain, {chain: (V, V)}."""
+    out = {}
+    for result in results:
+        for key, value in result.get("front", {}).items():
+            if int(key) in out:
+                raise OffsetError(f"front-end offset of chain {key} given twice")
+            if len(value) != 2 or not all(math.isfinite(float(v)) for v in value):
+                raise OffsetError(f"front-end offset of chain {key} is garbled")
+            out[int(key)] = (float(value[0]), float(value[1]))
+    missing = [k for k in chains if k not in out]
+    if missing:
+        raise OffsetError(f"no front-end offset of chain {missing[0]}")
+    return out
+
+
+def summer_deck(chains, rows, fronts, vdd):
+    """Deck body: both summers of every chain with their own draws, swept
+    together about their chain's CTLE common mode at tap code 0."""
+    lines = ["vsup vdd 0 {vdd}", "vdiff diff 0 dc 0", "vtp tp 0 0", f"vtn tn 0 {vdd:.6g}"]
+    saved = ["v(diff)"]
+    for i, k in enumerate(chains):
+        dvt = device_params(rows[i])
+        lines.append(f"vcm_{k} cm_{k} 0 {fronts[k][1]:.6f}")
+        for name in ("s0", "s1"):
+            lines += [f"e{name}p_{k} {name}ip_{k} cm_{k} diff 0 0.5",
+                      f"e{name}n_{k} {name}in_{k} cm_{k} diff 0 -0.5",
+                      f"x{name}_{k} {name}ip_{k} {name}in_{k} tp tn {name}op_{k} {name}on_{k} 0 0 0 0 0 0 "
+                      f"vdd 0 dfe_summer {dvt[name]}"]
+            saved += [f"v({name}op_{k})", f"v({name}on_{k})"]
+    lines += [".control", f"dc vdiff {-SUMMER_SPAN:g} {SUMMER_SPAN:g} {SUMMER_DC_STEP:g}",
+              "write summers.raw " + " ".join(saved), "rusage time", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def summer_curves(raw, chains):
+    """(input, output) DC curves of both summers of each chain from the
+    sweep's raw vectors, {(chain, summer): (V, V)}."""
+    if "v(diff)" not in raw:
+        raise OffsetError("the summer sweep holds no input vector")
+    vin = np.asarray(raw["v(diff)"], dtype=float)
+    out = {}
+    for k in chains:
+        for name in ("s0", "s1"):
+            p, n = raw.get(f"v({name}op_{k})"), raw.get(f"v({name}on_{k})")
+            if p is None or n is None:
+                raise OffsetError(f"the summer sweep holds no output of chain {k} {name}")
+            out[(k, name)] = (vin, np.asarray(p, dtype=float) - np.asarray(n, dtype=float))
+    return out
+
+
+def slope_at(vin, vout, level):
+    """Incremental gain of a DC curve at an input level."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.shape != vout.shape or vin.size < 5:
+        raise OffsetError("a DC curve needs matching input and output arrays")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))) or np.any(np.diff(vin) <= 0):
+        raise OffsetError("a DC curve must be finite with a rising input")
+    if not vin[1] <= level <= vin[-2]:
+        raise OffsetError(f"input level {level:.4g} V lies outside the swept range")
+    return float(np.interp(level, vin, np.gradient(vout, vin)))
+
+
+def ones_gain(curves, offset, ones):
+    """Worst incremental gain of a chain's summers where its ones sit, at
+    offset + ones and offset - ones on the input, as a percentage of each
+    summer's own gain at zero input. Returns (percent, summer, sign)."""
+    if not ones > 0:
+        raise OffsetError("the ones level must be positive")
+    if not curves:
+        raise OffsetError("no summer curve to judge")
+    worst_seen = None
+    for name, (vin, vout) in sorted(curves.items()):
+        zero = slope_at(vin, vout, 0.0)
+        if zero <= 0:
+            raise OffsetError(f"summer {name} has no positive gain at zero")
+        for sign in (1, -1):
+            pct = 100 * slope_at(vin, vout, offset + sign * ones) / zero
+            if worst_seen is None or pct < worst_seen[0]:
+                worst_seen = (pct, name, sign)
+    return worst_seen
+
+
+def chain_gains(curves, fronts, ones):
+    """Worst summer gain at the ones of each chain, {chain: percent}."""
+    out = {}
+    for k, (offset, _) in sorted(fronts.items()):
+        mine = {name: curves[(k, name)] for name in ("s0", "s1") if (k, name) in curves}
+        if len(mine) != 2:
+            raise OffsetError(f"chain {k} lacks a summer curve")
+        out[k] = ones_gain(mine, offset, ones)[0]
+    return out
+
+
+def run_summers(chains, rows, fronts, vdd, corner, header, cells, folder):
+    body = summer_deck(chains, rows, fronts, vdd)
+    deck = spice.compose(body, corner, [], title="offset summers", header_text=header, cells=cells)
+    spice.run(deck, folder, "summers")
+    return summer_curves(spice.read_raw(Path(folder) / "summers.raw"), chains)
 
 
 # ------------------------------------------------------------------------------
@@ -1162,6 +1363,19 @@ def slicer_offsets(thresholds):
     return (low + high) / 2, (high - low)
 
 
+def worse_state(thresholds):
+    """Residual of one slicer from its thresholds {state: volts}: an edge
+    slicer has one; a data or error slicer the one of its two that lies
+    further from zero, because each decision after a 0 or a 1 of the
+    opposite data slicer sees its own threshold."""
+    if set(thresholds) == {""}:
+        return thresholds[""]
+    if set(thresholds) != {"0", "1"}:
+        raise OffsetError(f"thresholds of states {sorted(thresholds)} cannot make a residual")
+    values = [thresholds["0"], thresholds["1"]]
+    return values[worst(values)[1]]
+
+
 def collect(results):
     """Per slicer: raw offset, residual, coupling, code and range flag."""
     rows = []
@@ -1174,9 +1388,10 @@ def collect(results):
                 final = {s[len(name) + 1:]: v[0] for s, v in result["final"][key].items()
                          if s.startswith(name + "|")}
                 raw_offset, raw_shift = slicer_offsets(raw)
-                residual, shift = slicer_offsets(final)
+                mean, shift = slicer_offsets(final)
                 rows.append({"chain": k, "slicer": name, "raw": raw_offset, "raw_shift": raw_shift,
-                             "raw_states": list(raw.values()), "residual": residual, "shift": shift,
+                             "raw_states": list(raw.values()), "residual": worse_state(final),
+                             "residual_mean": mean, "shift": shift,
                              "states": list(final.values()), "code": result["codes"][key][i],
                              "range_end": search["range_end"][i]})
     return rows
@@ -1191,7 +1406,7 @@ def figures(rows, trim, clip):
     out["sch_trimmed_mv"] = 1e3 * worst([r["residual"] for r in rows])[0]
     out["sch_raw_sigma_mv"] = 1e3 * float(np.std([r["raw"] for r in rows]))
     out["sch_raw_state_mv"] = 1e3 * worst([v for r in rows for v in r["raw_states"]])[0]
-    out["sch_trimmed_state_mv"] = 1e3 * worst([v for r in rows for v in r["states"]])[0]
+    out["sch_trimmed_mean_mv"] = 1e3 * worst([r["residual_mean"] for r in rows])[0]
     coupled = [r["shift"] for r in rows if not r["slicer"].startswith("x")]
     out["sch_tap_kick_mv"] = 1e3 * worst(coupled)[0]
     for group in ("d", "e", "x"):
@@ -1244,7 +1459,7 @@ def split(chains, parts):
     return [chains[i::parts] for i in range(parts)]
 
 
-def run_jobs(jobs):
+def run_jobs(jobs, workers=WORKERS):
     def one(job):
         path = Path(job["folder"]) / "job.json"
         path.write_text(json.dumps(job))
@@ -1256,7 +1471,7 @@ def run_jobs(jobs):
             raise OffsetError(f"worker of chains {job['chains']} failed: {tail[0]}")
         return json.loads(Path(job["result"]).read_text())
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(one, job) for job in jobs]
         return [f.result() for f in futures]
 
@@ -1267,6 +1482,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--wscale-dfe", type=float, default=None)
     parser.add_argument("--chains", type=int, default=CHAINS)
+    parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--worker", default=None, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     if args.worker:
@@ -1275,6 +1491,7 @@ def main(argv=None):
     start = os.times()
     corner, header, cells, folder, vdd = setting(args)
     sigma = vt_sigma(header)
+    check_mismatch(cells)
     rows_all = draws(sigma, args.chains)
     network = ladder_network(cells, header_param(header, "rscale"))
     forced = ladder_nodes(network) + ["ap", "an"]
@@ -1295,10 +1512,21 @@ def main(argv=None):
                      "tables": {name: list(values) for name, values in trim["tables"].items()},
                      "network": network, "search_image": str(image), "folder": str(where),
                      "result": str(where / "result.json")})
-    results = run_jobs(jobs)
+    results = run_jobs(jobs, args.workers)
 
     rows = collect(results)
     fig = figures(rows, trim["tables"]["data"], trim["clip"])
+
+    # Summer gain at each chain's ones
+    chains = list(range(args.chains))
+    fronts = front_offsets(results, chains)
+    curves = run_summers(chains, rows_all, fronts, vdd, corner, header, cells, folder / "summers")
+    gains = chain_gains(curves, fronts, trim["ones_in"])
+    for k, pct in gains.items():
+        fig[f"sch_summer_ones_gain_pct_chain_{k:02d}"] = pct
+    fig["sch_summer_ones_gain_pct_min"] = min(gains.values())
+    fig["sch_summer_ones_in_mv"] = 1e3 * trim["ones_in"]
+    fig["sch_front_offset_mv"] = 1e3 * worst([v for v, _ in fronts.values()])[0]
     fig["offset_seed"] = SEED
     fig["offset_vt_sigma_mv"] = 1e3 * sigma
     fig["offset_chains"] = args.chains
@@ -1311,6 +1539,9 @@ def main(argv=None):
                                 + before_decks.system) - (start.children_user + start.children_system
                                                          + start.user + start.system)
     (folder / "slicers.json").write_text(json.dumps(rows, indent=1))
+    (folder / "summers.json").write_text(json.dumps(
+        {str(k): {"front_offset_v": fronts[k][0], "front_cm_v": fronts[k][1], "ones_gain_pct": gains[k]}
+         for k in chains}, indent=1))
     end = os.times()
     fig["sch_offset_cpu_s"] = (end.children_user + end.children_system + end.user + end.system) \
         - (start.children_user + start.children_system + start.user + start.system)

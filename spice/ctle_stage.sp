@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt ctle_stage inp inn outp outn boost0 boost1 boost2 cal pd vct vdd vss
-+ dvt_inp=0 dvt_inn=0
++ dvt_inp=0 dvt_inn=0 dvt_tailp=0 dvt_tailn=0
 
 * ------------------------------------------------------------------------------
 * Calibration isolation
@@ -38,8 +38,8 @@ Rloadn  vdd   outn   {420*rscale}                       $ as Rloadp
 Ninp    outn  gp     srcp  vss  nmos_slvt l=20n nfin=100 delvtrand={-dvt_inp}  $ 4 uA per fin, gm/Id near 15, source near 0.24 V
 Ninn    outp  gn     srcn  vss  nmos_slvt l=20n nfin=100 delvtrand={-dvt_inn}  $ as Ninp
 
-Ntailp  srcp  bias   vss   vss  nmos_lvt  l=20n nfin=40   $ 20x the diode, 0.4 mA at tt
-Ntailn  srcn  bias   vss   vss  nmos_lvt  l=20n nfin=40   $ as Ntailp
+Ntailp  srcp  bias   vss   vss  nmos_lvt  l=20n nfin=40 delvtrand={-dvt_tailp} $ 20x the diode, 0.4 mA at tt
+Ntailn  srcn  bias   vss   vss  nmos_lvt  l=20n nfin=40 delvtrand={-dvt_tailn} $ as Ntailp
 
 Rdeg    srcp  srcn   {1000*rscale}                      $ DC gain 0.67, about 9 dB of boost at code 7
 

@@ -53,18 +53,46 @@ def test_draws_give_each_pair_the_stated_sigma():
     assert not np.array_equal(d[0], d[1])
 
 
+def test_draws_keep_the_earlier_devices_and_append_the_ctle_tails():
+    present = sum(len(pins) for _, pins in of.PAIRS)
+    before = np.random.default_rng(of.SEED).normal(0.0, 0.01 / math.sqrt(2), size=(of.CHAINS, present))
+    d = of.draws(0.01, of.CHAINS)
+    assert np.array_equal(d[:, :present], before)
+    assert d.shape == (of.CHAINS, present + 4)
+    assert np.array_equal(of.draws(0.01, 3), d[:3])
+    assert not np.array_equal(d[:, present:], before[:, :4])
+    with pytest.raises(OffsetError):
+        of.draws(0.01, 0)
+
+
 def test_device_params_name_every_pair_in_order():
     row = np.arange(of.DEVICES) * 1e-4
     params = of.device_params(row)
-    assert params["c1"] == "dvt_inp=0.000000e+00 dvt_inn=1.000000e-04"
+    present = sum(len(pins) for _, pins in of.PAIRS)
+    assert params["c1"] == ("dvt_inp=0.000000e+00 dvt_inn=1.000000e-04 "
+                            f"dvt_tailp={present * 1e-4:.6e} dvt_tailn={(present + 1) * 1e-4:.6e}")
+    assert params["c2"].split()[2:] == [f"dvt_tailp={(present + 2) * 1e-4:.6e}",
+                                        f"dvt_tailn={(present + 3) * 1e-4:.6e}"]
     assert params["s0"].split()[0] == "dvt_mp=4.000000e-04"
-    assert params["x1"].split()[-1] == f"dvt_auxn={(of.DEVICES - 1) * 1e-4:.6e}"
+    assert params["x1"].split()[-1] == f"dvt_auxn={(present - 1) * 1e-4:.6e}"
     with pytest.raises(OffsetError):
         of.device_params(row[:-1])
     bad = row.copy()
     bad[3] = np.nan
     with pytest.raises(OffsetError):
         of.device_params(bad)
+
+
+def test_mismatch_check_holds_the_draws_to_the_subcircuits():
+    cells = spice.cells_text(of.CELLS)
+    of.check_mismatch(cells)
+    assert of.subcircuit_params(cells, "ctle_stage") == ["dvt_inn", "dvt_inp", "dvt_tailn", "dvt_tailp"]
+    with pytest.raises(OffsetError):
+        of.check_mismatch(cells.replace("dvt_tailn=0", "dvt_tailn=0 dvt_extra=0", 1))
+    with pytest.raises(OffsetError):
+        of.check_mismatch(cells.replace(" dvt_tailp=0 dvt_tailn=0", "", 1))
+    with pytest.raises(OffsetError):
+        of.check_mismatch(cells.replace(".subckt dfe_summer", ".subckt other_summer", 1))
 
 
 # ------------------------------------------------------------------------------
@@ -130,6 +158,20 @@ def test_trim_levels_are_sign_magnitude():
     assert of.trim_levels(-3, 0.7) == [0.7, 0.7, 0, 0, 0, 0, 0, 0.7]
     with pytest.raises(ValueError):
         of.trim_levels(128, 0.7)
+
+
+PINS = {"c_clkd": 1e-15, "c_clkdb": 1e-15, "c_clkx": 1e-15, "c_clkxb": 1e-15}
+
+
+def test_chain_carries_the_lane_wires_doubled_on_summer_outputs_and_tap_lines():
+    text = of.chain_text(3, np.zeros(of.DEVICES), (0, 5), PINS, 0.7, ["lad"])
+    wires = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("cw")}
+    assert len(wires) == 47
+    doubled = sorted(net for net, value in wires.items() if "wscale_dfe" in value)
+    assert doubled == sorted(f"{n}_3" for n in ("s0p", "s0n", "s1p", "s1n", "fd0p", "fd0n", "fd1p", "fd1n"))
+    assert "c2p_3" in wires and "qx1b_3" in wires and "ckdn_3" in wires and "fd0p_3" in wires
+    assert "fe1n_3" in wires and wires["fe1n_3"] == "{cwire*cscale}"
+    assert "fd0p_3" in text.split("xs1_3")[1].splitlines()[0]
 
 
 # ------------------------------------------------------------------------------
@@ -399,24 +441,187 @@ def test_trim_figures_and_error_margin_known_answer():
         of.trim_figures(TABLE[::-1])
 
 
+def test_worse_state_takes_the_threshold_further_from_zero_in_either_order():
+    assert of.worse_state({"0": 0.004, "1": -0.009}) == -0.009
+    assert of.worse_state({"0": -0.009, "1": 0.004}) == -0.009
+    assert of.worse_state({"0": 0.0061, "1": 0.0059}) == 0.0061
+    assert of.worse_state({"0": 0.0059, "1": 0.0061}) == 0.0061
+    assert of.worse_state({"": -0.003}) == -0.003
+    with pytest.raises(OffsetError):
+        of.worse_state({"0": 0.004})
+    with pytest.raises(OffsetError):
+        of.worse_state({"0": 0.004, "1": float("nan")})
+
+
+def test_collect_judges_the_worse_state_and_keeps_the_mean():
+    raw = {"d0|0": [0.030, 5e-4], "d0|1": [0.018, 5e-4], "x0|": [-0.011, 5e-4]}
+    final = {"d0|0": [0.0082, 5e-4], "d0|1": [-0.0040, 5e-4], "x0|": [0.0013, 5e-4]}
+    for name in ("d1", "e0", "e1"):
+        for state in ("0", "1"):
+            raw[f"{name}|{state}"] = final[f"{name}|{state}"] = [0.0, 5e-4]
+    raw["x1|"] = final["x1|"] = [0.0, 5e-4]
+    result = {"chains": [4], "raw": {"4": raw}, "final": {"4": final}, "codes": {"4": [-9, 0, 0, 0, 4, 0]},
+              "search": {"4": {"range_end": [0, 0, 0, 0, 0, 1]}}}
+    rows = {r["slicer"]: r for r in of.collect([result])}
+    assert rows["d0"]["residual"] == pytest.approx(0.0082)
+    assert rows["d0"]["residual_mean"] == pytest.approx(0.0021)
+    assert rows["d0"]["raw"] == pytest.approx(0.024)
+    assert rows["d0"]["code"] == -9
+    assert rows["x0"]["residual"] == pytest.approx(0.0013)
+    assert rows["x1"]["range_end"] == 1
+    del final["e1|1"]
+    with pytest.raises(OffsetError):
+        of.collect([result])
+
+
 def test_figures_from_rows():
     rows = []
     for chain, name, raw, residual, shift in ((0, "d0", 0.05, 0.004, 0.013), (0, "e0", -0.08, -0.007, 0.012),
                                               (0, "x1", 0.02, 0.001, 0.0)):
+        states = [residual + shift / 2, residual - shift / 2]
         rows.append({"chain": chain, "slicer": name, "raw": raw, "raw_shift": shift,
-                     "raw_states": [raw + shift / 2, raw - shift / 2], "residual": residual, "shift": shift,
-                     "states": [residual + shift / 2, residual - shift / 2], "code": 7,
+                     "raw_states": [raw + shift / 2, raw - shift / 2], "residual": of.worse_state(
+                         {"0": states[0], "1": states[1]} if shift else {"": residual}),
+                     "residual_mean": residual, "shift": shift, "states": states, "code": 7,
                      "range_end": int(name == "x1")})
     fig = of.figures(rows, TABLE, 0.28)
     assert fig["sch_samples"] == 3
     assert fig["sch_raw_mv"] == pytest.approx(80.0)
-    assert fig["sch_trimmed_mv"] == pytest.approx(7.0)
-    assert fig["sch_trimmed_state_mv"] == pytest.approx(13.0)
+    assert fig["sch_trimmed_mv"] == pytest.approx(13.0)
+    assert fig["sch_trimmed_mean_mv"] == pytest.approx(7.0)
+    assert fig["sch_trimmed_d_mv"] == pytest.approx(10.5)
     assert fig["sch_tap_kick_mv"] == pytest.approx(13.0)
     assert fig["sch_range_end_count"] == 1
     assert fig["sch_error_margin_mv"] == pytest.approx(400 - 280 - 86)
     with pytest.raises(OffsetError):
         of.figures([], TABLE, 0.28)
+
+
+# ------------------------------------------------------------------------------
+# Summer gain at the ones level
+# ------------------------------------------------------------------------------
+def pulse_record(cursors, dt, before=3, after=16):
+    """A pulse through the given cursors (main cursor first after `before`
+    zeros), straight between them, on a grid that holds every cursor."""
+    steps = int(round(of.bench.UI / dt))
+    h = np.concatenate([np.zeros(before - 2), cursors, np.zeros(before + after + 1 - (before - 2) - len(cursors))])
+    knots = np.arange(h.size) * steps
+    return np.interp(np.arange(knots[-1] + 1), knots, h)
+
+
+def test_ones_at_input_adds_every_cursor_magnitude_to_the_main_one():
+    dt = of.bench.UI / 80
+    cursors = [0.002, -0.005, 0.080, 0.012, -0.003, 0.001]
+    record = pulse_record(cursors, dt)
+    assert of.ones_at_input(record, dt) == pytest.approx(0.080 + 0.002 + 0.005 + 0.012 + 0.003 + 0.001)
+    assert of.ones_at_input(2 * record, dt) == pytest.approx(2 * 0.103)
+
+
+def test_ones_at_input_fails_on_a_garbled_or_short_record():
+    dt = of.bench.UI / 80
+    record = pulse_record([0.0, 0.0, 0.080, 0.012], dt)
+    bad = record.copy()
+    bad[100] = np.nan
+    with pytest.raises(OffsetError):
+        of.ones_at_input(bad, dt)
+    with pytest.raises(OffsetError):
+        of.ones_at_input(record[: 10 * 80], dt)
+    with pytest.raises(OffsetError):
+        of.ones_at_input(pulse_record([0.080, 0.012], dt, before=2)[40:], dt)
+    with pytest.raises(OffsetError):
+        of.ones_at_input(-record, dt)
+
+
+def tanh_curve(width, gain=2.0):
+    vin = np.arange(-0.4, 0.4 + 1e-9, 2e-3)
+    return vin, gain * width * np.tanh(vin / width)
+
+
+def test_ones_gain_known_answer_on_both_sides():
+    curves = {"s0": tanh_curve(0.2), "s1": tanh_curve(0.2)}
+    expected = 100 / np.cosh(0.13 / 0.2) ** 2
+    pct, name, sign = of.ones_gain(curves, 0.03, 0.1)
+    assert pct == pytest.approx(expected, rel=1e-3)
+    assert sign == 1
+    pct, name, sign = of.ones_gain(curves, -0.03, 0.1)
+    assert pct == pytest.approx(expected, rel=1e-3)
+    assert sign == -1
+    assert of.ones_gain(curves, 0.0, 0.1)[0] == pytest.approx(100 / np.cosh(0.5) ** 2, rel=1e-3)
+
+
+def test_ones_gain_picks_the_narrower_summer_in_either_order():
+    narrow, wide = tanh_curve(0.1), tanh_curve(0.3)
+    for curves in ({"s0": narrow, "s1": wide}, {"s0": wide, "s1": narrow}):
+        pct, name, _ = of.ones_gain(curves, 0.0, 0.1)
+        assert pct == pytest.approx(100 / np.cosh(1.0) ** 2, rel=1e-3)
+        assert curves[name] is narrow
+
+
+def test_ones_gain_refers_to_each_summer_own_gain_at_zero():
+    curves = {"s0": tanh_curve(0.2, gain=1.0), "s1": tanh_curve(0.2, gain=4.0)}
+    assert of.ones_gain(curves, 0.0, 0.1)[0] == pytest.approx(100 / np.cosh(0.5) ** 2, rel=1e-3)
+
+
+def test_ones_gain_fails_on_bad_curves_and_levels():
+    good = tanh_curve(0.2)
+    with pytest.raises(OffsetError):
+        of.ones_gain({"s0": good}, 0.0, 0.0)
+    with pytest.raises(OffsetError):
+        of.ones_gain({"s0": good}, 0.35, 0.1)
+    with pytest.raises(OffsetError):
+        of.ones_gain({}, 0.0, 0.1)
+    with pytest.raises(OffsetError):
+        of.ones_gain({"s0": (good[0][::-1], good[1][::-1])}, 0.0, 0.1)
+    with pytest.raises(OffsetError):
+        of.ones_gain({"s0": (good[0], -good[1])}, 0.0, 0.1)
+    bad = good[1].copy()
+    bad[3] = np.nan
+    with pytest.raises(OffsetError):
+        of.ones_gain({"s0": (good[0], bad)}, 0.0, 0.1)
+
+
+def test_front_offsets_and_chain_gains_per_chain():
+    results = [{"front": {"0": [0.02, 0.53], "2": [-0.04, 0.52]}}, {"front": {"1": [0.0, 0.53]}}]
+    fronts = of.front_offsets(results, [0, 1, 2])
+    assert fronts[2] == (-0.04, 0.52)
+    curves = {(k, s): tanh_curve(0.2) for k in range(3) for s in ("s0", "s1")}
+    gains = of.chain_gains(curves, fronts, 0.1)
+    assert gains[2] == pytest.approx(100 / np.cosh(0.14 / 0.2) ** 2, rel=1e-3)
+    assert gains[2] < gains[0] < gains[1]
+    with pytest.raises(OffsetError):
+        of.front_offsets(results, [0, 1, 2, 3])
+    with pytest.raises(OffsetError):
+        of.front_offsets(results + [{"front": {"1": [0.0, 0.5]}}], [0, 1, 2])
+    with pytest.raises(OffsetError):
+        of.front_offsets([{"front": {"0": [0.02]}}], [0])
+    del curves[(1, "s1")]
+    with pytest.raises(OffsetError):
+        of.chain_gains(curves, fronts, 0.1)
+
+
+def test_summer_curves_read_each_summer_and_fail_on_a_missing_one():
+    vin = np.linspace(-0.4, 0.4, 9)
+    raw = {"v(diff)": vin, "v(s0op_3)": 0.5 + vin, "v(s0on_3)": 0.5 - vin,
+           "v(s1op_3)": 0.5 + 2 * vin, "v(s1on_3)": 0.5 - 2 * vin}
+    curves = of.summer_curves(raw, [3])
+    assert np.allclose(curves[(3, "s1")][1], 4 * vin)
+    del raw["v(s1on_3)"]
+    with pytest.raises(OffsetError):
+        of.summer_curves(raw, [3])
+    with pytest.raises(OffsetError):
+        of.summer_curves({"v(s0op_3)": vin}, [3])
+
+
+def test_summer_sweep_runs_both_summers_of_a_chain(tmp_path):
+    header = spice.header("tt")
+    cells = spice.cells_text(of.CELLS)
+    rows = np.zeros((1, of.DEVICES))
+    curves = of.run_summers([0], rows, {0: (0.0, 0.53)}, 0.7, "tt", header, cells, tmp_path)
+    vin, s0 = curves[(0, "s0")]
+    assert np.allclose(s0, curves[(0, "s1")][1])
+    assert abs(np.interp(0.0, vin, s0)) < 1e-3
+    assert of.slope_at(vin, s0, 0.0) > 1
+    assert of.ones_gain({"s0": (vin, s0)}, 0.0, 0.05)[0] < 100
 
 
 # ------------------------------------------------------------------------------
