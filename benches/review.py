@@ -12,6 +12,7 @@
                           the same over every code both ways
     review.py r5 CORNER   live far end in cal, summer residual under 1 mV
     review.py r8 CORNER   DFE loop, at most 70 ps
+    review.py r8w2 CORNER the same with doubled wires in the summer and slicers
 """
 
 import resource
@@ -130,17 +131,17 @@ def r5(corner):
 # ------------------------------------------------------------------------------
 # R8: DFE loop
 # ------------------------------------------------------------------------------
-def r8(corner):
+def r8(corner, wscale_dfe=1):
     body = (ROOT / "benches" / "dfe_loop.cir").read_text()
-    deck = spice.compose(body, corner, ["dfe_summer", "strongarm"], title="dfe loop")
-    fig = spice.run(deck, folder("r8", corner), "loop")
+    deck = spice.compose(body, corner, ["dfe_summer", "strongarm"], title="dfe loop", wscale_dfe=wscale_dfe)
+    fig = spice.run(deck, folder("r8" if wscale_dfe == 1 else f"r8w{wscale_dfe}", corner), "loop")
     if "dfe_loop_ps" not in fig:
         raise ReviewError("dfe loop bench printed no dfe_loop_ps")
     print(f"dfe_loop_ps = {fig['dfe_loop_ps']:.4g}")
     return fig["dfe_loop_ps"] <= LOOP_LIMIT_PS, f"loop {fig['dfe_loop_ps']:.1f} ps against {LOOP_LIMIT_PS:.0f} ps"
 
 
-BENCHES = {"r4": r4, "r4full": r4_full, "r5": r5, "r8": r8}
+BENCHES = {"r4": r4, "r4full": r4_full, "r5": r5, "r8": r8, "r8w2": lambda corner: r8(corner, 2)}
 
 
 def main(argv):

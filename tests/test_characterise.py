@@ -519,3 +519,33 @@ def test_params_reader_fails_on_missing_short_or_non_finite(tmp_path, edit):
     with pytest.raises(CharacteriseError):
         ch.read_params(path)
 
+
+
+def test_characterise_hands_the_data_aperture_to_the_kick_job(monkeypatch, tmp_path):
+    pulse, summer, sweep, paths = synthetic_parts()
+    seen = {}
+
+    def kick(self, op, pins, aperture):
+        seen["aperture"] = aperture
+        return 0.83, 0.2e-3
+
+    parts = {
+        "operating_point": lambda self, b1, b2: {"ctle_cm": 0.53, "summer_cm": 0.54},
+        "clock_pins": lambda self, op: {"c_clkd": 0.5e-15, "c_clkdb": 0.6e-15, "c_clkx": 0.5e-15,
+                                        "c_clkxb": 0.5e-15, "c_slicer": 0.9e-15},
+        "sweep": lambda self, op, pins: sweep,
+        "summer": lambda self, op: dict(summer, rout=1.9e3),
+        "pulse": lambda self, b1, b2: pulse,
+        "trim": lambda self, op, pins, name, resistance=None: synthetic_trim(1.0 if name == "data" else 0.8),
+        "paths": lambda self, op, pins: paths,
+        "aperture": lambda self, op, pins, edge: (3.5e-12 if edge else 3e-12, 0.1e-12),
+        "trim_settle": lambda self, common: 4.5e-9,
+        "kick": kick,
+    }
+    for name, method in parts.items():
+        monkeypatch.setattr(ch.Runner, name, method)
+    fig = ch.characterise("* header\n", "", "tt", tmp_path, 0.7, 3, 3)
+    assert seen["aperture"] == pytest.approx(3e-12)
+    assert fig["char_kick_gain"] == pytest.approx(0.83)
+    assert fig["char_kick_fit_mv"] == pytest.approx(0.2)
+    assert list(ch.read_params(tmp_path / ch.PARAMS)["slicer_kick_gain"]) == [0.83]
