@@ -85,6 +85,9 @@ TRIM_FLOOR = 0.5e-3                # is expansive, so more room above
 TRIM_WIDE = 0.65
 TRIM_STEP_AT = 1e-9
 TRIM_SETTLE = 80e-9
+# With the lane's wires on the slicer inputs a 50 ps step stops with
+# 'timestep too small' at node inp at every corner; 10 ps gives the same tau.
+TRIM_SETTLE_STEP = "10p"
 
 SWEEP_SETTLE = 1                   # cycles at code 0 before the first step
 # Every coarse carry and quadrant step is held and taken in its second
@@ -1008,7 +1011,7 @@ class Runner:
     def trim_settle(self, common):
         fields = {"VCM": f"{common:.6f}", "R_SOURCE": R_SUMMER_OUT, "T_STEP": seconds(TRIM_STEP_AT),
                   "T_STEP_END": seconds(TRIM_STEP_AT + bench.EDGE),
-                  "STOP": seconds(TRIM_STEP_AT + TRIM_SETTLE), "MAX_STEP": "50p"}
+                  "STOP": seconds(TRIM_STEP_AT + TRIM_SETTLE), "MAX_STEP": TRIM_SETTLE_STEP}
         where, _, _ = self.run("trim_settle", "trim_settle", fields)
         w = spice.read_raw(where / "settle.raw")
         return first_order_tau(w["time"], w["v(xdut.an)"] - w["v(xdut.ap)"], TRIM_STEP_AT + bench.EDGE / 2)
