@@ -2005,3 +2005,88 @@ after 1,554 CPU s. The read instant and the coupling bound were both set
 from the tt runs, and the cause at each corner has not been traced. The
 bench stays out of the sign-off configuration until it runs at every
 corner, and its rows stay on the pending list.
+
+10.15 Ones level for the summer's gain
+--------------------------------------
+The error slicers' margin takes as its ones level the summer's output at
+the end of its DC sweep (337.0 mV at tt), the highest level an error slicer
+may have to reach. The summer's slope at that level is its end slope, so a
+gain read there would fail every chain whatever its offset. The gain is
+read on the input side instead, as the summer bench reads it for L1. The
+ones level at the summer input is the main cursor at the peak of the
+characterisation's own front-end pulse plus the magnitude of every other
+cursor that the record holds (105.6 mV at tt, 24 CPU s for the pulse run).
+Both summers of each chain, with their own draws, are swept at tap code 0
+about the chain's CTLE common mode, and each is judged at that level above
+and below the chain's CTLE output offset, which the bench reads with cal
+asserted in its own transient. A chain's figure is the lowest of the four
+incremental gains, each against its own summer's gain at zero input. The
+trained tap is not applied.
+
+10.16 Residual with the summer's dummy tap pair
+-----------------------------------------------
+The residual of a data or error slicer is now the worse of its two
+thresholds rather than their mean, because every decision sees the
+threshold that belongs to the opposite data slicer's last decision. On two
+chains with the summer of commit 6b85be2 and the CTLE tails mismatched
+(run folder ``build/work/offset/dev2``, schematic), the worse threshold
+gave 16.5 mV where the mean gave 9.8 mV. With the dummy tap pair of commit
+ab4317a, the bench of commit d8ea571 at tt (run folder
+``build/work/offset/tt``, 17 chains, 102 slicers, schematic) gave a worst
+residual of 4.52 mV (an error slicer, 3.83 mV as the mean), and the two
+thresholds of a slicer lie at most 2.18 mV apart against 16.3 mV before.
+One chain (13) still moved after its third round and was judged at the
+codes last measured (10.11).
+
+10.17 Summer gain at the ones with the front end's offset
+---------------------------------------------------------
+With every pair and the CTLE tails mismatched, the CTLE output offset with
+cal asserted has a sigma of 15.3 mV over the 17 chains of the tt run above
+(largest 27.8 mV), and the summers' own input offsets reach 13 mV. The
+summer without mismatch keeps 70 % of its gain at zero out to 124 mV at its
+input, 18 mV beyond the ones at 105.6 mV, and gives 77.9 % at the ones.
+Slicer trim cancels the offset at the slicer but not the shift of the
+summer's transfer curve, so a chain whose offset ahead of that curve
+exceeds about 18 mV puts its ones outside the linear range. In the tt run,
+8 of the 17 chains fall below 70 %, the lowest at 58.3 %. The chains are
+listed in the table below (schematic, ``build/work/offset/tt``).
+
+=====  ==================  ==================
+Chain  CTLE offset (mV)    Gain at ones (%)
+=====  ==================  ==================
+0      -20.2               65.8
+1      27.8                58.3
+2      0.7                 73.6
+3      -10.4               64.3
+4      14.1                68.7
+5      17.7                70.8
+6      -4.1                68.0
+7      -7.7                72.5
+8      25.0                67.0
+9      -12.1               68.4
+10     18.5                65.6
+11     14.4                71.4
+12     -12.4               72.8
+13     -5.8                74.4
+14     -12.2               72.4
+15     -19.9               70.0
+16     -5.9                71.0
+=====  ==================  ==================
+
+Chains 5 and 6 show that the summer's own offset counts as much as the
+CTLE's. A mend needs either an offset trim ahead of the summer, calibrated
+with cal asserted, or a summer with a wider linear range at the same ones
+level. Neither was tried here.
+
+10.18 CPU at tt
+---------------
+The tt run above took 3,007 CPU s (25.4 minutes of wall time on three
+workers), against 1,163 CPU s for the bench of commit 6b85be2 and the 1,200
+CPU s of the architecture's budget. The decks took 2,776 CPU s for 921
+cycles, 3.0 CPU s a cycle, and the trim tables, clip and pulse took 210
+CPU s. The bench of commit 6b85be2 on chain 0 with the present blocks, on
+one worker on the same machine (``build/work/offset/head1``), took 2.9
+CPU s a cycle against the 1.1 to 1.5 of 10.3, so most of the rise a cycle
+lies outside this bench's changes, and its cause was not traced. The rest
+is cycles: with the CTLE tails mismatched chain 0 took 44.25 cycles against
+30.25, and chain 13 took 105.25. No cost attempt was made.
