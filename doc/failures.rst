@@ -1218,8 +1218,9 @@ is; the finding stands in ``signoff/pending`` (``model_case_sets``).
 
 Every figure below is from the schematic (ngspice 45, ASAP7 cards), from
 ``benches/summer.py``, ``benches/dfe/dfe_char.py`` or short DC and pulse decks
-of the same blocks run in ``build/work/summer/``, and in 6.9 to 6.17 from
-the short kickback deck and the lane runs each entry names.
+of the same blocks run in ``build/work/summer/``, in 6.9 to 6.17 from the
+short kickback deck and the lane runs each entry names, and from 6.18 on
+from the committed kickback bench and the review benches each entry names.
 
 6.1 Summer limits at the ones
 -----------------------------
@@ -1505,6 +1506,189 @@ not changed. The cause of the previous-bit step is the summer's tap load,
 which follows the previous bit (6.10), so the fix belongs in the summer:
 a load that stays balanced whichever tap device conducts. That stands in
 ``signoff/pending`` (``summer_tap_kickback``).
+
+6.18 Dummy tap pair and the load on its node
+--------------------------------------------
+The fix named in 6.17 was made in the summer. A second tap pair (Nbp and
+Nbn, 24 fins of slvt each, as Ntp and Ntn) hangs a node that carries no
+current (ntd) on the output that the conducting tap device leaves free, so
+each output always carries one conducting device and one node behind it.
+ntd then needs the load that ntc presents to the kick, and ntc is not a
+plain capacitor. An AC deck of the tap DAC alone at tt
+(``build/work/summer/ntc``, ntc held at its operating point through 1 H)
+gave the admittances in the table below at 20 GHz, because the legs'
+common gate (vbt) follows ntc through their Cgd and the leg current follows
+vbt. Replica legs gated from vbt would couple ntd into ntc through that
+node.
+
+=========  ===============  ================
+Tap code   Capacitance (fF)  Conductance (uS)
+=========  ===============  ================
+0          0.23             12
+8          0.40             33
+31         1.03             100
+=========  ===============  ================
+
+The loads were therefore compared in transient, in a run-folder deck
+(``build/work/summer/kick``, an early form of ``benches/char/kick.cir``
+with the input ramped over +-60 mV in 12 cycles a state, tap code 8 and a
+1 ps maximum step). The figure is the difference between the two states'
+steps at a level of zero (previous bit one minus zero), and each run took
+36 to 46 CPU s.
+
+=======================================  ===============
+Load on ntd                              Step at tt (mV)
+=======================================  ===============
+wire capacitor only                      +0.59
+rvt device of 31 fins, held off          -0.57
+five replica legs, switches held off     -0.22
+rvt device of 16 fins, held off          -0.09
+=======================================  ===============
+
+The 16-fin device was taken (Nbl). In the same deck it gave -0.14 mV at ss
+and -0.15 mV at ff, and at tt +0.09 mV at code 0 and +0.14 mV at code 31.
+The summer without the dummy pair gave 9.49 mV at tt and 7.19 mV at ss
+there.
+
+6.19 Tap gates held by sources
+------------------------------
+The committed bench of 6.20 drives the odd summer's tap gates from the even
+data slicer's latch, as the lane does. With the gates driven from ideal
+sources instead (run folders ``build/work/summer/static/*_tt``, tt, tap
+code 8) it gave the previous-bit steps below, against -0.18 mV with the
+16-fin load and the latch.
+
+=======================================  ===============
+Load on ntd, gates from sources          Step at tt (mV)
+=======================================  ===============
+wire capacitor only                      -1.18
+five replica legs, switches held off     -1.74
+rvt device of 16 fins, held off          -1.61
+=======================================  ===============
+
+Every load moves by -1.5 to -1.8 mV against its figure in 6.18, where the
+latch drove the gates (over a wider ramp, with the steps compared at a
+level of zero). This part follows the gate drive, not the load on
+ntd, so no load removes it with ideal sources, and the load was sized with
+the latch in place. The summer without the dummy pair gave 11.90 mV with
+ideal sources and 10.10 mV with the latch.
+
+6.20 Committed kickback bench
+-----------------------------
+``benches/kickback.py`` (``make review-kick``) replaces the run-folder deck
+of 6.9. Its deck (``benches/char/kick.cir``) drives each summer from its
+own source behind the CTLE stage's 420 ohm at the lane's CTLE common mode,
+with its real data and error slicers (error trim code 40, tap code 8), the
+lane's cross-wired tap lines and wire capacitors, and one clk_buf clocked
+from 50 ohm sources with 25 ps edges and loaded with the deserialiser's
+clock pins from the characterisation. The even summer's input (+-0.1 V)
+holds the even data slicer's decision, which sets the odd summer's tap
+gates through the latch, and flips once, so the previous bit is one for
+24 clock cycles and then zero for 24. In each state the odd summer's input
+ramps over +-15 mV of output about that state's DC threshold. For each odd
+clock the bench reads the odd summer's differential output at the rising
+crossing of ckdn and at the crossing plus the aperture of the
+characterisation's aperture job, and the odd data slicer's decision 80 ps
+later, at a 1 ps maximum step. A line through each state's steps (instant
+minus crossing) gives both steps at the mean of the two thresholds, and the
+bench fails when their difference exceeds 2 mV. The thresholds come from
+the decisions, at a resolution of 1.25 mV.
+
+The table below holds the bench's figures on the summer of commit 07cec71
+(``--cells``, run folders ``build/work/summer/review/old_kick_CORNER``) and
+on the summer with the dummy pair (``kick_CORNER``), schematic.
+
+========  ==================  ==================  ===============  =======
+Corner    Previous-bit step   Threshold, one      Level slope      CPU s
+          (mV)                minus zero (mV)                      (after)
+========  ==================  ==================  ===============  =======
+tt        10.10 / -0.18       -11.21 / 0.15       -0.178 / -0.183  105.4
+ss        7.48 / -0.17        -8.42 / 1.35        -0.132 / -0.133  113.5
+ff        14.74 / -0.34       -16.45 / 0.10       -0.178 / -0.174  106.0
+========  ==================  ==================  ===============  =======
+
+The before runs took 90 to 145 CPU s. On the old summer this deck reads a
+smaller step than the deck of 6.9 (19.4, 13.7 and 27.9 mV). With the gates
+from sources (6.19) it reads 11.90 mV at tt. The old deck is gone, so the
+rest of the difference was not traced.
+
+6.21 DFE loop and R5 with the dummy pair
+----------------------------------------
+Each tap line now drives two gates. R8 was run with ``review.py r8`` and
+``r8w2`` (doubled wires) in ``build/work/summer/review/r8_CORNER`` and
+``r8w2_ss``, 9 to 10 CPU s each. The earlier figures are those of 6.13 at
+tt and ff and of a copy of commit 07cec71 at ss
+(``build/work/summer/before_tree``).
+
+==========  ==============  ===============  ===============
+Corner      DFE loop (ps)   Feedback (ps)    Tap settling
+            before/after    before/after     (ps) before/after
+==========  ==============  ===============  ===============
+tt          30.78 / 29.10   not run / 20.93  10.49 / 8.17
+ss          39.31 / 37.42   26.93 / 27.73    12.38 / 9.69
+ss, 2x      48.79 / 46.23   32.11 / 32.87    16.68 / 13.36
+ff          25.15 / 23.52   not run / 16.93  not run / 6.59
+==========  ==============  ===============  ===============
+
+The feedback arrives 0.8 ps later under the doubled gate load and the tap
+settles 2.3 to 3.3 ps sooner, so the loop is shorter at every corner. R5
+with the dummy pair (``review.py r5``, run folders
+``build/work/summer/review/r5_ss`` and ``r5_ff``) left a residual of
+0.024 mV at ss (534.9 mVppd at the pads, 86.6 CPU s) and 0.004 mV at ff
+(459.5 mVppd, 81.8 CPU s), against 1 mV.
+
+6.22 Summer bench with the dummy pair
+-------------------------------------
+``benches/summer.py`` was run on a copy of commit 07cec71
+(``build/work/summer/before_CORNER``) and on the summer with the dummy pair
+(``build/work/summer/after_CORNER``). The table below gives both.
+
+===============================  ===============  ===============  ===============
+Figure                           tt               ss               ff
+===============================  ===============  ===============  ===============
+pulse_h0_mv                      144.9 / 143.3    104.1 / 102.5    151.6 / 151.7
+pulse_h1_mv                      24.15 / 27.71    27.89 / 30.70    26.89 / 26.40
+pulse_h1_codes                   8.89 / 10.21     10.92 / 12.04    9.13 / 8.96
+pulse_isi_mv                     27.24 / 26.15    22.01 / 21.17    40.48 / 41.01
+pulse_dfe_eye_mv                 234.7 / 233.2    163.9 / 162.5    221.6 / 221.1
+summer_gain_ones_pct             73.61 / 73.52    75.15 / 75.05    76.81 / 76.81
+summer_h1_lsb_mv                 2.731 / 2.730    2.624 / 2.620    2.956 / 2.955
+summer_h1_full_mv                83.57 / 83.57    78.41 / 78.40    90.65 / 90.65
+summer_h1_steered_dev_pct        3.099 / 3.098    2.092 / 2.091    5.723 / 5.720
+summer_cpu_s                     121.2 / 131.9    131.3 / 140.1    106.9 / 130.4
+===============================  ===============  ===============  ===============
+
+The tap tables and the DC curve moved by less than 0.2 %. The pulse at the
+summer output moved by less than 2 mV (its peak by -0.6 to -0.7 mV, the
+sample one UI after the peak by +0.45 to +1.94 mV), but the bench takes its
+cursors where a one-tap DFE eye is largest, and that instant moved by one
+1 ps step at tt and ff and by two at ss, which moves h0 and h1 further.
+
+6.23 The kick as a characterised gain
+-------------------------------------
+The characterisation's kick job runs the deck of 6.20 with the input ramped
+over +-60 mV in 12 cycles a state, and fits one slope to both states with
+an offset for each. ``slicer_kick_gain`` is 1 plus that slope. Run alone on
+the corner's operating point, clock pins and data aperture
+(``build/work/summer/charkick/new_CORNER``, schematic), it gave the figures
+below. The slope is steeper over the narrow ramp of the review bench, whose
+gain is given beside them. U1's ratio of the lane's eye heights at the
+instant and at the clock pin (CI run of commit 075a804, summer without the
+dummy pair) is given for reference.
+
+========  ===========  =============  ========  ===========  ==========
+Corner    Gain         Fit residual   CPU s     Review       U1 ratio
+                       (mV rms)                 bench gain
+========  ===========  =============  ========  ===========  ==========
+tt        0.828        0.30           40.5      0.817        0.817
+ss        0.871        0.10           41.7      0.867        0.858
+ff        0.828        0.16           37.6      0.826        0.796
+========  ===========  =============  ========  ===========  ==========
+
+In a whole characterisation at tt (``rajolo/characterise.py --corner tt``,
+``build/work/summer/char_tt``) the job wrote ``slicer_kick_gain 1
+0.827569091`` and ``char_kick_fit_mv`` 0.30, and its run took 43.4 of the
+characterisation's 772 CPU s.
 
 7. Characterisation
 ===================
