@@ -1521,13 +1521,13 @@ common gate (vbt) follows ntc through their Cgd and the leg current follows
 vbt. Replica legs gated from vbt would couple ntd into ntc through that
 node.
 
-=========  ===============  ================
+=========  ================  ================
 Tap code   Capacitance (fF)  Conductance (uS)
-=========  ===============  ================
-0          0.23             12
-8          0.40             33
-31         1.03             100
-=========  ===============  ================
+=========  ================  ================
+0          0.23              12
+8          0.40              33
+31         1.03              100
+=========  ================  ================
 
 The loads were therefore compared in transient, in a run-folder deck
 (``build/work/summer/kick``, an early form of ``benches/char/kick.cir``
