@@ -1617,21 +1617,23 @@ rest of the difference was not traced.
 Each tap line now drives two gates. R8 was run with ``review.py r8`` and
 ``r8w2`` (doubled wires) in ``build/work/summer/review/r8_CORNER`` and
 ``r8w2_ss``, 9 to 10 CPU s each. The earlier figures are those of 6.13 at
-tt and ff and of a copy of commit 07cec71 at ss
-(``build/work/summer/before_tree``).
+tt and ff, which the same deck on a copy of commit 07cec71 repeats
+(``build/work/summer/before_r8_tt`` and ``before_r8_ff``), and of that copy
+at ss (``build/work/summer/before_tree``).
 
 ==========  ==============  ===============  ===============
 Corner      DFE loop (ps)   Feedback (ps)    Tap settling
             before/after    before/after     (ps) before/after
 ==========  ==============  ===============  ===============
-tt          30.78 / 29.10   not run / 20.93  10.49 / 8.17
+tt          30.78 / 29.10   20.30 / 20.93    10.49 / 8.17
 ss          39.31 / 37.42   26.93 / 27.73    12.38 / 9.69
 ss, 2x      48.79 / 46.23   32.11 / 32.87    16.68 / 13.36
-ff          25.15 / 23.52   not run / 16.93  not run / 6.59
+ff          25.15 / 23.52   16.40 / 16.93    8.75 / 6.59
 ==========  ==============  ===============  ===============
 
-The feedback arrives 0.8 ps later under the doubled gate load and the tap
-settles 2.3 to 3.3 ps sooner, so the loop is shorter at every corner. R5
+The feedback arrives 0.5 to 0.8 ps later under the doubled gate load and
+the tap settles 2.2 to 3.3 ps sooner, so the loop is shorter at every
+corner. R5
 with the dummy pair (``review.py r5``, run folders
 ``build/work/summer/review/r5_ss`` and ``r5_ff``) left a residual of
 0.024 mV at ss (534.9 mVppd at the pads, 86.6 CPU s) and 0.004 mV at ff
