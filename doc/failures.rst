@@ -1568,9 +1568,9 @@ rvt device of 16 fins, held off          -1.61
 
 Every load moves by -1.5 to -1.8 mV against its figure in 6.18, where the
 latch drove the gates (over a wider ramp, with the steps compared at a
-level of zero). This part follows the gate drive, not the load on
-ntd, so no load removes it with ideal sources, and the load was sized with
-the latch in place. The summer without the dummy pair gave 11.90 mV with
+level of zero). This part follows the gate drive, not the load on ntd, so
+no load removes it with ideal sources, and the load was sized with the
+latch in place. The summer without the dummy pair gave 11.90 mV with
 ideal sources and 10.10 mV with the latch.
 
 6.20 Committed kickback bench
@@ -1633,8 +1633,7 @@ ff          25.15 / 23.52   16.40 / 16.93    8.75 / 6.59
 
 The feedback arrives 0.5 to 0.8 ps later under the doubled gate load and
 the tap settles 2.2 to 3.3 ps sooner, so the loop is shorter at every
-corner. R5
-with the dummy pair (``review.py r5``, run folders
+corner. R5 with the dummy pair (``review.py r5``, run folders
 ``build/work/summer/review/r5_ss`` and ``r5_ff``) left a residual of
 0.024 mV at ss (534.9 mVppd at the pads, 86.6 CPU s) and 0.004 mV at ff
 (459.5 mVppd, 81.8 CPU s), against 1 mV.
