@@ -48,7 +48,7 @@ review: review-r4 review-r5 review-r8 review-kick summer clock-gate
 
 review-r4: review-r4-tt review-r4-ss review-r4-ff
 review-r5: review-r5-ss review-r5-ff
-review-r8: review-r8-tt review-r8-ss review-r8-ff
+review-r8: review-r8-tt review-r8-ss review-r8-ff review-r8w2-ss
 review-kick: review-kick-tt review-kick-ss review-kick-ff
 
 review-r4-%: venv
@@ -66,6 +66,8 @@ review-r5-%: venv
 	$(PY) benches/review.py r5 $*
 review-r8-%: venv
 	$(PY) benches/review.py r8 $*
+review-r8w2-%: venv
+	$(PY) benches/review.py r8w2 $*
 review-kick-%: venv
 	$(PY) benches/kickback.py $*
 
