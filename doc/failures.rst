@@ -732,6 +732,65 @@ eye-centring rule land is a data interpolator whose gain does not move
 with the code (INL), or a training that centres in time through the
 characterised tables.
 
+3.26 Wire on the slicer inputs stops the trim settling deck
+-----------------------------------------------------------
+With the lane's wire capacitor on the data slicer's inputs, behind the
+summer's 1.9 kΩ, ``benches/char/trim_settle.cir`` stopped with 'timestep
+too small' at node ``inp`` at 0.40 ns, ahead of the trim step, at its
+50 ps maximum step with gear integration. That ended the first ss lane run
+in its characterisation (``build/work/lane/ss_try1``, 726 CPU s spent).
+The deck stopped the same way at tt and ff. At a 10 ps maximum step it
+runs at every corner in 6.4 to 8.0 CPU s, against 2.0 s for the deck
+without the input wires at 50 ps, and at ss both give a time constant of
+5.835 ns (``build/work/lane/settle_try``). The wires were kept and the
+step lowered, so the deck loads the slicer as the lane does.
+
+3.27 Eye read at the clock pin, withdrawn
+-----------------------------------------
+The reading of 3.15 took ``sch_eye_mv`` and ``sch_eye_input_mv`` at the
+slicer clock pin's crossing, ahead of the kick, while the model sampled
+and the error words were checked at the crossing plus the aperture. At
+that instant the schematic eye was 205.7, 142.5 and 195.1 mVppd at tt, ss
+and ff against the model's 253.8, 178.0 and 250.7, so the 20 % row of
+``model_agreement`` was met only because of where the schematic was read
+(design review T1). Every eye of the lane is now read at the instant, and
+the model's eye is taken on the bits that the segment's plan sends, which
+the bench checks against the schematic's count. The summer's tap is
+balanced by a dummy pair, so the kick no longer follows the previous bit,
+and the model carries the kick as a gain at its instant
+(``slicer_kick_gain``). The eye at the pin stays printed as
+``sch_eye_pin_mv`` and gates nothing.
+
+The table below compares the ss lane of the CI run of commit 075a804 with
+the ss lane on the present blocks and wire loads (``benches/lane.py
+--corner ss``, run folder ``build/work/lane/ss``), both schematic against
+model. Only ss was run at the instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 075a804, at the pin
+     - Present, at the instant
+   * - ``sch_eye_mv`` (mVppd)
+     - 166.0
+     - 146.1
+   * - ``sch_eye_input_mv`` (mVppd)
+     - 91.2
+     - 97.4
+   * - ``model_eye_mv`` (mVppd)
+     - 178.0
+     - 153.0
+   * - ``eye_error_pct`` (%)
+     - 7.2
+     - 4.7
+   * - ``sch_eye_pin_mv`` (mVppd)
+     - not printed
+     - 166.4
+   * - ``char_kick_gain``
+     - not printed
+     - 0.871
+
 4. Clock path
 =============
 
