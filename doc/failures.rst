@@ -740,9 +740,9 @@ too small' at node ``inp`` at 0.40 ns, ahead of the trim step, at its
 50 ps maximum step with gear integration. That ended the first ss lane run
 in its characterisation (``build/work/lane/ss_try1``, 726 CPU s spent).
 The deck stopped the same way at tt and ff. At a 10 ps maximum step it
-runs at every corner in 6.4 to 8.0 CPU s, against 2.0 s for the deck
-without the input wires at 50 ps, and at ss both give a time constant of
-5.835 ns (``build/work/lane/settle_try``). The wires were kept and the
+runs at every corner (6.4 and 6.5 CPU s at tt and ff, 8.0 s of analysis
+at ss against 2.0 s for the deck without the input wires at 50 ps), and at
+ss both give a time constant of 5.835 ns (``build/work/lane/settle_try``). The wires were kept and the
 step lowered, so the deck loads the slicer as the lane does.
 
 3.27 Eye read at the clock pin, withdrawn
