@@ -116,8 +116,8 @@ def run(deck, folder, name="run"):
 
 
 def check_log(text, code, where="ngspice"):
-    """Fail on a non-zero exit, an error, an abort, a failed measure or a
-    log with no finished analysis. Gmin and source stepping warnings that
+    """Fail on a non-zero exit, an error, an abort, a failed measure, a
+    missing vector or a log with no finished analysis. Gmin and source stepping warnings that
     ngspice recovers from are not failures."""
     if code != 0:
         raise SpiceError(f"{where}: ngspice exited with {code}")
@@ -125,9 +125,11 @@ def check_log(text, code, where="ngspice"):
         low = line.lower().strip()
         if low.startswith("warning") and "stepping" in low:
             continue
+        # A print or let of a missing vector is only a warning in ngspice
         if low.startswith("error") or " error:" in low or "aborted" in low \
                 or "timestep too small" in low or low.endswith("failed!") \
-                or ("failed" in low and "measure" in low):
+                or ("failed" in low and "measure" in low) \
+                or "is not available or has zero length" in low:
             raise SpiceError(f"{where}: {line.strip()}")
     if "analysis time" not in text.lower() and "transient" not in text.lower() \
             and "ac analysis" not in text.lower():

@@ -19,6 +19,7 @@ def test_clean_log_passes():
     "doAnalyses: TRAN:  Timestep too small; time = 3e-08",
     "run simulation(s) aborted",
     " .meas tran tq when v(a0)=0.35 rise=1 failed!",
+    "Warning from checkvalid: vector nosuch is not available or has zero length.",
 ])
 def test_bad_lines_fail(line):
     with pytest.raises(spice.SpiceError):
