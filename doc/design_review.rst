@@ -61,9 +61,15 @@ in ``signoff/pending`` under the key given.
        own AND(X, Y) edge where both mixed inputs are high, zig-zag code map
        so the quadrant input switches at zero weight, thermometer-weighted
        segments.
-     - ``make review-r4``: interpolator and clk_buf with codes launched on
-       ``ld`` with ±20 ps bit skew, 0 to 127 and back and across the wrap, at
-       tt, ss and ff; every period within 166.7 ± 2.6 ps.
+     - ``make review-r4`` in CI: interpolator and clk_buf with the lane's
+       clock pins and wires, ld at 750 MHz and codes launched 40 ps after
+       each ld rise with ±20 ps bit skew. The four quadrant boundaries, the
+       127 to 0 wrap and the twelve coarse carries are each crossed both
+       ways in single steps at tt, ss and ff. Every period must lie within
+       166.7 ± 2.6 ps and every spacing within 83.3 ± 2.5 ps, with no lost
+       or doubled edge. ``make review-r4-full`` runs every code both ways
+       outside CI (section 1.1), and ``tests/test_r4_record.py`` fails when
+       the recorded sweep is not of the present files.
    * - R5
      - A shunt across the termination leaves about 70 mVppd of a live far
        end at the stage-1 gates, so calibration stops on the data.
@@ -128,6 +134,46 @@ in ``signoff/pending`` under the key given.
      - The transmitter starts at zero differential for the operating point.
      - The lane bench fails when the summers' differential mean moves by
        more than 2 mV between the first and the last compared bit.
+
+1.1 Full interpolator sweep (R4)
+--------------------------------
+
+The full R4 sweep takes every code from 0 to 127 and back down to 0. Each
+quadrant boundary and the wrap are crossed both ways at nine ld offsets
+about the retime pulse, and every other step is taken at one of 16 ld
+phases spread over the cycle, 332 words in all. ``make review-r4-full``
+runs it through ``benches/review.py r4full`` at tt, ss and ff, one corner
+after another, each as two decks of 167 words side by side, and judges it
+with the limits of the short R4 in CI. It must be run again, and this
+record replaced, after every change to phase_interp or clk_buf.
+
+The record holds for the files whose digest is given below, the sha256 of
+``spice/phase_interp.sp``, ``spice/clk_buf.sp``, ``benches/pi_sweep.cir``
+and ``benches/pi_sweep.py`` read one after another (``cat`` of the four
+files into ``sha256sum``). ``pi_sweep.py`` prints the digest of the files
+it ran, and ``tests/test_r4_record.py`` fails when the present files give
+another.
+
+Sweep digest (sha256): ``3b9a07721f2fb7ba65b3e1def60d523cea69e1123e9712f3afca628decc7e1e4``
+
+The table below gives the schematic figures of ``make review-r4-full`` on
+the files of commit cea9f5e (run folders ``build/work/r4/full_tt``,
+``full_ss`` and ``full_ff``). Every part ran at the 2 ps step. The CPU
+seconds are those of the corner's two decks, on a machine shared with
+other runs.
+
+======  ========  ========  ========  ========  ========  ========  =====  =======  ======
+Corner  sp min    sp max    sn min    sn max    spacing   spacing   Irr.   Verdict  CPU s
+        (ps)      (ps)      (ps)      (ps)      min (ps)  max (ps)
+======  ========  ========  ========  ========  ========  ========  =====  =======  ======
+tt      164.813   168.535   164.996   168.231   82.811    84.007    0      pass     4,687
+ss      164.230   168.599   164.583   168.421   82.900    84.665    0      pass     3,753
+ff      164.987   168.808   164.938   168.467   82.664    83.518    0      pass     3,748
+======  ========  ========  ========  ========  ========  ========  =====  =======  ======
+
+The limits are 164.1 to 169.3 ps on every period and 80.8 to 85.8 ps on
+every spacing. The closest figure is the shortest sp period at ss, 0.16 ps
+inside its limit.
 
 2. Second review
 ================
@@ -250,13 +296,13 @@ below keeps each finding with its test or run.
        latch; the code latches open only after a pulse has seen ld low and
        close as soon as ld rises, so the held code changes just after a
        pulse (``doc/failures.rst`` 4.9).
-     - ``make review-r4``: ld at 750 MHz, codes launched 40 ps after each
-       ld rise with the ±20 ps bus skew, every quadrant boundary crossed
-       both ways at nine ld phases about the retime pulse and the code
-       sweep at 16 phases, at tt, ss and ff; fails on any missed or doubled
-       edge (``pi_irregular_cycles``) as well as on periods and spacing.
-       The lane fails on any irregular clock cycle
-       (``sch_clock_irregular_*``). In the CI run of commit 075a804 the
+     - ``make review-r4-full`` (section 1.1, outside CI): ld at 750 MHz,
+       codes launched 40 ps after each ld rise with the ±20 ps bus skew,
+       every quadrant boundary crossed both ways at nine ld phases about
+       the retime pulse and the code sweep at 16 phases, at tt, ss and ff;
+       fails on any missed or doubled edge (``pi_irregular_cycles``) as
+       well as on periods and spacing. The lane fails on any irregular
+       clock cycle (``sch_clock_irregular_*``). In the CI run of commit 075a804 the
        codes held through every word at every corner: periods 164.88 to
        168.54 ps at tt, 164.22 to 168.57 ps at ss and 164.94 to 168.81 ps
        at ff against 164.1 to 169.3 ps, no irregular cycle, spacing 82.63

@@ -1124,6 +1124,108 @@ benches together. Nothing else measured here comes near the remaining
 factor: the device loading of the unchanged circuits is 91 % of the run, the
 point count is set by the step, and the figures move by 0.088 ps at 2.5 ps.
 
+4.21 Short R4 over its CPU budget
+---------------------------------
+The review benches have 1,500 CPU s in all, and R4's full sweep took 9,120
+CPU s over three corners in the CI run of commit 075a804, so CI now runs a
+short R4 and the full sweep is a recorded make target. The short plan
+crosses the sixteen steps that change a quadrant or a coarse thermometer
+bit of the zig-zag fold, each once up and once down in single steps: the
+quadrant boundaries 31/32, 63/64 and 95/96, the wrap 127/0 and the coarse
+carries 7/8, 15/16, 23/24, 39/40, 47/48, 55/56, 71/72, 79/80, 87/88,
+103/104, 111/112 and 119/120. It starts on code 7, so the carry from 8 to 7
+of 4.1 is the second step. Each crossing takes the next of the nine ld
+offsets of the boundary crossings, and between sites the code jumps eight
+codes in one word, over the site just crossed. The jump words are judged
+for lost and extra edges only, because an eight-code jump moves the clock
+by 10.4 ps. The plan is 49 words (2 settling words, 32 crossings and 15
+jumps) in one deck of 65.9 ns.
+
+The first run at ss (``build/work/r4/short_ss``, schematic, 2 ps step)
+passed with sp periods of 164.257 to 168.728 ps, sn periods of 164.584 to
+168.386 ps, spacing of 83.072 to 84.782 ps and no irregular cycle, but took
+604 CPU s against the 400 CPU s allowed. It ran every point at the 2 ps
+maximum step (32,976 points), at 18.3 ms a point, against 12.1 ms a point
+in the ss run of 4.20. The first 14 words of the short and the full plans,
+run side by side at ss (``build/work/r4/ab14_ss``, ``rusage all``), took
+33,560 and 33,794 Newton iterations over 9,638 and 9,680 points, and 5.0
+and 5.1 ms of device loading an iteration, so a word of the short plan
+costs what a word of the full plan costs, and the excess over 4.20 lies in
+the cost of an iteration on the shared machine. At the rate of 4.20 the
+same deck would take about 400 CPU s, and on a nearly idle machine it took
+452 CPU s (4.23). No plan with fewer words was found that keeps every
+crossing: each site needs a word each way and a word to reach it, and a
+second deck would add its own settling words. A 2.5 ps step would save
+about 25 % of the iterations but moved a figure by 0.088 ps in 4.17, so it
+was not taken. The short R4 is kept at 49 words, and its budget is open.
+
+4.22 Sweep deck loaded heavier than the lane
+--------------------------------------------
+The sweep deck loaded each slicer clock with 5 fF and each deserialiser
+clock with 6 fF, both scaled by ``cscale``, and carried no wire between the
+blocks. The clock pins of the lane were measured with the characterisation's
+``clock_pins`` deck (``build/work/r4/pins_CORNER``, schematic), and are
+given in the table below.
+
+======  ===============  ==========  ==========
+Corner  One slicer (fF)  clkd (fF)   clkdb (fF)
+======  ===============  ==========  ==========
+tt      0.875            0.458       0.621
+ss      0.777            0.414       0.547
+ff      1.031            0.524       0.732
+======  ===============  ==========  ==========
+
+At ss the deck therefore loaded ``sp`` and ``sn`` with 5.75 fF where the
+lane has 1.73 fF with its wire, and ``dp`` and ``dn`` with 6.9 fF where the
+lane has 0.59 and 0.72 fF. The deck now carries the measured pins of its
+process corner (two slicers on ``sp`` and on ``sn``, clkd on ``dp`` and
+clkdb on ``dn``) and ``{cwire*cscale}`` on ``ld``, ``pi_p``, ``pi_n``,
+``sp``, ``sn``, ``dp`` and ``dn``, as the lane now has. On the new deck the
+short R4 at ss (``build/work/r4/short2_ss``) gave sp periods of 164.270 to
+168.720 ps, sn periods of 164.588 to 168.358 ps, spacing of 83.075 to
+84.747 ps and no irregular cycle for 620 CPU s, so no figure moved by more
+than 0.035 ps. The quadrature sources still drive one interpolator here and
+two in the lane, through the same 50 ohm.
+
+4.23 Full sweep and short R4 on the lane's loads
+------------------------------------------------
+``make review-r4-full`` on the files of commit cea9f5e (run folders
+``build/work/r4/full_CORNER``, two decks side by side, schematic) passed at
+every corner, and its figures are kept in section 1.1 of
+``doc/design_review.rst``. Against the 2 ps deck of 4.20 on the old loads
+no figure moved by more than 0.062 ps (the shortest sp period at tt, to
+164.813 ps). The three corners took 4,687, 3,753 and 3,748 CPU s (12,188
+in all, 110 minutes of wall time), against 2,810, 2,704 and 2,175 in 4.20.
+Both ran 223,384 points a corner at the 2 ps step, so a point cost 17 to
+21 ms here against 10 to 13 ms in 4.20. The tt corner ran at a load average
+of about 8 on the 8 cores, ss and ff on a nearly idle machine.
+
+The short R4 was then run at each corner alone on the nearly idle machine
+(``build/work/r4/short3_CORNER``), with the figures below.
+
+======  ========  ========  ========  ========  ========  ========  =====  ========
+Corner  sp min    sp max    sn min    sn max    spacing   spacing   Irr.   r4_cpu_s
+                                                min       max
+======  ========  ========  ========  ========  ========  ========  =====  ========
+tt      164.882   168.650   165.059   168.275   82.910    84.091    0      464
+ss      164.270   168.720   164.588   168.358   83.075    84.747    0      452
+ff      165.046   168.815   165.137   168.479   82.678    83.535    0      507
+======  ========  ========  ========  ========  ========  ========  =====  ========
+
+Every corner passed, and every corner took more than the 400 CPU s allowed
+(1,423 CPU s for the three, against 9,120 for the full sweep in the CI run
+of 075a804). At the quadrant boundaries and the wrap every period of the
+short plan lies within 0.09 ps of the full sweep's on the same step at the
+same ld offset, which is the size of the step error of 4.17. At the coarse
+carries, which the full sweep takes at other ld phases, the short plan at
+ss found sp periods up to 0.34 ps longer than the full sweep's (71 to 72,
+168.105 ps against 167.768 ps). The carry from 7 to 8 follows the settling
+words and no jump and is 0.27 ps longer as well, so the ld phase sets these
+periods, not the jump words before them.
+The longest sp period of the short R4 at ss (168.720 ps, carry 39 to 40)
+therefore lies beyond the longest of the full sweep (168.599 ps), 0.55 ps
+inside its limit.
+
 5. Logic
 ========
 
