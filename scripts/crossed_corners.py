@@ -155,7 +155,8 @@ def child_r4_prefix(corner, folder):
     module = load("pi_sweep.py")
     words = module.plan()[:R4_PREFIX_WORDS]
     vdd = spice.corners()[corner]["vdd"]
-    found = module.figures(module.run(corner, folder, words=words), vdd, words)
+    waves, _ = module.run(corner, folder, words=words)
+    found = module.figures(waves, vdd, words)
     for name, value in found.items():
         print(f"{name} = {value:.3f}" if name.endswith("_ps") else f"{name} = {value}")
     return 0
