@@ -737,9 +737,14 @@ are characterised from the transistor blocks at the bench's own corner by
        coupling, rx_term and both CTLE stages at the boost reset values
    * - ``dfe_summer_model``
      - output = DC curve(input) + tap shift (balanced and steered h1, by
-       the previous data decision), delayed by the summer delay
+       the previous data decision), delayed by the summer delay; the level
+       at the sampling instant is that output times the kick gain
      - DC transfer curve over the whole input range, delay, h1 against tap
-       code with the main pair balanced and fully steered
+       code with the main pair balanced and fully steered, and the kick
+       gain (``slicer_kick_gain``): the summer's differential output at the
+       data slicers' sampling instant against its level at the clock
+       crossing, with both slicers of the summer clocked
+       (``benches/char/kick.cir``)
    * - ``strongarm_model``
      - decides 1 when the input at its instant exceeds the trim table's
        threshold plus offset and noise; the threshold follows a code change
@@ -753,6 +758,14 @@ are characterised from the transistor blocks at the bench's own corner by
    * - ``deser_model``
      - words of 8 decisions, a fixed latency in words
      - word latency and the launch window of the codes
+
+The slicers' common-mode kick at their clock edge pulls the summer output
+in by the same factor for every bit by the sampling instant (0.83 at tt,
+0.87 at ss and 0.83 at ff in the case sets of ``tests/cases/model``). The
+trim tables were found by moving the level ahead of the kick, so the model's
+slicers decide on that level, and the kick gain scales only the levels that
+the model reports at the instant (``model_eye_mv`` and its even and odd
+parts). The eye ahead of the kick is printed as ``model_eye_ahead_mv``.
 
 The transmitter carries sinusoidal jitter with seeded 1 ps rms random
 jitter and 2 mV rms noise at the pad. The slicer noise is a stated figure
@@ -835,31 +848,41 @@ the front end's input is isolated and the slicers see the offset of the
 whole chain in front of them. The offset bench (``benches/offset.py``)
 builds that chain with every differential pair mismatched: rx_term, both
 CTLE stages, the even and odd summers, and the six slicers (data, error
-and edge) on the clocks of ``clk_buf`` at their lane loads. Each device of
-the CTLE pairs, the summers' main and tap pairs and the slicers' input,
+and edge) on the clocks of ``clk_buf`` at their lane loads, with the lane's
+wire capacitors on the nets between blocks. Each device of the CTLE input
+and tail pairs, the summers' main and tap pairs and the slicers' input,
 latch and trim pairs takes a threshold shift from a normal draw of
 vt_sigma/√2 (7.07 mV at vt_sigma = 10 mV), so each pair's difference has a
 sigma of 10 mV. The draws come from seed 20251 and are the same at every
-corner. 17 chains give 102 slicers.
+corner; the CTLE tail pairs draw after every other device, so the earlier
+draws keep their values. 17 chains give 102 slicers.
 
 Each slicer's threshold is found by bisection on its own decisions, with a
 test voltage in series with its two inputs, in one transient of ngspice's
-shared library that stops at every read. A data or
-error slicer has two thresholds, one for each decision of the opposite data
-slicer, and its offset is their mean. The trim search is ``offset_cal``
-itself (Icarus), run on each slicer's decisions against trim code, which
-come from thresholds measured at code 0 and at the codes the search
-reaches, with the characterised trim table between them. The thresholds at
-the final codes are measured again on the transistors, and the residual
-that is judged comes from them. The search sees no noise, and the trim
-ladder's settling within the dwell is not simulated: the ladder is taken to
-its settled levels at each code change.
+shared library that stops at every read. A data or error slicer has two
+thresholds, one for each decision of the opposite data slicer, and its
+residual is the worse of the two, because every decision sees the
+threshold of the opposite slicer's last decision. The trim search is
+``offset_cal`` itself (Icarus), run on each slicer's decisions against trim
+code, which come from thresholds measured at code 0 and at the codes the
+search reaches, with the characterised trim table between them. The
+thresholds at the final codes are measured again on the transistors, and
+the residual that is judged comes from them. The search sees no noise, and
+the trim ladder's settling within the dwell is not simulated: the ladder is
+taken to its settled levels at each code change.
+
+For each chain the bench also reads the CTLE output offset with ``cal``
+asserted and sweeps both of the chain's mismatched summers at tap code 0,
+to find the summer's incremental gain at the ones level (the main cursor
+plus every other cursor of the characterised pulse at the summer input,
+above and below the chain's CTLE offset) against its gain at zero.
 
 The bench runs at tt by hand (``make offset-tt``) and is not yet in the
-sign-off configuration, because it stops at ss and at ff
-(``doc/failures.rst`` 10.14). The figures below come from the bench of commit 6b85be2 run by hand at tt (run folder
-``build/work/offset/tt``)
-(schematic, 102 slicers).
+sign-off configuration: it stopped at ss and at ff before the summer's
+dummy tap pair (``doc/failures.rst`` 10.14) and has not been run there
+since, and at tt it takes more than its CPU budget. The figures below come
+from the bench of commit d8ea571 run by hand at tt (run folder
+``build/work/offset/tt``, schematic, 102 slicers).
 
 .. list-table::
    :header-rows: 1
@@ -871,40 +894,49 @@ sign-off configuration, because it stops at ss and at ff
      - 102
      - at least 100
    * - Worst offset before trim (``sch_raw_mv``, mV)
-     - 94.1
+     - 98.0
      - reported only
    * - Sigma of the offsets before trim (mV)
-     - 32.1
+     - 34.3
      -
-   * - Worst residual after trim (``sch_trimmed_mv``, mV)
-     - 10.3
+   * - Worst residual after trim, worse of the two thresholds (``sch_trimmed_mv``, mV)
+     - 4.52
      - at most 10
    * - Worst residual, data / error / edge slicers (mV)
-     - 10.3 / 9.2 / 2.7
+     - 3.85 / 4.52 / 3.00
      -
-   * - Largest threshold shift with the opposite data decision (mV)
-     - 16.3
+   * - Largest split between a slicer's two thresholds (mV)
+     - 2.18
      -
    * - Trim reach, first step and largest step (mV)
-     - ±516.8, 2.77, 4.84
+     - ±502.5, 2.66, 4.69
      - ±250, at most 2.5 (architecture budget)
    * - Error slicers' margin over the ones level of 337.0 mV plus the worst offset (mV)
-     - 76.2
+     - 66.8
      - positive
    * - Largest trim code reached, slicers at the range end
-     - 40, 0
+     - 45, 0
      -
+   * - CTLE output offset with ``cal`` asserted, largest (mV)
+     - 27.8
+     -
+   * - Summer gain at the ones against its gain at zero, lowest chain (%)
+     - 58.3
+     - at least 70 (L1)
    * - CPU seconds
-     - 1,163
+     - 3,007
      - 1,200 (architecture budget)
 
-The residual misses the 10 mV limit. Each data and error slicer's two
-thresholds lie up to 16.3 mV apart, because the conducting device of the
-summer's tap pair hangs the tap DAC's node on one output, and the trim
-balances the count of ones rather than the mean of the two. The edge
-slicers, on the CTLE output, trim to within 2.7 mV. A summer whose tap
-load stays balanced is the mend (``signoff/pending``,
-``summer_tap_kickback``).
+The residual meets the 10 mV limit at tt. Before the summer's dummy tap
+pair, a data or error slicer's two thresholds lay up to 16.3 mV apart and
+the worst residual was 10.3 mV (mean of the two thresholds, bench of commit
+6b85be2). The summer's gain at the ones falls below 70 % of its gain at
+zero in 8 of the 17 chains: slicer trim cancels the offset at the slicer,
+not the shift of the summer's transfer curve, and the linear range leaves
+only about 18 mV beyond the ones at tt (``doc/failures.rst`` 10.17,
+``signoff/pending``). The first trim step is above the architecture's
+first-cut target of 2.5 mV, and the bench took 3,007 CPU s against its
+budget of 1,200 (10.18).
 
 8. Wire-load study
 ==================

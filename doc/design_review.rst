@@ -463,3 +463,171 @@ with its test or run.
      - The clk_buf of L7 and L9 landed with the model.
      - R4 and the lane run on the new buffer; the characterisation sweeps
        the clock path with it.
+
+5. Review of the trained lane (T1 to T9)
+========================================
+
+The lane trained by ``rx_logic`` on the model was read against its netlists,
+benches, logic and the CI run of a clean clone. The table below keeps each
+finding with its test or run. The logic findings (T3, T6, T7) are not mended
+yet and stand in ``signoff/pending`` under the keys given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - ``sch_eye_mv`` and ``eye_error_pct`` were read at the slicer clock
+       pins' crossing, while the model and the error words sample at the
+       crossing plus the characterised aperture. At that instant the
+       agreement was 23.4, 24.9 and 28.5 % at tt, ss and ff.
+     - serious
+     - Every eye of the lane (``sch_eye_mv``, ``sch_eye_input_mv``) and
+       the agreement are read at the sampling instant, the model's own;
+       the figure at the clock pins is printed as ``sch_eye_pin_mv`` and
+       gates nothing. The model carries the slicers' kick (U1).
+     - Rows ``eye_height`` and ``model_agreement`` at tt, ss and ff in CI
+       (@CIRUN@). At ss by hand (``build/work/lane/ss``, commit 42c1687,
+       schematic and model, 572 bits): 146.1 mVppd against the model's
+       153.0, 4.7 % (``doc/failures.rst`` 3.27).
+   * - T2
+     - The conducting device of the tap pair hung the tap DAC's node on
+       one summer output, so the slicers' kick became a step that followed
+       the previous bit (19.4, 13.7 and 27.9 mV at tt, ss and ff in the
+       old run-folder deck).
+     - serious
+     - A dummy tap pair on a zero-current node loaded by a 16-fin device
+       held off, so each output always carries one conducting tap device
+       (``spice/dfe_summer.sp``, ``doc/failures.rst`` 6.18).
+     - ``make review-kick`` (``benches/kickback.py``, in CI): the
+       previous-bit step at the instant, at most 2 mV. By hand on commit
+       ab4317a (``build/work/summer/review/kick_*``, schematic): −0.18,
+       −0.17 and −0.34 mV at tt, ss and ff, against 10.10, 7.48 and
+       14.74 mV on the old summer with the same deck. R8 at 29.10, 37.42
+       and 23.52 ps, 46.23 ps at ss with doubled wires (``make review-r8``,
+       ``review-r8w2-ss``); R5 residual 0.024 mV at ss and 0.004 mV at ff.
+       The offset bench at tt (``build/work/offset/tt``, commit d8ea571):
+       worse-state residual 4.52 mV, a slicer's two thresholds at most
+       2.18 mV apart against 16.3 mV before.
+   * - T3
+     - A retrain skips offset calibration and eye centring, because each
+       block clears its flags one word after the sequencer judges them.
+     - serious
+     - Not mended yet.
+     - Pending key ``review_t3``.
+   * - T4
+     - The logic bench ran on parameter sets of blocks that no longer
+       exist, without the digest line their generator writes.
+     - serious
+     - The sets are characterised from the present blocks by
+       ``scripts/model_case.py`` (commit c4e4407), with a digest of the
+       netlists, the characterisation decks and the corner table. On them
+       ``v3_one_word_dwell`` fails and stays in the bench as a listed miss
+       that does not count in ``failures``.
+     - ``tests/test_model_case.py`` fails when a set's digest differs from
+       the present files. ``make logic-bench`` on the new sets
+       (``build/work/cases/logic``): 0 failures, one listed miss. The lag
+       case at a longer dwell is not written yet (pending key
+       ``v3_one_word_dwell``).
+   * - T5
+     - 31 nets between blocks of ``rx_lane.sp`` carried no wire load, and
+       ``wscale_dfe`` never reached the summer outputs and tap lines.
+     - serious
+     - ``{cwire*cscale}`` on every net between blocks, times
+       ``wscale_dfe`` on the summer outputs and tap lines; the
+       characterisation, R4, R5 and offset decks load each block the same
+       way.
+     - ``tests/test_wire_loads.py`` reads the lane deck's nets. The lane at
+       tt, ss, ff and ss with doubled wires in CI (@CIRUN@).
+   * - T6
+     - In idle the timing loop's step is zero, so the held frequency is
+       lost and a 1 µs idle at +300 ppm moves the phase 230 steps.
+     - serious
+     - Not mended yet (the idle state is not built).
+     - Pending keys ``review_t6`` and ``idle_wake``.
+   * - T7
+     - Icarus drops concurrent assertions, so the reset test checks none.
+     - minor
+     - Not mended yet.
+     - Pending key ``review_t7``.
+   * - T8
+     - The CTLE tail pairs carried no mismatch, and slicer trim does not
+       undo the shift of the summer's transfer curve.
+     - minor
+     - The offset bench mismatches the CTLE tail pairs and prints the
+       summer's gain at the ones level for each chain.
+     - ``make offset-tt`` (``build/work/offset/tt``, commit d8ea571,
+       schematic): 8 of 17 chains below 70 % of the gain at zero, the
+       lowest at 58.3 % (``doc/failures.rst`` 10.17, pending key
+       ``offset_summer_ones_gain``).
+   * - T9
+     - The tail references follow R and temperature, so the crossed
+       corners push the summer past its linear range and halve the main
+       cursor.
+     - serious at crossed corners
+     - A constant-gm reference with start-up, not built.
+     - Pending keys ``crossed_summer_linearity``,
+       ``crossed_front_end_gain`` and ``crossed_pi_operating_point``
+       (``doc/corners.rst``).
+
+6. Review of the repairs (U1 to U5)
+===================================
+
+The repairs planned for T1 to T9 were read once more. The table below keeps
+each finding with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The eye at the instant is the eye at the clock crossing times the
+       kick's level factor (about 0.81), so a balanced tap alone leaves the
+       agreement near 23 to 28 %.
+     - serious
+     - The characterisation measures the kick as a gain at the data
+       slicers' instant (``benches/char/kick.cir``, ``slicer_kick_gain``:
+       0.828, 0.871 and 0.828 at tt, ss and ff) and the model scales the
+       summer levels it reports at the instant by it; its slicers decide
+       on the level ahead of the kick, as the trim tables were found.
+     - ``tests/test_model_run.py`` (known answers at gains of 0.7, 0.8 and
+       1.0; a missing or out-of-range record fails; a gain applied to the
+       decisions as well fails). Row ``model_agreement`` at every corner
+       in CI (@CIRUN@).
+   * - U2
+     - A short R4 on the quadrant boundaries alone changes no thermometer
+       bit, so the recorded coarse-carry failure at ss would pass it.
+     - serious
+     - The short R4 in CI crosses the quadrant boundaries, the wrap and
+       the twelve coarse carries both ways; the full sweep is a recorded
+       make target.
+     - ``make review-r4`` at every corner in CI, and
+       ``tests/test_r4_record.py`` for the recorded full sweep (R4 above).
+   * - U3
+     - Clearing flags on entry from the registered start pulse lands one
+       word late.
+     - serious
+     - Not mended yet.
+     - Pending key ``review_t3``.
+   * - U4
+     - An assertion that nothing moves outside its state would stop the
+       held-frequency drift of pi_d in idle.
+     - serious
+     - Not mended yet.
+     - Pending key ``review_t6``.
+   * - U5
+     - The model's idle words carry no votes, while the transistors' gated
+       slicers hold their last decisions.
+     - serious
+     - Not mended yet.
+     - Pending key ``review_t6``.

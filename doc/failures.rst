@@ -1374,6 +1374,21 @@ no longer separates the lag's overshoot. A larger step leaves less of the
 lag's residue in codes. The stated sets were kept and the case stays as it
 is; the finding stands in ``signoff/pending`` (``model_case_sets``).
 
+5.10 Dwell case on sets of the present blocks
+---------------------------------------------
+The sets in ``tests/cases/model`` were characterised again from the blocks
+of commit 0a5740b (balanced tap, lane wires, kick gain) by
+``scripts/model_case.py --corner tt``, ``ss`` and ``ff``, one worker each,
+756, 732 and 720 CPU s. On them the logic bench (run folder
+``build/work/cases/logic``, 35.9 CPU s) passed every case but
+``v3_one_word_dwell``: the search overshot by 2 codes with the trim lag and
+by 2 without it (1 at the reset dwell), as in 5.9. From a code change to a
+counted word takes about 4 words, so with a one-word dwell both arms decide
+on the previous code, and the case measures that pipeline, not the ladder's
+lag. It stays in the bench as a listed miss, printed by name and not
+counted in ``failures``. A lag case at a dwell longer than the pipeline is
+not written yet.
+
 6. DFE summer and front-end gain
 ================================
 
