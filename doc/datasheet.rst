@@ -779,9 +779,11 @@ floored at 1e-99.
 
 The figures below come from the lane bench (schematic, with the model's eye
 beside it) and the model bench at each corner, in the CI run of commit
-11773d4 on a clean clone. 572 PRBS7 bits a corner show that the
-lane carries data on the codes that ``rx_logic`` trained on the model; they
-prove no low error rate.
+ef059de on a clean clone. Every eye is read at the sampling instant, the
+crossing of the slicer's clock pins plus its characterised aperture, where
+the model samples. 572 PRBS7 bits a corner show that the lane carries data
+on the codes that ``rx_logic`` trained on the model; they prove no low
+error rate.
 
 .. list-table::
    :header-rows: 1
@@ -796,43 +798,43 @@ prove no low error rate.
      - 0
      - 0
      - 0
-   * - Summer eye height, schematic (mVppd)
-     - 251.8
-     - 166.0
-     - 245.2
+   * - Summer eye height at the sampling instant, schematic (mVppd)
+     - 202.9
+     - 146.1
+     - 197.4
      - at least 50
-   * - Summer eye height, model (mVppd)
-     - 253.8
-     - 178.0
-     - 250.7
+   * - Summer eye height at the sampling instant, model (mVppd)
+     - 207.0
+     - 153.0
+     - 208.6
      - within 20 % of the schematic
    * - Sampling instant from the eye centre, schematic (steps)
-     - 1.68
-     - 0.53
-     - 1.72
+     - 1.81
+     - 0.23
+     - 0.90
      - at most 2
    * - Energy per bit, schematic (pJ)
      - 0.208
-     - 0.156
+     - 0.157
      - 0.279
      - at most 1.4 at tt
    * - Jitter transfer against H, model (dB)
-     - 0.10
-     - 0.54
-     - 0.03
+     - 0.12
+     - 0.40
+     - 0.22
      - at most 1.5
    * - Jitter peaking, model (dB)
-     - 0.11
-     - -0.46
-     - 0.07
+     - 0.09
+     - -0.31
+     - -0.11
      - at most 0.25
    * - Tolerance at 0.2 UI and 473 kHz, BER estimate, model
      - 1e-99
-     - 3e-94
+     - 5e-87
      - 1e-99
      - at most 1e-12
    * - Trained DFE tap, model (codes)
-     - 7
+     - 8
      - 9
      - 8
      - at least 6
@@ -943,17 +945,18 @@ budget of 1,200 (10.18).
 
 Nothing analog is drawn on ASAP7, so the wire loads of the DFE summer and
 its slicers stand in for layout. Every internal net of ``dfe_summer`` and
-``strongarm`` carries a wire capacitor of 0.15 fF times ``wscale_dfe``. The
-DFE loop deck (``benches/dfe_loop.cir``) also puts 1 fF times
-``wscale_dfe`` on the summer outputs and the tap feedback lines, while the
-lane deck has no route capacitor of its own there. The study doubles all of
-them (``wscale_dfe = 2``) at ss.
+``strongarm`` carries a wire capacitor of 0.15 fF times ``wscale_dfe``, and
+the lane deck puts the same capacitor on every net between blocks, times
+``wscale_dfe`` on the summer outputs and the tap lines. The DFE loop deck
+(``benches/dfe_loop.cir``) also puts 1 fF times ``wscale_dfe`` on the
+summer outputs and the tap lines. The study doubles all of them
+(``wscale_dfe = 2``) at ss.
 
 The table below sets the figures side by side. They come from the lane
 bench at ss and at ss with ``wscale_dfe = 2`` in the CI run of commit
-075a804 (schematic, 572 PRBS7 bits each); the DFE loop is the lane's own
-loop deck. ``scripts/wire_study.py`` prints the table and draws the plot
-from the two run folders.
+ef059de (schematic, 572 PRBS7 bits each, every eye at the sampling
+instant); the DFE loop is the lane's own loop deck. ``scripts/wire_study.py``
+prints the table and draws the plot from the two run folders.
 
 .. list-table::
    :header-rows: 1
@@ -966,39 +969,35 @@ from the two run folders.
      - 0
      - 0
      - 0
-   * - Summer eye height (mVppd)
-     - 166.0
-     - 166.2
+   * - Summer eye height at the sampling instant (mVppd)
+     - 146.1
+     - 145.8
      - at least 50 (35 with 2x wires)
-   * - Summer eye at the slicers' instant (mVppd)
-     - 142.5
-     - 145.6
+   * - Summer eye at the slicer clock pins' crossing (mVppd)
+     - 166.4
+     - 164.1
      -
    * - Eye at the CTLE output, same instants (mVppd)
-     - 91.2
-     - 91.2
+     - 97.4
+     - 96.0
      -
    * - DFE loop (ps)
-     - 39.3
-     - 48.8
+     - 37.4
+     - 46.2
      - at most 70
    * - Sampling instant from the eye centre (steps)
-     - 0.53
-     - 0.16
+     - 0.23
+     - 0.87
      - at most 2
 
-The DFE loop is the figure that moves. Split in the loop deck at ss
-(``benches/dfe_loop.cir``, run by hand), the wires inside the cells alone
-add 3.0 ps (the feedback lines are reached 30.3 ps after the clock against
-26.9 ps), and the routes alone add 6.7 ps, mostly in the tap's settling at
-the summer output (17.3 ps against 12.4 ps). Both together give 48.8 ps
-against 39.3 ps, inside the 70 ps of the loop budget. The eye height does
-not move beyond the run's resolution, because the summer output still
-settles well within a UI. With the same trained codes at both (data code
-7, separation 35, tap 9), the eye centre sits 0.16 steps from the
-sampling instant at 2x against 0.53 at 1x. The offsets at 2x wait
-for the offset bench to run at ss. No row fails with doubled wires, so no
-circuit was changed for them.
+The DFE loop is the figure that moves, by 8.8 ps, because the tap lines and
+the summer outputs carry twice the wire while the latch and the tap legs
+drive them with the same current. The eye height moves by 0.3 mVppd,
+within the run's resolution, because the summer output still settles well
+within a UI. The two runs trained slightly different codes (data code 7
+against 5, tap 9 against 10), so the eye centres are not compared on the
+same phase. The offsets at 2x wait for the offset bench to run at ss. No
+row fails with doubled wires, so no circuit was changed for them.
 
 The figure below shows the margin scans of both runs (segment 0 of each,
 eye height at the summer output against the sampling offset).

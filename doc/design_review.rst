@@ -275,10 +275,10 @@ below keeps each finding with its test or run.
      - serious
      - The centre is the midpoint of the eye width at half the peak
        opening, with 0.25 to 12 ps after the instant bridged, even and odd
-       apart; the worse is gated. The eye height is read at the slicer
-       clock's crossing, ahead of the kickback that follows the slicer's
-       own decision (``sch_eye_mv``), and the eye at the instant is printed
-       beside it (``sch_eye_instant_mv``).
+       apart; the worse is gated. The eye height is read at the sampling
+       instant itself, never bridged (``sch_eye_mv``, T1), and the eye at
+       the slicer clock's crossing is printed beside it
+       (``sch_eye_pin_mv``).
      - ``tests/test_measure.py``: known answers with a dip 5 mV shallower
        (the result moves by less than 0.1 ps) and with unequal even and
        odd eyes in both orders. The lane prints
@@ -492,7 +492,9 @@ yet and stand in ``signoff/pending`` under the keys given.
        the figure at the clock pins is printed as ``sch_eye_pin_mv`` and
        gates nothing. The model carries the slicers' kick (U1).
      - Rows ``eye_height`` and ``model_agreement`` at tt, ss and ff in CI
-       (@CIRUN@). At ss by hand (``build/work/lane/ss``, commit 42c1687,
+       (CI run of commit ef059de, schematic and model: eye 202.9, 146.1
+       and 197.4 mVppd, agreement 2.0, 4.7 and 5.7 % at tt, ss and ff, and
+       145.8 mVppd and 5.8 % at ss with doubled wires). At ss by hand (``build/work/lane/ss``, commit 42c1687,
        schematic and model, 572 bits): 146.1 mVppd against the model's
        153.0, 4.7 % (``doc/failures.rst`` 3.27).
    * - T2
@@ -543,7 +545,9 @@ yet and stand in ``signoff/pending`` under the keys given.
        characterisation, R4, R5 and offset decks load each block the same
        way.
      - ``tests/test_wire_loads.py`` reads the lane deck's nets. The lane at
-       tt, ss, ff and ss with doubled wires in CI (@CIRUN@).
+       tt, ss, ff and ss with doubled wires in CI (CI run of commit ef059de:
+       0 errors in 572 bits at each, DFE loop 46.2 ps at ss with doubled
+       wires).
    * - T6
      - In idle the timing loop's step is zero, so the held frequency is
        lost and a 1 µs idle at +300 ppm moves the phase 230 steps.
@@ -603,7 +607,7 @@ each finding with its test or run.
      - ``tests/test_model_run.py`` (known answers at gains of 0.7, 0.8 and
        1.0; a missing or out-of-range record fails; a gain applied to the
        decisions as well fails). Row ``model_agreement`` at every corner
-       in CI (@CIRUN@).
+       in CI (CI run of commit ef059de).
    * - U2
      - A short R4 on the quadrant boundaries alone changes no thermometer
        bit, so the recorded coarse-carry failure at ss would pass it.

@@ -791,6 +791,23 @@ model. Only ss was run at the instant.
      - not printed
      - 0.871
 
+3.28 Lane cost and CI time on the present blocks
+-----------------------------------------------
+In the CI run of commit ef059de (clean clone, 8 cores) the four lanes took
+4,078, 3,562, 4,960 and 3,543 CPU s at tt, ss, ff and ss with doubled
+wires, against 2,911, 2,514, 3,513 and 2,462 in the run of 075a804. Each
+characterisation took 660 to 705 CPU s against about 450, and the
+transistor segments 2,703 to 4,123 CPU s. The decks carry a wire load on
+every net between blocks (3.26) and the summer's dummy tap pair (6.18),
+and the characterisation a kick job of about 40 CPU s. The two were not
+run apart, so the cause is not split. The run took 3,424 s of wall time
+against the 50 minutes aimed at. Its 21,100 CPU s are 44 minutes of the 8
+cores at perfect packing. The ff lane ended last, 3,216 s after it
+started, because its characterisation shared the cores with the review and
+model benches for about its first 17 minutes, and its two segments at the
+1.25 ps step then took about 2,060 CPU s each. No lever was tried in this
+run.
+
 4. Clock path
 =============
 
