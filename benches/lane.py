@@ -984,6 +984,8 @@ def run(corner, header, cells, folder, vdd, args, fig, failures):
     say(f"codes trained on the model at {corner}: pi_data {codes['pi_data']}, separation "
         f"{codes['separation']}, tap {codes['tap']}, boost {boosts[0]}/{boosts[1]}, trims "
         + ", ".join(f"{s} {codes['trim'][s]}" for s in SLICERS))
+    for name in ("e0", "e1"):
+        fig[f"sch_err_table_{name}_mv"] = 1e3 * table_threshold(records, codes["trim"][name])
 
     # The model's eye centre and its eye on each segment's bits need only
     # the codes and the plan, so they run on one worker beside the decks.
