@@ -983,8 +983,8 @@ class Runner:
     def kick_fields(self, op, pins, ramp, state, analysis):
         fields = self.clock_fields()
         fields.update({"C_CLKD": farads(pins["c_clkd"]), "C_CLKDB": farads(pins["c_clkdb"]),
-                       "VCM": f"{op['ctle_cm']:.6f}", "RAMP": kickback.pwl(ramp),
-                       "STATE": kickback.pwl(state), "TAP": nodes(KICK_TAP, 5),
+                       "VCM": f"{op['ctle_cm']:.6f}", "RAMP": bench.pwl_text(ramp),
+                       "STATE": bench.pwl_text(state), "TAP": nodes(KICK_TAP, 5),
                        "TRIM": nodes(KICK_ERROR_CODE, 8), "FB0P": f"{self.vdd:g}", "FB0N": "0",
                        "ANALYSIS": analysis})
         return fields

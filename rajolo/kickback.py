@@ -54,10 +54,6 @@ def plan(centres, half, cycles, hold):
     return ramp, state, windows, stop
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
 def centre(inputs, outputs):
     """Input at which a rising DC transfer crosses zero, and its slope
     there."""
