@@ -9,7 +9,7 @@ import pytest
 
 from rajolo import characterise as ch
 from rajolo import kickback as kb
-from rajolo.bench import CYCLE
+from rajolo.bench import CYCLE, pwl_text
 from rajolo.kickback import KickError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,7 +63,7 @@ def test_plan_refuses_a_bad_request(args):
 
 
 def test_pwl_text():
-    assert kb.pwl([(0.0, 0.1), (1e-9, -0.05)]) == "pwl(0.000000e+00 0.1 1.000000e-09 -0.05)"
+    assert pwl_text([(0.0, 0.1), (1e-9, -0.05)]) == "pwl(0.000000e+00 0.1 1.000000e-09 -0.05)"
 
 
 # ------------------------------------------------------------------------------
