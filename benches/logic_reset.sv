@@ -9,10 +9,12 @@ module logic_reset;
   // ----------------------------------------------------------------------------
   // Timing and run length (counts of words)
   // ----------------------------------------------------------------------------
-  localparam int HALF_PERIOD  = 667;
-  localparam int FIRST_WORDS  = 3000;
-  localparam int SECOND_WORDS = 600;
-  localparam int PORTS        = 15 + 64;
+  localparam int HALF_PERIOD   = 667;
+  localparam int FIRST_WORDS   = 3000;
+  localparam int RETRAIN_WORDS = 200;
+  localparam int FAILED_WORDS  = 200;
+  localparam int SECOND_WORDS  = 600;
+  localparam int PORTS         = 15 + 64;
 
   // ----------------------------------------------------------------------------
   // Device
@@ -237,9 +239,34 @@ module logic_reset;
     write_register(ADDR_COMMAND, 16'h0003);
     repeat (FIRST_WORDS) @(posedge clk_logic);
     write_register(ADDR_COMMAND, 16'h0002);
+
+    // Forced codes, which the blocks keep when released
+    write_register(ADDR_FORCE_PI, 16'h1A2B);
+    write_register(ADDR_FORCE_TAP, 16'h0007);
+    write_register(ADDR_FORCE_D, 16'h8513);
+    write_register(ADDR_FORCE_E, 16'h2A9C);
+    write_register(ADDR_FORCE_X, 16'h0B87);
     write_register(ADDR_OVERRIDE, 16'h07FF);
     repeat (16) @(posedge clk_logic);
     write_register(ADDR_OVERRIDE, 16'h0000);
+
+    // Retrain, then a calibration time-out held in the failed state
+    write_register(ADDR_CONTROL, 16'h0000);
+    repeat (8) @(posedge clk_logic);
+    write_register(ADDR_CONTROL, 16'h0001);
+    repeat (RETRAIN_WORDS) @(posedge clk_logic);
+    write_register(ADDR_TIMEOUT_CAL, 16'd4);
+    repeat (FAILED_WORDS) @(posedge clk_logic);
+    expect_value("state after the time-out", 16'(state), 16'(STATE_FAILED));
+    expect_value("status after the time-out", 16'(status), 16'(STATUS_CAL_TIMEOUT));
+    write_register(ADDR_OVERRIDE, 16'h07FF);
+    repeat (16) @(posedge clk_logic);
+    write_register(ADDR_OVERRIDE, 16'h0000);
+    write_register(ADDR_CONTROL, 16'h0000);
+    write_register(ADDR_TIMEOUT_CAL, TIMEOUT_CAL_RESET);
+    write_register(ADDR_CONTROL, 16'h0001);
+    repeat (RETRAIN_WORDS) @(posedge clk_logic);
+    expect_value("state after the retrain", 16'(state), 16'(STATE_CALIBRATE));
 
     // Second reset, rst asserted between edges and the clock held still
     @(negedge clk_logic);

@@ -26,7 +26,8 @@ logic-synth:
 	grep -E '^ +[0-9]+ +cells$$' $(LOGIC_BUILD)/stat.txt
 
 # ------------------------------------------------------------------------------
-# Icarus reset test, loop budget and the logic's own tests
+# Reset test (Icarus, and Verilator with the assertions), loop budget and the
+# logic's own tests
 # ------------------------------------------------------------------------------
 logic-reset:
 	$(LOGIC_PY) benches/logic_reset.py --folder $(LOGIC_BUILD)/reset

@@ -8,7 +8,9 @@ module cdr_loop
   input  logic                         reset,
   input  logic [15:0]                  data,
   input  logic [15:0]                  edges,
+  input  logic                         own,
   input  logic                         run,
+  input  logic                         coast,
   input  logic                         acquire,
   input  logic [15:0]                  kp,
   input  logic [15:0]                  ki,
@@ -113,8 +115,14 @@ module cdr_loop
   logic [34:0] increment;
   logic        lower;
 
+  // Votes of idle words are dropped, because the gated slicers hold their
+  // last decisions against a frozen edge word
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
+      proportional <= '0;
+      increment    <= '0;
+      lower        <= 1'b0;
+    end else if (coast) begin
       proportional <= '0;
       increment    <= '0;
       lower        <= 1'b0;
@@ -163,9 +171,10 @@ module cdr_loop
 
   // A separation step moves the data clock alone. pi_d and the accumulator
   // shift against the separation, so pi_x keeps its place on the edges.
+  // Coasting, the accumulator advances by the held integral alone.
   always_comb begin
     phase_next = phase + step_back;
-    if (run) phase_next = phase_next + PHASE_W'(step);
+    if (run || coast) phase_next = phase_next + PHASE_W'(step);
   end
 
   assign phase_high = phase[PHASE_W-1:PHASE_W-16];
@@ -179,8 +188,10 @@ module cdr_loop
       phase    <= {force_pi_d_value, PHASE_FRAC'(0)};
       step     <= '0;
     end else begin
-      phase    <= phase_next;
-      step     <= run ? limited(step_sum) : '0;
+      phase <= phase_next;
+      if (run)        step <= limited(step_sum);
+      else if (coast) step <= integral;
+      else            step <= '0;
       if (run) integral <= limited(integral_sum);
     end
   end
@@ -225,8 +236,12 @@ module cdr_loop
   // ----------------------------------------------------------------------------
   // Interpolator codes
   // ----------------------------------------------------------------------------
+  // pi_d follows the accumulator only while the loop owns it. Without votes
+  // it follows only in the direction of the held integral, so an idle pi_d
+  // never steps back toward a proportional step taken before idle.
   logic [6:0] target;
   logic [6:0] distance;
+  logic       follow;
   logic [6:0] pi_d_next;
   logic [6:0] separation_next;
 
@@ -234,17 +249,24 @@ module cdr_loop
   assign distance = target - pi_d;
 
   always_comb begin
+    if (!own || distance == 7'd0) follow = 1'b0;
+    else if (run)                 follow = 1'b1;
+    else if (distance[6])         follow = integral < 0;
+    else                          follow = integral > 0;
+  end
+
+  always_comb begin
     separation_next = separation;
     if (sep_write)      separation_next = sep_value;
     else if (step_up)   separation_next = separation + 7'd1;
     else if (step_down) separation_next = separation - 7'd1;
 
-    if (force_pi_d)          pi_d_next = force_pi_d_value;
-    else if (step_up)        pi_d_next = pi_d - 7'd1;
-    else if (step_down)      pi_d_next = pi_d + 7'd1;
-    else if (distance == 7'd0) pi_d_next = pi_d;
-    else if (distance[6])    pi_d_next = pi_d - 7'd1;
-    else                     pi_d_next = pi_d + 7'd1;
+    if (force_pi_d)       pi_d_next = force_pi_d_value;
+    else if (step_up)     pi_d_next = pi_d - 7'd1;
+    else if (step_down)   pi_d_next = pi_d + 7'd1;
+    else if (!follow)     pi_d_next = pi_d;
+    else if (distance[6]) pi_d_next = pi_d - 7'd1;
+    else                  pi_d_next = pi_d + 7'd1;
   end
 
   always_ff @(posedge clk or posedge reset) begin
@@ -280,6 +302,11 @@ module cdr_loop
   dither_one_step: assert property (@(posedge clk) disable iff (!checking)
     6'(offset - $past(offset) + 6'sd1) <= 6'd2)
     else $error("dither moved more than one step in a word");
+
+  coast_on_integral: assert property (@(posedge clk) disable iff (!checking)
+    !$past(coast) || $past(force_pi_d)
+    || (integral == $past(integral) && step == $past(integral)))
+    else $error("coasting loop moved off its held integral");
 
   votes_bounded: assert property (@(posedge clk) disable iff (!checking)
     (6'(early) + 6'(late)) <= 6'd16)

@@ -7,6 +7,7 @@ module eye_centre
   input  logic        clk,
   input  logic        reset,
   input  logic        start,
+  input  logic        run,
   input  logic [15:0] data,
   input  logic [15:0] errors,
   input  logic [15:0] dwell,
@@ -65,6 +66,8 @@ module eye_centre
   } step_t;
 
   step_t       step;
+  logic        move_up;
+  logic        move_down;
   logic [15:0] timer;
   logic [6:0]  moves;
   logic [6:0]  position;
@@ -76,6 +79,11 @@ module eye_centre
   logic        dwell_over;
   logic        window_over;
   logic [4:0]  word_below;
+
+  // A step decided in the last word of the state is dropped, so the
+  // separation never moves on the edge that leaves centring
+  assign sep_up   = move_up && run;
+  assign sep_down = move_down && run;
 
   // Counts reach the window one word later
   always_ff @(posedge clk or posedge reset)
@@ -114,15 +122,15 @@ module eye_centre
       best_start  <= '0;
       best_length <= '0;
       scan        <= 1'b0;
-      sep_up      <= 1'b0;
-      sep_down    <= 1'b0;
+      move_up     <= 1'b0;
+      move_down   <= 1'b0;
       done        <= 1'b0;
       no_eye      <= 1'b0;
       first_open  <= '0;
       last_open   <= '0;
     end else begin
-      sep_up   <= 1'b0;
-      sep_down <= 1'b0;
+      move_up   <= 1'b0;
+      move_down <= 1'b0;
 
       if (start) begin
         step        <= STEP_LEVEL;
@@ -134,6 +142,12 @@ module eye_centre
         scan        <= 1'b1;
         done        <= 1'b0;
         no_eye      <= 1'b0;
+      end else if (!run) begin
+        // Abort on leaving centring, the separation kept where it stands
+        if (step != STEP_DONE) begin
+          step <= STEP_IDLE;
+          scan <= 1'b0;
+        end
       end else begin
         case (step)
           STEP_LEVEL: begin
@@ -151,8 +165,8 @@ module eye_centre
               step  <= STEP_SETTLE;
               timer <= '0;
             end else begin
-              sep_down <= 1'b1;
-              moves    <= moves - 7'd1;
+              move_down <= 1'b1;
+              moves     <= moves - 7'd1;
             end
           end
 
@@ -186,7 +200,7 @@ module eye_centre
                 step     <= STEP_SETTLE;
                 timer    <= '0;
                 position <= position + 7'd1;
-                sep_up   <= 1'b1;
+                move_up  <= 1'b1;
               end
             end
           end
@@ -204,8 +218,8 @@ module eye_centre
               first_open <= base + best_start;
               last_open  <= base + 7'(best_start + 7'(best_length) - 7'd1);
             end else begin
-              sep_down <= 1'b1;
-              position <= position - 7'd1;
+              move_down <= 1'b1;
+              position  <= position - 7'd1;
             end
           end
 
@@ -235,6 +249,14 @@ module eye_centre
   one_direction: assert property (@(posedge clk) disable iff (!checking)
     !(sep_up && sep_down))
     else $error("separation stepped both ways in one word");
+
+  flags_clear_on_start: assert property (@(posedge clk) disable iff (!checking)
+    !$past(start) || (!done && !no_eye && scan))
+    else $error("eye scan flags not cleared by the start");
+
+  scan_only_while_run: assert property (@(posedge clk) disable iff (!checking)
+    !scan || $past(run) || $past(start))
+    else $error("eye scan left running outside centring");
 
   centre_inside_scan: assert property (@(posedge clk) disable iff (!checking)
     step != STEP_RELEASE || centre <= last_position)

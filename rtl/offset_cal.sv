@@ -7,6 +7,7 @@ module offset_cal
   input  logic                        clk,
   input  logic                        reset,
   input  logic                        start,
+  input  logic                        run,
   input  logic [15:0]                 data,
   input  logic [15:0]                 edges,
   input  logic [15:0]                 errors,
@@ -40,8 +41,9 @@ module offset_cal
   // ----------------------------------------------------------------------------
   // Shared schedule of dwell and window
   // ----------------------------------------------------------------------------
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     PHASE_IDLE,
+    PHASE_START,
     PHASE_SETTLE,
     PHASE_COUNT,
     PHASE_FINISHED
@@ -99,9 +101,8 @@ module offset_cal
       finished       <= '0;
       range_end      <= '0;
     end else if (start) begin
-      phase          <= after_change;
+      phase          <= PHASE_START;
       timer          <= '0;
-      codes          <= '0;
       ones           <= '0;
       last_deviation <= '0;
       moved          <= '0;
@@ -109,51 +110,67 @@ module offset_cal
       finished       <= '0;
       range_end      <= '0;
     end else begin
-      case (phase)
-        PHASE_SETTLE: begin
-          timer <= timer + 16'd1;
-          if (settled) begin
-            if (&finished) phase <= PHASE_FINISHED;
-            else           phase <= PHASE_COUNT;
-            timer <= '0;
-          end
+      // Abort on leaving calibration, codes and flags kept
+      if (!run) begin
+        if (phase != PHASE_FINISHED) begin
+          phase <= PHASE_IDLE;
+          timer <= '0;
+          ones  <= '0;
         end
-
-        PHASE_COUNT: if (&finished) begin
-          phase <= PHASE_FINISHED;
-        end else begin
-          timer <= timer + 16'd1;
-          for (int s = 0; s < SLICERS; s++) ones[s] <= ones_total[s];
-          if (last_word) begin
+      end else begin
+        case (phase)
+          // Codes return to 0 in the state's first word, not on the edge that
+          // enters it, so they change only inside calibration
+          PHASE_START: begin
             phase <= after_change;
-            timer <= '0;
-            ones  <= '0;
-            for (int s = 0; s < SLICERS; s++) begin
-              if (!finished[s]) begin
-                if (deviation[s] <= tolerance) begin
-                  finished[s] <= 1'b1;
-                end else if (moved[s] && too_many[s] != upward[s]) begin
-                  // Threshold crossed, better-balanced code kept
-                  finished[s] <= 1'b1;
-                  if (last_deviation[s] < deviation[s])
-                    codes[s] <= too_many[s] ? codes[s] + 8'd1 : codes[s] - 8'd1;
-                end else if (too_many[s] ? $signed(codes[s]) == 8'sd127
-                                         : $signed(codes[s]) == -8'sd127) begin
-                  finished[s]  <= 1'b1;
-                  range_end[s] <= 1'b1;
-                end else begin
-                  codes[s]          <= too_many[s] ? codes[s] + 8'd1 : codes[s] - 8'd1;
-                  moved[s]          <= 1'b1;
-                  upward[s]         <= too_many[s];
-                  last_deviation[s] <= deviation[s];
+            codes <= '0;
+          end
+
+          PHASE_SETTLE: begin
+            timer <= timer + 16'd1;
+            if (settled) begin
+              if (&finished) phase <= PHASE_FINISHED;
+              else           phase <= PHASE_COUNT;
+              timer <= '0;
+            end
+          end
+
+          PHASE_COUNT: if (&finished) begin
+            phase <= PHASE_FINISHED;
+          end else begin
+            timer <= timer + 16'd1;
+            for (int s = 0; s < SLICERS; s++) ones[s] <= ones_total[s];
+            if (last_word) begin
+              phase <= after_change;
+              timer <= '0;
+              ones  <= '0;
+              for (int s = 0; s < SLICERS; s++) begin
+                if (!finished[s]) begin
+                  if (deviation[s] <= tolerance) begin
+                    finished[s] <= 1'b1;
+                  end else if (moved[s] && too_many[s] != upward[s]) begin
+                    // Threshold crossed, better-balanced code kept
+                    finished[s] <= 1'b1;
+                    if (last_deviation[s] < deviation[s])
+                      codes[s] <= too_many[s] ? codes[s] + 8'd1 : codes[s] - 8'd1;
+                  end else if (too_many[s] ? $signed(codes[s]) == 8'sd127
+                                           : $signed(codes[s]) == -8'sd127) begin
+                    finished[s]  <= 1'b1;
+                    range_end[s] <= 1'b1;
+                  end else begin
+                    codes[s]          <= too_many[s] ? codes[s] + 8'd1 : codes[s] - 8'd1;
+                    moved[s]          <= 1'b1;
+                    upward[s]         <= too_many[s];
+                    last_deviation[s] <= deviation[s];
+                  end
                 end
               end
             end
           end
-        end
 
-        default: ;
-      endcase
+          default: ;
+        endcase
+      end
 
       // A forced slicer takes the register's code and leaves the search
       for (int s = 0; s < SLICERS; s++) begin
@@ -174,15 +191,23 @@ module offset_cal
     if (reset) checking <= 1'b0;
     else       checking <= 1'b1;
 
+  flags_clear_on_start: assert property (@(posedge clk) disable iff (!checking)
+    !$past(start) || (!done && range_end == '0))
+    else $error("offset search flags not cleared by the start");
+
   for (genvar s = 0; s < SLICERS; s++) begin : g_check
     code_in_range: assert property (@(posedge clk) disable iff (!checking)
       codes[s] != 8'h80)
       else $error("slicer %0d trim code left -127..127", s);
 
     one_code_a_decision: assert property (@(posedge clk) disable iff (!checking)
-      $past(force_on[s]) || $past(start)
+      $past(force_on[s]) || $past(phase == PHASE_START)
       || 8'(codes[s] - $past(codes[s]) + 8'd1) <= 8'd2)
       else $error("slicer %0d trim moved more than one code", s);
+
+    search_only_while_run: assert property (@(posedge clk) disable iff (!checking)
+      $past(run) || $past(force_on[s]) || codes[s] == $past(codes[s]))
+      else $error("slicer %0d trim moved with the search stopped", s);
 
     range_only_at_end: assert property (@(posedge clk) disable iff (!checking)
       !$rose(range_end[s]) || codes[s] == 8'h7F || codes[s] == 8'h81)

@@ -113,14 +113,18 @@ module rx_logic
   state_t                        seq_state;
   logic                          seq_cal;
   logic                          seq_pd;
+  logic                          cdr_own;
   logic                          cdr_run;
+  logic                          cdr_coast;
   logic                          lms_run;
   logic                          prbs_enable;
   logic                          cal_start;
+  logic                          cal_run;
   logic                          lms_clear;
   logic                          lms_load;
   logic                          cdr_acquire;
   logic                          centre_start;
+  logic                          centre_run;
   logic [6:0]                    separation;
   logic [4:0]                    early;
   logic [4:0]                    late;
@@ -268,14 +272,18 @@ module rx_logic
     .status           (status),
     .cal              (seq_cal),
     .pd               (seq_pd),
+    .cdr_own          (cdr_own),
     .cdr_run          (cdr_run),
+    .cdr_coast        (cdr_coast),
     .lms_run          (lms_run),
     .prbs_enable      (prbs_enable),
     .cal_start        (cal_start),
+    .cal_run          (cal_run),
     .lms_clear        (lms_clear),
     .lms_load         (lms_load),
     .cdr_acquire      (cdr_acquire),
-    .centre_start     (centre_start)
+    .centre_start     (centre_start),
+    .centre_run       (centre_run)
   );
 
   assign state = seq_state;
@@ -288,7 +296,9 @@ module rx_logic
     .reset            (reset),
     .data             (data),
     .edges            (edges),
+    .own              (cdr_own),
     .run              (cdr_run && !overrides[OVR_PI_D]),
+    .coast            (cdr_coast && !overrides[OVR_PI_D]),
     .acquire          (cdr_acquire),
     .kp               (kp),
     .ki               (ki),
@@ -321,6 +331,7 @@ module rx_logic
     .clk        (clk_logic),
     .reset      (reset),
     .start      (cal_start),
+    .run        (cal_run),
     .data       (data),
     .edges      (edges),
     .errors     (errors),
@@ -366,8 +377,9 @@ module rx_logic
   // ----------------------------------------------------------------------------
   // Eye centring
   // ----------------------------------------------------------------------------
-  // The calibrated codes of the error slicers are latched as training enters
-  // lock, because a trim forced later also overwrites the search's codes.
+  // The calibrated codes of the error slicers are latched on the edge that
+  // enters lock, because a trim forced later also overwrites the search's
+  // codes.
   always_ff @(posedge clk_logic or posedge reset)
     if (reset) begin
       zero_e0 <= '0;
@@ -381,6 +393,7 @@ module rx_logic
     .clk        (clk_logic),
     .reset      (reset),
     .start      (centre_start),
+    .run        (centre_run),
     .data       (data),
     .errors     (errors),
     .dwell      (dwell),
@@ -467,5 +480,79 @@ module rx_logic
       boost2  <= boost2_setting;
     end
   end
+
+  // ----------------------------------------------------------------------------
+  // Assertions
+  // ----------------------------------------------------------------------------
+  // A code moves on a clock edge only when the state before and after that
+  // edge is the state that owns it. Forced values, the tap's return to 0 as
+  // training starts and dlev's load from the calibrated codes as lock starts
+  // are the only exceptions.
+`ifndef SYNTHESIS
+  logic checking;
+  always_ff @(posedge clk_logic or posedge reset)
+    if (reset) checking <= 1'b0;
+    else       checking <= 1'b1;
+
+  flags_clear_on_entry: assert property (@(posedge clk_logic) disable iff (!checking)
+    (!(seq_state == STATE_CALIBRATE && $past(seq_state) != STATE_CALIBRATE)
+     || (!cal_done && cal_range == '0))
+    && (!(seq_state == STATE_ADAPT && $past(seq_state) != STATE_ADAPT)
+        || (!lms_settled && lms_range == '0))
+    && (!(seq_state == STATE_CENTRE && $past(seq_state) != STATE_CENTRE)
+        || (!centre_done && !no_eye)))
+    else $error("a state's first word sees flags of an earlier run");
+
+  for (genvar s = 0; s < SLICERS; s++) begin : g_trim_owner
+    trim_only_in_calibration: assert property (@(posedge clk_logic) disable iff (!checking)
+      cal_codes[s] == $past(cal_codes[s]) || $past(overrides[OVR_D0 + s])
+      || (seq_state == STATE_CALIBRATE && $past(seq_state) == STATE_CALIBRATE))
+      else $error("slicer %0d trim moved outside calibration", s);
+  end
+
+  separation_only_in_centring: assert property (@(posedge clk_logic) disable iff (!checking)
+    separation == $past(separation) || $past(sep_write)
+    || (seq_state == STATE_CENTRE && $past(seq_state) == STATE_CENTRE))
+    else $error("separation moved outside centring");
+
+  tap_only_in_adaptation: assert property (@(posedge clk_logic) disable iff (!checking)
+    lms_tap == $past(lms_tap) || $past(overrides[OVR_TAP])
+    || (seq_state == STATE_ADAPT && $past(seq_state) == STATE_ADAPT)
+    || (seq_state == STATE_MISSION && $past(seq_state) == STATE_MISSION && $past(adapt_mission))
+    || ($past(lms_clear) && lms_tap == 5'd0 && seq_state == STATE_CALIBRATE))
+    else $error("tap moved outside adaptation");
+
+  dlev_only_in_adaptation: assert property (@(posedge clk_logic) disable iff (!checking)
+    (seq_state == STATE_ADAPT && $past(seq_state) == STATE_ADAPT)
+    || (seq_state == STATE_MISSION && $past(seq_state) == STATE_MISSION && $past(adapt_mission))
+    || ((dlev0 == $past(dlev0) || $past(overrides[OVR_D0 + 2])
+         || ($past(lms_load) && dlev0 == $past(cal_codes[2]) && seq_state == STATE_LOCK))
+     && (dlev1 == $past(dlev1) || $past(overrides[OVR_D0 + 3])
+         || ($past(lms_load) && dlev1 == $past(cal_codes[3]) && seq_state == STATE_LOCK))))
+    else $error("dlev moved outside adaptation");
+
+  pi_d_only_in_timing: assert property (@(posedge clk_logic) disable iff (!checking)
+    pi_d == $past(pi_d) || $past(overrides[OVR_PI_D])
+    || (loop_owns(seq_state) && loop_owns($past(seq_state))))
+    else $error("pi_d moved outside the timing loop's states");
+
+  integral_held_in_idle: assert property (@(posedge clk_logic) disable iff (!checking)
+    $past(seq_state) != STATE_IDLE || integral == $past(integral))
+    else $error("integral changed in idle");
+
+  pi_d_on_held_frequency: assert property (@(posedge clk_logic) disable iff (!checking)
+    $past(seq_state) != STATE_IDLE || $past(overrides[OVR_PI_D]) || pi_d == $past(pi_d)
+    || ($past(integral) > 0 && pi_d == $past(pi_d) + 7'd1)
+    || ($past(integral) < 0 && pi_d == $past(pi_d) - 7'd1))
+    else $error("pi_d moved against the held frequency in idle");
+
+  cal_only_in_calibration: assert property (@(posedge clk_logic) disable iff (!checking)
+    cal == ($past(overrides[OVR_CAL]) ? $past(force_cal) : $past(seq_state) == STATE_CALIBRATE))
+    else $error("cal asserted outside calibration");
+
+  pd_only_in_idle: assert property (@(posedge clk_logic) disable iff (!checking)
+    pd == ($past(overrides[OVR_PD]) ? $past(force_pd) : $past(seq_state) == STATE_IDLE))
+    else $error("pd asserted outside idle");
+`endif
 
 endmodule

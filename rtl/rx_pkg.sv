@@ -69,6 +69,13 @@ package rx_pkg;
     STATE_FAILED    = 4'd9
   } state_t;
 
+  // States in which the timing loop owns pi_d, idle included
+  function automatic logic loop_owns(input state_t value);
+    return value == STATE_LOCK || value == STATE_ADAPT || value == STATE_CENTRE
+        || value == STATE_CHECK || value == STATE_MISSION || value == STATE_IDLE
+        || value == STATE_WAKE;
+  endfunction
+
   localparam logic [3:0] STATUS_RUNNING        = 4'd0;
   localparam logic [3:0] STATUS_TRAINED        = 4'd1;
   localparam logic [3:0] STATUS_CAL_RANGE      = 4'd2;

@@ -38,14 +38,18 @@ module rx_seq
   output logic [3:0]  status,
   output logic        cal,
   output logic        pd,
+  output logic        cdr_own,
   output logic        cdr_run,
+  output logic        cdr_coast,
   output logic        lms_run,
   output logic        prbs_enable,
   output logic        cal_start,
+  output logic        cal_run,
   output logic        lms_clear,
   output logic        lms_load,
   output logic        cdr_acquire,
-  output logic        centre_start
+  output logic        centre_start,
+  output logic        centre_run
 );
 
   // ----------------------------------------------------------------------------
@@ -240,23 +244,13 @@ module rx_seq
 
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
-      state        <= STATE_RESET;
-      status       <= STATUS_RUNNING;
-      timer        <= '0;
-      cal_start    <= 1'b0;
-      lms_clear    <= 1'b0;
-      lms_load     <= 1'b0;
-      cdr_acquire  <= 1'b0;
-      centre_start <= 1'b0;
+      state  <= STATE_RESET;
+      status <= STATUS_RUNNING;
+      timer  <= '0;
     end else begin
-      state        <= state_next;
-      status       <= status_next;
-      cal_start    <= entering && state_next == STATE_CALIBRATE;
-      lms_clear    <= entering && state_next == STATE_CALIBRATE;
-      lms_load     <= entering && state_next == STATE_LOCK;
-      cdr_acquire  <= entering && state_next == STATE_LOCK;
-      centre_start <= entering && state_next == STATE_CENTRE;
-      if (entering)               timer <= '0;
+      state  <= state_next;
+      status <= status_next;
+      if (entering)                 timer <= '0;
       else if (!hold && !timed_out) timer <= timer + 20'd1;
     end
   end
@@ -264,15 +258,30 @@ module rx_seq
   // ----------------------------------------------------------------------------
   // Controls of the blocks
   // ----------------------------------------------------------------------------
+  // Starts act on the clock edge that enters a state, so a block's flags are
+  // clear in the state's first word, when they are first judged. A block
+  // steps only on edges that leave it in its own state, so nothing moves on
+  // the edge that leaves.
+  logic staying;
+
+  assign staying = state_next == state;
+
   always_comb begin
-    cal         = state == STATE_CALIBRATE;
-    pd          = state == STATE_IDLE;
-    cdr_run     = !cdr_freeze && (state == STATE_LOCK || state == STATE_ADAPT
-                                  || state == STATE_CENTRE || state == STATE_CHECK
-                                  || state == STATE_MISSION || state == STATE_WAKE);
-    lms_run     = !lms_freeze && (state == STATE_ADAPT
-                                  || (state == STATE_MISSION && adapt_mission));
-    prbs_enable = state != STATE_CALIBRATE && state != STATE_IDLE;
+    cal          = state == STATE_CALIBRATE;
+    pd           = state == STATE_IDLE;
+    cal_start    = entering && state_next == STATE_CALIBRATE;
+    lms_clear    = entering && state_next == STATE_CALIBRATE;
+    lms_load     = entering && state_next == STATE_LOCK;
+    cdr_acquire  = entering && state_next == STATE_LOCK;
+    centre_start = entering && state_next == STATE_CENTRE;
+    cal_run      = staying && state == STATE_CALIBRATE;
+    centre_run   = staying && state == STATE_CENTRE;
+    cdr_own      = loop_owns(state) && loop_owns(state_next);
+    cdr_run      = cdr_own && !cdr_freeze && state != STATE_IDLE;
+    cdr_coast    = cdr_own && !cdr_freeze && state == STATE_IDLE;
+    lms_run      = staying && !lms_freeze
+                && (state == STATE_ADAPT || (state == STATE_MISSION && adapt_mission));
+    prbs_enable  = state != STATE_CALIBRATE && state != STATE_IDLE;
   end
 
   // ----------------------------------------------------------------------------
@@ -306,9 +315,11 @@ module rx_seq
     state != STATE_MISSION || status == STATUS_TRAINED)
     else $error("mission without the trained status");
 
-  cal_only_in_calibration: assert property (@(posedge clk) disable iff (!checking)
-    !cal || state == STATE_CALIBRATE)
-    else $error("cal asserted outside calibration");
+  started_on_entry: assert property (@(posedge clk) disable iff (!checking)
+    ($past(cal_start) == (state == STATE_CALIBRATE && $past(state) != STATE_CALIBRATE))
+    && ($past(centre_start) == (state == STATE_CENTRE && $past(state) != STATE_CENTRE))
+    && ($past(cdr_acquire) == (state == STATE_LOCK && $past(state) != STATE_LOCK)))
+    else $error("a block start missed the edge that entered its state");
 `endif
 
 endmodule

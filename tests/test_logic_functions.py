@@ -23,11 +23,15 @@ def rtl_sources():
 
 @pytest.fixture(scope="session")
 def binary(tmp_path_factory):
-    """The bench built once, with the concurrent assertions compiled in."""
+    """The bench built once, with the concurrent assertions compiled in.
+
+    The C++ is built without optimisation, which halves the build's CPU and
+    costs less than that in the cases."""
     assert shutil.which("verilator"), "verilator is not on PATH"
     folder = tmp_path_factory.mktemp("logic_functions")
     command = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1ps",
                "-j", "1", "-Wno-lint", "-Wno-style", "--top-module", "logic_functions",
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
                "-Mdir", str(folder / "obj")] + [str(p) for p in rtl_sources()] + [str(BENCH)]
     build = subprocess.run(command, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
@@ -72,6 +76,41 @@ def test_mission_functions(binary, name):
 ])
 def test_training_fails_with_its_status_code(binary, name):
     run_case(binary, name)
+
+
+# ------------------------------------------------------------------------------
+# Retraining, time-outs and idle
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", [
+    "retrain_after_cal_range",
+    "timeout_holds",
+])
+def test_retrain_reaches_mission(binary, name):
+    output = run_case(binary, name)
+    assert "mission_errors = 0" in output
+
+
+def figure(output, name):
+    values = re.findall(rf"^{name} = (-?[\d.]+)$", output, re.MULTILINE)
+    assert len(values) == 1, name
+    return float(values[0])
+
+
+def test_retrain_after_mission_counts_each_state(binary):
+    output = run_case(binary, "retrain_after_mission")
+    assert "mission_errors = 0" in output
+    assert figure(output, "calibrate_words_over_two_rounds") == 1
+    assert figure(output, "centre_words_over_scan") == 1
+    assert figure(output, "mission_separation_moves") == 0
+
+
+def test_idle_follows_the_held_frequency(binary):
+    output = run_case(binary, "idle_frequency")
+    # 750 idle words at +300 ppm, 0.3072 steps a word
+    assert 200 <= figure(output, "idle_steps") <= 260
+    assert figure(output, "idle_down_steps") == 0
+    assert figure(output, "idle_integral_change") == 0
+    assert figure(output, "wake_words") < 512
 
 
 def test_every_register_reads_back(binary):

@@ -9,6 +9,8 @@ module logic_functions;
   localparam int HALF_PERIOD = 667;
   localparam int LATENCY     = 2;
 
+  localparam logic [15:0] IDLE_DATA = 16'h5555;
+
   // ----------------------------------------------------------------------------
   // Behavioural lane settings (changed by the cases)
   // ----------------------------------------------------------------------------
@@ -120,6 +122,7 @@ module logic_functions;
   logic [6:0]  pi_x_seen  [LATENCY];
   logic [4:0]  tap_seen   [LATENCY];
   logic        cal_seen   [LATENCY];
+  logic        pd_seen    [LATENCY];
   logic [7:0]  trim_seen  [LATENCY][SLICERS];
 
   function automatic logic tx_bit();
@@ -162,6 +165,7 @@ module logic_functions;
     logic [6:0]  use_pi_x;
     logic [4:0]  use_tap;
     logic        use_cal;
+    logic        use_pd;
     logic [16:0] tx;
     real         sample_error;
     real         edge_error;
@@ -177,6 +181,7 @@ module logic_functions;
     use_pi_x = pi_x_seen[LATENCY - 1];
     use_tap  = tap_seen[LATENCY - 1];
     use_cal  = cal_seen[LATENCY - 1];
+    use_pd   = pd_seen[LATENCY - 1];
     for (int s = 0; s < SLICERS; s++)
       threshold[s] += (trim_level(trim_seen[LATENCY - 1][s]) - threshold[s]) * (1.0 - $exp(-1.0 / trim_tau));
 
@@ -217,6 +222,14 @@ module logic_functions;
     end
     bit_before = tx[15];
 
+    // Gated slicers hold their decisions and the edge word freezes. The held
+    // pattern is the worst case, every edge voting early in every word.
+    if (use_pd) begin
+      next_data   = IDLE_DATA;
+      next_edges  = IDLE_DATA;
+      next_errors = '0;
+    end
+
     // Isolated bit errors, one every 64 words
     word_count++;
     if (flips > 0 && word_count % 64 == 0) begin
@@ -233,12 +246,14 @@ module logic_functions;
       pi_x_seen[n] = pi_x_seen[n - 1];
       tap_seen[n]  = tap_seen[n - 1];
       cal_seen[n]  = cal_seen[n - 1];
+      pd_seen[n]   = pd_seen[n - 1];
       trim_seen[n] = trim_seen[n - 1];
     end
     pi_d_seen[0] = pi_d;
     pi_x_seen[0] = pi_x;
     tap_seen[0]  = tap;
     cal_seen[0]  = cal;
+    pd_seen[0]   = pd;
     trim_seen[0] = '{trim_d0, trim_d1, trim_e0, trim_e1, trim_x0, trim_x1};
 
     lane_word();
@@ -377,6 +392,71 @@ module logic_functions;
       if (state == STATE_MISSION || state == STATE_FAILED) break;
     end
   endtask
+
+  // ----------------------------------------------------------------------------
+  // Words in each state and codes moved, sampled between clock edges
+  // ----------------------------------------------------------------------------
+  typedef struct packed {
+    logic [6:0]              pi_d;
+    logic [6:0]              separation;
+    logic [4:0]              tap;
+    logic [7:0]              dlev0;
+    logic [7:0]              dlev1;
+    logic [SLICERS-1:0][7:0] trims;
+  } codes_t;
+
+  bit     tally_on = 1'b0;
+  state_t state_before;
+  codes_t codes_before;
+  int     state_words [16];
+  int     failed_moves;
+  int     mission_separation_moves;
+  int     idle_words;
+  int     idle_up;
+  int     idle_down;
+  int     idle_jumps;
+
+  function automatic codes_t codes_now();
+    codes_t now;
+    now.pi_d       = pi_d;
+    now.separation = dut.separation;
+    now.tap        = dut.lms_tap;
+    now.dlev0      = dut.dlev0;
+    now.dlev1      = dut.dlev1;
+    now.trims      = dut.cal_codes;
+    return now;
+  endfunction
+
+  task automatic clear_tally();
+    state_words              = '{default: 0};
+    failed_moves             = 0;
+    mission_separation_moves = 0;
+    idle_words               = 0;
+    idle_up                  = 0;
+    idle_down                = 0;
+    idle_jumps               = 0;
+  endtask
+
+  always @(negedge clk_logic) begin
+    codes_t now;
+    now = codes_now();
+    if (tally_on) begin
+      state_words[state]++;
+      if (state_before == STATE_FAILED && state == STATE_FAILED && now != codes_before)
+        failed_moves++;
+      if (state_before == STATE_MISSION && state == STATE_MISSION
+          && now.separation != codes_before.separation)
+        mission_separation_moves++;
+      if (state_before == STATE_IDLE) begin
+        idle_words++;
+        if (now.pi_d == codes_before.pi_d + 7'd1)      idle_up++;
+        else if (now.pi_d == codes_before.pi_d - 7'd1) idle_down++;
+        else if (now.pi_d != codes_before.pi_d)        idle_jumps++;
+      end
+    end
+    state_before = state_t'(state);
+    codes_before = now;
+  end
 
   // Short settings, so a whole training takes about ten thousand words
   task automatic quick_settings();
@@ -542,12 +622,139 @@ module logic_functions;
     expect_equal("status", status, STATUS_TRAINED);
   endtask
 
+  // Training, then CONTROL cleared and set again: every state runs in full
+  task automatic case_retrain_after_mission();
+    logic [15:0] value;
+    start_training();
+    wait_for_end(40000);
+    expect_equal("first_state", state, STATE_MISSION);
+    write_register(ADDR_CONTROL, 16'h0000);
+    repeat (4) @(posedge clk_logic);
+    clear_tally();
+    tally_on = 1'b1;
+    write_register(ADDR_CONTROL, 16'h0001);
+    wait_for_end(40000);
+    repeat (4000) @(posedge clk_logic);
+    tally_on = 1'b0;
+    read_register(ADDR_SCAN_SPAN, value);
+    expect_equal("calibrate_words_over_two_rounds", int'(state_words[STATE_CALIBRATE] > 2 * (8 + 32)), 1);
+    expect_equal("centre_words_over_scan", int'(state_words[STATE_CENTRE] > 2 * int'(value) * (8 + 16)), 1);
+    expect_equal("mission_separation_moves", mission_separation_moves, 0);
+    check_trained();
+  endtask
+
+  // A calibration that failed on a slicer's range, then a retrain once the
+  // offset is within reach
+  task automatic case_retrain_after_cal_range();
+    offset_mv[1] = 400.0;
+    start_training();
+    wait_for_end(40000);
+    expect_equal("first_status", status, STATUS_CAL_RANGE);
+    offset_mv[1] = -20.0;
+    write_register(ADDR_CONTROL, 16'h0000);
+    repeat (4) @(posedge clk_logic);
+    write_register(ADDR_CONTROL, 16'h0001);
+    repeat (4) @(posedge clk_logic);
+    wait_for_end(40000);
+    check_trained();
+  endtask
+
+  // Time-outs in calibration and in the eye scan, each held in the failed
+  // state, then a full retrain
+  task automatic case_timeout_holds();
+    clear_tally();
+    tally_on = 1'b1;
+    write_register(ADDR_CONTROL, 16'h0000);
+    quick_settings();
+    write_register(ADDR_TIMEOUT_CAL, 16'd6);
+    write_register(ADDR_CONTROL, 16'h0001);
+    wait_for_end(40000);
+    expect_equal("cal_status", status, STATUS_CAL_TIMEOUT);
+    repeat (2000) @(posedge clk_logic);
+    expect_equal("cal_failed_moves", failed_moves, 0);
+
+    write_register(ADDR_CONTROL, 16'h0000);
+    write_register(ADDR_TIMEOUT_CAL, TIMEOUT_CAL_RESET);
+    write_register(ADDR_TIMEOUT_CENTRE, 16'd40);
+    write_register(ADDR_CONTROL, 16'h0001);
+    repeat (4) @(posedge clk_logic);
+    wait_for_end(40000);
+    expect_equal("centre_status", status, STATUS_CENTRE_TIMEOUT);
+    repeat (2000) @(posedge clk_logic);
+    expect_equal("centre_failed_moves", failed_moves, 0);
+    expect_equal("failed_words_counted", int'(state_words[STATE_FAILED] > 4000), 1);
+    tally_on = 1'b0;
+
+    write_register(ADDR_CONTROL, 16'h0000);
+    write_register(ADDR_TIMEOUT_CENTRE, TIMEOUT_CENTRE_RESET);
+    write_register(ADDR_CONTROL, 16'h0001);
+    repeat (4) @(posedge clk_logic);
+    wait_for_end(40000);
+    check_trained();
+  endtask
+
+  // Idle of 1 us at +300 ppm on held slicers: pi_d follows the held integral
+  // alone, and the loop relocks within the 512 words of the wake row
+  task automatic case_idle_frequency();
+    real integral_before;
+    real integral_after;
+    int  errors;
+    bit  reached;
+
+    drift = 300e-6 * 16.0 * 64.0;
+    write_register(ADDR_CONTROL, 16'h0000);
+    quick_settings();
+    write_register(ADDR_ACQ_LENGTH, ACQ_LENGTH_RESET);
+    write_register(ADDR_CONTROL, 16'h0001);
+    wait_for_end(60000);
+    expect_equal("trained_state", state, STATE_MISSION);
+
+    clear_tally();
+    write_register(ADDR_CONTROL, 16'h0005);
+    repeat (8) @(posedge clk_logic);
+    read_integral(integral_before);
+    tally_on = 1'b1;
+    repeat (750) @(posedge clk_logic);
+    tally_on = 1'b0;
+    read_integral(integral_after);
+    expect_equal("idle_state", state, STATE_IDLE);
+    expect_near("idle_integral_change", integral_after - integral_before, 0.0, 0.0);
+    expect_near("idle_steps", real'(idle_up), integral_before * real'(idle_words), 2.0);
+    expect_equal("idle_down_steps", idle_down, 0);
+    expect_equal("idle_jumps", idle_jumps, 0);
+
+    clear_tally();
+    tally_on = 1'b1;
+    write_register(ADDR_CONTROL, 16'h0001);
+    wait_for_state(STATE_MISSION, 512, reached);
+    tally_on = 1'b0;
+    $display("wake_words = %0d", state_words[STATE_WAKE]);
+    expect_equal("woke_within_512", int'(reached), 1);
+    write_register(ADDR_COMMAND, 16'h0001);
+    repeat (2000) @(posedge clk_logic);
+    write_register(ADDR_COMMAND, 16'h0002);
+    read_count(ADDR_ERRORS_LO, errors);
+    expect_equal("wake_errors", errors, 0);
+  endtask
+
   task automatic read_count(input logic [5:0] low_address, output int count);
     logic [15:0] low;
     logic [15:0] high;
     read_register(low_address, low);
     read_register(low_address + 6'd1, high);
     count = int'({high, low});
+  endtask
+
+  // Integral in steps a word, from a capture
+  task automatic read_integral(output real steps);
+    logic [15:0] low;
+    logic [15:0] middle;
+    logic [15:0] high;
+    write_register(ADDR_COMMAND, 16'h0002);
+    read_register(ADDR_INTEGRAL_LO, low);
+    read_register(ADDR_INTEGRAL_MID, middle);
+    read_register(ADDR_INTEGRAL_HI, high);
+    steps = (real'($signed(high)) * 4294967296.0 + real'(middle) * 65536.0 + real'(low)) / 4294967296.0;
   endtask
 
   // Every isolated error counted once
@@ -717,6 +924,7 @@ module logic_functions;
       pi_x_seen[n] = '0;
       tap_seen[n]  = '0;
       cal_seen[n]  = 1'b0;
+      pd_seen[n]   = 1'b0;
       trim_seen[n] = '{default: 8'd0};
     end
     next_bit = tx_bit();
@@ -734,6 +942,10 @@ module logic_functions;
       "no_transitions":   case_no_transitions();
       "lms_from_rails":   case_lms_from_rails();
       "idle_wake":        case_idle_wake();
+      "idle_frequency":   case_idle_frequency();
+      "retrain_after_mission":   case_retrain_after_mission();
+      "retrain_after_cal_range": case_retrain_after_cal_range();
+      "timeout_holds":    case_timeout_holds();
       "dither":           case_dither();
       "offset_trace":     case_offset_trace();
       "lms_trace":        case_lms_trace();
