@@ -24,6 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -57,10 +58,35 @@ EYE_TOLERANCE_MV = 0.05              # reconstruction against the model's own ey
 KICK_RANGE = (0.5, 1.05)             # the model's own bounds on slicer_kick_gain
 MISSION_WORDS = 4000                 # PRBS31 counters in mission, model words
 WAKE_AT = 90000                      # model words; training and idle come first
+MODEL_WORDS = 2                      # model words to a logic word
+BITS_PER_WORD = 16                   # bits of a logic word
+STEPS_PER_UI = 64                    # interpolator steps, 128 to a 6 GHz cycle
+
+# Retrain cases (model words unless named logic words)
+RETRAIN_AT = 24000                   # a quick training ends near 14,100
+RETRAIN_WORDS = 24000                # one quick training and a margin
+FAILED_HOLD = 4000                   # in FAILED ahead of a retrain, at least
+TRIM_TOLERANCE = 2                   # codes between a retrain's trims and a fresh training's
+
+# Idle case
+IDLE_PPM = 300.0
+IDLE_AT = 45000                      # training at +300 ppm comes first, near 34,500
+IDLE_WORDS = 2000                    # logic words; a frozen phase would drift 614 steps
+IDLE_READ_GAP = 40                   # from idle entry or exit to its snapshot
+WAKE_CLEAR = 3000                    # from the wake request to the counter clear
+FREQUENCY_TOLERANCE = 0.1            # held integral against the offset's steps a word
+
+# Trim lag at a dwell past the pipeline
+V3_LAG_DWELL = 6                     # logic words; a code change reaches a counted word after about 4
+V3_LAG_OFFSETS = 8                   # offsets spread across one trim step
+V3_LAG_WORDS = 6000                  # calibration ends well inside
 
 # Quick register values for cases that are not about them (logic words)
 QUICK = {"DWELL": 8, "CAL_WINDOW": 32, "LMS_WINDOW": 32, "SCAN_WINDOW": 16,
          "CHECK_LENGTH": 256, "ACQ_LENGTH": 512}
+# The idle case keeps the reset acquisition length. At +300 ppm the quick
+# 512-word schedule trained on a loop that slipped at half the offset.
+QUICK_IDLE = {name: value for name, value in QUICK.items() if name != "ACQ_LENGTH"}
 # R3 keeps the reset values of everything that sets the equalisation's pace
 QUICK_R3 = {"CAL_WINDOW": 32, "SCAN_WINDOW": 16, "CHECK_LENGTH": 256, "ACQ_LENGTH": 512}
 
@@ -96,6 +122,17 @@ TRACE_COLUMNS = ("word", "time_s", "state", "status", "pi_d", "pi_x", "tap",
                  "d0", "d1", "e0", "e1", "x0", "x1", "tau_ui", "phase_ui")
 SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
 COL = {name: i for i, name in enumerate(TRACE_COLUMNS)}
+
+# States in which each code may move. The tap clears as calibration starts,
+# and the error slicers carry the scan level through CENTRE.
+OWNERS = {
+    "d0": ("CALIBRATE",), "d1": ("CALIBRATE",), "x0": ("CALIBRATE",), "x1": ("CALIBRATE",),
+    "e0": ("CALIBRATE", "ADAPT", "CENTRE"), "e1": ("CALIBRATE", "ADAPT", "CENTRE"),
+    "tap": ("CALIBRATE", "ADAPT"),
+    "pi_d": ("LOCK", "ADAPT", "CENTRE", "CHECK", "MISSION", "IDLE", "WAKE"),
+}
+TRAINING_STATES = ("CALIBRATE", "LOCK", "ADAPT", "CENTRE", "CHECK")
+TRAINING_ORDER = ("RESET",) + TRAINING_STATES + ("MISSION",)
 
 FIGURE = re.compile(r"(\w+) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 TRAINING_END = re.compile(r"model: training ended with status (\d+) in state (\d+) after (\d+) words, "
@@ -603,6 +640,129 @@ def excursion(codes, reference):
 
 
 # ------------------------------------------------------------------------------
+# Retrain, idle and lag measures
+# ------------------------------------------------------------------------------
+def state_visits(rows):
+    """(state, first row, last row) of each stay in a state, in order."""
+    states = rows[:, COL["state"]].astype(int)
+    starts = np.flatnonzero(np.diff(states, prepend=-1) != 0)
+    ends = np.append(starts[1:] - 1, states.size - 1)
+    return [(int(states[a]), int(a), int(b)) for a, b in zip(starts, ends)]
+
+
+def unwrapped(codes):
+    """Interpolator codes made continuous across the wrap from 127 to 0."""
+    codes = np.asarray(codes, dtype=float)
+    steps = (np.diff(codes) + 64) % 128 - 64
+    return np.concatenate([codes[:1], codes[:1] + np.cumsum(steps)])
+
+
+def dither_rows(depth):
+    """Trace rows of one dither period, each end held a word."""
+    return 2 * (2 * depth + 1) * MODEL_WORDS
+
+
+def separation_track(rows, depth):
+    """Separation at each row, the midpoint of pi_x - pi_d over the dither
+    period centred on it; NaN where the period runs off the trace."""
+    gap = unwrapped((rows[:, COL["pi_x"]] - rows[:, COL["pi_d"]]) % 128)
+    period = dither_rows(depth)
+    track = np.full(gap.size, np.nan)
+    if gap.size >= period:
+        windows = sliding_window_view(gap, period)
+        track[period // 2: period // 2 + windows.shape[0]] = 0.5 * (windows.max(axis=1) + windows.min(axis=1))
+    return track
+
+
+def separation_moves(rows, centre, depth, latency=LATENCY_ROWS):
+    """Largest change of the separation within one stretch of rows outside
+    CENTRE (steps). Rows whose dither period reaches CENTRE are left out."""
+    states = rows[:, COL["state"]].astype(int)
+    inside = states == centre
+    track = separation_track(rows, depth)
+    reach = dither_rows(depth) // 2 + latency
+    count = np.concatenate([[0], np.cumsum(inside)])
+    index = np.arange(states.size)
+    near = count[np.minimum(index + reach + 1, states.size)] - count[np.maximum(index - reach, 0)] > 0
+    usable = ~near & np.isfinite(track)
+    stretch = np.cumsum(np.diff(inside.astype(int), prepend=0) == 1)
+    worst = 0.0
+    for label in np.unique(stretch[usable]):
+        values = track[usable & (stretch == label)]
+        worst = max(worst, float(values.max() - values.min()))
+    return worst
+
+
+def stray_moves(rows, states, owners=None, latency=LATENCY_ROWS):
+    """Code changes outside the states that own them, as (word, code, state).
+
+    A change may trail its state by `latency` rows, the way from a logic
+    code to the trace."""
+    owners = OWNERS if owners is None else owners
+    state_of = rows[:, COL["state"]].astype(int)
+    strays = []
+    for column, names in owners.items():
+        allowed = [states[name] for name in names]
+        for i in np.flatnonzero(np.diff(rows[:, COL[column]]) != 0) + 1:
+            if not np.isin(state_of[max(0, i - latency): i + 1], allowed).any():
+                strays.append((int(rows[i, COL["word"]]), column, int(state_of[i])))
+    return sorted(strays)
+
+
+def least_words(values):
+    """Fewest logic words each training state takes when it runs in full."""
+    return {
+        "CALIBRATE": values["DWELL"] + values["CAL_WINDOW"],
+        "LOCK": values["ACQ_SHIFT"] * values["ACQ_LENGTH"],
+        "ADAPT": values["LMS_WINDOW"] * values["LMS_BLOCK"],
+        "CENTRE": (2 * values["SCAN_SPAN"] + 1) * values["SCAN_WINDOW"],
+        "CHECK": values["CHECK_LENGTH"],
+    }
+
+
+def calibrated_codes(rows, calibrate):
+    """Trims as the first calibration in rows hands them on."""
+    visits = [v for v in state_visits(rows) if v[0] == calibrate]
+    if not visits:
+        raise BenchError("the trace holds no calibration")
+    end = rows[min(visits[0][2] + LATENCY_ROWS, len(rows) - 1)]
+    return {slicer: int(end[COL[slicer]]) for slicer in SLICERS}
+
+
+def integral_of(run, prefix):
+    """Snapshot of the loop's integral from its three registers (steps a logic word)."""
+    low, middle, high = (int(run[f"{prefix}_{part}"]) for part in ("lo", "mid", "hi"))
+    if high & 0x8000:
+        high -= 0x10000
+    return ((high << 32) | (middle << 16) | low) / 2.0 ** 32
+
+
+def crossing_code(records, balance, edge=False):
+    """First code, searching from 0 toward the balance point, whose threshold lies past it."""
+    codes = np.arange(-127, 128)
+    levels = np.interp(codes, records["trim_code"], records["trim_edge_v" if edge else "trim_data_v"])
+    if levels[127] < balance:
+        past = codes[(codes > 0) & (levels > balance)]
+        return int(past[0]) if past.size else 127
+    past = codes[(codes < 0) & (levels < balance)]
+    return int(past[-1]) if past.size else -127
+
+
+def balance_points(records, offsets_mv):
+    """Threshold that balances each slicer with cal asserted (V)."""
+    centre = float(np.interp(0.0, records["summer_dc_in"], records["summer_dc_out"]))
+    return {slicer: (0.0 if slicer.startswith("x") else centre) - offsets_mv[slicer] * 1e-3
+            for slicer in SLICERS}
+
+
+def search_overshoot(records, calibration, offsets_mv):
+    """How far each slicer's search went past its crossing code (codes)."""
+    balance = balance_points(records, offsets_mv)
+    return [excursion(calibration[:, COL[s]], crossing_code(records, balance[s], s.startswith("x")))
+            for s in SLICERS]
+
+
+# ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
 @dataclass
@@ -670,6 +830,7 @@ class Bench:
         self.sets = {corner: load_set(path) for corner, path in self.paths.items()}
         self.model = Model(binary, self.folder)
         self.unknown_outputs = None
+        self.fresh = None
 
     def schedule(self):
         return Schedule(self.addr)
@@ -690,7 +851,10 @@ def reset_values(path):
     text = Path(path).read_text()
     values = {n: int(v) for n, v in re.findall(r"localparam\s+logic\s*\[[^\]]+\]\s*(\w+_RESET)\s*=\s*\d+'d(\d+)\s*;",
                                                text)}
-    wanted = ("TIMEOUT_ADAPT_RESET", "DWELL_RESET", "BOOST1_RESET", "BOOST2_RESET")
+    wanted = ("TIMEOUT_ADAPT_RESET", "DWELL_RESET", "BOOST1_RESET", "BOOST2_RESET", "CAL_WINDOW_RESET",
+              "ACQ_SHIFT_RESET", "ACQ_LENGTH_RESET", "LMS_WINDOW_RESET", "LMS_BLOCK_RESET", "SCAN_SPAN_RESET",
+              "SCAN_WINDOW_RESET", "CHECK_LENGTH_RESET", "DITHER_RESET", "TIMEOUT_CENTRE_RESET",
+              "TIMEOUT_WAKE_RESET")
     missing = [n for n in wanted if n not in values]
     if missing:
         raise BenchError(f"{path} lacks {', '.join(missing)}")
@@ -720,9 +884,10 @@ def case_reset(bench):
         raise BenchError(f"reset test: {error}") from error
     bench.unknown_outputs = values["reset_unknown_outputs"]
     passed = values["failures"] == 0 and values["reset_unknown_outputs"] == 0
-    return [Result("reset_icarus", "V8", passed, {
+    return [Result("reset", "V8, T7", passed, {
         "unknown_outputs": values["reset_unknown_outputs"], "failures": values["failures"],
-        "words": values["words"]}, "Icarus, clock stopped during reset")]
+        "assertion_failures": values["assertion_failures"], "words": values["words"]},
+        "Icarus with clk_logic stopped during reset, then Verilator with the assertions")]
 
 
 def training_checks(bench, rows):
@@ -960,14 +1125,19 @@ def case_r9(bench):
     return [result]
 
 
-def timeout_case(bench, name, state, status, settings, args=()):
-    run = bench.train(name, "tt", restart(bench.schedule(), settings), expect=status, args=args)
+def ending_case(bench, name, state, status, schedule, args=()):
+    """Training that must end with status in state."""
+    run = bench.train(name, "tt", schedule, expect=status, args=args)
     rows = last_training(run.trace)
     order = state_order(rows[:, COL["state"]])
     got = int(run["model_train_status"])
     figures = {"status": got, "order": ">".join(str(x) for x in order), "words": int(run["model_train_words"]) // 2}
     passed = run.stopped is None and got == status and order[-1] == state
-    return Result(name, "spec", passed, figures)
+    return Result(name, "spec", passed, figures), rows
+
+
+def timeout_case(bench, name, state, status, settings, args=()):
+    return ending_case(bench, name, state, status, restart(bench.schedule(), settings), args)[0]
 
 
 def wake_timeout(bench):
@@ -1005,6 +1175,310 @@ def case_timeouts(bench):
         results.append(result)
     results.append(guarded("timeout_wake", "spec", lambda: wake_timeout(bench)))
     return results
+
+
+# ------------------------------------------------------------------------------
+# Retrain cases
+# ------------------------------------------------------------------------------
+@dataclass
+class RetrainPlan:
+    retrain_word: int                # model word of the first write of the retrain
+    before: str                      # state and status the first training is left in
+    before_status: str
+    least: dict                      # logic words each training state takes, at least
+    span: int                        # scan half-width (steps)
+    depth: int                       # dither depth (steps)
+    fresh: dict                      # trims at the end of a fresh calibration
+    hold: int = 0                    # model words in FAILED ahead of the retrain, at least
+    tolerance: int = TRIM_TOLERANCE
+
+
+def judge_retrain(bench, name, rows, plan, note=""):
+    """A retrain that runs every training state in full and moves nothing
+    outside the state that owns it."""
+    s, c = bench.state, bench.status
+    at = int(np.searchsorted(rows[:, COL["word"]], plan.retrain_word))
+    if at == 0 or at >= len(rows):
+        raise BenchError(f"{name}: the trace does not span the retrain at word {plan.retrain_word}")
+    first = rows[:at]
+    again = last_training(rows[at:])
+    figures = {"before": f"{int(first[-1, COL['state']])}/{int(first[-1, COL['status']])}"}
+    failed_rows = int(np.sum(first[:, COL["state"]] == s["FAILED"]))
+    before_ok = (first[-1, COL["state"]] == s[plan.before] and first[-1, COL["status"]] == c[plan.before_status]
+                 and failed_rows >= plan.hold)
+    if plan.hold:
+        figures["failed_words"] = failed_rows // MODEL_WORDS
+
+    # every state in full
+    order = state_order(again[:, COL["state"]])
+    figures["order"] = ">".join(str(x) for x in order)
+    words = {}
+    for state, begin, end in state_visits(again):
+        for label in TRAINING_STATES:
+            if state == s[label] and label not in words:
+                words[label] = (end - begin + 1) // MODEL_WORDS
+    short = [label for label in TRAINING_STATES if words.get(label, 0) < plan.least[label]]
+    figures.update({"cal_words": words.get("CALIBRATE", 0), "centre_words": words.get("CENTRE", 0),
+                    "short": ",".join(label.lower() for label in short) or "none"})
+
+    # trims searched again
+    visits = [v for v in state_visits(again) if v[0] == s["CALIBRATE"]]
+    searched = False
+    trim_gap = 255
+    if visits:
+        _, begin, end = visits[0]
+        window = again[begin: end + LATENCY_ROWS + 1]
+        searched = all(np.abs(window[:, COL[k]]).min() == 0 for k in SLICERS)
+        codes = calibrated_codes(again, s["CALIBRATE"])
+        trim_gap = max(abs(codes[k] - plan.fresh[k]) for k in SLICERS)
+    figures.update({"searched": searched, "trim_gap": trim_gap})
+
+    # scan of the separation
+    centre = again[again[:, COL["state"]] == s["CENTRE"]]
+    scan = 0
+    if centre.size:
+        gap = unwrapped((centre[:, COL["pi_x"]] - centre[:, COL["pi_d"]]) % 128)
+        scan = int(gap.max() - gap.min())
+    figures["scan_steps"] = scan
+
+    # nothing outside its own state, FAILED included
+    strays = stray_moves(rows, s)
+    moved = separation_moves(rows, s["CENTRE"], plan.depth)
+    figures.update({"stray_moves": len(strays),
+                    "failed_moves": sum(1 for _, _, state in strays if state == s["FAILED"]),
+                    "separation_moved": moved})
+    if strays:
+        word, column, state = strays[0]
+        figures["first_stray"] = f"{column}@{word}/{state}"
+
+    trained = again[-1, COL["state"]] == s["MISSION"] and again[-1, COL["status"]] == c["TRAINED"]
+    figures["status"] = int(again[-1, COL["status"]])
+    passed = (before_ok and order == [s[label] for label in TRAINING_ORDER] and not short
+              and scan >= 2 * plan.span and searched and trim_gap <= plan.tolerance
+              and not strays and moved == 0 and trained)
+    return Result(name, "T3,U3", passed, figures, note)
+
+
+def offset_args(offsets):
+    return [f"+offset_{k}_mv={v:g}" for k, v in offsets.items()]
+
+
+def register_values(bench, settings):
+    """Register values of a training: the reset values under the case's settings."""
+    names = ("DWELL", "CAL_WINDOW", "ACQ_SHIFT", "ACQ_LENGTH", "LMS_WINDOW", "LMS_BLOCK", "SCAN_SPAN",
+             "SCAN_WINDOW", "CHECK_LENGTH", "DITHER")
+    values = {name: bench.resets[f"{name}_RESET"] for name in names}
+    values.update({name: value for name, value in settings.items() if name in values})
+    return values
+
+
+def fresh_training(bench):
+    """Quick training with the calibration offsets, the retrain cases' reference."""
+    if bench.fresh is None:
+        run = bench.train("retrain_fresh", "tt", restart(bench.schedule(), QUICK),
+                          args=offset_args(CAL_OFFSETS_MV))
+        if run.stopped is not None or int(run["model_train_status"]) != bench.status["TRAINED"]:
+            raise BenchError(f"retrain_fresh: training ended with status {int(run['model_train_status'])}")
+        bench.fresh = run
+    return bench.fresh
+
+
+def retrain_case(bench, name, settings, before, before_status, change=None, hold=0, note=""):
+    """First training on settings, then `change` and CONTROL 0 and 1 at RETRAIN_AT."""
+    reference = calibrated_codes(last_training(fresh_training(bench).trace), bench.state["CALIBRATE"])
+    change = change or {}
+    s = restart(bench.schedule(), settings).at(RETRAIN_AT)
+    s.settings(change)
+    s.write("CONTROL", 0)
+    s.write("CONTROL", 1)
+    run = bench.run_words(name, "tt", s, RETRAIN_AT + RETRAIN_WORDS, args=offset_args(CAL_OFFSETS_MV))
+    values = register_values(bench, dict(settings, **change))
+    plan = RetrainPlan(RETRAIN_AT, before, before_status, least_words(values), values["SCAN_SPAN"],
+                       values["DITHER"], reference, hold)
+    return judge_retrain(bench, name, run.trace, plan, note)
+
+
+def case_retrain(bench):
+    centre_reset = bench.resets["TIMEOUT_CENTRE_RESET"]
+    stuck = dict(QUICK, FORCE_TAP=1 << 9, OVERRIDE=1 << 10)
+    plan = (
+        ("retrain_after_mission", QUICK, "MISSION", "TRAINED", None, 0,
+         "CONTROL 0 then 1 in mission"),
+        ("retrain_after_cal_range", stuck, "FAILED", "CAL_RANGE", {"OVERRIDE": 0}, FAILED_HOLD,
+         "pd forced high through the first calibration so every slicer holds one decision, released for the retrain"),
+        ("retrain_after_timeout", dict(QUICK, TIMEOUT_CENTRE=8), "FAILED", "CENTRE_TIMEOUT",
+         {"TIMEOUT_CENTRE": centre_reset}, FAILED_HOLD, f"TIMEOUT_CENTRE 8, then {centre_reset} for the retrain"),
+    )
+    results = []
+    for name, settings, before, status, change, hold, note in plan:
+        result = guarded(name, "T3,U3", lambda: retrain_case(bench, name, settings, before, status, change, hold,
+                                                             f"{note}, quick settings, offsets 24 to 52 mV"))
+        results.append(result)
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Status codes that end in equalisation and centring
+# ------------------------------------------------------------------------------
+def adapt_range(bench):
+    records = bench.sets["tt"]
+    fresh = fresh_training(bench)
+    zero = calibrated_codes(last_training(fresh.trace), bench.state["CALIBRATE"])["e0"]
+    ones = trim_level(records, int(fresh["model_train_trim_e0"])) - trim_level(records, zero)
+    centre = float(np.interp(0.0, records["summer_dc_in"], records["summer_dc_out"]))
+
+    # calibration in reach by half the ones level, dlev out of reach by as much
+    offset = -(trim_level(records, 127) - centre - 0.5 * ones) * 1e3
+    offsets = dict(CAL_OFFSETS_MV, e0=offset)
+    result, _ = ending_case(bench, "adapt_range", bench.state["ADAPT"], bench.status["ADAPT_RANGE"],
+                            restart(bench.schedule(), QUICK), offset_args(offsets))
+    result.figures["offset_e0_mv"] = offset
+    result.note = f"e0 offset {offset:.0f} mV, ones {ones * 1e3:.0f} mV above its zero, quick settings"
+    return result
+
+
+def no_eye(bench):
+    s = bench.state
+    start = first_word(last_training(fresh_training(bench).trace), s["CENTRE"])
+    schedule = restart(bench.schedule(), QUICK).at(start + 4)
+    forced = schedule.word
+    schedule.write("FORCE_E", trim_word(127) | trim_word(127) << 8)
+    schedule.write("OVERRIDE", (1 << 5) | (1 << 6))
+    result, rows = ending_case(bench, "no_eye", s["CENTRE"], bench.status["NO_EYE"], schedule,
+                               offset_args(CAL_OFFSETS_MV))
+    at = rows[rows[:, COL["word"]] == forced]
+    result.figures["forced_in_centre"] = bool(at.size) and int(at[0, COL["state"]]) == s["CENTRE"]
+    result.passed = result.passed and result.figures["forced_in_centre"]
+    result.note = "both error slicers forced to code 127 as centring starts, so no position is open"
+    return result
+
+
+def case_status(bench):
+    return [guarded("adapt_range", "spec", lambda: adapt_range(bench)),
+            guarded("no_eye", "spec", lambda: no_eye(bench))]
+
+
+# ------------------------------------------------------------------------------
+# Idle at a frequency offset
+# ------------------------------------------------------------------------------
+@dataclass
+class IdlePlan:
+    words: int                       # logic words of idle asked for
+    latency: int                     # rows from a logic code to the trace
+    frequency: float                 # the offset's steps a logic word
+    wake_limit: int                  # logic words
+    bits: int                        # bits counted after the wake
+    clear_word: int                  # model word of the counter clear
+
+
+def judge_idle(bench, name, run, plan, note=""):
+    """pi_d follows the held integral alone through idle, and the wake relocks."""
+    s, c = bench.state, bench.status
+    rows = run.trace
+    visits = [v for v in state_visits(rows) if v[0] == s["IDLE"]]
+    if len(visits) != 1:
+        return Result(name, "T6,U4,U5", False, {"idle_visits": len(visits)}, note)
+    _, begin, end = visits[0]
+    idle_words = (end - begin + 1) // MODEL_WORDS
+    held = rows[min(begin + plan.latency, len(rows) - 1): end + 1 + plan.latency]
+
+    # drift of pi_d against the held integral
+    start = integral_of(run, "idle_start")
+    finish = integral_of(run, "idle_end")
+    slope = np.polyfit(held[:, COL["word"]] / MODEL_WORDS, unwrapped(held[:, COL["pi_d"]]), 1)[0]
+    drift = slope * idle_words
+    expected = start * idle_words
+    codes_held = all(np.all(held[:, COL[k]] == held[0, COL[k]]) for k in SLICERS + ("tap",))
+
+    # wake and the bits behind it
+    after = rows[end + 1:]
+    wake_words = int(np.sum(after[:, COL["state"]] == s["WAKE"])) // MODEL_WORDS
+    cleared = rows[rows[:, COL["word"]] == plan.clear_word]
+    in_mission = bool(cleared.size) and int(cleared[0, COL["state"]]) == s["MISSION"]
+    bits = int(run["wake_bits_lo"]) + (int(run["wake_bits_hi"]) << 16)
+    errors = int(run["wake_errors_lo"]) + (int(run["wake_errors_hi"]) << 16)
+    order = state_order(after[:, COL["state"]])
+    figures = {"idle_words": idle_words, "integral_steps": start, "pi_d_drift": round(drift, 2),
+               "expected_drift": round(expected, 2), "integral_held": start == finish, "codes_held": codes_held,
+               "after": ">".join(str(x) for x in order), "wake_words": wake_words, "bits": bits, "errors": errors}
+    passed = (idle_words >= plan.words - 2 and abs(drift - expected) <= 1.0 and start == finish
+              and abs(abs(start) - plan.frequency) <= FREQUENCY_TOLERANCE * plan.frequency and codes_held
+              and order == [s["WAKE"], s["MISSION"]] and wake_words <= plan.wake_limit
+              and int(rows[-1, COL["status"]]) == c["TRAINED"] and in_mission
+              and errors == 0 and abs(bits - plan.bits) <= 64)
+    return Result(name, "T6,U4,U5", passed, figures, note)
+
+
+def case_idle(bench):
+    name = "idle_300ppm"
+    s = restart(bench.schedule(), QUICK_IDLE)
+    s.at(IDLE_AT).write("CONTROL", 0x0005)
+    s.at(IDLE_AT + IDLE_READ_GAP).write("COMMAND", 2)
+    for part in ("LO", "MID", "HI"):
+        s.read(f"INTEGRAL_{part}", f"idle_start_{part.lower()}")
+    wake = IDLE_AT + IDLE_WORDS * MODEL_WORDS
+    s.at(wake - IDLE_READ_GAP - WRITE_WORDS - 3 * READ_WORDS).write("COMMAND", 2)
+    for part in ("LO", "MID", "HI"):
+        s.read(f"INTEGRAL_{part}", f"idle_end_{part.lower()}")
+    s.at(wake).write("CONTROL", 0x0001)
+    clear = wake + WAKE_CLEAR
+    s.at(clear).write("COMMAND", 1)
+    s.at(clear + MISSION_WORDS).write("COMMAND", 2)
+    for part in ("BITS_LO", "BITS_HI", "ERRORS_LO", "ERRORS_HI"):
+        s.read(part, f"wake_{part.lower()}")
+    run = bench.run_words(name, "tt", s, s.word + 20, [f"+ppm={IDLE_PPM:g}"])
+    plan = IdlePlan(IDLE_WORDS, int(run["model_code_latency_words"]),
+                    IDLE_PPM * 1e-6 * BITS_PER_WORD * STEPS_PER_UI, 16 * bench.resets["TIMEOUT_WAKE_RESET"],
+                    MISSION_WORDS // MODEL_WORDS * BITS_PER_WORD, clear)
+    return [judge_idle(bench, name, run, plan,
+                       f"+{IDLE_PPM:g} ppm, {IDLE_WORDS} logic words of idle, quick settings but ACQ_LENGTH")]
+
+
+# ------------------------------------------------------------------------------
+# Trim lag at a dwell past the pipeline
+# ------------------------------------------------------------------------------
+def judge_lag(name, lagged, lag_free_runs, residuals, note=""):
+    """Overshoot (codes, one row an offset, one column a slicer) of the lagged
+    and lag-free searches, and the residuals at the reset dwell (LSB)."""
+    lagged = np.asarray(lagged, dtype=float)
+    lag_free_runs = np.asarray(lag_free_runs, dtype=float)
+    residuals = np.asarray(residuals, dtype=float)
+    if not lagged.size or lagged.shape != lag_free_runs.shape or not residuals.size:
+        raise BenchError(f"{name}: the arms hold no matching searches")
+    figures = {"lagged_mean_codes": float(lagged.mean()), "lag_free_mean_codes": float(lag_free_runs.mean()),
+               "lag_free_max_codes": int(lag_free_runs.max()), "reset_dwell_lsb": float(np.abs(residuals).max())}
+    passed = (figures["lag_free_max_codes"] == 0 and figures["lagged_mean_codes"] > figures["lag_free_mean_codes"]
+              and figures["reset_dwell_lsb"] <= 1.0)
+    return Result(name, "V3,T4", passed, figures, note)
+
+
+def case_v3_lag(bench):
+    name = "v3_lag_dwell"
+    records = bench.sets["tt"]
+    lag_free_set = lag_free(bench.paths["tt"], bench.folder / name)
+    first = balance_points(records, {k: V3_OFFSET_MV for k in SLICERS})["d0"]
+    step_mv = trim_lsb(records, crossing_code(records, first)) * 1e3
+    reset_dwell = bench.resets["DWELL_RESET"]
+    arms = {"reset": (reset_dwell, None), "lagged": (V3_LAG_DWELL, None), "lag_free": (V3_LAG_DWELL, lag_free_set)}
+    overshoot = {"lagged": [], "lag_free": []}
+    residuals = []
+    for k in range(V3_LAG_OFFSETS):
+        base = V3_OFFSET_MV + (k + 0.5) / V3_LAG_OFFSETS * step_mv
+        offsets = {s: (base if i % 2 == 0 else -base) for i, s in enumerate(SLICERS)}
+        for arm, (dwell, params) in arms.items():
+            settings = dict(QUICK, DWELL=dwell, CAL_WINDOW=V3_WINDOW)
+            run = bench.run_words(f"{name}_{arm}_{k}", "tt", restart(bench.schedule(), settings), V3_LAG_WORDS,
+                                  offset_args(offsets) + ["+noise=0"], params)
+            rows = last_training(run.trace)
+            if bench.state["LOCK"] not in rows[:, COL["state"]]:
+                raise BenchError(f"{name}_{arm}_{k}: calibration did not end within {V3_LAG_WORDS} words")
+            if arm == "reset":
+                residuals += [r for _, r in calibrated_residuals(bench, records, rows, offsets).values()]
+            else:
+                overshoot[arm].append(search_overshoot(records, rows_in(rows, bench.state["CALIBRATE"]), offsets))
+    note = (f"DWELL {V3_LAG_DWELL} against {reset_dwell}, CAL_WINDOW {V3_WINDOW}, {V3_LAG_OFFSETS} offsets from "
+            f"{V3_OFFSET_MV:g} mV across one {step_mv:.2f} mV step, noise off")
+    return [judge_lag(name, overshoot["lagged"], overshoot["lag_free"], residuals, note)]
 
 
 def case_prbs31(bench):
@@ -1088,6 +1562,10 @@ CASES_RUN = (
     ("v3", case_v3),
     ("r9", case_r9),
     ("timeout", case_timeouts),
+    ("retrain", case_retrain),
+    ("status", case_status),
+    ("idle", case_idle),
+    ("v3_lag", case_v3_lag),
     ("prbs31", case_prbs31),
     ("registers", case_registers),
 )

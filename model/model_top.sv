@@ -94,6 +94,9 @@ module model_top;
   bit     last_data_bit;
   bit     last_edge_bit;
 
+  // last decision of each slicer (d0 d1 e0 e1 x0 x1), held while pd is high
+  bit     held [6];
+
   // bit checking
   bit     checking;
   longint last_index;
@@ -277,8 +280,8 @@ module model_top;
     real noise_in;
     real v;
     if (applied.pd) begin
-      d = 1'b0;
-      e = 1'b0;
+      d = held[odd ? 1 : 0];
+      e = held[odd ? 3 : 2];
       return;
     end
     x_linear = applied.cal ? 0.0 : u_channel.level(t, SUMMER_OUT, 1'b0);
@@ -292,15 +295,20 @@ module model_top;
       d = u_d0.decide(t, v);
       e = u_e0.decide(t, v);
     end
+    held[odd ? 1 : 0] = d;
+    held[odd ? 3 : 2] = e;
     if (!applied.cal) check_bit(odd, t, v, d);
   endfunction
 
   function automatic bit edge_sample(input bit odd, input real t);
     real y;
-    if (applied.pd) return 1'b0;
+    bit  x;
+    if (applied.pd) return held[odd ? 5 : 4];
     y = applied.cal ? 0.0 : u_channel.level(t, SUMMER_IN, 1'b0);
     if (noisy && !applied.cal) y += u_channel.pad_noise();
-    return odd ? u_x1.decide(t, y) : u_x0.decide(t, y);
+    x = odd ? u_x1.decide(t, y) : u_x0.decide(t, y);
+    held[odd ? 5 : 4] = x;
+    return x;
   endfunction
 
   function automatic void vote(input bit earlier, input bit edge_bit, input bit later);
@@ -341,6 +349,16 @@ module model_top;
     vote(d0, x0, d1);
     last_data_bit = d1;
     last_edge_bit = x1;
+
+    // Idle gates the slicer clocks and the edge interpolator while the
+    // deserialiser keeps running, so the data word repeats the held
+    // decisions and the edge and error words keep their last value.
+    if (applied.pd) begin
+      x0 = u_deser.edges[2 * place];
+      x1 = u_deser.edges[2 * place + 1];
+      e0 = u_deser.errors[2 * place];
+      e1 = u_deser.errors[2 * place + 1];
+    end
 
     u_deser.put(place, d0, d1, x0, x1, e0, e1);
     cycle++;
@@ -559,6 +577,7 @@ module model_top;
     d1_last         = -1;
     last_data_bit   = 1'b0;
     last_edge_bit   = 1'b0;
+    held            = '{default: 1'b0};
     last_index      = -1;
     votes           = 0;
     transitions     = 0;

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_logic_bench.py -- parsing and judging of the logic bench
 # ==============================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -471,3 +472,354 @@ def test_planted_wrong_status_fails_the_case_and_is_counted():
     assert not wrong_status.passed and not wrong_state.passed
     text, code = logic.report([wrong_status, wrong_state, Result("c", "-", True)], 0, 1.0)
     assert text.splitlines()[0] == "failures = 2" and code == 1
+
+
+# ------------------------------------------------------------------------------
+# Retrain measures
+# ------------------------------------------------------------------------------
+FOUND = logic.logic_constants()
+S, C = FOUND["state"], FOUND["status"]
+DEPTH = 2
+SPAN = 3
+TARGETS = {"d0": -5, "d1": 4, "e0": -3, "e1": 6, "x0": -5, "x1": 4}
+
+
+class Codes:
+    """Trace written a logic word at a time, two rows a word, with the
+    logic's dither triangle on pi_x."""
+
+    def __init__(self, depth=DEPTH, separation=20):
+        self.rows = []
+        self.depth = depth
+        self.offset, self.rising = -depth, True
+        self.code = dict(pi_d=0, separation=separation, tap=0, **{k: 0 for k in logic.SLICERS})
+        self.status = C["RUNNING"]
+
+    def words(self, state, count, set_codes=None, toward=None, step=None):
+        for i in range(count):
+            fresh = i == 0 and bool(set_codes)
+            if fresh:
+                self.code.update(set_codes)
+            for name, target in ({} if fresh else toward or {}).items():
+                self.code[name] += int(np.sign(target - self.code[name]))
+            for name, move in (step or {}).items():
+                self.code[name] = (self.code[name] + move(i)) % 128 if name == "pi_d" else self.code[name] + move(i)
+            if self.rising:
+                if self.offset >= self.depth:
+                    self.rising = False
+                else:
+                    self.offset += 1
+            elif self.offset <= -self.depth:
+                self.rising = True
+            else:
+                self.offset -= 1
+            c = self.code
+            for _ in range(2):
+                word = len(self.rows)
+                self.rows.append([word, word * 6.7e-10, state, self.status, c["pi_d"],
+                                  (c["pi_d"] + c["separation"] + self.offset) % 128, c["tap"],
+                                  *(c[k] for k in logic.SLICERS), 0, 0])
+        return self
+
+    def scan(self, span=SPAN):
+        """Separation out to -span, up to +span and back, pi_d against it."""
+        moves = [-1] * span + [1] * (2 * span) + [-1] * span
+        for move in moves:
+            self.words(S["CENTRE"], 2, step={"separation": lambda i, m=move: m if i == 0 else 0,
+                                             "pi_d": lambda i, m=move: -m if i == 0 else 0})
+        return self
+
+    def training(self, calibrate=8, trims=TARGETS, search_in_lock=False):
+        self.words(S["RESET"], 2)
+        self.words(S["CALIBRATE"], calibrate, set_codes={k: 0 for k in logic.SLICERS} | {"tap": 0},
+                   toward=None if search_in_lock else trims)
+        self.words(S["LOCK"], 8, step={"pi_d": lambda i: 1}, toward=trims if search_in_lock else None)
+        self.words(S["ADAPT"], 8, toward={"tap": 3, "e0": trims["e0"] + 12, "e1": trims["e1"] + 12})
+        self.scan()
+        self.words(S["CHECK"], 6)
+        self.status = C["TRAINED"]
+        return self
+
+    def mission(self, count=40, step=None):
+        return self.words(S["MISSION"], count, step=step or {"pi_d": lambda i: (1, 0, -1, 0)[i % 4]})
+
+    def array(self):
+        return np.array(self.rows, dtype=float)
+
+
+class Context:
+    state, status = S, C
+
+
+def plan(retrain_word, before="MISSION", before_status="TRAINED", hold=0):
+    least = {name: 4 for name in logic.TRAINING_STATES}
+    return logic.RetrainPlan(retrain_word, before, before_status, least, SPAN, DEPTH, dict(TARGETS), hold)
+
+
+def retrained(first=None, second=None, mission=None):
+    trace = Codes()
+    (first or (lambda t: t.training().mission()))(trace)
+    word = len(trace.rows)
+    (second or (lambda t: t.training()))(trace)
+    (mission or (lambda t: t.mission()))(trace)
+    return trace.array(), word
+
+
+def test_state_visits_and_unwrapped_codes():
+    rows = np.array([row(i, s) for i, s in enumerate([0, 0, 1, 1, 1, 2, 1])], dtype=float)
+    assert logic.state_visits(rows) == [(0, 0, 1), (1, 2, 4), (2, 5, 5), (1, 6, 6)]
+    assert list(logic.unwrapped([126, 127, 0, 1])) == [126, 127, 128, 129]
+    assert list(logic.unwrapped([1, 0, 127, 126])) == [1, 0, -1, -2]
+
+
+def test_separation_track_known_answer():
+    rows = Codes(separation=20).words(S["MISSION"], 60).array()
+    track = logic.separation_track(rows, DEPTH)
+    assert logic.dither_rows(DEPTH) == 20
+    assert np.all(track[np.isfinite(track)] == 20)
+    assert np.isnan(track[:10]).all() and np.isnan(track[-9:]).all()
+    # across the wrap of pi_x
+    rows = Codes(separation=126).words(S["MISSION"], 60).array()
+    assert np.all(logic.separation_track(rows, DEPTH)[10:-10] == 126)
+
+
+def test_separation_moves_inside_centre_only_are_kept():
+    rows = Codes().words(S["MISSION"], 30).scan().words(S["MISSION"], 30).array()
+    assert logic.separation_moves(rows, S["CENTRE"], DEPTH) == 0
+    # one step in mission, either way
+    for move in (1, -1):
+        trace = Codes().words(S["MISSION"], 30)
+        trace.words(S["MISSION"], 30, step={"separation": lambda i, m=move: m if i == 15 else 0})
+        assert logic.separation_moves(trace.array(), S["CENTRE"], DEPTH) == 1
+
+
+def test_stray_moves_known_answer():
+    trace = Codes().words(S["CALIBRATE"], 4, toward={"d0": 3}).words(S["LOCK"], 6, toward={"d0": 7})
+    rows = trace.array()
+    strays = logic.stray_moves(rows, S)
+    # moves in the first three words of LOCK lie inside the latency, the fourth is a stray
+    assert strays == [(14, "d0", S["LOCK"])]
+    # pi_d may move in lock but not in FAILED
+    rows = Codes().words(S["LOCK"], 4, step={"pi_d": lambda i: 1}).words(S["FAILED"], 6, step={"pi_d": lambda i: 1})
+    assert [(c, s) for _, c, s in logic.stray_moves(rows.array(), S)] == [("pi_d", S["FAILED"])] * 3
+
+
+def test_least_words_of_each_state():
+    values = {"DWELL": 8, "CAL_WINDOW": 32, "ACQ_SHIFT": 4, "ACQ_LENGTH": 512, "LMS_WINDOW": 32, "LMS_BLOCK": 16,
+              "SCAN_SPAN": 24, "SCAN_WINDOW": 16, "CHECK_LENGTH": 256}
+    assert logic.least_words(values) == {"CALIBRATE": 40, "LOCK": 2048, "ADAPT": 512, "CENTRE": 784, "CHECK": 256}
+
+
+def test_retrain_in_full_passes():
+    rows, word = retrained()
+    result = logic.judge_retrain(Context, "retrain", rows, plan(word))
+    assert result.passed, result.line()
+    assert result.figures["order"] == "0>1>2>3>4>5>6"
+    assert result.figures["scan_steps"] >= 2 * SPAN and result.figures["trim_gap"] == 0
+
+
+def test_retrain_with_a_calibration_of_one_word_fails():
+    rows, word = retrained(second=lambda t: t.training(calibrate=1, search_in_lock=True))
+    result = logic.judge_retrain(Context, "retrain", rows, plan(word))
+    assert not result.passed
+    assert result.figures["short"] == "calibrate" and result.figures["stray_moves"] > 0
+
+
+def test_retrain_whose_separation_moves_in_mission_fails():
+    sweep = {"separation": lambda i: 1 if i % 4 == 0 else 0, "pi_d": lambda i: -1 if i % 4 == 0 else 0}
+    rows, word = retrained(mission=lambda t: t.mission(40, step=sweep))
+    result = logic.judge_retrain(Context, "retrain", rows, plan(word))
+    assert not result.passed and result.figures["separation_moved"] > 0
+
+
+def test_retrain_after_failure_with_pi_d_moving_in_failed_fails():
+    def failed(trace, moving):
+        trace.words(S["RESET"], 2)
+        trace.words(S["CALIBRATE"], 8, toward=TARGETS)
+        trace.status = C["LOCK_TIMEOUT"]
+        trace.words(S["FAILED"], 40, step={"pi_d": (lambda i: 1) if moving else (lambda i: 0)})
+
+    for moving in (False, True):
+        rows, word = retrained(first=lambda t: failed(t, moving))
+        result = logic.judge_retrain(Context, "retrain", rows, plan(word, "FAILED", "LOCK_TIMEOUT", hold=60))
+        assert result.passed != moving, result.line()
+        assert result.figures["failed_words"] == 40
+    assert result.figures["failed_moves"] == 40
+
+
+def test_retrain_that_ends_off_trained_or_never_starts_fails():
+    rows, word = retrained(second=lambda t: t.words(S["RESET"], 2).words(S["CALIBRATE"], 1), mission=lambda t: None)
+    rows[word:, logic.COL["status"]] = C["CAL_RANGE"]
+    assert not logic.judge_retrain(Context, "retrain", rows, plan(word)).passed
+
+    rows = Codes().training().mission(80).array()
+    assert not logic.judge_retrain(Context, "retrain", rows, plan(len(rows) // 2)).passed
+    with pytest.raises(BenchError):
+        logic.judge_retrain(Context, "retrain", rows, plan(len(rows) + 10))
+
+
+def test_retrain_left_in_the_wrong_state_fails():
+    rows, word = retrained()
+    assert not logic.judge_retrain(Context, "retrain", rows, plan(word, "FAILED", "CAL_RANGE")).passed
+    assert not logic.judge_retrain(Context, "retrain", rows, plan(word, hold=10)).passed
+
+
+def test_calibrated_codes_are_taken_after_the_latency():
+    rows = Codes().words(S["CALIBRATE"], 4, toward={"d0": 9}).words(S["LOCK"], 6, toward={"d0": 9}).array()
+    assert logic.calibrated_codes(rows, S["CALIBRATE"])["d0"] == 7
+    with pytest.raises(BenchError):
+        logic.calibrated_codes(rows, S["CENTRE"])
+
+
+# ------------------------------------------------------------------------------
+# Idle measures
+# ------------------------------------------------------------------------------
+def integral_reads(prefix, steps):
+    value = int(round(steps * 2 ** 32))
+    return {f"{prefix}_lo": value & 0xFFFF, f"{prefix}_mid": (value >> 16) & 0xFFFF,
+            f"{prefix}_hi": (value >> 32) & 0xFFFF}
+
+
+def test_integral_snapshot_in_both_signs():
+    for steps in (0.307, -0.307, 0.75, -1.0):
+        assert logic.integral_of(logic.Run(integral_reads("a", steps)), "a") == pytest.approx(steps, abs=1e-9)
+    with pytest.raises(BenchError):
+        logic.integral_of(logic.Run({"a_lo": 1, "a_mid": 2}), "a")
+
+
+LATENCY = 2
+IDLE = 200
+
+
+def idle_run(held=0.3, drift=0.3, held_end=None, after=("WAKE", "MISSION"), errors=0):
+    """Mission, IDLE words of idle in which pi_d follows `drift`, the wake."""
+    phase = 40.0
+    rows = []
+    states = [S["MISSION"]] * 100 + [S["IDLE"]] * IDLE + [S[after[0]]] * 30 + [S[after[1]]] * 170
+    for word, state in enumerate(states):
+        for half in range(2):
+            rows.append(row(2 * word + half, state, pi_d=int(math.floor(phase)) % 128))
+        phase += drift if state == S["IDLE"] else held
+    rows = np.array(rows, dtype=float)
+    rows[:, logic.COL["status"]] = C["TRAINED"] if after[1] == "MISSION" else C["WAKE_TIMEOUT"]
+    # the trace shows codes LATENCY rows late
+    rows[LATENCY:, logic.COL["pi_d"]] = rows[:-LATENCY, logic.COL["pi_d"]]
+    figures = dict(integral_reads("idle_start", held), **integral_reads("idle_end", held if held_end is None
+                                                                            else held_end))
+    figures.update(wake_bits_lo=3200, wake_bits_hi=0, wake_errors_lo=errors, wake_errors_hi=0)
+    return logic.Run(figures, rows)
+
+
+def idle_plan(frequency=0.3):
+    return logic.IdlePlan(IDLE, LATENCY, frequency, 64, 3200, 2 * 400)
+
+
+def test_idle_with_the_held_frequency_passes_in_both_signs():
+    for steps in (0.3, -0.3):
+        result = logic.judge_idle(Context, "idle", idle_run(steps, steps), idle_plan())
+        assert result.passed, result.line()
+        assert result.figures["pi_d_drift"] == pytest.approx(steps * IDLE, abs=1.0)
+        assert result.figures["idle_words"] == IDLE
+
+
+def test_idle_with_pi_d_frozen_at_a_nonzero_integral_fails():
+    result = logic.judge_idle(Context, "idle", idle_run(0.3, 0.0), idle_plan())
+    assert not result.passed
+    assert abs(result.figures["pi_d_drift"]) < 1 and result.figures["expected_drift"] == pytest.approx(60)
+
+
+def test_idle_with_a_drift_of_the_wrong_sign_or_size_fails():
+    for drift in (-0.3, 0.15, 0.6):
+        assert not logic.judge_idle(Context, "idle", idle_run(0.3, drift), idle_plan()).passed
+
+
+def test_idle_integral_that_moves_or_misses_the_offset_fails():
+    assert not logic.judge_idle(Context, "idle", idle_run(0.3, 0.3, held_end=0.29), idle_plan()).passed
+    assert not logic.judge_idle(Context, "idle", idle_run(0.15, 0.15), idle_plan()).passed
+
+
+def test_idle_without_relock_or_with_errors_fails():
+    assert not logic.judge_idle(Context, "idle", idle_run(after=("WAKE", "FAILED")), idle_plan()).passed
+    assert not logic.judge_idle(Context, "idle", idle_run(errors=3), idle_plan()).passed
+    rows = idle_run().trace
+    rows[:, logic.COL["state"]] = S["MISSION"]
+    result = logic.judge_idle(Context, "idle", logic.Run(idle_run().figures, rows), idle_plan())
+    assert not result.passed and result.figures == {"idle_visits": 0}
+
+
+def test_idle_without_its_reads_cannot_be_judged():
+    run = idle_run()
+    del run.figures["idle_end_hi"]
+    with pytest.raises(BenchError):
+        logic.judge_idle(Context, "idle", run, idle_plan())
+
+
+# ------------------------------------------------------------------------------
+# Lag measures
+# ------------------------------------------------------------------------------
+def linear_table(mv_per_code=2.0, edge_mv=3.0):
+    codes = np.arange(-127, 128)
+    return {"trim_code": codes, "trim_data_v": mv_per_code * 1e-3 * codes, "trim_edge_v": edge_mv * 1e-3 * codes,
+            "summer_dc_in": np.array([-0.1, 0.1]), "summer_dc_out": np.array([-0.2 + 0.004, 0.2 + 0.004])}
+
+
+def test_crossing_code_in_both_directions():
+    records = linear_table()
+    assert logic.crossing_code(records, 0.0101) == 6
+    assert logic.crossing_code(records, -0.0101) == -6
+    assert logic.crossing_code(records, 0.0101, edge=True) == 4
+    assert logic.crossing_code(records, 0.3) == 127
+    assert logic.crossing_code(records, -0.3) == -127
+
+
+def test_balance_points_take_the_summer_centre_for_data_slicers_only():
+    balance = logic.balance_points(linear_table(), {k: 10.0 for k in logic.SLICERS})
+    assert balance["d0"] == pytest.approx(0.004 - 0.010)
+    assert balance["x0"] == pytest.approx(-0.010)
+
+
+def test_search_overshoot_known_answer():
+    records = linear_table()
+    offsets = {k: -10.0 for k in logic.SLICERS}
+    # data slicers cross at code 8 (16 mV past 14 mV), edge slicers at 4 (12 mV past 10 mV)
+    walk = {k: [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 8] if k[0] != "x" else [0, 1, 2, 3, 4, 3] for k in logic.SLICERS}
+    longest = max(len(v) for v in walk.values())
+    rows = np.zeros((longest, len(logic.TRACE_COLUMNS)))
+    for k, codes in walk.items():
+        rows[:, logic.COL[k]] = codes + [codes[-1]] * (longest - len(codes))
+    assert logic.search_overshoot(records, rows, offsets) == [1, 1, 1, 1, 0, 0]
+
+
+def test_lag_verdict():
+    lagged = [[1, 0, 1, 0, 0, 0], [0, 0, 0, 0, 0, 0]]
+    clean = [[0] * 6, [0] * 6]
+    result = logic.judge_lag("lag", lagged, clean, [0.4, -0.9])
+    assert result.passed and result.figures["lagged_mean_codes"] == pytest.approx(2 / 12)
+    # a lag-free overshoot, no more overshoot with the lag, a residual past one step
+    assert not logic.judge_lag("lag", lagged, [[0] * 6, [0, 0, 0, 0, 0, 1]], [0.4]).passed
+    assert not logic.judge_lag("lag", clean, clean, [0.4]).passed
+    assert not logic.judge_lag("lag", lagged, clean, [0.4, -1.2]).passed
+    assert not logic.judge_lag("lag", lagged, clean, [1.2, 0.4]).passed
+    with pytest.raises(BenchError):
+        logic.judge_lag("lag", [], [], [0.4])
+    with pytest.raises(BenchError):
+        logic.judge_lag("lag", lagged, clean[:1], [0.4])
+
+
+@pytest.mark.parametrize("slicer,shift", [("d0", 3), ("x1", -3), ("e1", -2)])
+def test_retrain_trims_off_the_fresh_ones_fail_past_the_tolerance(slicer, shift):
+    trims = dict(TARGETS, **{slicer: TARGETS[slicer] + shift})
+    rows, word = retrained(second=lambda t: t.training(trims=trims))
+    result = logic.judge_retrain(Context, "retrain", rows, plan(word))
+    assert result.figures["trim_gap"] == abs(shift)
+    assert result.passed == (abs(shift) <= logic.TRIM_TOLERANCE)
+
+
+@pytest.mark.parametrize("stretch", [0, 1])
+def test_separation_move_in_either_stretch_is_found(stretch):
+    trace = Codes().words(S["MISSION"], 30)
+    for k in range(2):
+        trace.words(S["MISSION"], 30, step={"separation": lambda i, k=k: 2 if (k == stretch and i == 15) else 0})
+        if k == 0:
+            trace.scan()
+    assert logic.separation_moves(trace.array(), S["CENTRE"], DEPTH) == 2
