@@ -8,7 +8,7 @@ Characterises the blocks at the corner, trains the model through rx_logic
 and prints the model figures. Inside `signoff run` the corner header, the
 block netlists and the run folder come from $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR. By hand:
-model.py --corner tt [--params FILE] [--folder F].
+model.py --corner tt [--params FILE] [--folder F] [--binary B].
 """
 
 import argparse
@@ -45,6 +45,10 @@ TRACE_POINTS = 20000
 JTOL_UI = 0.2
 JTOL_HZ = 473e3
 JTOL_WORDS = 40000
+JTOL_BER_LOG10 = -12.0
+JTOL_RESOLUTION_UI = 0.01
+JTOL_CEILING_UI = 1.6                # JTOL_UI doubled three times
+JTOL_PROBES = 12                     # most runs of one margin search
 RJ_PS = 1.0
 PAD_NOISE_MV = 2.0
 BER_FLOOR = -99.0
@@ -158,23 +162,136 @@ def scurve_slopes(points, steps=SCURVE_STEPS):
     return slopes
 
 
-def ber_estimate(margin_mv, sigma_mv, floor=BER_FLOOR):
-    """log10 of the mean over bits of Q(margin/sigma), floored.
-
-    Each bit carries its noise-free margin at the sampling instant the loop
-    gave it and the rms of the voltage noise there, so the mean integrates
-    the timing error and the noise over the run.
-    """
+def _margins(margin_mv, sigma_mv):
     m = np.asarray(margin_mv, dtype=float)
     s = np.asarray(sigma_mv, dtype=float)
     if m.size == 0 or m.shape != s.shape:
         raise ModelError("margins and sigmas of unequal length")
     if not (np.all(np.isfinite(m)) and np.all(np.isfinite(s))) or np.any(s <= 0):
         raise ModelError("margins must be finite and sigmas positive")
+    return m, s
+
+
+def ber_log10(margin_mv, sigma_mv):
+    """log10 of the mean over bits of Q(margin/sigma), without a floor.
+
+    Each bit carries its noise-free margin at the sampling instant the loop
+    gave it and the rms of the voltage noise there, so the mean integrates
+    the timing error and the noise over the run.
+    """
+    m, s = _margins(margin_mv, sigma_mv)
     log_q = special.log_ndtr(-m / s)
     top = float(np.max(log_q))
     log_mean = top + math.log(float(np.mean(np.exp(log_q - top))))
-    return max(floor, log_mean / math.log(10))
+    return log_mean / math.log(10)
+
+
+def ber_estimate(margin_mv, sigma_mv, floor=BER_FLOOR):
+    """The estimate of ber_log10, floored for printing."""
+    return max(floor, ber_log10(margin_mv, sigma_mv))
+
+
+def q_worst(margin_mv, sigma_mv):
+    """Smallest margin over sigma of any bit."""
+    m, s = _margins(margin_mv, sigma_mv)
+    return float(np.min(m / s))
+
+
+def read_margins(path, least=1000):
+    """margin_mv sigma_mv rows of a jtol run."""
+    try:
+        data = np.loadtxt(path, comments="#", ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise ModelError(f"{path}: {exc}") from exc
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < least:
+        raise ModelError(f"{path}: not a margins file of at least {least} bits")
+    _margins(data[:, 0], data[:, 1])
+    return data[:, 0], data[:, 1]
+
+
+def tolerance_met(log10_ber, errors, limit=JTOL_BER_LOG10):
+    """A run passes with its unfloored estimate at or below the limit and no
+    decision error or slip, since one error in a run's bits already puts the
+    ratio far above the limit."""
+    if not math.isfinite(log10_ber):
+        raise ModelError("BER estimate is not finite")
+    return log10_ber <= limit and errors == 0
+
+
+def bisect_margin(passes, start=JTOL_UI, ceiling=JTOL_CEILING_UI, resolution=JTOL_RESOLUTION_UI,
+                  probes=JTOL_PROBES):
+    """Largest sinusoidal jitter amplitude (UI) that passes(amplitude) accepts.
+
+    The search starts at `start`. If that passes, the amplitude is doubled
+    until a run fails or the ceiling passes, and the bracket is then halved
+    until it is no wider than the resolution. If `start` fails, the bracket
+    is 0 to `start` and 0 is taken to pass without a run. The margin is the
+    largest passing amplitude found, so it lies within one resolution below
+    the crossing. It is a floor when the ceiling passes. The estimate is
+    assumed to rise with the amplitude, so the search finds one crossing.
+    """
+    if not (0 < resolution < start <= ceiling and probes >= 1):
+        raise ModelError("margin search needs 0 < resolution < start <= ceiling")
+    runs = []
+
+    def probe(amplitude):
+        if len(runs) >= probes:
+            raise ModelError(f"margin search took more than {probes} runs")
+        verdict = bool(passes(amplitude))
+        runs.append((amplitude, verdict))
+        return verdict
+
+    # bracket
+    below_start = not probe(start)
+    at_ceiling = False
+    if below_start:
+        low, high = 0.0, start
+    else:
+        low, high = start, None
+        while high is None:
+            amplitude = min(2 * low, ceiling)
+            if not probe(amplitude):
+                high = amplitude
+            elif amplitude >= ceiling:
+                low, at_ceiling = amplitude, True
+                break
+            else:
+                low = amplitude
+
+    # halve
+    if not at_ceiling:
+        while high - low > resolution * (1 + 1e-9):
+            middle = 0.5 * (low + high)
+            if probe(middle):
+                low = middle
+            else:
+                high = middle
+
+    return {"margin_ui": low, "fail_ui": high, "below_start": below_start,
+            "at_ceiling": at_ceiling, "runs": runs}
+
+
+def margin_figures(search, resolution=JTOL_RESOLUTION_UI, ceiling=JTOL_CEILING_UI, start=JTOL_UI):
+    """Figures of a margin search and the note that goes with them. The
+    run count leaves out the start, which is the tolerance run itself."""
+    fig = {
+        "model_jtol_margin_ui": search["margin_ui"],
+        "model_jtol_margin_runs": len(search["runs"]) - 1,
+        "model_jtol_margin_resolution_ui": resolution,
+        "model_jtol_margin_ceiling_ui": ceiling,
+        "model_jtol_margin_at_ceiling": int(search["at_ceiling"]),
+        "model_jtol_margin_below_start": int(search["below_start"]),
+    }
+    if search["at_ceiling"]:
+        note = (f"model: the tolerance margin is a floor, because the estimate stays at or "
+                f"below 1e-12 up to the search's ceiling of {ceiling:g} UI")
+    else:
+        fig["model_jtol_margin_fail_ui"] = search["fail_ui"]
+        note = (f"model: tolerance margin {search['margin_ui']:.4f} UI, "
+                f"first failing amplitude {search['fail_ui']:.4f} UI")
+        if search["below_start"]:
+            note += f", below the start of {start:g} UI"
+    return fig, note
 
 
 def tracking_peak(tau_ui, phase_ui):
@@ -314,10 +431,10 @@ def plot_training(trace, corner, path):
 # ------------------------------------------------------------------------------
 # Bench steps
 # ------------------------------------------------------------------------------
-def train_step(params, folder, corner, fig):
+def train_step(params, folder, corner, fig, binary=BINARY):
     out = folder / "train.txt"
     got = run_model(params, folder, "train", "train",
-                    [f"+out={out}", "+trace_every=16", f"+after_words={AFTER_WORDS}"])
+                    [f"+out={out}", "+trace_every=16", f"+after_words={AFTER_WORDS}"], binary)
     if got.get("model_train_status") != 1:
         raise ModelError("training did not reach mission")
     for key in ("model_train_words", "model_train_pi_d", "model_train_separation", "model_train_tap",
@@ -333,9 +450,9 @@ def train_step(params, folder, corner, fig):
     plot_training(read_trace(out), corner, folder / "training.png")
 
 
-def scurve_step(params, folder, fig):
+def scurve_step(params, folder, fig, binary=BINARY):
     out = folder / "scurve.txt"
-    got = run_model(params, folder, "scurve", "scurve", [f"+out={out}"])
+    got = run_model(params, folder, "scurve", "scurve", [f"+out={out}"], binary)
     data = read_scurve(out)
     centre = int(got["model_scurve_centre_steps"])
     tail = data[-(2 * len(SCURVE_STEPS) + 1):]
@@ -356,7 +473,7 @@ def scurve_step(params, folder, fig):
     fig["model_scurve_zero_steps"] = got["model_scurve_zero_steps"]
 
 
-def jtran_step(params, folder, corner, fig):
+def jtran_step(params, folder, corner, fig, binary=BINARY):
     measured, reference, codes = [], [], []
     for f in TONES_HZ:
         words, stride = tone_plan(f)
@@ -364,7 +481,7 @@ def jtran_step(params, folder, corner, fig):
         out = folder / f"jtran_{name}.txt"
         run_model(params, folder, f"jtran_{name}", "jtran",
                   [f"+sj_hz={f}", f"+sj_ui={JTRAN_UI}", f"+settle_words={SETTLE_WORDS}",
-                   f"+measure_words={words}", f"+trace_every={stride}", f"+out={out}"])
+                   f"+measure_words={words}", f"+trace_every={stride}", f"+out={out}"], binary)
         trace = read_trace(out)
         h = transfer(trace["time_s"], trace["tau_ui"], trace["phase_ui"], f)
         tie = abs(sine_fit(trace["time_s"], trace["tau_ui"], f))
@@ -390,39 +507,78 @@ def jtran_step(params, folder, corner, fig):
     plot_transfer(np.array(TONES_HZ), measured, reference, codes, corner, folder / "jitter_transfer.png")
 
 
-def jtol_step(params, folder, fig):
+def jtol_probe(params, folder, amplitude, binary=BINARY, settle=SETTLE_WORDS, measure=JTOL_WORDS):
+    """One tolerance run at the tone without a trace: unfloored estimate,
+    worst Q and errors."""
+    name = f"jtol_{amplitude:.5f}".replace(".", "p")
+    margins = folder / f"{name}_margins.txt"
+    got = run_model(params, folder, name, "jtol",
+                    [f"+sj_hz={JTOL_HZ}", f"+sj_ui={amplitude:.6g}", f"+settle_words={settle}",
+                     f"+measure_words={measure}", f"+rj_ps={RJ_PS}",
+                     f"+pad_noise_mv={PAD_NOISE_MV}", f"+margins={margins}"], binary)
+    margin, sigma = read_margins(margins)
+    return ber_log10(margin, sigma), q_worst(margin, sigma), int(got["model_jtol_errors"])
+
+
+def jtol_step(params, folder, fig, binary=BINARY):
     out = folder / "jtol.txt"
     margins = folder / "margins.txt"
     got = run_model(params, folder, "jtol", "jtol",
                     [f"+sj_hz={JTOL_HZ}", f"+sj_ui={JTOL_UI}", f"+settle_words={SETTLE_WORDS}",
                      f"+measure_words={JTOL_WORDS}", "+trace_every=1", f"+rj_ps={RJ_PS}",
-                     f"+pad_noise_mv={PAD_NOISE_MV}", f"+out={out}", f"+margins={margins}"])
-    try:
-        data = np.loadtxt(margins, comments="#", ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise ModelError(f"{margins}: {exc}") from exc
-    if data.shape[1] != 2 or data.shape[0] < 1000:
-        raise ModelError(f"{margins}: too few margins")
+                     f"+pad_noise_mv={PAD_NOISE_MV}", f"+out={out}", f"+margins={margins}"], binary)
+    margin, sigma = read_margins(margins)
     trace = read_trace(out)
-    fig["model_jtol_ber_log10"] = ber_estimate(data[:, 0], data[:, 1])
-    fig["model_jtol_bits"] = int(data.shape[0])
-    fig["model_jtol_errors"] = got["model_jtol_errors"]
-    fig["model_jtol_margin_min_mv"] = float(np.min(data[:, 0]))
-    fig["model_jtol_sigma_mean_mv"] = float(np.mean(data[:, 1]))
+    errors = int(got["model_jtol_errors"])
+    log10_ber = ber_log10(margin, sigma)
+    fig["model_jtol_ber_log10"] = max(BER_FLOOR, log10_ber)
+    fig["model_jtol_q_worst"] = q_worst(margin, sigma)
+    fig["model_jtol_bits"] = int(margin.size)
+    fig["model_jtol_errors"] = errors
+    fig["model_jtol_margin_min_mv"] = float(np.min(margin))
+    fig["model_jtol_sigma_mean_mv"] = float(np.mean(sigma))
     fig["model_jtol_track_peak_ui"] = tracking_peak(trace["tau_ui"], trace["phase_ui"])
     fig["model_jtol_track_linear_ui"] = float(loop.tracking_error_ui(JTOL_UI, JTOL_HZ))
     fig["model_jtol_rj_ps"] = RJ_PS
     fig["model_jtol_pad_noise_mv"] = PAD_NOISE_MV
     for key, value in jitter_figures(JTOL_UI, JTOL_HZ).items():
         fig[f"model_jtol_{key}"] = value
+    return tolerance_met(log10_ber, errors)
 
 
-def ppm_step(params, folder, fig):
+def jtol_margin_step(params, folder, fig, start_passes, binary=BINARY):
+    """Largest sinusoidal jitter amplitude at JTOL_HZ whose BER estimate
+    stays at or below 1e-12 with no decision error or slip.
+
+    Every run has the assumptions of the tolerance run (seed, settle and
+    measure words, random jitter, pad noise and the slicers' noise) and is
+    judged on its unfloored estimate. The verdict at JTOL_UI is that run's
+    own. The runs go one after another, because signoff already runs the
+    three corners side by side.
+    """
+    start = os.times()
+    verdicts = {JTOL_UI: start_passes}
+
+    def passes(amplitude):
+        if amplitude not in verdicts:
+            log10_ber, _, errors = jtol_probe(params, folder, amplitude, binary)
+            verdicts[amplitude] = tolerance_met(log10_ber, errors)
+        return verdicts[amplitude]
+
+    found, note = margin_figures(bisect_margin(passes))
+    end = os.times()
+    fig.update(found)
+    fig["model_jtol_margin_cpu_s"] = (end.children_user + end.children_system) \
+        - (start.children_user + start.children_system)
+    print(note)
+
+
+def ppm_step(params, folder, fig, binary=BINARY):
     total, bits = 0, 0
     for ppm in PPM:
         tag = f"{'p' if ppm > 0 else 'm'}{abs(ppm)}"
         got = run_model(params, folder, f"ppm_{tag}", "ppm",
-                        [f"+ppm={ppm}", f"+measure_words={PPM_WORDS}"])
+                        [f"+ppm={ppm}", f"+measure_words={PPM_WORDS}"], binary)
         errors = int(got["model_ppm_errors_run"])
         fig[f"model_ppm_{tag}_errors"] = errors
         fig[f"model_ppm_{tag}_status"] = int(got["model_ppm_status"])
@@ -440,6 +596,7 @@ def setting():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--params", default=None, help="parameter file instead of a characterisation")
+    parser.add_argument("--binary", default=str(BINARY), help="model binary")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         corner, header = spice.corner_from_env()
@@ -481,11 +638,13 @@ def main():
     if not params.is_file():
         raise ModelError(f"no parameter file {params}")
 
-    train_step(params, folder, corner, fig)
-    scurve_step(params, folder, fig)
-    jtran_step(params, folder, corner, fig)
-    jtol_step(params, folder, fig)
-    ppm_step(params, folder, fig)
+    binary = Path(args.binary).resolve()
+    train_step(params, folder, corner, fig, binary)
+    scurve_step(params, folder, fig, binary)
+    jtran_step(params, folder, corner, fig, binary)
+    start_passes = jtol_step(params, folder, fig, binary)
+    jtol_margin_step(params, folder, fig, start_passes, binary)
+    ppm_step(params, folder, fig, binary)
 
     print("model: the BER estimate assumes 1 ps rms random jitter on every transmitter edge, "
           "2 mV rms noise at the pad referred through the front end's main-cursor gain, "

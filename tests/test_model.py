@@ -219,3 +219,169 @@ def test_tone_names_and_plan():
 def test_missing_binary_fails(tmp_path):
     with pytest.raises(bench.ModelError):
         bench.run_model(tmp_path / "params.txt", tmp_path, "x", "train", binary=tmp_path / "none")
+
+
+# ------------------------------------------------------------------------------
+# Worst Q and the unfloored estimate
+# ------------------------------------------------------------------------------
+def test_q_worst_takes_the_ratio_in_either_order():
+    assert bench.q_worst([10.0, 20.0], [1.0, 4.0]) == pytest.approx(5.0)
+    assert bench.q_worst([20.0, 10.0], [4.0, 1.0]) == pytest.approx(5.0)
+    assert bench.q_worst([30.0, -2.0], [3.0, 1.0]) == pytest.approx(-2.0)
+    with pytest.raises(bench.ModelError):
+        bench.q_worst([10.0], [0.0])
+
+
+def test_verdict_reads_through_the_floor():
+    # both sets print -99, yet one estimate lies 100 decades below the other
+    far = bench.ber_log10(np.full(1000, 25.0), np.ones(1000))
+    farther = bench.ber_log10(np.full(1000, 30.0), np.ones(1000))
+    assert bench.ber_estimate(np.full(1000, 25.0), np.ones(1000)) == -99.0
+    assert far == pytest.approx(math.log10(0.5 * math.erfc(25 / math.sqrt(2))), abs=1e-6)
+    assert farther < far - 50
+
+
+@pytest.mark.parametrize("q, errors, met", [
+    (7.10, 0, True),
+    (6.95, 0, False),
+    (30.0, 1, False),
+])
+def test_tolerance_met_at_the_limit(q, errors, met):
+    log10_ber = bench.ber_log10(np.full(1000, 3.0 * q), np.full(1000, 3.0))
+    assert bench.tolerance_met(log10_ber, errors) is met
+
+
+def test_tolerance_met_rejects_a_non_finite_estimate():
+    with pytest.raises(bench.ModelError):
+        bench.tolerance_met(float("nan"), 0)
+    with pytest.raises(bench.ModelError):
+        bench.tolerance_met(float("-inf"), 0)
+
+
+# ------------------------------------------------------------------------------
+# Margins file
+# ------------------------------------------------------------------------------
+def margins_file(path, rows):
+    path.write_text("# margin_mv sigma_mv\n" + "".join(f"{m} {s}\n" for m, s in rows))
+    return path
+
+
+def test_margins_file_reads(tmp_path):
+    rows = [(100.0 + i % 7, 3.0 + 0.001 * i) for i in range(1200)]
+    margin, sigma = bench.read_margins(margins_file(tmp_path / "m.txt", rows))
+    assert margin.size == 1200
+    assert margin[3] == pytest.approx(103.0)
+    assert sigma[-1] == pytest.approx(3.0 + 1.199)
+
+
+@pytest.mark.parametrize("rows", [
+    [(100.0, 3.0)] * 999,
+    [(100.0, 3.0)] * 1199 + [(100.0, 0.0)],
+    [(100.0, 3.0)] * 1199 + [(float("nan"), 3.0)],
+    [(100.0, 3.0)] * 1199 + [(100.0, "x")],
+    [],
+])
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_garbled_margins_file_fails(tmp_path, rows):
+    with pytest.raises(bench.ModelError):
+        bench.read_margins(margins_file(tmp_path / "m.txt", rows))
+
+
+def test_margins_file_of_three_columns_or_missing_fails(tmp_path):
+    path = tmp_path / "m.txt"
+    path.write_text("# margin_mv sigma_mv\n" + "100 3 1\n" * 1200)
+    with pytest.raises(bench.ModelError):
+        bench.read_margins(path)
+    with pytest.raises(bench.ModelError):
+        bench.read_margins(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------------------
+# Margin search
+# ------------------------------------------------------------------------------
+def below(crossing):
+    return lambda amplitude: amplitude <= crossing
+
+
+def amplitudes(search):
+    return [round(a, 6) for a, _ in search["runs"]]
+
+
+def test_search_of_a_known_crossing():
+    search = bench.bisect_margin(below(0.537))
+    assert amplitudes(search) == [0.2, 0.4, 0.8, 0.6, 0.5, 0.55, 0.525, 0.5375, 0.53125]
+    assert search["margin_ui"] == pytest.approx(0.53125)
+    assert search["fail_ui"] == pytest.approx(0.5375)
+    assert not search["below_start"] and not search["at_ceiling"]
+
+
+@pytest.mark.parametrize("crossing", [0.2, 0.2049, 0.27, 0.3999, 0.4, 0.83, 1.2, 1.599])
+def test_search_lands_within_one_resolution_below_the_crossing(crossing):
+    search = bench.bisect_margin(below(crossing))
+    assert crossing - bench.JTOL_RESOLUTION_UI < search["margin_ui"] <= crossing
+    assert crossing < search["fail_ui"] <= search["margin_ui"] + bench.JTOL_RESOLUTION_UI
+    assert len(search["runs"]) <= bench.JTOL_PROBES
+
+
+def test_search_that_never_fails_is_a_floor_at_the_ceiling():
+    search = bench.bisect_margin(lambda amplitude: True)
+    assert amplitudes(search) == [0.2, 0.4, 0.8, 1.6]
+    assert search["at_ceiling"]
+    fig, note = bench.margin_figures(search)
+    assert fig["model_jtol_margin_ui"] == pytest.approx(1.6)
+    assert fig["model_jtol_margin_at_ceiling"] == 1
+    assert fig["model_jtol_margin_runs"] == 3
+    assert "model_jtol_margin_fail_ui" not in fig
+    assert "floor" in note
+
+
+def test_search_failing_at_the_start_looks_below_it():
+    search = bench.bisect_margin(below(0.13))
+    assert amplitudes(search) == [0.2, 0.1, 0.15, 0.125, 0.1375, 0.13125]
+    assert search["margin_ui"] == pytest.approx(0.125)
+    fig, note = bench.margin_figures(search)
+    assert fig["model_jtol_margin_below_start"] == 1
+    assert fig["model_jtol_margin_at_ceiling"] == 0
+    assert fig["model_jtol_margin_fail_ui"] == pytest.approx(0.13125)
+    assert "below the start" in note
+
+
+def test_search_that_never_passes_gives_zero():
+    search = bench.bisect_margin(lambda amplitude: False)
+    assert search["margin_ui"] == 0.0
+    assert search["fail_ui"] == pytest.approx(0.00625)
+    assert search["below_start"]
+
+
+def test_search_bounded_by_its_run_count_and_arguments():
+    with pytest.raises(bench.ModelError):
+        bench.bisect_margin(below(0.537), probes=8)
+    with pytest.raises(bench.ModelError):
+        bench.bisect_margin(below(0.5), start=0.2, ceiling=0.1)
+    with pytest.raises(bench.ModelError):
+        bench.bisect_margin(below(0.5), resolution=0.0)
+
+
+def test_margin_step_reuses_the_tolerance_run(monkeypatch, tmp_path, capsys):
+    # The estimate crosses -12 at 0.45 UI, but runs from 0.42 UI carry an error.
+    asked = []
+
+    def probe(params, folder, amplitude, binary=None):
+        asked.append(round(amplitude, 6))
+        return -12.0 + 20.0 * (amplitude - 0.45), 9.0, 1 if amplitude >= 0.42 else 0
+
+    monkeypatch.setattr(bench, "jtol_probe", probe)
+    fig = {}
+    bench.jtol_margin_step(tmp_path / "params.txt", tmp_path, fig, True)
+    assert 0.2 not in asked
+    assert asked[:2] == [0.4, 0.8]
+    assert 0.41 < fig["model_jtol_margin_ui"] < 0.42
+    assert fig["model_jtol_margin_runs"] == len(asked)
+    assert fig["model_jtol_margin_cpu_s"] >= 0
+    assert "tolerance margin" in capsys.readouterr().out
+
+    asked.clear()
+    fig = {}
+    bench.jtol_margin_step(tmp_path / "params.txt", tmp_path, fig, False)
+    assert asked[0] == 0.1
+    assert fig["model_jtol_margin_below_start"] == 1

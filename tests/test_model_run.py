@@ -21,6 +21,9 @@ HEADER = [
 SPEC = importlib.util.spec_from_file_location("model_case", ROOT / "scripts" / "model_case.py")
 case = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(case)
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 UI = 83.333e-12
 DT = UI / 64
@@ -259,3 +262,18 @@ def test_scurve_slope_near_dither_design(binary, synthetic, tmp_path):
     for s in (1, 2, 4, 8):
         slope = (fig[f"model_scurve_vote_m{s}"] - fig[f"model_scurve_vote_p{s}"]) / (2 * s)
         assert slope == pytest.approx(design, rel=0.10)
+
+
+# ------------------------------------------------------------------------------
+# Tolerance runs at two amplitudes
+# ------------------------------------------------------------------------------
+def test_tolerance_estimate_rises_with_amplitude(binary, synthetic, tmp_path):
+    # Short runs, so the figures hold for this test only. The synthetic set
+    # keeps 0.2 UI far inside the eye and slips at 0.6 UI.
+    small = bench.jtol_probe(synthetic, tmp_path, 0.2, binary, settle=20000, measure=2000)
+    large = bench.jtol_probe(synthetic, tmp_path, 0.6, binary, settle=20000, measure=2000)
+    assert small[0] < -60 and small[1] > 15 and small[2] == 0
+    assert large[0] > -6 and large[1] < 0 and large[2] > 0
+    assert bench.tolerance_met(small[0], small[2])
+    assert not bench.tolerance_met(large[0], large[2])
+    assert (tmp_path / "jtol_0p20000_margins.txt").is_file()
