@@ -6,7 +6,7 @@ VENV          := build/venv
 PY            := $(VENV)/bin/python
 CORNER        ?= tt
 
-.PHONY: all venv lane test unit review review-r4 review-r4-full review-r5 review-r8 review-kick signoff \
+.PHONY: all venv lane test background unit review review-r4 review-r4-full review-r5 review-r8 review-kick signoff \
         channel standin clean
 
 all: lane
@@ -35,11 +35,19 @@ lane: venv model
 # ------------------------------------------------------------------------------
 # The model binary is built first: the lane, model and logic benches and
 # the unit tests run it. The unit tests, the review benches and sign-off then
-# run side by side; each target's output is printed whole when it ends, so
-# sign-off's verdict comes last.
+# run side by side, and each target's output is printed whole when it ends.
+# The unit tests and review benches run at a lower priority, because the
+# lanes inside sign-off are the longest chain of the run. Sign-off's verdict
+# is printed again at the end, since another target may end after it.
+BACKGROUND_NICE ?= nice -n 10
+
 test: venv
 	$(MAKE) model logic-lint
-	$(MAKE) -j8 --output-sync=target unit review signoff
+	$(MAKE) -j8 --output-sync=target background signoff
+	@$(PY) -c "import json; print('test: signoff verdict', json.load(open('build/signoff/rajolo/report.json'))['verdict'])"
+
+background: venv
+	$(BACKGROUND_NICE) $(MAKE) unit review
 
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
