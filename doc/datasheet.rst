@@ -102,7 +102,12 @@ The timing loop, the offset calibration, the sign-sign LMS, the eye centring
 and the PRBS checker work on these 16-bit words under the training
 sequencer, and every code, setting and counter is reached through the
 register port. Concurrent assertions sit beside the logic and are left out
-when ``SYNTHESIS`` is defined.
+when ``SYNTHESIS`` is defined. They run in the model's Verilator build and
+in the reset test, which simulates the logic in Icarus and then again in
+Verilator with ``--assert``, because Icarus drops concurrent assertions.
+Among them, each trim, the separation, the tap, dlev and ``pi_d`` may change
+only on an edge whose state before and after is one that owns the code
+(forced values excepted), and the integral is constant in idle.
 
 4.1 Ports
 ---------
@@ -462,6 +467,16 @@ held, ``cal`` is released and the timing loop is stopped. Clearing
 ``train`` returns the sequencer to reset from any state, and setting it
 again restarts training from calibration.
 
+Each block starts on the clock edge that enters its state, so its done and
+range flags are clear in the state's first word, and it steps only on edges
+that leave the sequencer in its own state, so it stops with its codes held
+when the state is left. A retrain after mission, after a failure or after a
+time-out therefore runs every state in full. The trims move only in
+calibrate, the separation only in centre, the tap and dlev only in adapt
+(and in mission with ``adapt_mission``), and ``pi_d`` only from lock to
+wake. In reset and failed no code moves, apart from the dither offset of
+``pi_x``.
+
 .. list-table::
    :header-rows: 1
 
@@ -503,7 +518,8 @@ again restarts training from calibration.
      - ``idle`` is set
    * - 7
      - idle
-     - ``pd`` asserted; the timing loop and every code hold
+     - ``pd`` asserted; every trained code holds, and the timing loop
+       advances its phase by the held integral alone (section 4.7)
      - ``idle`` is cleared
    * - 8
      - wake
@@ -589,7 +605,8 @@ A new round follows every decision, and calibration ends after the dwell of
 the round in which the last slicer stopped. A trim code changes on the clock
 edge that ends the decision and reaches the trim output one word later. A
 slicer whose OVERRIDE bit is set takes its forced code and counts as
-stopped.
+stopped. Every trim returns to 0 in calibration's first word, so a retrain
+searches from code 0 as the first training does.
 
 4.6 Equalisation
 ----------------
@@ -662,6 +679,14 @@ section II.B, with ζ = 5 and B_L·T = 0.001, printed by
 ``scripts/loop_budget.py``. Timing lock starts at the gain shift ACQ_SHIFT
 and lowers it by one every ACQ_LENGTH words to 0, the design gains, which
 keeps ζ while the bandwidth is raised by 2^shift.
+
+In idle the phase accumulator still advances by the held integral every
+word, so ``pi_d`` keeps following the frequency offset the loop has learnt
+(0.307 steps a word at 300 ppm). The votes of idle words are dropped and
+the integral is held, because the gated slicers hold their last decisions
+while the deserialiser keeps loading data words against a frozen edge word.
+``pi_d`` moves in idle only in the direction of the integral. On wake the
+loop runs at the design gains from the phase and integral it held.
 
 4.8 Eye centring
 ----------------
@@ -769,7 +794,10 @@ parts). The eye ahead of the kick is printed as ``model_eye_ahead_mv``.
 
 The transmitter carries sinusoidal jitter with seeded 1 ps rms random
 jitter and 2 mV rms noise at the pad. The slicer noise is a stated figure
-(1 mV rms). The BER of the tolerance run is an estimate after section III.A
+(1 mV rms). While ``pd`` is high each model slicer holds its last decision,
+the data words keep loading those held bits, and the edge and error words
+keep their last value, as the gated transistor slicers and the stopped edge
+interpolator do. The BER of the tolerance run is an estimate after section III.A
 of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver
 Performance", from the noise and the timing error over the run, and is
 floored at 1e-99.
@@ -779,7 +807,8 @@ floored at 1e-99.
 
 The figures below come from the lane bench (schematic, with the model's eye
 beside it) and the model bench at each corner, in the CI run of commit
-ef059de on a clean clone. Every eye is read at the sampling instant, the
+12a5659 on a clean clone (every lane figure the same as in the run of
+ef059de). Every eye is read at the sampling instant, the
 crossing of the slicer's clock pins plus its characterised aperture, where
 the model samples. 572 PRBS7 bits a corner show that the lane carries data
 on the codes that ``rx_logic`` trained on the model; they prove no low
@@ -824,15 +853,20 @@ error rate.
      - 0.22
      - at most 1.5
    * - Jitter peaking, model (dB)
-     - 0.09
+     - 0.08
      - -0.31
      - -0.11
      - at most 0.25
    * - Tolerance at 0.2 UI and 473 kHz, BER estimate, model
      - 1e-99
-     - 5e-87
+     - 8e-87
      - 1e-99
      - at most 1e-12
+   * - Largest SJ at 473 kHz with the estimate at or below 1e-12, model (UI)
+     - 0.425
+     - 0.413
+     - 0.400
+     - at least 0.2
    * - Trained DFE tap, model (codes)
      - 8
      - 9
@@ -840,7 +874,11 @@ error rate.
      - at least 6
 
 The tolerance estimate assumes 1 ps rms random jitter, 2 mV rms pad noise
-and 1 mV rms slicer noise. Its floor is 1e-99.
+and 1 mV rms slicer noise. Its floor is 1e-99. The largest tolerated
+amplitude is found by bisection to 0.01 UI with the same assumptions and run
+length, and a run with a decision error or slip counts as failing. The worst
+bit at 0.2 UI sits 23.0, 19.1 and 21.5 noise sigmas from its threshold at
+tt, ss and ff.
 
 7. Offset calibration
 =====================

@@ -469,8 +469,12 @@ with its test or run.
 
 The lane trained by ``rx_logic`` on the model was read against its netlists,
 benches, logic and the CI run of a clean clone. The table below keeps each
-finding with its test or run. The logic findings (T3, T6, T7) are not mended
-yet and stand in ``signoff/pending`` under the keys given.
+finding with its test or run. The runs named "by hand on d6f4de3" are
+``benches/logic.py --folder build/work/logic_hand/logic`` on the model built from
+that commit, 0 failures and the listed miss ``v3_one_word_dwell``. The CI
+run of commit 12a5659 on a clean clone gave the same figures for every case
+named below (``build/signoff/rajolo/spec/logic/tt``), with 0 assertion
+reports in the reset test.
 
 .. list-table::
    :header-rows: 1
@@ -520,8 +524,24 @@ yet and stand in ``signoff/pending`` under the keys given.
      - A retrain skips offset calibration and eye centring, because each
        block clears its flags one word after the sequencer judges them.
      - serious
-     - Not mended yet.
-     - Pending key ``review_t3``.
+     - Each block starts on the edge that enters its state and steps only
+       while the state stays its own, so it stops with its codes held on
+       leaving. Trims move only in calibrate, the separation only in
+       centre, the tap and dlev only in adapt (and mission with
+       ``adapt_mission``), and nothing moves in failed
+       (``doc/failures.rst`` 11.1 and 11.2).
+     - Logic-bench cases ``retrain_after_mission``,
+       ``retrain_after_cal_range`` and ``retrain_after_timeout`` (in CI as
+       part of ``logic_bench``), which failed on the logic of ae2af58
+       (calibrate and centre one word each, trims up to 18 codes off, the
+       separation moving 47 steps outside centre, ``doc/failures.rst`` 12.1).
+       By hand on d6f4de3: calibrate 770 words, centre 1,235 to 1,244, the
+       trims within 0 codes of a fresh calibration, no stray move. Cases
+       ``adapt_range`` and ``no_eye`` reach the two status codes no case
+       reached before. The ownership assertions of ``rx_logic``
+       (``trim_only_in_calibration``, ``separation_only_in_centring``,
+       ``tap_only_in_adaptation``, ``dlev_only_in_adaptation``,
+       ``pi_d_only_in_timing``) run in the reset test (T7) and the model.
    * - T4
      - The logic bench ran on parameter sets of blocks that no longer
        exist, without the digest line their generator writes.
@@ -534,8 +554,11 @@ yet and stand in ``signoff/pending`` under the keys given.
      - ``tests/test_model_case.py`` fails when a set's digest differs from
        the present files. ``make logic-bench`` on the new sets
        (``build/work/cases/logic``): 0 failures, one listed miss. The lag
-       case at a longer dwell is not written yet (pending key
-       ``v3_one_word_dwell``).
+       case ``v3_lag_dwell`` runs at DWELL 6, past the pipeline of about 4
+       words, with 8 offsets across one trim step: by hand on d6f4de3 the
+       lagged arm overshot 0.33 codes on average against 0 for the
+       lag-free arm, and the worst residual at the reset dwell was
+       0.89 LSB (``doc/failures.rst`` 12.3).
    * - T5
      - 31 nets between blocks of ``rx_lane.sp`` carried no wire load, and
        ``wscale_dfe`` never reached the summer outputs and tap lines.
@@ -552,13 +575,27 @@ yet and stand in ``signoff/pending`` under the keys given.
      - In idle the timing loop's step is zero, so the held frequency is
        lost and a 1 µs idle at +300 ppm moves the phase 230 steps.
      - serious
-     - Not mended yet (the idle state is not built).
-     - Pending keys ``review_t6`` and ``idle_wake``.
+     - In idle the accumulator advances by the held integral every word,
+       the votes are dropped and the integral held (``rtl/cdr_loop.sv``,
+       ``doc/failures.rst`` 11.3).
+     - Logic-bench case ``idle_300ppm`` (in CI): 2,000 idle words at
+       +300 ppm on held slicers; by hand on d6f4de3 ``pi_d`` drifted
+       −620 steps against −620 from the integral, the integral and codes
+       held, and the wake relocked in 449 words with 0 errors in 31,984
+       bits. On the logic of ae2af58 ``pi_d`` stayed frozen and the wake
+       took 881 words. The wake row of the model bench (R6) waits for the
+       idle and wake work (pending key ``idle_wake``).
    * - T7
      - Icarus drops concurrent assertions, so the reset test checks none.
      - minor
-     - Not mended yet.
-     - Pending key ``review_t7``.
+     - The reset test also builds its bench in Verilator with
+       ``--assert`` and fails on every assertion report; assertions on
+       what the logic must not move were added (T3, U4).
+     - ``tests/test_logic_reset.py`` plants an assertion that never holds
+       (``tests/logic/planted_false_assertion.patch``) and the reset test
+       must fail and name it. The reset case of the logic bench in CI
+       prints ``assertion_failures``; by hand on d6f4de3 0 failures, 0
+       assertion reports.
    * - T8
      - The CTLE tail pairs carried no mismatch, and slicer trim does not
        undo the shift of the summer's transfer curve.
@@ -621,17 +658,32 @@ each finding with its test or run.
      - Clearing flags on entry from the registered start pulse lands one
        word late.
      - serious
-     - Not mended yet.
-     - Pending key ``review_t3``.
+     - The starts come from the next-state value and act on the entering
+       edge. The trims return to 0 in calibration's first word, not on the
+       entering edge, because an edge whose earlier state is reset may not
+       move them (``doc/failures.rst`` 11.2).
+     - Assertions ``flags_clear_on_entry`` and ``started_on_entry`` in the
+       reset test; a copy with the old starts fails them
+       (``build/work/rtl/mutants``). The retrain cases of T3.
    * - U4
      - An assertion that nothing moves outside its state would stop the
        held-frequency drift of pi_d in idle.
      - serious
-     - Not mended yet.
-     - Pending key ``review_t6``.
+     - ``pi_d`` belongs to the timing loop from lock to wake, idle
+       included, where it moves only in the integral's direction.
+     - Assertions ``pi_d_only_in_timing`` and ``pi_d_on_held_frequency``;
+       logic-bench case ``idle_300ppm`` (T6).
    * - U5
      - The model's idle words carry no votes, while the transistors' gated
        slicers hold their last decisions.
      - serious
-     - Not mended yet.
-     - Pending key ``review_t6``.
+     - While ``pd`` is high each model slicer holds its last decision and
+       the edge and error words keep their last value
+       (``model/model_top.sv``); the loop drops idle votes and holds its
+       integral (T6).
+     - Logic-bench case ``idle_300ppm`` on the held slicers, and assertion
+       ``integral_held_in_idle``. The model bench at tt on
+       ``tests/cases/model/params_tt.txt`` gave the same figures with and
+       without the change (by hand at commit 4a4be6b against a build of
+       the model of ae2af58, model). The wake
+       run waits for idle and wake (``idle_wake``).

@@ -792,7 +792,7 @@ model. Only ss was run at the instant.
      - 0.871
 
 3.28 Lane cost and CI time on the present blocks
------------------------------------------------
+------------------------------------------------
 In the CI run of commit ef059de (clean clone, 8 cores) the four lanes took
 4,078, 3,562, 4,960 and 3,543 CPU s at tt, ss, ff and ss with doubled
 wires, against 2,911, 2,514, 3,513 and 2,462 in the run of 075a804. Each
@@ -807,6 +807,23 @@ started, because its characterisation shared the cores with the review and
 model benches for about its first 17 minutes, and its two segments at the
 1.25 ps step then took about 2,060 CPU s each. No lever was tried in this
 run.
+
+3.29 Lower priority for the unit tests and review benches
+----------------------------------------------------------
+The CI run of commit 12a5659 ran the unit tests and the review benches
+under ``nice -n 10`` beside sign-off, so that the lanes would keep their
+cores. It took 3,547 s of wall time against 3,424 s for the run of
+ef059de. The lanes took 4,164, 3,610, 4,977 and 3,581 CPU s at tt, ss, ff
+and ss with doubled wires, within 2 % of before, and the ff lane still
+ended last, 3,546 s into the run. The ff lane's characterisation (740 CPU s)
+and one of its segments (about 2,020 CPU s) are a chain of about 46
+minutes of one core, so giving the lanes priority cannot bring the run much
+below that. The review benches ran the same decks and took 3,090 CPU s
+against 2,632, and the unit tests took 35 minutes of wall time at the lower
+priority. The run also carried about 115 CPU s of tolerance-margin search
+and 56 CPU s more of logic bench. The priority was kept; whether it or the
+load caused the review benches' rise was not isolated. Shortening the lanes' chain needs shorter segments (the drift check
+in a deck of its own) or a shorter characterisation, neither tried yet.
 
 4. Clock path
 =============
@@ -2468,3 +2485,192 @@ CPU s a cycle against the 1.1 to 1.5 of 10.3, so most of the rise a cycle
 lies outside this bench's changes, and its cause was not traced. The rest
 is cycles: with the CTLE tails mismatched chain 0 took 44.25 cycles against
 30.25, and chain 13 took 105.25. No cost attempt was made.
+
+11. Logic retraining and idle
+=============================
+
+The figures below come from ``tests/logic/logic_functions.sv`` (rx_logic in
+Verilator on the behavioural lane, built with ``--assert``), from the reset
+test ``benches/logic_reset.py`` and from Yosys generic synthesis, with run
+folders under ``build/work/rtl``. The logic before these changes is that of
+commit ae2af58. Only 11.6 names a run on the model.
+
+11.1 Retrain skipped calibration and centring
+---------------------------------------------
+On the logic of ae2af58 the case ``retrain_after_mission`` (a training, then
+CONTROL written 0 and 1) spent one word in calibration and one in centring,
+left every data and edge trim at code 0, and moved the separation in 63 of
+the 4,000 mission words that followed, with status 1. Case
+``retrain_after_cal_range`` failed with status 2 in its first word again
+after the offset was brought within reach. After time-outs in calibration and in the eye scan
+(``timeout_holds``) the codes moved in 4 and in 53 words of the failed
+state. The start pulses were registered, so each block cleared its flags one
+word after the sequencer had judged them, and no block stopped when its
+state was left.
+
+The starts now come from the next-state value and act on the edge that
+enters the state. Each block steps only on an edge that leaves it in its own
+state, so it stops on leaving and keeps its codes. The three cases pass.
+
+11.2 Trims zeroed on the entering edge
+--------------------------------------
+A copy of the new logic that zeroes the trims together with the start moves
+them on an edge whose earlier state is reset, and it fails
+``trim_only_in_calibration`` for all six slicers in the reset test
+(``build/work/rtl/mutants``). The trims now return to 0 in calibration's
+first word. The first version of the extended reset test passed that copy,
+because the forced codes written before its retrain were all 0, so the trims
+were 0 already when calibration restarted. The bench now forces nonzero
+codes before the retrain.
+
+11.3 Idle froze the frequency
+-----------------------------
+On the logic of ae2af58 the case ``idle_frequency`` (+300 ppm, 750 idle
+words, held slicers whose frozen edge word votes early on all 16 edges)
+moved pi_d by 0 steps in idle against 233 from the held integral, and the
+wake had not passed the lock rule after 511 words. In idle the loop's step
+was zero. The loop now advances its accumulator by the held integral in
+every idle word, drops the votes of idle words and holds the integral, and
+pi_d follows the accumulator only in the integral's direction. pi_d then
+moved 233 steps up and none down, the integral did not change, and the wake
+took 443 words.
+
+11.4 Long idle against the integral's own error
+-----------------------------------------------
+The first version of ``idle_frequency`` idled 3,000 words. pi_d moved 933
+steps against 921.6 for the drift, because the trained integral is 0.311
+steps a word against 0.307, and the wake did not pass the lock rule within
+512 words. About 12 steps of phase error are left after 4 µs of idle and
+about 3 after the 1 µs of review finding T6. The case now idles 750 words.
+On this lane an idle longer than about 2 µs at 300 ppm may need more than
+512 words to wake. No fix was tried.
+
+11.5 Assertions in the reset test
+---------------------------------
+Icarus 13 drops concurrent assertions, so the reset test now also builds
+its bench in Verilator with ``--assert``. A Verilator run stops at the
+first ``$error`` with exit code 1. With ``+verilator+error+limit`` raised it
+reports every failure and exits 0, so the test raises the limit and counts
+each ``Assertion failed in`` report, and any other error, fatal or warning
+report fails it. A planted assertion that never holds fails the test with
+4,274 reports, one a word.
+
+11.6 Cost
+---------
+The Verilator build takes 27 to 30 CPU s without optimisation against
+0.2 CPU s for its run, so the reset test rose from 4.5 to about 34 CPU s
+(``build/work/rtl/reset``). The logic bench on the model (``benches/logic.py``,
+model built from this logic in ``build/work/rtl/model``, run folder
+``build/work/rtl/logic``) took 65.1 CPU s against 35 in the CI run of
+ef059de, with 0 failures and the listed miss ``v3_one_word_dwell``. The
+behavioural-lane tests are now built without optimisation as well, 51 CPU s
+for the build and every case against 78 with Verilator's default. Generic
+synthesis grew from 16,946 to 17,119 cells with the same 1,992 flip-flops,
+and the longest generic path stays at 79 gates.
+
+12. Logic bench
+===============
+
+Every figure below is from the model with ``rx_logic`` closing its loops,
+run by ``benches/logic.py`` on the stated sets in ``tests/cases/model``, or
+by short scripts on the same bench functions, in the run folders each entry
+names.
+
+12.1 Retrain and idle cases on the logic before its repair
+----------------------------------------------------------
+On the logic of commit ae2af58 with the model's idle change (run folder
+``build/work/bench/logic``, 46.8 CPU s), the new cases failed as design
+review T3 and T6 describe. After a complete training, CONTROL written to 0
+and back to 1 gave a CALIBRATE and a CENTRE of one word each. x0 and x1
+went on searching on live data in LOCK, the trims ended up to 18 codes from
+those of a fresh calibration, and the separation moved 47 steps outside
+CENTRE with the status TRAINED (``retrain_after_mission``). After a
+CAL_RANGE failure the retrain failed CAL_RANGE again in its first word
+(``retrain_after_cal_range``). After a CENTRE time-out the scan went on in
+FAILED, where pi_d moved 70 times, and the retrain skipped calibration and
+centring as above (``retrain_after_timeout``). At +300 ppm pi_d stayed
+frozen through 2,000 words of idle against a drift of -619.8 steps from
+the held integral of -0.310 steps a word, and the wake took 881 words to
+relock against the 1,024 allowed (``idle_300ppm``). The fix belongs to the
+logic (section 11). Each block starts on the edge that enters its state,
+nothing moves outside the state that owns it, and idle advances the phase
+by the held integral.
+
+On the logic of commit d5d86e3 (run folder ``build/work/bench/logic_after``,
+72.6 CPU s) the bench
+reported 0 failures and the listed miss ``v3_one_word_dwell``. Each retrain
+spent 770 words in CALIBRATE and 1,235 to 1,244 in CENTRE, scanned 72 steps
+of pi_x - pi_d, ended its calibration on the codes of a fresh one and moved
+no code outside its own state. Through idle pi_d drifted -619.99 steps
+against -619.99 from the held integral, and the wake relocked in 449 words.
+The new cases take 11.5 CPU s of the bench's run (``--only retrain status
+idle v3_lag``, run folder ``build/work/bench/logic_new_only``), and the reset
+test alone 32.5 (``build/work/bench/logic_reset_only``).
+
+12.2 Quick acquisition at +300 ppm trained on a slipping loop
+-------------------------------------------------------------
+The idle case first trained on the quick settings, whose acquisition steps
+its gains down every 512 words against 3,072 at reset. At +300 ppm it
+reached TRAINED at model word 16,115 with the integral at -0.145 steps a
+word against the -0.307 of the offset, so the data clock fell one UI behind
+about every 420 words. The run counted 10,559 decision errors and slips in
+469,545 bits (run folder ``build/work/bench/scratch/ppm/quick``). The quick
+check of 256 error-free words passed between two slips. The idle case now
+keeps the reset ACQ_LENGTH, with which the integral holds -0.310 steps a
+word and mission starts at model word 34,521. Neither the lock detector nor
+a check shorter than the slip period can tell such a loop from a locked
+one. The reset CHECK_LENGTH of 1,024 words is longer than the slip period
+of this run, and no change to the logic was tried.
+
+12.3 Lag case with slicer noise
+-------------------------------
+The lag case compares searches with and without the trim ladder's lag at a
+dwell past the pipeline of about 4 words from a code change to a counted
+word, over 8 offsets spread across one trim step (6 slicers each, CAL_WINDOW
+3). With slicer noise on, the lag-free arm overshot by one code in one of
+48 searches at DWELL 5 and at DWELL 6, and in 4 of 48 at DWELL 4, where a
+balance point lay close to a code's threshold (run folder
+``build/work/bench/scratch/lag``). At a one-word dwell it overshot in 44 of
+48, the pipeline that ``v3_one_word_dwell`` measures. Noise-free
+(``+noise=0``, run folder ``build/work/bench/scratch/lag0``) the lag-free
+arm did not overshoot at DWELL 5, 6, 8 and 32, while the lagged arm
+overshot by 0.46, 0.33, 0.17 and 0 codes on average. The case
+``v3_lag_dwell`` therefore runs noise-free at DWELL 6, two words past the
+pipeline.
+
+13. Jitter tolerance margin
+===========================
+
+Every figure below is from the model bench ``benches/model.py`` on the
+stated tt set (``--params tests/cases/model/params_tt.txt``, run folder
+``build/work/jtol/tt``, model binary of commit ae2af58), with the tolerance
+run's seed, 100,000 settle words and 40,000 measured words at 473 kHz.
+
+13.1 Floored estimate carries no margin
+---------------------------------------
+At 0.2 UI the tolerance figure prints -99 at tt, the floor, while the
+unfloored estimate is -122.3 and the worst bit's Q is 23.0. The floor hides
+how far the tone can grow, so a search on the printed figure would see no
+change between 0.2 and 0.4 UI. The margin search judges every run on the
+unfloored estimate (``ber_log10``) instead, and the worst Q is printed
+beside the floored figure.
+
+13.2 Estimate flattens once the loop slips
+------------------------------------------
+From 0.5 UI upwards the runs slip, with 4,359 to 8,282 errors, and the
+estimate stays near -2 (-1.86, -2.00 and -2.13 at 0.5, 0.6 and 0.8 UI), so
+it no longer rises with the amplitude. Those runs fail on the estimate
+alone, but an estimate averaged over bits counted against the wrong
+transmitted bit is not a safe verdict. A run with any decision error or
+slip fails as well (``tolerance_met``). Near the crossing the estimate rises
+steadily (-19.1, -12.7, -11.5, -10.3 and -8.1 at 0.4, 0.425, 0.431, 0.4375
+and 0.45 UI, no errors), and the margin came out 0.425 UI.
+
+13.3 Cost of the search
+-----------------------
+A full-length run without a trace takes 4.2 to 4.9 CPU s, so the search
+keeps the tolerance run's lengths rather than shorter probes. Eight added
+runs took 37.6 CPU s, and the bench on the stated set rose from 60.9 to
+98.7 CPU s (``build/work/jtol/before_tt`` and ``build/work/jtol/tt``). The
+runs go one after another, because signoff runs the three corners side by
+side.

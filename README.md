@@ -19,7 +19,7 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit ef059de (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`).
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit 12a5659 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`). Every lane figure was the same as in the CI run of ef059de, before the logic's retrain and idle repairs.
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
@@ -42,20 +42,22 @@ The lane bench (`benches/lane.py`) characterises the blocks at its corner, train
 
 572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. The lane is handed the data code nearest the mean of `pi_d` over two dither periods, because the proportional path swings it a step either way (`doc/failures.rst` 3.20 to 3.25). The slicers' common-mode kick at their clock edge pulls the summer output in by the same factor for every bit by the sampling instant. The characterisation measures that factor at the corner (`benches/char/kick.cir`), and the model scales the levels it reports at the instant by it, while its slicers decide on the level ahead of the kick, as the trim tables were found. The summer's dummy tap pair keeps the kick from following the previous bit (`make review-kick`: −0.18, −0.17 and −0.34 mV at tt, ss and ff in the same CI run, against 2 mV).
 
-The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run. The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
+The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run. The tolerance margin is found by bisection to 0.01 UI from the 0.2 UI run, each run with the same settle, length, seed and noise, and a run with a decision error or slip fails (8 runs and about 38 CPU s a corner). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Jitter transfer against H, worst tone (`model_jtran_error_db`, dB) | 0.12 | 0.40 | 0.22 | 1.5 |
-| Jitter peaking (`model_jtran_peaking_db`, dB) | 0.09 | -0.31 | -0.11 | 0.25 |
-| Tolerance at 0.2 UI, 473 kHz, BER estimate (`model_jtol_ber_log10`) | -99 | -86.3 | -99 | -12 |
-| Peak tracking error at the tolerance tone (UI) | 0.166 | 0.170 | 0.157 | 0.142 linear |
+| Jitter peaking (`model_jtran_peaking_db`, dB) | 0.08 | -0.31 | -0.11 | 0.25 |
+| Tolerance at 0.2 UI, 473 kHz, BER estimate (`model_jtol_ber_log10`) | -99 | -86.1 | -99 | -12 |
+| Worst bit's Q at 0.2 UI (`model_jtol_q_worst`) | 23.0 | 19.1 | 21.5 | |
+| Largest SJ at 473 kHz with the estimate at or below 1e-12 (`model_jtol_margin_ui`, UI) | 0.425 | 0.413 | 0.400 | 0.2 |
+| Peak tracking error at the tolerance tone (UI) | 0.166 | 0.169 | 0.158 | 0.142 linear |
 | Errors at ±300 ppm (`model_ppm_errors`) | 0 | 0 | 0 | 0 |
-| S-curve slope against A·K, worst of ±1 to ±8 steps (%) | 2.8 | 0.6 | 0.9 | 10 |
+| S-curve slope against A·K, worst of ±1 to ±8 steps (%) | 3.2 | 0.6 | 1.1 | 10 |
 | Residual h1 at the data threshold after training (mV) | 0.5 | 5.0 | 0.9 | |
 | Trained tap (codes) | 8 | 9 | 8 | at least 6 |
 
-The logic bench (`benches/logic.py`) runs 40 cases of training, calibration, time-outs, PRBS31 and register access on the parameter sets in `tests/cases/model/`, characterised from the present blocks by `scripts/model_case.py` with a digest that `tests/test_model_case.py` holds to the netlists and decks. In the same CI run it reported 0 failures and one listed miss (`v3_one_word_dwell`, which does not count in `failures`, `doc/failures.rst` 5.10), and the Icarus reset test 0 unknown outputs.
+The logic bench (`benches/logic.py`) runs 47 cases of training, calibration, retraining after mission, after a calibration failure and after a time-out, every status code, idle at +300 ppm on held slicers, the trim lag, PRBS31 and register access on the parameter sets in `tests/cases/model/`, characterised from the present blocks by `scripts/model_case.py` with a digest that `tests/test_model_case.py` holds to the netlists and decks. Its reset test runs in Icarus, which reports unknown outputs, and again in Verilator with `--assert`, because Icarus drops the logic's concurrent assertions. In the same CI run it reported 0 failures and one listed miss (`v3_one_word_dwell`, which does not count in `failures`, `doc/failures.rst` 5.10), 0 unknown outputs after reset and 0 assertion reports.
 
 The offset bench (`benches/offset.py`, `make offset-tt`) builds the calibrated chain with every differential pair and the CTLE tail pairs mismatched (102 slicers from seed 20251) and runs the trim search of `offset_cal` on their transistor thresholds. At tt by hand (run folder `build/work/offset/tt`, commit d8ea571, schematic) the worst residual after trim, the worse of each slicer's two thresholds, is 4.52 mV against 10 mV, and the worst offset before trim 98.0 mV. It is not yet in CI: it has not been run at ss and ff since the summer's dummy tap pair, and it took 3,007 CPU s against its budget of 1,200. In 8 of its 17 chains the summer's gain at the ones level falls below 70 % of its gain at zero (`doc/datasheet.rst` section 7, `signoff/pending`). The wire-load study of the summer and slicers at ss is in section 8 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
 
@@ -63,21 +65,21 @@ The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit ef059de against the budget of the architecture (section 6). That run took 3,424 s (57 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests, the review benches and the sign-off benches side by side, about 21,100 CPU s in all. The ff lane ended last, 3,216 s of wall time for 4,960 CPU s.
+Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 12a5659 against the budget of the architecture (section 6). That run took 3,547 s (59 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches, about 22,400 CPU s in all. The ff lane ended last, 3,546 s into the run.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 4,078 / 3,562 / 4,960 / 3,543 | 16,143 | 4 × 2,500 = 10,000 |
-| model, with its characterisation | 3 | 765 / 736 / 727 | 2,228 | 3 × 1,200 = 3,600 |
-| logic | 1 | 35 | 35 | 120 |
-| review: short R4 | 3 | 615 / 609 / 627 | 1,851 | |
-| review: R5, R8, kickback, summer, clk_buf gate | 16 | 115 (R5), 30 (R8), 257 (kickback), 331 (summer), 48 (gate) | 781 | |
-| review benches together | | | 2,632 | 1,500 |
-| unit tests | 1 | 109 s of wall time | | |
+| lane, with its characterisation and training | 4 | 4,164 / 3,610 / 4,977 / 3,581 | 16,332 | 4 × 2,500 = 10,000 |
+| model, with its characterisation and the tolerance margin | 3 | 887 / 850 / 836 | 2,573 | 3 × 1,200 = 3,600 |
+| logic, with the reset test in both simulators | 1 | 91 | 91 | 120 |
+| review: short R4 | 3 | 668 / 690 / 712 | 2,070 | |
+| review: R5, R8, kickback, summer, clk_buf gate | 16 | 172 (R5), 40 (R8), 337 (kickback), 410 (summer), 60 (gate) | 1,020 | |
+| review benches together | | | 3,090 | 1,500 |
+| unit tests | 1 | about 190 (by hand), 2,114 s of wall time at the lower priority | | |
 | offset | | 3,007 at tt by hand (`build/work/offset/tt`), not in CI | | 3 × 1,200 = 3,600 |
 | flow, faults | | not built | | 900, 4,500 |
 
-The full R4 sweep left CI: it is the make target `make review-r4-full` (4,687, 3,753 and 3,748 CPU s at tt, ss and ff), recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways (464, 452 and 507 CPU s a corner on an idle machine, 400 aimed, `doc/failures.rst` 4.21). The lanes took 30 to 40 % more CPU than in the run of 075a804. Each characterisation now takes about 680 CPU s against 450, and the transistor segments 2,700 to 4,100 against about 2,000 to 3,000, with a wire load on every net between blocks and the summer's dummy tap pair. The cause was not split further. The CI wall time is above the 50 minutes aimed at for this stage (`signoff/pending`, `ci_wall_time`). The whole run's CPU is 44 minutes of the 8 cores at perfect packing, and the ff lane's longest chain (its characterisation and one segment) takes about 40 minutes of one core.
+The full R4 sweep left CI: it is the make target `make review-r4-full` (4,687, 3,753 and 3,748 CPU s at tt, ss and ff), recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways (464, 452 and 507 CPU s a corner on an idle machine, 400 aimed, `doc/failures.rst` 4.21). The review benches ran the same decks as in the CI run of ef059de and took 17 % more CPU (3,090 against 2,632 CPU s), while more simulations were runnable than there are cores (load average 15 to 21 during the run); the cause was not isolated. The lower priority did not shorten the run (`doc/failures.rst` 3.29), because the lanes inside sign-off are its longest chain: the ff lane's characterisation and one segment take about 46 minutes of one core. The CI wall time is above the 50 minutes aimed at for this stage (`signoff/pending`, `ci_wall_time`).
 
 Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`, an earlier session's run), the transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`). It was not rerun on the present blocks.
 
@@ -97,7 +99,7 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make model-bench-tt` (`-ss`, `-ff`) | Model bench at one corner, with the jitter-transfer and training plots in its run folder |
-| `make logic` | Lint with Verilator `-Wall`, Yosys synthesis, the Icarus reset test, the loop budget and the logic's own tests |
+| `make logic` | Lint with Verilator `-Wall`, Yosys synthesis, the reset test in Icarus and in Verilator with the assertions, the loop budget and the logic's own tests |
 | `make logic-bench` | Logic bench on the stated parameter sets |
 | `make review` | Short R4 (interpolator and clk_buf across the quadrant boundaries, the wrap and the coarse carries with the logic's code launch), R5, R8 (and at ss with doubled DFE wires), the kickback bench, the summer bench and the clk_buf gate at their corners |
 | `make review-r4-full` | The full R4 sweep at tt, ss and ff, outside CI; run it after every change to `phase_interp` or `clk_buf` and record it in `doc/design_review.rst` section 1.1 |
