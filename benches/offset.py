@@ -41,7 +41,7 @@ CELLS = ["rx_term", "ctle_stage", "dfe_summer", "strongarm", "clk_buf", "deser"]
 # ------------------------------------------------------------------------------
 SEED = 20251                       # mismatch draws, the same at every corner
 CHAINS = 17                        # six slicers each
-WORKERS = 3                        # decks run side by side, one thread each
+WORKERS = 1                        # decks run side by side, one thread each; CI fills its cores
 CHAINS_A_DECK = 1                  # a deck runs as many rounds as its slowest chain
 
 CYCLE = bench.CYCLE
@@ -55,17 +55,20 @@ RAW_SPAN = 0.256                   # +-V at code 0
 RAW_SIGMA = 0.04                   # prior of an offset at code 0
 RAW_RESOLUTION = 8e-3
 COUPLING_BOUND = 0.05              # the two conditions of one slicer lie closer than this
-COUPLING_TYPICAL = 0.013           # threshold after a zero of the opposite slicer, less after a one
-COUPLING_SIGMA = 0.008
+COUPLING_SIGMA = 0.004             # spread of their difference, either sign with the dummy tap pair
 RESOLUTION = 0.5e-3                # bracket width a measuring round ends with
 SIGMAS = ((0, 0.3e-3), (3, 1.2e-3), (None, 5e-3))   # prior by codes from the nearest measured one
+FAR_SIGMA = 0.15                   # of the curve's move from the nearest measured code, past 3 codes
 SPAN_SIGMAS = 4                    # bracket half width in prior sigmas
 GAIN_SPAN = 0.03                   # table voltage two anchors must span to fix a gain
 GAIN_LIMITS = (0.8, 1.25)          # instance trim gain against the table
 GROWTHS = 4                        # widenings of a bracket whose threshold lies outside
+PUSHES = 3                         # decisions in a row one way before the prior is dropped
 FORCE_MARGIN = 0.01               # test level past a known threshold that sets a decision
 PHASE_CYCLES = 90                  # cycle limit of one measuring phase
 UNRESOLVED = 0.02                  # op and on closer than this at the read: no decision
+LATE_STEP = 5e-12                  # a latch unresolved at its read is read again this much later
+LATE_READS = 3                     # and this often, well before its clock falls (110 ps at ff)
 FORCE_OHMS = 100                   # ties a trim network node to its settled level
 OPEN_OHMS = 1e15                   # the same tie released
 SETTLE_PASSES = 4
@@ -371,10 +374,17 @@ def clock_text(vdd):
     return "\n".join(lines) + "\n"
 
 
+# Source stepping alone reaches the operating point of a chain in about 70
+# iterations, where plain Newton always fails and gmin stepping took 1,700 to
+# 2,700. It leaves the tap latches and the clock buffer's cross-couple
+# balanced, which the priming cycle resolves.
+OP_OPTIONS = ".options noopiter gminsteps=0\n"
+
+
 def deck_text(chains, rows, boosts, pins, vdd, corner, header, cells, forced, codes=None):
     """Whole deck of some chains. rx_lane.sp comes first for its slicer
     clock-pin parameter."""
-    body = "vsup vdd 0 {vdd}\n" + clock_text(vdd)
+    body = "vsup vdd 0 {vdd}\n" + clock_text(vdd) + OP_OPTIONS
     body += "".join(chain_text(k, rows[i], boosts, pins, vdd, forced, codes[k] if codes else None)
                     for i, k in enumerate(chains))
     lane = (ROOT / "spice" / "rx_lane.sp").read_text()
@@ -395,18 +405,22 @@ class Bisection:
     probe splits the bracket at the median of a normal prior cut to the
     bracket (the midpoint without one), and the bisection is done once the
     bracket is no wider than the resolution. A bound that no decision has
-    confirmed is only a guess, so a bracket whose threshold lies outside is
-    widened, by its first span and then by twice the last widening, and
-    bisected again without the prior.
+    confirmed is only a guess, so once PUSHES decisions in a row have moved
+    the bracket the same way, the prior is dropped and an open bound on that
+    side is tested itself. A bracket
+    whose threshold lies outside is widened, by its first span and then by
+    twice the last widening, its new bound tested at once, and bisected again
+    without the prior.
     """
 
-    def __init__(self, low, high, resolution, centre=None, sigma=None, growths=GROWTHS):
+    def __init__(self, low, high, resolution, centre=None, sigma=None, growths=GROWTHS, pushes=PUSHES):
         if not (math.isfinite(low) and math.isfinite(high) and low < high and resolution > 0):
             raise OffsetError("a bracket needs low < high and a positive resolution")
         self.low, self.high, self.span = float(low), float(high), float(high - low)
-        self.resolution, self.growths = resolution, growths
+        self.resolution, self.growths, self.limit = resolution, growths, pushes
         self.confirmed = [False, False]
         self.steps = 0
+        self.pushes, self.toward = 0, None
         self.prior(centre, sigma)
 
     @classmethod
@@ -422,6 +436,9 @@ class Bisection:
         self.centre, self.sigma = centre, sigma
 
     def probe(self):
+        edge = self.open_edge()
+        if edge is not None:
+            return edge
         middle = (self.low + self.high) / 2
         if self.sigma is None:
             return middle
@@ -432,6 +449,12 @@ class Bisection:
         level = self.centre + self.sigma * float(special.ndtri((a + b) / 2))
         edge = 0.05 * (self.high - self.low)
         return min(max(level, self.low + edge), self.high - edge)
+
+    def open_edge(self):
+        """The open bound, once the decisions keep pushing toward it."""
+        if self.limit is None or self.confirmed[0] == self.confirmed[1] or self.pushes < self.limit:
+            return None
+        return self.high if self.confirmed[0] else self.low
 
     def done(self):
         return all(self.confirmed) and self.high - self.low <= self.resolution * (1 + 1e-9)
@@ -457,6 +480,10 @@ class Bisection:
         else:
             self.low, self.confirmed[0] = level, True
         self.steps += 1
+        self.pushes = self.pushes + 1 if self.toward == one else 1
+        self.toward = one
+        if self.limit is not None and self.pushes >= self.limit:
+            self.sigma = None
         if self.high - self.low <= self.resolution * (1 + 1e-9) and not all(self.confirmed):
             if self.growths <= 0:
                 raise OffsetError("threshold outside every widened bracket")
@@ -467,6 +494,7 @@ class Bisection:
                 self.high += self.span
             self.span *= 2
             self.sigma = None
+            self.pushes = self.limit or 0
 
     def value(self):
         if not self.done():
@@ -486,9 +514,9 @@ class ChainPlan:
     the one the slicer is about to see. A data slicer whose own bisection for
     its present condition is complete sets its decision instead, with a test
     level FORCE_MARGIN beyond that threshold, to the state the opposite side
-    still needs. An edge slicer's threshold keeps one
-    bisection and, once complete, sits at 0 V so that its decisions stay
-    constant for the rest.
+    still needs. An edge slicer's threshold keeps one bisection. A finished
+    condition that nothing else needs is parked at 0 V, or clear of its
+    threshold, so that its decisions stay constant for the rest.
     """
 
     def __init__(self, brackets, margin=FORCE_MARGIN, coupled=False):
@@ -504,17 +532,40 @@ class ChainPlan:
         self.coupled = coupled
         self.levels = {name: 0.0 for name in SLICERS}
         self.pending = {}
+        self.targets = {}
         self.last = {}
         self.enabled = False
 
     def need(self, key):
         return self.cuts[key].need()
 
+    def void_beside(self, late):
+        """Drop the steps of the slicers that decided beside a latch read
+        late, because its slow regeneration kicks the input they share."""
+        for name in late:
+            for other in SLICERS:
+                if other != name and PHASE[other] == PHASE[name]:
+                    self.pending.pop(other, None)
+                    self.targets.pop(other, None)
+
+    def void_after(self, late):
+        """Drop the next steps of the slicers that a data slicer read late
+        conditions, because its tap was still moving when they sampled."""
+        for name in late:
+            if name in ("d0", "d1"):
+                for other in (OPPOSITE[name], "e" + OPPOSITE[name][1]):
+                    self.pending.pop(other, None)
+                    self.targets.pop(other, None)
+
     def done(self):
         return all(cut.done() for cut in self.cuts.values())
 
     def observe(self, decisions):
         for name, one in decisions.items():
+            target = self.targets.pop(name, None)
+            if target is not None and int(bool(one)) != target:
+                raise OffsetError(f"{name}: a decision set {self.margin * 1e3:g} mV past its measured "
+                                  f"threshold came out the other way")
             key = self.pending.pop(name, None)
             if key is not None:
                 level = self.levels[name]
@@ -527,8 +578,7 @@ class ChainPlan:
                     else:
                         other.bound(low=level - COUPLING_BOUND)
                     if cut.done() and not other.done() and other.steps == 0:
-                        shift = COUPLING_TYPICAL if key[1] == 1 else -COUPLING_TYPICAL
-                        other.prior(cut.value() + shift, COUPLING_SIGMA)
+                        other.prior(cut.value(), COUPLING_SIGMA)
             self.last[name] = int(bool(one))
 
     def assign(self, phase):
@@ -544,7 +594,7 @@ class ChainPlan:
                     out[name] = cut.probe()
                     self.pending[name] = (name, None)
                 else:
-                    out[name] = 0.0
+                    out[name] = self.park(cut)
         later = (phase + 0.5) % 1.0
         data = [n for n in ("d0", "d1") if PHASE[n] == later]
         for name in data:
@@ -560,13 +610,34 @@ class ChainPlan:
                 target = 1 if wanted[1] > wanted[0] else 0
                 out[name] = own.value() + (self.margin if target else -self.margin)
                 self.pending.pop(name, None)
+                self.targets[name] = target
+            elif own.done():
+                out[name] = self.park(own)
+                self.pending.pop(name, None)
+                self.targets.pop(name, None)
             else:
                 out[name] = own.probe()
                 self.pending[name] = (name, state)
-            out[error] = self.cuts[(error, state)].probe()
-            self.pending[error] = (error, state)
+                self.targets.pop(name, None)
+            cut = self.cuts[(error, state)]
+            if cut.done():
+                out[error] = self.park(cut)
+                self.pending.pop(error, None)
+            else:
+                out[error] = cut.probe()
+                self.pending[error] = (error, state)
         self.levels.update(out)
         return out
+
+    def park(self, cut):
+        """Test level of a finished condition: 0 V, or the margin past the
+        threshold on the side of 0 V where 0 V lies nearer than that. A
+        finished bisection that kept probing closed in on its threshold
+        until the latch was left metastable at its read."""
+        value = cut.value()
+        if abs(value) >= self.margin:
+            return 0.0
+        return value + self.margin if value < 0 else value - self.margin
 
     def results(self):
         out = {f"{name}|{'' if state is None else state}": [cut.value(), cut.width()]
@@ -845,6 +916,7 @@ class Stream:
         self.events, self.started = 0, False
         self.levels = {(k, name): 0.0 for k in chains for name in SLICERS}
         self.last = {k: {} for k in chains}
+        self.late = set()
         self.ripple = {}
         self.settle_passes = []
         self.settle_errors = []
@@ -865,24 +937,49 @@ class Stream:
         else:
             self.shared.command(f"tran 1p {STOP_TIME:.3e} 0 {MAX_STEP}")
             self.started = True
+        self.check_time(when)
+        self.events += 1
+        return phase, self.decisions(phase, when)
+
+    def check_time(self, when):
         got = self.shared.last("time")
         if abs(got - when) > 0.05e-12:
             raise OffsetError(f"the transient paused at {got:.6e} s, not at {when:.6e} s")
-        self.events += 1
-        return phase, self.decisions(phase)
 
-    def decisions(self, phase):
-        out = {}
-        for k in self.chains:
-            out[k] = {}
-            for name in SLICERS:
-                if PHASE[name] != phase:
-                    continue
+    def advance(self, when):
+        self.shared.command("delete all")
+        self.shared.command(f"stop when time = {when:.9e}")
+        self.shared.command("resume")
+        self.check_time(when)
+
+    def decisions(self, phase, when=None):
+        """Decisions of the slicers read at this phase. A test level within
+        microvolts of a threshold leaves the latch metastable at its read,
+        so an unresolved one is read again a little later while its clock
+        is still high, and is listed in late; one still unresolved after
+        LATE_READS fails the chain."""
+        out = {k: {} for k in self.chains}
+        waiting = [(k, name) for k in self.chains for name in SLICERS if PHASE[name] == phase]
+        self.late = set()
+        for attempt in range(LATE_READS + 1):
+            unresolved = []
+            for k, name in waiting:
                 node = slicer_node(k, name)
                 op, on = self.shared.last(f"v({node}.op)"), self.shared.last(f"v({node}.on)")
                 if abs(op - on) < UNRESOLVED:
-                    raise OffsetError(f"chain {k} {name}: latch unresolved at its read ({op:.3f} V, {on:.3f} V)")
+                    unresolved.append((k, name, op, on))
+                    continue
                 out[k][name] = int(op < on)
+                if attempt:
+                    self.late.add((k, name))
+            if not unresolved:
+                break
+            k, name, op, on = unresolved[0]
+            if when is None or attempt == LATE_READS:
+                raise OffsetError(f"chain {k} {name}: latch unresolved at its read ({op:.3f} V, {on:.3f} V)")
+            self.advance(when + (attempt + 1) * LATE_STEP)
+            waiting = [(k, name) for k, name, _, _ in unresolved]
+        for k in self.chains:
             self.last[k].update(out[k])
         return out
 
@@ -995,6 +1092,7 @@ class Stream:
         for k, plan in plans.items():
             plan.last = dict(self.last[k])
             plan.pending.clear()
+            plan.targets.clear()
             plan.levels = {name: self.levels[(k, name)] for name in SLICERS}
             plan.enabled = True
         start = self.events
@@ -1007,10 +1105,12 @@ class Stream:
                 if first is not None:
                     for name, one in decisions.items():
                         first.setdefault(k, {}).setdefault(name, one)
+                plans[k].void_beside(name for chain, name in self.late if chain == k)
                 plans[k].observe(decisions)
             for k, plan in plans.items():
                 for name, level in plan.assign(phase).items():
                     self.set_level(k, name, level)
+                plan.void_after(name for chain, name in self.late if chain == k)
             if not checked and self.events - start == len(self.PHASES):
                 if not self.check_settled(network):
                     return False
@@ -1032,19 +1132,32 @@ class Stream:
 
 
 def raw_brackets():
+    """Code-0 brackets. These keep their prior throughout and never test an
+    open bound, because a data slicer tested at +256 mV kicks the summer
+    output that its error slicer shares: in chain 5 at tt the error slicer
+    deciding beside it came out with its two conditions 12 mV apart, where
+    they otherwise lie within 2.6 mV."""
     brackets = {}
     for name in SLICERS:
         for state in ((None,) if name.startswith("x") else (0, 1)):
-            brackets[(name, state)] = (-RAW_SPAN, RAW_SPAN, RAW_RESOLUTION, 0.0, RAW_SIGMA)
+            brackets[(name, state)] = (-RAW_SPAN, RAW_SPAN, RAW_RESOLUTION, 0.0, RAW_SIGMA, GROWTHS, None)
     return brackets
 
 
-def near_sigma(code, measured):
+def near_sigma(code, measured, curve=None):
     """How well the model knows a threshold, from how far the code lies from
-    the nearest code already measured."""
-    distance = min((abs(code - c) for c in measured), default=None)
+    the nearest code already measured. Far from it the width also grows
+    with the curve's own move, because a data slicer's trim gain in the
+    chain came to 0.59 to 0.96 of the table's, so an anchor at code 0
+    misses a code 40 away by up to 60 mV."""
+    nearest = min(measured, key=lambda c: abs(code - c), default=None)
+    distance = None if nearest is None else abs(code - nearest)
     for limit, sigma in SIGMAS:
-        if limit is None or (distance is not None and distance <= limit):
+        if limit is None:
+            if curve is not None and nearest is not None:
+                sigma = max(sigma, FAR_SIGMA * abs(float(curve[code + 127]) - float(curve[nearest + 127])))
+            return sigma
+        if distance is not None and distance <= limit:
             return sigma
     raise OffsetError("no prior width")
 
@@ -1058,7 +1171,7 @@ def near_plan(curves, codes, anchors, known=None):
         if known and key[0] in known:
             brackets[key] = Bisection.known(*known[key[0]][key])
             continue
-        sigma = near_sigma(code, [c for c, _ in anchors[key]])
+        sigma = near_sigma(code, [c for c, _ in anchors[key]], curve)
         centre = float(curve[code + 127])
         span = max(SPAN_SIGMAS * sigma, 2 * RESOLUTION)
         brackets[key] = (centre - span, centre + span, RESOLUTION, centre, sigma)
@@ -1070,6 +1183,47 @@ def chain_curves(anchors, tables):
     table, edge slicers from the edge table."""
     return {key: threshold_curve(points, tables["edge" if key[0].startswith("x") else "data"])
             for key, points in anchors.items()}
+
+
+COUNT_LINES = {"op_iterations": "Total iterations", "tran_iterations": "Transient iterations",
+               "time_points": "Transient timepoints"}
+
+
+def run_counts(lines):
+    """Newton iterations and time points of a run from ngspice's rusage
+    lines; the operating point's iterations are the total less the
+    transient's."""
+    found = {}
+    for line in lines:
+        m = re.search(r"(Total iterations|Transient iterations|Transient timepoints)\s*=\s*(\S+)\s*$", line)
+        if m:
+            if m.group(1) in found:
+                raise OffsetError(f"rusage gives {m.group(1)} twice")
+            if not re.fullmatch(r"\d+", m.group(2)):
+                raise OffsetError(f"rusage line garbled: {line.strip()}")
+            found[m.group(1)] = int(m.group(2))
+    missing = [label for label in COUNT_LINES.values() if label not in found]
+    if missing:
+        raise OffsetError(f"rusage gives no {missing[0]}")
+    out = {key: found[label] for key, label in COUNT_LINES.items()}
+    out["op_iterations"] -= out["tran_iterations"]
+    if out["op_iterations"] < 0 or out["time_points"] < 1:
+        raise OffsetError("rusage counts do not add up")
+    return out
+
+
+def chain_devices(cells):
+    """Transistors of one chain: every N line of the blocks it instantiates,
+    times their instances (two CTLE stages, two summers, six slicers, two
+    clock buffers, one termination)."""
+    per_chain = {"rx_term": 1, "ctle_stage": 2, "dfe_summer": 2, "strongarm": len(SLICERS), "clk_buf": 2}
+    total = 0
+    for block, copies in per_chain.items():
+        m = re.search(rf"^\.subckt\s+{block}\b(.*?)^\.ends", cells, re.M | re.S | re.I)
+        if not m:
+            raise OffsetError(f"the blocks hold no {block} subcircuit")
+        total += copies * sum(1 for line in m.group(1).splitlines() if line[:1] in ("N", "n"))
+    return total
 
 
 def cpu_seconds():
@@ -1158,9 +1312,10 @@ def worker(job_path):
                      for n in SLICERS for key in latest[k][n][1]} for k in chains}
         history = history[:-1] if not settled else history
 
-        result = {"chains": chains, "rounds": rounds, "settled": settled, "cycles": stream.cycles_run, "raw_cycles": raw_cycles,
-                  "settle_passes": stream.settle_passes, "settle_errors_mv": stream.settle_errors,
-                  "cpu_s": cpu_seconds(),
+        counts = run_counts(shared.command("rusage all", check=False))
+        result = {"chains": chains, "rounds": rounds, "settled": settled, "cycles": stream.cycles_run,
+                  "raw_cycles": raw_cycles, "settle_passes": stream.settle_passes,
+                  "settle_errors_mv": stream.settle_errors, "cpu_s": cpu_seconds(), **counts,
                   "raw": {str(k): raw[k] for k in chains}, "final": {str(k): final[k] for k in chains},
                   "codes": {str(k): codes[k] for k in chains}, "search": history[-1],
                   "start_odd": start_odd, "front": front}
@@ -1535,6 +1690,11 @@ def main(argv=None):
     fig["offset_cycles_max"] = max(r["cycles"] for r in results)
     fig["offset_cycles_total"] = sum(r["cycles"] * len(r["chains"]) for r in results)
     fig["offset_deck_cpu_s"] = sum(r["cpu_s"] for r in results)
+    fig["offset_devices_a_chain"] = chain_devices(cells)
+    fig["offset_points_a_cycle"] = sum(r["time_points"] for r in results) / sum(r["cycles"] for r in results)
+    fig["offset_newton_a_point"] = sum(r["tran_iterations"] for r in results) / sum(r["time_points"] for r in results)
+    fig["offset_op_iterations_max"] = max(r["op_iterations"] for r in results)
+    fig["offset_deck_cpu_a_cycle_s"] = fig["offset_deck_cpu_s"] / sum(r["cycles"] for r in results)
     fig["offset_trim_cpu_s"] = (before_decks.children_user + before_decks.children_system + before_decks.user
                                 + before_decks.system) - (start.children_user + start.children_system
                                                          + start.user + start.system)

@@ -2,6 +2,7 @@
 # test_offset.py -- known answers for the slicer offset bench
 # ==============================================================================
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -226,6 +227,31 @@ def test_bisection_bound_narrows_inside_only():
     assert cut.confirmed == [True, False]
 
 
+def test_bisection_tests_an_open_bound_and_gallops_past_it():
+    cut = of.Bisection(-0.005, 0.005, 0.5e-3, 0.0, 1.2e-3)
+    levels = []
+    while not cut.done():
+        levels.append(cut.probe())
+        cut.take(levels[-1], levels[-1] > 0.048)
+    assert abs(cut.value() - 0.048) <= 0.25e-3 + 1e-12
+    assert 0.005 in levels and 0.015 in levels
+    assert len(levels) <= 14
+    slow = of.Bisection(-0.005, 0.005, 0.5e-3, 0.0, 1.2e-3, pushes=None)
+    assert bisect(slow, 0.048).steps > len(levels)
+
+
+def test_bisection_drops_a_prior_that_the_decisions_contradict():
+    cut = of.Bisection(-0.02, 0.02, 0.5e-3, 0.0, 5e-3)
+    for _ in range(of.PUSHES):
+        cut.take(cut.probe(), False)
+    assert cut.sigma is None and cut.confirmed == [True, False]
+    assert cut.probe() == 0.02
+    kept = of.Bisection(-0.02, 0.02, 0.5e-3, 0.0, 5e-3, pushes=None)
+    for _ in range(of.PUSHES):
+        kept.take(kept.probe(), False)
+    assert kept.sigma == 5e-3 and kept.probe() < 0.02
+
+
 # ------------------------------------------------------------------------------
 # Chain plan on a made-up chain
 # ------------------------------------------------------------------------------
@@ -277,6 +303,51 @@ def test_chain_plan_with_near_brackets_and_a_missing_one():
     del brackets[("e1", 0)]
     with pytest.raises(OffsetError):
         of.ChainPlan(brackets)
+
+
+def test_chain_plan_parks_finished_conditions_clear_of_their_thresholds():
+    plan = of.ChainPlan(of.raw_brackets(), coupled=True)
+    run_plan(plan, THRESHOLDS)
+    widths = {key: cut.width() for key, cut in plan.cuts.items()}
+    levels = {}
+    for phase in of.Stream.PHASES * 3:
+        levels.update(plan.assign(phase))
+        assert not plan.pending
+    assert {key: cut.width() for key, cut in plan.cuts.items()} == widths
+    for (name, state), value in THRESHOLDS.items():
+        assert levels[name] == 0.0 or abs(levels[name] - value) >= of.FORCE_MARGIN - 1e-12
+    assert levels["x1"] == 0.0
+    assert levels["x0"] == pytest.approx(plan.cuts[("x0", None)].value() + of.FORCE_MARGIN)
+
+
+def test_chain_plan_fails_when_a_set_decision_comes_out_the_other_way():
+    plan = of.ChainPlan({key: of.Bisection.known(v, 0.5e-3) if key[0] == "d0" else
+                         (v - 0.004, v + 0.006, 0.5e-3, v + 0.001, 0.002) for key, v in THRESHOLDS.items()})
+    plan.last = {"d0": 0, "d1": 0}
+    plan.enabled = True
+    levels = plan.assign(0.5)
+    target = plan.targets["d0"]
+    assert list(plan.targets) == ["d0"]
+    assert (levels["d0"] > THRESHOLDS[("d0", 0)]) == bool(target)
+    with pytest.raises(OffsetError):
+        plan.observe({"d0": 1 - target, "e0": 1})
+
+
+def test_chain_plan_drops_steps_beside_and_after_a_late_latch():
+    plan = of.ChainPlan(of.raw_brackets(), coupled=True)
+    plan.last = {"d0": 0, "d1": 1}
+    plan.enabled = True
+    plan.assign(0.5)
+    assert set(plan.pending) == {"d0", "e0"}
+    plan.void_beside(["d0"])
+    assert set(plan.pending) == {"d0"}
+    plan.observe({"d0": 1, "e0": 0})
+    assert plan.cuts[("e0", 1)].steps == 0 and plan.cuts[("d0", 1)].steps == 1
+    plan.assign(0.0)
+    assert {"d1", "e1"} <= set(plan.pending)
+    plan.void_after(["d0"])
+    assert not {"d1", "e1"} & set(plan.pending)
+    plan.void_after(["e0", "x0"])
 
 
 def test_chain_plan_fails_when_conditions_lie_past_the_shared_bound():
@@ -340,6 +411,15 @@ def test_decision_tables_read_one_below_the_threshold():
     assert tables[("d0", 0)][127] == 0
     assert np.array_equal(tables[("x1", 0)], tables[("x1", 1)])
     assert tables[("d0", 0)][0] == 1 and tables[("d0", 0)][254] == 0
+
+
+def test_near_sigma_grows_with_the_curve_move_far_from_a_measured_code():
+    curve = np.arange(-127, 128) * 2e-3
+    assert of.near_sigma(40, [0], curve) == pytest.approx(of.FAR_SIGMA * 0.08)
+    assert of.near_sigma(-40, [5, 60], curve) == pytest.approx(of.FAR_SIGMA * 0.09)
+    assert of.near_sigma(10, [0], curve) == of.SIGMAS[-1][1]
+    assert of.near_sigma(2, [0], curve) == of.SIGMAS[1][1]
+    assert of.near_sigma(40, [0]) == of.SIGMAS[-1][1]
 
 
 def test_near_plan_narrows_with_the_distance_to_a_measured_code():
@@ -649,6 +729,45 @@ def test_stream_decisions_read_op_below_on_as_one():
         stream.decisions(0.0)
 
 
+class LateShared(FakeShared):
+    """A latch that resolves a given time after its read."""
+
+    def __init__(self, values, resolves_at):
+        super().__init__(values)
+        self.time, self.resolves_at, self.commands = 1e-9, resolves_at, []
+
+    def command(self, text, check=True):
+        self.commands.append(text)
+        m = re.fullmatch(r"stop when time = (\S+)", text)
+        if m:
+            self.stop = float(m.group(1))
+        if text == "resume":
+            self.time = self.stop
+        return []
+
+    def last(self, name):
+        if name == "time":
+            return self.time
+        if name == f"v({of.slicer_node(0, 'd0')}.on)" and self.time < self.resolves_at:
+            return self.values[f"v({of.slicer_node(0, 'd0')}.op)"] + 0.005
+        return self.values[name]
+
+
+def test_stream_reads_an_unresolved_latch_again_and_lists_it_late():
+    values = {f"v({of.slicer_node(0, n)}.{pin})": (0.0 if (pin == "op") == (n == "d0") else 0.7)
+              for n in of.SLICERS for pin in ("op", "on")}
+    shared = LateShared(values, 1e-9 + 2 * of.LATE_STEP)
+    stream = of.Stream(shared, [0], 0.7)
+    assert stream.decisions(0.0, 1e-9) == {0: {"d0": 1, "e0": 0}}
+    assert stream.late == {(0, "d0")}
+    assert shared.time == pytest.approx(1e-9 + 2 * of.LATE_STEP)
+    assert stream.last[0] == {"d0": 1, "e0": 0}
+    never = of.Stream(LateShared(values, 1.0), [0], 0.7)
+    with pytest.raises(OffsetError):
+        never.decisions(0.0, 1e-9)
+    assert of.LATE_READS * of.LATE_STEP <= 20e-12
+
+
 def test_stream_mean_over_the_last_cycle():
     time = np.linspace(0, 3 * of.CYCLE, 3001)
     wave = 0.4 + 0.1 * np.sin(2 * np.pi * time / of.CYCLE) + np.where(time < 2 * of.CYCLE, 0.2, 0.0)
@@ -658,6 +777,33 @@ def test_stream_mean_over_the_last_cycle():
     short = of.Stream(FakeShared({}, {"time": [0.0, 1e-12], "v(a)": [0.0, 0.0]}), [0], 0.7)
     with pytest.raises(OffsetError):
         short.mean("v(a)")
+
+
+RUSAGE = ["stdout Total iterations = 2500", "stdout Transient iterations = 2400",
+          "stdout Transient timepoints = 750", "stdout Transient analysis time = 3.1"]
+
+
+def test_run_counts_split_the_operating_point_from_the_transient():
+    assert of.run_counts(RUSAGE) == {"op_iterations": 100, "tran_iterations": 2400, "time_points": 750}
+    with pytest.raises(OffsetError):
+        of.run_counts(RUSAGE[1:])
+    with pytest.raises(OffsetError):
+        of.run_counts(RUSAGE + ["stdout Transient timepoints = 12"])
+    with pytest.raises(OffsetError):
+        of.run_counts([RUSAGE[0], RUSAGE[1], "stdout Transient timepoints = 7.5e2"])
+    with pytest.raises(OffsetError):
+        of.run_counts(["stdout Total iterations = 10", RUSAGE[1], RUSAGE[2]])
+
+
+def test_chain_devices_counts_each_block_by_its_instances():
+    cells = "".join(f".subckt {name} a b\n" + "Nx a b 0 0 nmos_lvt\n" * count + "Rx a b 1k\n.ends\n"
+                    for name, count in (("rx_term", 0), ("ctle_stage", 3), ("dfe_summer", 5),
+                                        ("strongarm", 7), ("clk_buf", 11)))
+    assert of.chain_devices(cells) == 2 * 3 + 2 * 5 + 6 * 7 + 2 * 11
+    with pytest.raises(OffsetError):
+        of.chain_devices(cells.replace(".subckt clk_buf", ".subckt clk_other"))
+    real = spice.cells_text(of.CELLS)
+    assert of.chain_devices(real) == 344
 
 
 def test_ngshared_error_lines():
