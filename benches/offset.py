@@ -377,7 +377,8 @@ def clock_text(vdd):
 # Source stepping alone reaches the operating point of a chain in about 70
 # iterations, where plain Newton always fails and gmin stepping took 1,700 to
 # 2,700. It leaves the tap latches and the clock buffer's cross-couple
-# balanced, which the priming cycle resolves.
+# balanced, which the priming cycle resolves. The trim tables' decks take it
+# too, because their tries gave the same rows either way.
 OP_OPTIONS = ".options noopiter gminsteps=0\n"
 
 
@@ -917,6 +918,7 @@ class Stream:
         self.levels = {(k, name): 0.0 for k in chains for name in SLICERS}
         self.last = {k: {} for k in chains}
         self.late = set()
+        self.late_reads = 0
         self.ripple = {}
         self.settle_passes = []
         self.settle_errors = []
@@ -972,6 +974,7 @@ class Stream:
                 out[k][name] = int(op < on)
                 if attempt:
                     self.late.add((k, name))
+                    self.late_reads += 1
             if not unresolved:
                 break
             k, name, op, on = unresolved[0]
@@ -1315,7 +1318,8 @@ def worker(job_path):
         counts = run_counts(shared.command("rusage all", check=False))
         result = {"chains": chains, "rounds": rounds, "settled": settled, "cycles": stream.cycles_run,
                   "raw_cycles": raw_cycles, "settle_passes": stream.settle_passes,
-                  "settle_errors_mv": stream.settle_errors, "cpu_s": cpu_seconds(), **counts,
+                  "settle_errors_mv": stream.settle_errors, "late_reads": stream.late_reads,
+                  "cpu_s": cpu_seconds(), **counts,
                   "raw": {str(k): raw[k] for k in chains}, "final": {str(k): final[k] for k in chains},
                   "codes": {str(k): codes[k] for k in chains}, "search": history[-1],
                   "start_odd": start_odd, "front": front}
@@ -1336,8 +1340,8 @@ def trim_characterisation(header, cells, corner, folder, vdd):
     op = runner.operating_point(*boosts)
     pins = runner.clock_pins(op)
     clip, rout = summer_clip(runner, op)
-    data = runner.trim(op, pins, "data", rout)
-    edge = runner.trim(op, pins, "edge")
+    data = runner.trim(op, pins, "data", rout, options=OP_OPTIONS)
+    edge = runner.trim(op, pins, "edge", options=OP_OPTIONS)
     records, _ = characterise.trim_records(data, edge)
     ones = ones_at_input(runner.pulse(*boosts)["in"])
     return {"tables": {"data": np.asarray(records["trim_data_v"]), "edge": np.asarray(records["trim_edge_v"])},
@@ -1694,6 +1698,7 @@ def main(argv=None):
     fig["offset_points_a_cycle"] = sum(r["time_points"] for r in results) / sum(r["cycles"] for r in results)
     fig["offset_newton_a_point"] = sum(r["tran_iterations"] for r in results) / sum(r["time_points"] for r in results)
     fig["offset_op_iterations_max"] = max(r["op_iterations"] for r in results)
+    fig["offset_late_reads"] = sum(r["late_reads"] for r in results)
     fig["offset_deck_cpu_a_cycle_s"] = fig["offset_deck_cpu_s"] / sum(r["cycles"] for r in results)
     fig["offset_trim_cpu_s"] = (before_decks.children_user + before_decks.children_system + before_decks.user
                                 + before_decks.system) - (start.children_user + start.children_system

@@ -933,14 +933,15 @@ class Runner:
                        "C_CLKDB": farads(pins[cn])})
         return fields
 
-    def trim(self, op, pins, name, resistance=None):
+    def trim(self, op, pins, name, resistance=None, options=""):
         """Ladder voltages and thresholds of a data or an edge slicer.
 
         Each slicer is clocked by a clock buffer loaded as in the lane and
         sits behind its driver's output resistance: a data slicer behind the
         summer's, measured, with its error slicer beside it, an edge slicer
         behind the CTLE stage's load, with the lane's dummy on its clock. A
-        code whose bracket missed is run again with a wide bracket.
+        code whose bracket missed is run again with a wide bracket. options,
+        where given, are deck lines put ahead of the threshold decks.
         """
         common = op["summer_cm"] if name == "data" else op["ctle_cm"]
         volts = self.ladder(common, name)
@@ -967,12 +968,13 @@ class Runner:
                                        + BUFFER_DELAY + TRIM_READ + 5e-12)})
 
         plan = trim_plan(volts)
-        _, log, _ = self.run("trim_threshold", f"trim_threshold_{name}", dict(fields, **plan), self.lane)
+        _, log, _ = self.run("trim_threshold", f"trim_threshold_{name}", dict(fields, **plan),
+                             self.lane + options)
         measured, missed = thresholds(rows(log, "threshold_row", 6))
         if missed:
             plan = trim_plan(volts, missed)
             _, log, _ = self.run("trim_threshold", f"trim_threshold_{name}_wide", dict(fields, **plan),
-                                 self.lane)
+                                 self.lane + options)
             again, still = thresholds(rows(log, "threshold_row", 6))
             if still:
                 raise CharacteriseError(f"{name} trim codes {still} lie outside +-{TRIM_WIDE} V")

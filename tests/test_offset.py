@@ -759,7 +759,7 @@ def test_stream_reads_an_unresolved_latch_again_and_lists_it_late():
     shared = LateShared(values, 1e-9 + 2 * of.LATE_STEP)
     stream = of.Stream(shared, [0], 0.7)
     assert stream.decisions(0.0, 1e-9) == {0: {"d0": 1, "e0": 0}}
-    assert stream.late == {(0, "d0")}
+    assert stream.late == {(0, "d0")} and stream.late_reads == 1
     assert shared.time == pytest.approx(1e-9 + 2 * of.LATE_STEP)
     assert stream.last[0] == {"d0": 1, "e0": 0}
     never = of.Stream(LateShared(values, 1.0), [0], 0.7)
