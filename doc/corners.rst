@@ -7,9 +7,11 @@ low supply and 100 C (ss), and fast transistors with fast passives at the
 high supply and 0 C (ff). The specification's ranges (0.7 V ± 5 %, 0 to
 100 C, R and C ± 15 %) also allow corners that no locked corner holds. Four
 of them were run on each block's shortest bench, outside CI. Every figure
-in this document is from the schematic (ngspice 45, ASAP7 cards) on the
-blocks of commit 1cb74f5, from ``scripts/crossed_corners.py``. No figure
-comes from the model or a layout.
+in this document is from the schematic (ngspice 45, ASAP7 cards), from
+``scripts/crossed_corners.py`` on the blocks of commit ea61cb8, which carry
+the summer's dummy tap pair and the lane's wire loads. The R4 prefix of
+section 3 and the 70 % points of 4.1 and 4.2 are from an earlier run on
+the blocks of commit 1cb74f5. No figure comes from the model or a layout.
 
 1. Crossings
 ============
@@ -120,12 +122,13 @@ table is printed.
 ==========
 
 The figures at each crossing are given in the table below beside those of
-the nearest locked corner. They come from three runs: ``crossed`` (the
-seven benches at the four crossings), ``locked`` (the same benches at ss
-and ff) and ``r4`` (the R4 prefix at ss_rc_low). The targets
-``corners-crossed``, ``corners-locked`` and ``corners-r4-prefix`` make the
-same runs under ``build/work/corners``, and ``corners-table`` prints them
-together. A figure marked with an asterisk misses its limit.
+the nearest locked corner. They come from one run of the seven benches
+at the four crossings and at ss and ff (``scripts/crossed_corners.py
+--corners ss_cold ss_rc_low ff_hot_low ff_rc_high ss ff --jobs 2``, run
+folder ``build/work/corners``). The targets ``corners-crossed``,
+``corners-locked`` and ``corners-r4-prefix`` make the same runs in three
+parts, and ``corners-table`` prints them together. A figure marked with an
+asterisk misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -144,16 +147,16 @@ together. A figure marked with an asterisk misses its limit.
      - 0.0092
      - 0.046
      - 0.016
-     - 0.0005
-     - 0.0001
+     - 0.00052
+     - 0.00007
    * - Cal residual, R5 (mV)
      - < 1
-     - 0.018
-     - 0.122
-     - 0.146
-     - 0.692
-     - 0.690
-     - 0.329
+     - 0.027
+     - 0.023
+     - 0.024
+     - 0.092
+     - 0.017
+     - 0.004
    * - CTLE stage 1 peaking, code 7 (dB)
      -
      - 9.08
@@ -168,7 +171,7 @@ together. A figure marked with an asterisk misses its limit.
      - 0.91
      - 0.81
      - 1.22
-     - 1.39
+     - 1.38
      - 1.65
    * - Summer gain at zero
      -
@@ -180,27 +183,19 @@ together. A figure marked with an asterisk misses its limit.
      - 2.207
    * - Ones level at the summer input (mV)
      -
-     - 125.2
+     - 125.0
      - 67.7
-     - 105.8
+     - 105.9
      - 84.8
      - 154.4
      - 101.6
-   * - Summer input at 70 % of the gain at zero (mV)
-     -
-     - 112
-     - 138
-     - 130
-     - 130
-     - 114
-     - 126
    * - Gain at the ones level (% of the gain at zero)
      - ≥ 70
-     - 56.0 *
+     - 56.1 *
      - 92.3
-     - 75.2
-     - 86.2
-     - 43.1 *
+     - 75.0
+     - 83.2
+     - 43.0 *
      - 76.8
    * - h1 steered against balanced (%)
      - ≤ 10
@@ -212,44 +207,44 @@ together. A figure marked with an asterisk misses its limit.
      - 5.7
    * - h1 of the pulse (tap codes)
      - 6 to 31
-     - 13.0
-     - 6.03
-     - 10.9
-     - 6.96
-     - 11.2
-     - 9.13
+     - 12.97
+     - 5.91 *
+     - 12.04
+     - 8.03
+     - 12.46
+     - 8.96
    * - Main cursor h0 at the summer output (mV)
      - ≥ 100 at ss
-     - 145.7
-     - 50.6 *
-     - 104.1
-     - 92.6
-     - 285.4
-     - 151.6
+     - 145.3
+     - 50.7 *
+     - 102.5
+     - 91.1
+     - 284.4
+     - 151.7
    * - ISI beyond h1 (mV)
      - ≤ 30 at ss
      - 34.1 *
-     - 14.5
-     - 22.0
-     - 26.6
-     - 65.9
-     - 40.5
+     - 14.8
+     - 21.2
+     - 25.4
+     - 65.8
+     - 41.0
    * - One-tap DFE eye estimate from the pulse (mVppd)
      - ≥ 50
-     - 223
-     - 72.0
-     - 163.9
-     - 131.8
-     - 437.8
-     - 221.6
+     - 222.4
+     - 71.3
+     - 162.5
+     - 131.4
+     - 434.4
+     - 221.1
    * - DFE loop, R8 (ps)
      - ≤ 70
+     - 35.8
+     - 33.6
      - 37.4
-     - 34.7
-     - 39.3
-     - 28.7
-     - 30.8
-     - 25.2
+     - 26.9
+     - 26.3
+     - 23.5
    * - Slicer clock to feedback, 0.5 V CM (ps)
      - ≤ 45
      - 25.9
@@ -304,7 +299,7 @@ together. A figure marked with an asterisk misses its limit.
      - 9.43
      - -3.61
      - 0.06
-     - -3.20
+     - -3.19
      - 0.00
    * - Interpolator operating points clean (of 12)
      - 12
@@ -332,62 +327,66 @@ together. A figure marked with an asterisk misses its limit.
      - 22.3
    * - CPU of the seven benches (s)
      -
-     - 1,035
-     - 923
-     - 995
-     - 784
-     - 977
-     - 986
+     - 1,188
+     - 1,024
+     - 874
+     - 897
+     - 896
+     - 922
 
 The gated buffer passed its own checks at every corner (slicer clocks
 below 0.7 mV with ``en`` low, the deserialiser pair running). The R4
-prefix at ss_rc_low gave ``sp`` periods of 164.8 to 168.2 ps and ``sn``
-periods of 165.4 to 168.3 ps against 166.7 ± 2.6 ps, a spacing of 83.02 to
-84.00 ps and no irregular cycle, for 541 CPU s. The three runs took
-6,240 CPU s, besides a few operating-point decks of a few seconds each for
-4.4.
+prefix at ss_rc_low, run on the blocks of commit 1cb74f5 with the same
+interpolator and clock buffer netlists as now, gave ``sp`` periods of
+164.8 to 168.2 ps and ``sn`` periods of 165.4 to 168.3 ps against
+166.7 ± 2.6 ps, a spacing of 83.02 to 84.00 ps and no irregular cycle, for
+541 CPU s. It was not run again. The crossed and locked runs on commit
+ea61cb8 took 5,802 CPU s together, besides a few operating-point decks of
+a few seconds each for 4.4.
 
 4. Misses
 =========
 
 4.1 Summer past its linear range at ss_cold
 -------------------------------------------
-The gain at the ones level is 56.0 % of the gain at zero against 70 %.
+The gain at the ones level is 56.1 % of the gain at zero against 70 %.
 Two effects add. At 0 C the summer's tail current is the same as at ss
 (124 against 126 µA of supply current), but the main pair's overdrive is
 lower, so the summer's gain at zero rises from 1.491 to 1.769 and the input
-at which its gain falls to 70 % drops from 130 to 112 mV. The CTLE pairs
-gain in the same way, so the ones level rises from 105.8 to 125.2 mV. With
-the ss ones level the cold summer would still give 67.1 %, so the summer
-alone misses. The ISI beyond h1 grows with the main cursor, to 34.1 mV
-against the 30 mV allocation.
+at which its gain falls to 70 % drops from 130 to 112 mV (run on
+1cb74f5). The CTLE pairs gain in the same way, so the ones level rises
+from 105.9 to 125.0 mV. With the ss ones level the cold summer gave
+67.1 % in the run on 1cb74f5, so the summer alone misses. The ISI beyond
+h1 grows with the main cursor, to 34.1 mV against the 30 mV allocation.
 
 4.2 Summer past its linear range at ff_rc_high
 ----------------------------------------------
-The gain at the ones level is 43.1 % and h1 steered moves 10.7 % from
+The gain at the ones level is 43.0 % and h1 steered moves 10.7 % from
 balanced at code 7 (limit 10 %). Every stage of the front end and the
 summer is loaded by a resistor, and its bias current follows the resistor
 only in part: with R 35 % above ff, the CTLE current falls by 15 % (1.114
 to 0.945 mA), so the load drop, and with it each stage's gain, rises. The
 larger boost capacitors move the CTLE zero down as well. The main cursor
-nearly doubles (151.6 to 285.4 mV), the ones level reaches 154.4 mV, and
-the summer's 70 % point is 114 mV. The summer's larger load drop puts its
-output common mode at 0.531 V against 0.568 V at ff, so the main device
+nearly doubles (151.7 to 284.4 mV), the ones level reaches 154.4 mV, and
+the summer's 70 % point was 114 mV in the run on 1cb74f5. The summer's
+larger load drop put its output common mode at 0.531 V against 0.568 V at
+ff in that run, so the main device
 that holds an output low when fully steered sits nearer triode and loads
 the tap's output more, which sets the h1 miss. The pulse eye
-estimate is 438 mVppd, so the eye itself is wide. The cost of the miss is
+estimate is 434 mVppd, so the eye itself is wide. The cost of the miss is
 the bias of sign-sign LMS near the clip that V4 describes.
 
-4.3 Main cursor halved at ss_rc_low
------------------------------------
-The main cursor at the summer output is 50.6 mV against the 100 mV
-allocation at the slow corner (104.1 mV at ss), and the one-tap DFE eye
-estimate is 72.0 mVppd against 163.9 at ss. This is the same mechanism as
+4.3 Main cursor halved and h1 below the tap's floor at ss_rc_low
+-----------------------------------------------------------------
+The main cursor at the summer output is 50.7 mV against the 100 mV
+allocation at the slow corner (102.5 mV at ss), and the one-tap DFE eye
+estimate is 71.3 mVppd against 162.5 at ss. This is the same mechanism as
 4.2 run the other way: with R 26 % below ss, the CTLE current rises by only
 12 % (0.598 to 0.669 mA) and the summer's by 8 %, so each of the three
 stages loses about a fifth of its gain (stage 2 at 6 GHz, code 5: 1.505 to
-1.130, summer 1.491 to 1.186). h1 falls to 6.03 tap codes, at the edge of
-L6's 6 codes. The estimate is noise-free and offset-free, and the budget's
+1.130, summer 1.491 to 1.186). h1 falls to 5.91 tap codes against L6's
+floor of 6 (6.03 on the summer of 1cb74f5), so the trained tap would sit
+below the trained_tap row's 6 codes at this crossing. The estimate is noise-free and offset-free, and the budget's
 offset and noise allocation of 10 mV a side would leave about 52 mVppd
 against the specification's 50 mVppd at the summer output. The lane was
 not run at this crossing.
@@ -418,19 +417,19 @@ them beyond the spread of the locked corners.
      - Locked corners
      - Limit
    * - Cal residual, R5
-     - ff_hot_low, ff_rc_high
-     - 0.692, 0.690 mV
-     - 0.146 (ss), 0.329 (ff)
+     - ff_hot_low
+     - 0.092 mV
+     - 0.024 (ss), 0.004 (ff)
      - 1 mV
    * - h1 of the pulse
-     - ss_rc_low, ff_hot_low
-     - 6.03, 6.96 codes
-     - 9.13 to 10.9
+     - ff_hot_low
+     - 8.03 codes
+     - 8.96 (ff) to 12.04 (ss)
      - at least 6
    * - Main cursor at the summer output
      - ff_hot_low
-     - 92.6 mV
-     - 104.1 (ss)
+     - 91.1 mV
+     - 102.5 (ss)
      - 100 mV at ss (budget)
    * - Held code
      - ss_rc_low

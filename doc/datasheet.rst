@@ -1049,12 +1049,15 @@ Besides the three locked corners, each block's shortest bench was run
 outside CI at four crossings that the specification's ranges allow: ss
 models at 0 C, ff models at 100 C and 0.665 V, ss with R and C at 0.85 and
 ff with R and C at 1.15 (``doc/corners.rst``, ``make corners-crossed``).
-Every bench ran to its end. The summer left its linear range at the ones
-level (56.0 % of its gain at zero with ss models at 0 C and 43.1 % at ff
-with R and C at 1.15, against 70 %), the main cursor at the summer output
-halved with ss models and R and C at 0.85 (50.6 mV against the 100 mV
-budget), and the interpolator's operating point at code 127 with ld low
-did not converge with ss models at 0 C. The front end's gain follows R and
+Every bench ran to its end (schematic, blocks of commit ea61cb8, run
+folder ``build/work/corners``). The summer left its linear range at the
+ones level (56.1 % of its gain at zero with ss models at 0 C and 43.0 % at
+ff with R and C at 1.15, against 70 %), the main cursor at the summer
+output halved with ss models and R and C at 0.85 (50.7 mV against the
+100 mV budget, h1 5.91 tap codes against the floor of 6), and the
+interpolator's operating point at code 127 with ld low did not converge
+with ss models at 0 C. Nothing failed with ff models at 100 C and
+0.665 V. The front end's gain follows R and
 temperature through its tail references, and a constant-gm reference is
 the mend seen. These cases are listed in ``signoff/pending`` and are not
 mended yet.
