@@ -1138,8 +1138,8 @@ def raw_brackets():
     """Code-0 brackets. These keep their prior throughout and never test an
     open bound, because a data slicer tested at +256 mV kicks the summer
     output that its error slicer shares: in chain 5 at tt the error slicer
-    deciding beside it came out with its two conditions 12 mV apart, where
-    they otherwise lie within 2.6 mV."""
+    deciding beside it came out with its two conditions 13 mV apart, where
+    they otherwise lie within 2.7 mV."""
     brackets = {}
     for name in SLICERS:
         for state in ((None,) if name.startswith("x") else (0, 1)):
@@ -1151,8 +1151,8 @@ def near_sigma(code, measured, curve=None):
     """How well the model knows a threshold, from how far the code lies from
     the nearest code already measured. Far from it the width also grows
     with the curve's own move, because a data slicer's trim gain in the
-    chain came to 0.59 to 0.96 of the table's, so an anchor at code 0
-    misses a code 40 away by up to 60 mV."""
+    chain came to 0.60 to 1.04 of the table's, so an anchor at code 0
+    missed a code 45 away by 62 mV."""
     nearest = min(measured, key=lambda c: abs(code - c), default=None)
     distance = None if nearest is None else abs(code - nearest)
     for limit, sigma in SIGMAS:

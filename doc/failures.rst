@@ -2486,6 +2486,187 @@ lies outside this bench's changes, and its cause was not traced. The rest
 is cycles: with the CTLE tails mismatched chain 0 took 44.25 cycles against
 30.25, and chain 13 took 105.25. No cost attempt was made.
 
+10.19 Where the CPU goes
+------------------------
+A chain holds 344 BSIM-CMG devices: two CTLE stages of 19, two summers of
+24, six slicers of 35 and two clock buffers of 24. The chain-0 deck of
+commit ea61cb8 at tt, run in batch on this machine for 20 cycles at the
+bench's 1 ps step (``build/work/offset/prof/base``), took 168 time points a
+cycle, 3.2 Newton iterations a point, 2.6 ms of device load an iteration
+(90 % of the analysis) and 1.54 CPU s a cycle. In the bench's stream the
+same deck took 1.62 CPU s a cycle, and the four pauses a cycle add 13 time
+points (181 a cycle in 10.24). The gear method, reltol = 2e-3, vntol = 1e-4
+and abstol = 1e-9 with chgtol = 1e-15 each changed the iteration count by
+less than 2 %, so a cycle cannot be made much cheaper at this step. The
+3.0 CPU s a cycle of 10.18 was not met on this machine, where the same deck
+took 1.4 to 1.9 CPU s a cycle as one to six runs shared it.
+
+The cycles are where the bench differs from chain to chain. Over seven
+chains at tt (0, 1, 2, 3, 5, 13 and 16, one folder each in
+``build/work/offset/prof``) a chain took 37 to 105 cycles, about 12 in the
+raw phase and the rest in two or three measuring rounds, the first of them
+16 to 46 cycles. A round is as long as the slicer whose two conditions need
+the most decisions, and most of the long ones were bisections whose
+threshold lay outside their prior bracket. A data or error slicer's trim
+gain in the chain came to 0.60 to 1.04 of the characterised table's, with a
+median of 0.83, over the 40 thresholds whose code moved the table by more
+than 30 mV, each taken against its raw threshold at 8 mV resolution. The
+first round's prior, anchored at code 0 with the table's gain, therefore
+missed by up to 61.6 mV (chain 13, d0 at code -45). The cause of the lower
+gain was not traced. The operating point took 1,725 to 2,658 Newton
+iterations (4.5 to 5.9 CPU s) by gmin stepping.
+
+10.20 Stops at ss and ff
+------------------------
+The bench of commit ea61cb8 ran to the end at ss and ff on the present
+blocks (``build/work/offset/base_ss`` and ``base_ff``, two runs side by side
+on three workers each), so neither stop of 10.14 came back. It took
+1,566.8 CPU s at ss and 2,215.8 at ff, with worst residuals of 3.34 and
+5.76 mV over 102 slicers. Its results show a cause for the ss stop. A
+bisection that had finished kept taking a step at the midpoint of its
+bracket in every cycle while the other slicers of its chain were still
+measuring, so its test level closed in on its own threshold. In the two runs
+16 of the 340 final thresholds had brackets narrower than 10 uV, the
+narrowest 5e-14 V, and one was chain 7's d1 at ss (6e-8 V). A test level
+that close leaves the latch metastable at its read, the stop that chain 7's
+d0 met in 10.14. That run is not on this machine, so the link is read from
+these runs and was not traced in it. A finished condition is now parked at
+0 V, or 10 mV past its threshold on the side of 0 V where 0 V lies nearer,
+and takes no more steps. A latch that is still unresolved at its read is
+read again up to three times 5 ps apart. The slicer clock falls 110 ps after
+its bench edge at ff and 116 ps at ss (chain 7, batch decks in
+``build/work/offset/prof/wave_ff`` and ``wave_ss``), so the last read at
+100 ps stays inside the clock's high time. The steps of the slicers that
+decided beside a late latch and of those it conditions are dropped, and a
+latch still unresolved after the last read fails its chain. The bench prints
+the count of late reads.
+
+The ff stop, two conditions of chain 15's d1 further apart than their shared
+bound, was met before the dummy tap pair, when the two conditions of a
+slicer lay up to 16.3 mV apart at tt (10.13). With the pair they lie at most
+2.70 mV apart in every run of 10.24 (``sch_tap_kick_mv``, ss with doubled
+wires) against the 25 mV that the bound allows, and the bound is kept. The
+raw phase's prior for the second condition, which still assumed a 13 mV
+shift from before the pair, now centres on the first condition with a sigma
+of 4 mV. A data slicer that is set 10 mV past its threshold and decides the
+other way now fails its chain at once, where a wrong bracket used to hold
+the other side's bisection until the cycle limit.
+
+10.21 CPU attempts 1 to 3 on six chains
+---------------------------------------
+The first three attempts changed the measurement and were run on the decks
+of chains 1, 2, 3, 5, 13 and 16 at tt, six at a time, against the bench of
+commit ea61cb8 on the same decks in the same conditions (one folder a chain
+in ``build/work/offset/prof``, ``c*`` before). Each attempt kept the one
+before it. Their CPU and cycles are listed in the table below.
+
+=======  ====================================  ==========  ============
+Attempt  Change                                CPU s       Cycles
+=======  ====================================  ==========  ============
+1        open bound tested, far prior widened  433 to 330  229 to 199
+2        parking, late reads, source stepping  735 to 603  380 to 394
+3        contradicted prior dropped            603 to 522  394 to 348
+=======  ====================================  ==========  ============
+
+Attempt 1 (``prof/n1_c*``, chains 3, 13 and 16 only, three at a time) tested
+an open bound once decisions kept pushing toward it, widened a missed
+bracket and tested its new bound at once, grew the prior's sigma far from a
+measured code to 0.15 of the curve's move from that code (the spread of
+10.19), and centred the raw phase's second condition on the first. Attempt 2
+(``prof/n2_c*``), compared with the bench of commit ea61cb8 because attempt
+1 ran on three chains only, parked finished conditions and read late latches
+again (10.20), which removed steps that had been counted but served nothing,
+and reached the operating point by source stepping alone, in 66 to 192
+iterations (0.1 to 0.6 CPU s) for every chain at tt, ss and ff. Source
+stepping leaves the tap latches and the clock buffer's cross-couple
+balanced, and after the priming cycle the summer outputs of chain 13 lie
+within 3.5 uV of those from the gmin-stepped point. In attempt 3
+(``prof/n4_c*``) the prior is dropped once three decisions in a row have
+moved a bracket the same way, because a prior centred outside what the
+decisions allowed kept its probes crawling at the bracket's edge, up to ten
+steps for one condition (chain 5, e1). A threshold 40 prior sigmas from its
+centre then takes 14 decisions against 31. The raw phase keeps its prior and
+tests no open bound, because when d1 of chain 5 was tested at +256 mV, e1,
+which decided beside it, came out with its two raw conditions 13 mV apart.
+After attempt 3 the final codes agreed with the bench of commit ea61cb8 but
+for three slicers one code apart at the balance point, and the worst
+residual of each chain moved by at most 0.7 mV.
+
+10.22 The whole bench after attempt 3
+-------------------------------------
+The bench of commit 4005cf1 (attempt 3) took 1,512.9 CPU s at tt and
+1,352.3 CPU s at ss on three workers, the two corners side by side
+(``build/work/offset/tt_4005cf1`` and ``ss_4005cf1``), against 1,566.8 CPU s
+at ss for the bench of commit ea61cb8 in the same conditions (10.20). The ss
+decks took 799.25 cycles against 809.75, so the gain is not in the cycles.
+About 75 CPU s of it is the operating point, and the rest a lower cost a
+cycle, 1.55 against 1.67 CPU s without the operating point, which was not
+traced further. At tt the 17 chains took 893.25 cycles, 207.75 of them raw,
+and 12 of them three rounds. The trim tables, clip and pulse took
+113.9 CPU s.
+
+10.23 CPU attempt 4: trim tables by source stepping
+---------------------------------------------------
+Every try of the trim-threshold decks starts from its own operating point,
+which took gmin stepping and, at tt, fell back to source stepping in 23 of
+the data table's 64 tries. The bench now puts the same source-stepping
+options ahead of these decks (an optional argument of
+``characterise.Runner.trim``, which the lane and model benches do not pass).
+The data and edge decks gave rows identical to the printed digit at tt and
+ff, and the data deck at tt took 31.8 CPU s against 91.7. In the whole bench
+at tt (commit cec7051, 10.24, against 4005cf1 in 10.22) the trim tables,
+clip and pulse took 64.1 CPU s against 113.9, with the same tables, and the
+bench took 1,323.5 CPU s against 1,512.9. At ff it took 1,679.7 CPU s
+against 2,215.8 for the bench of commit ea61cb8 (10.20).
+
+10.24 Results at every corner
+-----------------------------
+The bench of commit cec7051 ran to the end at tt, ss and ff and at ss with
+doubled DFE wires, by hand on three workers (two at ss), two runs side by
+side (run folders ``build/work/offset/tt``, ``ss``, ``ff`` and ``ss_w2``,
+schematic, 17 chains and 102 slicers each). Its figures are listed in the
+table below.
+
+==============================  ========  ========  ========  ============
+Figure                          tt        ss        ff        ss, 2x wires
+==============================  ========  ========  ========  ============
+sch_raw_mv                      95.5      104.3     107.8     101.9
+sch_trimmed_mv                  4.34      3.75      6.01      3.31
+sch_samples                     102       102       102       102
+sch_trim_range_pos_mv           502.5     436.7     563.9     434.6
+sch_trim_range_neg_mv           -502.5    -436.7    -563.9    -434.6
+sch_trim_step_max_mv            4.69      3.93      5.34      3.96
+sch_error_margin_mv             66.9      52.2      68.8      51.5
+sch_summer_ones_gain_pct_min    58.3      65.2      59.5      65.2
+sch_offset_cpu_s                1,323.5   1,229.1   1,679.7   1,320.0
+offset_trim_cpu_s               64.1      75.5      78.1      82.8
+offset_cycles_total             893.25    799.25    976.25    810.5
+offset_deck_cpu_a_cycle_s       1.39      1.43      1.63      1.51
+offset_late_reads               0         0         0         2
+==============================  ========  ========  ========  ============
+
+Every corner stays above the 1,200 CPU s of the architecture's budget after
+the four attempts, ss by 2 % and ff by 40 %. The tt decks of this run took
+1,245.5 CPU s for the same 893.25 cycles that took 1,388.6 CPU s in 10.22,
+so a figure on this machine moves by about 10 % with the load that other
+runs put on it. Three rounds were needed in 12, 8, 11 and 9 of the 17
+chains, and 2, 2, 1 and 2 chains were still moving after their third round
+and were judged where it was measured (10.11). With about five decisions for
+each of a slicer's two conditions in a round and two or three rounds, the
+present measurement needs about 45 cycles a chain, or 1,150 CPU s at
+1.5 CPU s a cycle before the trim tables. Two levers were seen and not
+tried: two pauses a cycle instead of four, which would save part of the 13
+time points that the pauses add to the 168 of a cycle, and a first estimate
+of the ripple at a first code change that passes the settling check, which
+failed 13 to 19 times a run at two cycles each.
+
+Under ``signoff sim signoff/rajolo.toml offset --corner ss`` on one worker
+(``build/work/offset/signoff_ss``, commit cec7051) the bench took the corner
+header, the block netlists and its folder from signoff, printed the same
+figures as the ss run above (3.75 mV after trim, 104.3 mV before, 102
+slicers) and took 1,220.7 CPU s, and signoff judged offset_trimmed and
+offset_samples met.
+
 11. Logic retraining and idle
 =============================
 
