@@ -62,6 +62,10 @@ FAR_SIGMA = 0.15                   # of the curve's move from the nearest measur
 SPAN_SIGMAS = 4                    # bracket half width in prior sigmas
 GAIN_SPAN = 0.03                   # table voltage two anchors must span to fix a gain
 GAIN_LIMITS = (0.8, 1.25)          # instance trim gain against the table
+# Instance gain against the table until two anchors fix one: the median of
+# the chains' own, 0.78 to 0.85 for data and error slicers and 0.91 to 0.96
+# for edge slicers at tt, ss, ff and ss with doubled wires
+FIRST_GAIN = {"data": 0.8, "edge": 0.9}
 GROWTHS = 4                        # widenings of a bracket whose threshold lies outside
 PUSHES = 3                         # decisions in a row one way before the prior is dropped
 FORCE_MARGIN = 0.01               # test level past a known threshold that sets a decision
@@ -655,13 +659,13 @@ class ChainPlan:
 # ------------------------------------------------------------------------------
 # Threshold against trim code
 # ------------------------------------------------------------------------------
-def threshold_curve(anchors, table):
+def threshold_curve(anchors, table, first_gain=1.0):
     """Threshold of an instance at every code -127..127 from its measured
     (code, threshold) anchors and the characterised table. Between anchors
     the threshold follows the table's voltage linearly. Past the outer
     anchors it keeps the gain of the nearest segment once that spans
-    GAIN_SPAN of table voltage, held to GAIN_LIMITS, and the table's own gain
-    (1) before, because anchors a few codes apart fix no gain."""
+    GAIN_SPAN of table voltage, held to GAIN_LIMITS, and first_gain of the
+    table's before, because anchors a few codes apart fix no gain."""
     table = np.asarray(table, dtype=float)
     if table.shape != (255,) or not np.all(np.isfinite(table)) or np.any(np.diff(table) <= 0):
         raise OffsetError("the trim table must rise over codes -127..127")
@@ -679,11 +683,11 @@ def threshold_curve(anchors, table):
 
     def gain(i, j):
         if abs(t[j] - t[i]) < GAIN_SPAN:
-            return 1.0
+            return first_gain
         return float(np.clip((v[j] - v[i]) / (t[j] - t[i]), *GAIN_LIMITS))
 
-    low = gain(0, 1) if len(codes) > 1 else 1.0
-    high = gain(-2, -1) if len(codes) > 1 else 1.0
+    low = gain(0, 1) if len(codes) > 1 else first_gain
+    high = gain(-2, -1) if len(codes) > 1 else first_gain
     curve = np.interp(table, t, v)
     curve = np.where(table < t[0], v[0] + low * (table - t[0]), curve)
     return np.where(table > t[-1], v[-1] + high * (table - t[-1]), curve)
@@ -1184,8 +1188,11 @@ def near_plan(curves, codes, anchors, known=None):
 def chain_curves(anchors, tables):
     """Each slicer's threshold curve: data and error slicers from the data
     table, edge slicers from the edge table."""
-    return {key: threshold_curve(points, tables["edge" if key[0].startswith("x") else "data"])
-            for key, points in anchors.items()}
+    out = {}
+    for key, points in anchors.items():
+        kind = "edge" if key[0].startswith("x") else "data"
+        out[key] = threshold_curve(points, tables[kind], FIRST_GAIN[kind])
+    return out
 
 
 COUNT_LINES = {"op_iterations": "Total iterations", "tran_iterations": "Transient iterations",

@@ -2667,6 +2667,31 @@ figures as the ss run above (3.75 mV after trim, 104.3 mV before, 102
 slicers) and took 1,220.7 CPU s, and signoff judged offset_trimmed and
 offset_samples met.
 
+10.25 CPU attempt 5: first gain from the chains' own
+-----------------------------------------------------
+Until two anchors of a slicer span enough of the table to fix a gain, its
+threshold curve took the table's own gain, while a data or error slicer's
+trim moves its threshold by 0.78 to 0.85 of the table in the chain and an
+edge slicer's by 0.91 to 0.96 (medians over the chains of each run of
+10.24). The first round's priors therefore missed far from code 0 (10.19).
+The curve now takes 0.8 of the table for data and error slicers and 0.9 for
+edge slicers until two anchors fix a gain. The bench before and after the
+change ran at tt on three workers on a new machine of the same kind, one
+after the other, each beside the unit tests for part of its run (run
+folders ``build/work/offset/tt_base``, commit e43527d, and
+``build/work/offset/tt_a5``). The cycles fell from 893.25 to 770.75 and the
+bench's CPU from 838.2 to 737.5 s, 12 % less. The raw figures were
+unchanged (95.5 mV worst before trim), the worst residual after trim came
+out 4.49 mV against 4.34 (three slicers ended one code apart at a balance
+point), and 8 of the 17 chains had the summer's gain at the ones below
+70 %, the lowest 58.3 %, as before.
+
+On this machine a cycle of the decks took 0.88 CPU s against the 1.39 to
+1.63 of 10.24, so the bench of commit e43527d took 838.2 CPU s at tt
+against 1,323.5 there for the same 893.25 cycles. CPU figures of the two
+machines are not compared with each other; the CI run judges the bench
+against its budget of 1,200 CPU s a corner on the machine it runs on.
+
 11. Logic retraining and idle
 =============================
 

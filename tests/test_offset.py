@@ -372,6 +372,18 @@ def test_threshold_curve_follows_the_table_from_one_anchor():
     assert curve[127 + 40] - curve[127] == pytest.approx(TABLE[167] - TABLE[127])
 
 
+def test_threshold_curve_takes_a_first_gain_until_two_anchors_fix_one():
+    curve = of.threshold_curve([(0, -0.05)], TABLE, 0.8)
+    assert curve[127 + 40] == pytest.approx(-0.05 + 0.8 * TABLE[127 + 40])
+    assert curve[127 - 40] == pytest.approx(-0.05 + 0.8 * TABLE[127 - 40])
+    near = of.threshold_curve([(0, -0.05), (2, -0.045)], TABLE, 0.8)
+    assert near[127 + 40] == pytest.approx(-0.045 + 0.8 * (TABLE[127 + 40] - TABLE[127 + 2]))
+    curves = of.chain_curves({("d0", 0): [(0, 0.01)], ("x0", None): [(0, 0.01)]},
+                             {"data": TABLE, "edge": 2 * TABLE})
+    assert curves[("d0", 0)][127 + 30] == pytest.approx(0.01 + of.FIRST_GAIN["data"] * TABLE[127 + 30])
+    assert curves[("x0", None)][127 + 30] == pytest.approx(0.01 + of.FIRST_GAIN["edge"] * 2 * TABLE[127 + 30])
+
+
 def test_threshold_curve_is_exact_at_two_anchors_and_keeps_their_gain():
     gain = 1.1
     upper = -0.05 + gain * (TABLE[157] - TABLE[127])
