@@ -807,9 +807,10 @@ floored at 1e-99.
 
 The figures below come from the lane bench (schematic, with the model's eye
 beside it) and the model bench at each corner, in the CI run of commit
-12a5659 on a clean clone (every lane figure the same as in the run of
-ef059de). Every eye is read at the sampling instant, the
-crossing of the slicer's clock pins plus its characterised aperture, where
+3877e0a on a clean clone (every lane figure the same as in the CI runs of
+ef059de and of the logic repair, and every model figure the same as in the
+latter, both on an earlier machine). Every eye is read at the sampling
+instant, the crossing of the slicer's clock pins plus its characterised aperture, where
 the model samples. 572 PRBS7 bits a corner show that the lane carries data
 on the codes that ``rx_logic`` trained on the model; they prove no low
 error rate.
@@ -917,66 +918,115 @@ to find the summer's incremental gain at the ones level (the main cursor
 plus every other cursor of the characterised pulse at the summer input,
 above and below the chain's CTLE offset) against its gain at zero.
 
-The bench runs at tt by hand (``make offset-tt``) and is not yet in the
-sign-off configuration: it stopped at ss and at ff before the summer's
-dummy tap pair (``doc/failures.rst`` 10.14) and has not been run there
-since, and at tt it takes more than its CPU budget. The figures below come
-from the bench of commit d8ea571 run by hand at tt (run folder
-``build/work/offset/tt``, schematic, 102 slicers).
+The bench runs in the sign-off configuration at tt, ss and ff, one worker a
+corner (``make offset-tt``, ``-ss`` and ``-ff`` run it by hand). The figures
+below come from the CI run of commit 3877e0a (schematic, 102 slicers a
+corner, run folders ``build/signoff/rajolo/spec/offset/<corner>``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tt, schematic)
-     - Value
+   * - Figure (schematic)
+     - tt
+     - ss
+     - ff
      - Limit
    * - Slicers judged (``sch_samples``)
      - 102
+     - 102
+     - 102
      - at least 100
    * - Worst offset before trim (``sch_raw_mv``, mV)
-     - 98.0
+     - 95.5
+     - 104.3
+     - 107.8
      - reported only
    * - Sigma of the offsets before trim (mV)
-     - 34.3
+     - 34.2
+     - 30.0
+     - 39.4
      -
    * - Worst residual after trim, worse of the two thresholds (``sch_trimmed_mv``, mV)
-     - 4.52
+     - 4.49
+     - 3.34
+     - 5.69
      - at most 10
    * - Worst residual, data / error / edge slicers (mV)
-     - 3.85 / 4.52 / 3.00
+     - 4.49 / 4.24 / 3.09
+     - 3.34 / 3.20 / 2.45
+     - 4.55 / 5.69 / 3.04
      -
-   * - Largest split between a slicer's two thresholds (mV)
-     - 2.18
+   * - Largest split between a slicer's two thresholds (``sch_tap_kick_mv``, mV)
+     - 1.77
+     - 1.53
+     - 1.91
      -
-   * - Trim reach, first step and largest step (mV)
-     - ±502.5, 2.66, 4.69
-     - ±250, at most 2.5 (architecture budget)
-   * - Error slicers' margin over the ones level of 337.0 mV plus the worst offset (mV)
-     - 66.8
-     - positive
+   * - Trim reach (mV)
+     - ±502.5
+     - ±436.7
+     - ±563.9
+     - ±250 (architecture budget)
+   * - First trim step and largest step (mV)
+     - 2.66, 4.69
+     - 2.32, 3.93
+     - 3.10, 5.34
+     - at most 2.5 (architecture budget)
+   * - Ones level at the slicer (mV)
+     - 337.0
+     - 279.5
+     - 386.8
+     -
+   * - Error slicers' margin: trim reach against the ones level plus the worst offset (``sch_error_margin_mv``, mV)
+     - 66.9
+     - 52.2
+     - 68.8
+     - positive (R9)
    * - Largest trim code reached, slicers at the range end
-     - 45, 0
+     - 46, 0
+     - 56, 0
+     - 41, 0
      -
    * - CTLE output offset with ``cal`` asserted, largest (mV)
      - 27.8
+     - 22.3
+     - 31.5
      -
    * - Summer gain at the ones against its gain at zero, lowest chain (%)
      - 58.3
+     - 65.2
+     - 59.5
      - at least 70 (L1)
+   * - Chains with the summer's gain at the ones below 70 %
+     - 8 of 17
+     - 2 of 17
+     - 6 of 17
+     -
+   * - Chains still moving after their third round (judged where measured)
+     - 0
+     - 1
+     - 2
+     -
    * - CPU seconds
-     - 3,007
+     - 815
+     - 750
+     - 856
      - 1,200 (architecture budget)
 
-The residual meets the 10 mV limit at tt. Before the summer's dummy tap
-pair, a data or error slicer's two thresholds lay up to 16.3 mV apart and
-the worst residual was 10.3 mV (mean of the two thresholds, bench of commit
-6b85be2). The summer's gain at the ones falls below 70 % of its gain at
-zero in 8 of the 17 chains: slicer trim cancels the offset at the slicer,
-not the shift of the summer's transfer curve, and the linear range leaves
-only about 18 mV beyond the ones at tt (``doc/failures.rst`` 10.17,
-``signoff/pending``). The first trim step is above the architecture's
-first-cut target of 2.5 mV, and the bench took 3,007 CPU s against its
-budget of 1,200 (10.18).
+The residual meets the 10 mV limit at every corner, with the worst at ff,
+where the trim step is largest. Before the summer's dummy tap pair, a data
+or error slicer's two thresholds lay up to 16.3 mV apart and the worst
+residual was 10.3 mV at tt (mean of the two thresholds, bench of commit
+6b85be2); with it they lie at most 1.91 mV apart. A chain still moving
+after its third round is judged at the codes it reached, measured on the
+transistors (``doc/failures.rst`` 10.11); its residual is within the limit
+above. The summer's gain at the ones falls below 70 % of its gain at zero
+in 8, 2 and 6 of the 17 chains at tt, ss and ff: slicer trim cancels the
+offset at the slicer, not the shift of the summer's transfer curve, and
+the linear range leaves only about 18 mV beyond the ones at tt
+(``doc/failures.rst`` 10.17, ``signoff/pending``). The first trim step is
+above the architecture's first-cut target of 2.5 mV at tt and ff, and the
+largest step at every corner. The error slicers keep 52.2 mV or more of
+trim beyond the ones level plus the worst offset before trim.
 
 8. Wire-load study
 ==================
@@ -990,11 +1040,18 @@ the lane deck puts the same capacitor on every net between blocks, times
 summer outputs and the tap lines. The study doubles all of them
 (``wscale_dfe = 2``) at ss.
 
-The table below sets the figures side by side. They come from the lane
-bench at ss and at ss with ``wscale_dfe = 2`` in the CI run of commit
-ef059de (schematic, 572 PRBS7 bits each, every eye at the sampling
-instant); the DFE loop is the lane's own loop deck. ``scripts/wire_study.py``
-prints the table and draws the plot from the two run folders.
+The table below sets the figures side by side. The lane figures come from
+the lane bench at ss and at ss with ``wscale_dfe = 2`` in the CI run of
+commit 3877e0a (schematic, 572 PRBS7 bits each, every eye at the sampling
+instant; the same figures as in the CI run of ef059de); the DFE loop is the
+lane's own loop deck. ``scripts/wire_study.py`` prints these figures and
+draws the plot from the two run folders. The offsets come from the offset
+bench of commit cec7051 run by hand at ss and at ss with ``wscale_dfe = 2``
+(``make offset-ss`` and ``make offset-wire2x``, run folders
+``build/work/offset/ss`` and ``ss_w2``, schematic, 102 slicers each, seed
+20251, ``doc/failures.rst`` 10.24), the same bench at both loads; the CI
+run's ss figures, from the bench with its fifth CPU attempt, are in
+section 7.
 
 .. list-table::
    :header-rows: 1
@@ -1027,6 +1084,26 @@ prints the table and draws the plot from the two run folders.
      - 0.23
      - 0.87
      - at most 2
+   * - Worst slicer offset before trim (mV)
+     - 104.3
+     - 101.9
+     - reported only
+   * - Worst residual after trim (mV)
+     - 3.75
+     - 3.31
+     - at most 10
+   * - Error slicers' margin over the ones level plus the worst offset (mV)
+     - 52.2
+     - 51.5
+     - positive
+   * - Summer gain at the ones against its gain at zero, lowest chain (%)
+     - 65.2
+     - 65.2
+     - at least 70 (L1)
+   * - Largest trim step (mV)
+     - 3.93
+     - 3.96
+     -
 
 The DFE loop is the figure that moves, by 8.8 ps, because the tap lines and
 the summer outputs carry twice the wire while the latch and the tap legs
@@ -1034,11 +1111,18 @@ drive them with the same current. The eye height moves by 0.3 mVppd,
 within the run's resolution, because the summer output still settles well
 within a UI. The two runs trained slightly different codes (data code 7
 against 5, tap 9 against 10), so the eye centres are not compared on the
-same phase. The offsets at 2x wait for the offset bench to run at ss. No
-row fails with doubled wires, so no circuit was changed for them.
+same phase. The offsets hardly move: the worst offset before trim falls
+by 2.4 mV and the worst residual by 0.44 mV, within a trim step, because
+the wire capacitors load both sides of each pair alike and mismatch, not
+load, sets a static offset; the doubled load slows the latch's
+regeneration rather than moving its balance point. The lowest summer gain
+at the ones is 65.2 % at both loads.
+No row fails with doubled wires, so no circuit was changed for them.
 
-The figure below shows the margin scans of both runs (segment 0 of each,
-eye height at the summer output against the sampling offset).
+The figure below shows the margin scans of both lane runs (segment 0 of
+each, eye height at the summer output against the sampling offset), drawn
+from the CI run of commit 3877e0a; drawn from the CI run of ef059de the
+file is the same.
 
 .. image:: wire_study.png
 

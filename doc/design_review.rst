@@ -125,8 +125,10 @@ in ``signoff/pending`` under the key given.
        logic bench adapts at ff with the error slicers' offsets at ±126 mV,
        three times the chain's estimated σ (case ``r9_ff_offset``). The
        offset bench prints the trim reach and the error slicers' margin
-       (table reach ±516.8 mV, margin 76.2 mV over the ones level of 337.0 mV plus the worst offset, tt by hand); it is not yet in CI (pending key
-       ``review_r9``).
+       over the ones level plus the worst offset before trim
+       (``sch_error_margin_mv``): in the CI run of commit 3877e0a the reach
+       was ±502.5, ±436.7 and ±563.9 mV and the margin 66.9, 52.2 and
+       68.8 mV at tt, ss and ff (schematic, 102 slicers a corner).
    * - R10
      - A transmitter starting on a data level leaves the AC coupling
        uncharged; settling takes about 1,900 bits.
@@ -314,12 +316,16 @@ below keeps each finding with its test or run.
      - Every differential pair of the chain carries a threshold parameter:
        both CTLE pairs, the summers' main and tap pairs, and the slicers'
        input, latch and trim pairs.
-     - ``make offset-tt``: rx_term, both CTLE stages with cal asserted,
-       both summers and the six slicers, every pair mismatched (102
-       slicers, seed 20251), thresholds on the transistors and the search
-       of ``offset_cal``. It runs at tt by hand (raw offset 94.1 mV worst, sigma 32.1 mV, residual 10.3 mV after trim, schematic, run folder ``build/work/offset/tt``) and stops
-       at ss and ff, so it is not yet in CI (pending key ``review_l5``,
-       ``doc/failures.rst`` 10).
+     - Bench ``offset`` of the sign-off configuration (``make offset-tt``
+       by hand): rx_term, both CTLE stages with cal asserted, both summers
+       and the six slicers, every pair and the CTLE tail pairs mismatched
+       (102 slicers a corner, seed 20251), thresholds on the transistors
+       and the search of ``offset_cal``. In the CI run of commit 3877e0a
+       the worst offset before trim was 95.5, 104.3 and 107.8 mV (sigma
+       34.2, 30.0 and 39.4 mV) and the worst residual after trim 4.49, 3.34
+       and 5.69 mV at tt, ss and ff against 10 mV (schematic); rows
+       ``offset_trimmed`` and ``offset_samples`` are judged by sign-off
+       (``doc/datasheet.rst`` section 7, ``doc/failures.rst`` 10).
    * - L6
      - The follower tap legs lost headroom on the low output when the main
        pair was steered (h1 at 74 % of balanced at tt and 70 % at ff), and
@@ -472,9 +478,11 @@ benches, logic and the CI run of a clean clone. The table below keeps each
 finding with its test or run. The runs named "by hand on d6f4de3" are
 ``benches/logic.py --folder build/work/logic_hand/logic`` on the model built from
 that commit, 0 failures and the listed miss ``v3_one_word_dwell``. The CI
-run of commit 12a5659 on a clean clone gave the same figures for every case
+run of commit 3877e0a on a clean clone gave the same figures for every case
 named below (``build/signoff/rajolo/spec/logic/tt``), with 0 assertion
-reports in the reset test.
+reports in the reset test, as had the CI run of the logic repair on an
+earlier machine, whose commit did not land (its changes are e7475a3 to
+f291bec here).
 
 .. list-table::
    :header-rows: 1

@@ -810,7 +810,9 @@ run.
 
 3.29 Lower priority for the unit tests and review benches
 ----------------------------------------------------------
-The CI run of commit 12a5659 ran the unit tests and the review benches
+The CI run of the logic repair (commit 12a5659 on an earlier machine,
+which did not land; its changes are e7475a3 to f291bec here) ran the unit
+tests and the review benches
 under ``nice -n 10`` beside sign-off, so that the lanes would keep their
 cores. It took 3,547 s of wall time against 3,424 s for the run of
 ef059de. The lanes took 4,164, 3,610, 4,977 and 3,581 CPU s at tt, ss, ff
@@ -824,6 +826,22 @@ priority. The run also carried about 115 CPU s of tolerance-margin search
 and 56 CPU s more of logic bench. The priority was kept; whether it or the
 load caused the review benches' rise was not isolated. Shortening the lanes' chain needs shorter segments (the drift check
 in a deck of its own) or a shorter characterisation, neither tried yet.
+
+3.30 CI on a faster machine
+---------------------------
+The CI run of commit 3877e0a, on a new machine of the same kind with 8
+cores, took 1,511 s of wall time against 3,547 s for the run of 3.29 on an
+earlier machine, with the offset bench added. The lane and model benches
+gave every figure the same as in that run, and their decks did not change,
+yet the lanes took 1,677, 1,456, 2,038 and 1,430 CPU s against 4,164,
+3,610, 4,977 and 3,581, a characterisation 263 to 279 CPU s against 740 to
+782, and the review benches 1,081 CPU s against 3,090. The offset bench of
+commit e43527d took 838.2 CPU s at tt on this machine against 1,323.5 for
+the same cycles on the earlier one (10.25). So the fall is the machine's,
+not the design's: none of the levers of 3.28 and 3.29 was tried. The lane,
+review and offset budgets and the CI time are judged on this run, and the
+figures of the two machines are not set against each other. The ff lane
+still ended last, 1,510 s into the run.
 
 4. Clock path
 =============
@@ -1131,7 +1149,9 @@ ff      2 ps          164.967   168.808   164.938   168.464   82.633    83.507  
 ======  ============  ========  ========  ========  ========  ========  ========  =====  ======
 
 (a) Figures of the two-deck run of 4.13, CPU of the CI run of commit 11773d4.
-(b) The deck of 4.13 rerun in this session, just after the 2 ps run.
+
+(b) The deck of 4.13 rerun just after the 2 ps run.
+
 (c) Figures of the one-deck run behind 4.10 and 4.11 on the same blocks (the
 two-deck figures at ff are not on record), CPU of the CI run of 11773d4.
 
@@ -1149,7 +1169,7 @@ The CPU figures come from runs under different loads from other work on the
 machine: the ss pair ran 20 minutes apart, and the ff run met a lighter load
 than the others. The load-free measure is the prefix of 4.18: 11.5 % fewer
 Newton iterations, and 3.6 % less time an iteration from the saved vectors.
-Run side by side at the end of the session on the 52-word prefix at tt, the
+Run side by side on the 52-word prefix at tt, the
 old deck (``ab_old52``) took 348 CPU s and the kept deck (``ab_new52``) 302,
 13 % less, with the iteration counts of 4.14 and 4.18. At that ratio the
 three corners of the last CI run, 9,833 CPU s, would take about 8,550, still

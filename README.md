@@ -19,7 +19,7 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit 12a5659 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`). Every lane figure was the same as in the CI run of ef059de, before the logic's retrain and idle repairs.
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit 3877e0a (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`). Every lane figure was the same as in the CI run of ef059de, before the logic's retrain and idle repairs, on an earlier machine.
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
@@ -59,29 +59,29 @@ The model bench (`benches/model.py`) characterises the blocks at its corner and 
 
 The logic bench (`benches/logic.py`) runs 47 cases of training, calibration, retraining after mission, after a calibration failure and after a time-out, every status code, idle at +300 ppm on held slicers, the trim lag, PRBS31 and register access on the parameter sets in `tests/cases/model/`, characterised from the present blocks by `scripts/model_case.py` with a digest that `tests/test_model_case.py` holds to the netlists and decks. Its reset test runs in Icarus, which reports unknown outputs, and again in Verilator with `--assert`, because Icarus drops the logic's concurrent assertions. In the same CI run it reported 0 failures and one listed miss (`v3_one_word_dwell`, which does not count in `failures`, `doc/failures.rst` 5.10), 0 unknown outputs after reset and 0 assertion reports.
 
-The offset bench (`benches/offset.py`, `make offset-tt`) builds the calibrated chain with every differential pair and the CTLE tail pairs mismatched (102 slicers from seed 20251) and runs the trim search of `offset_cal` on their transistor thresholds. At tt by hand (run folder `build/work/offset/tt`, commit d8ea571, schematic) the worst residual after trim, the worse of each slicer's two thresholds, is 4.52 mV against 10 mV, and the worst offset before trim 98.0 mV. It is not yet in CI: it has not been run at ss and ff since the summer's dummy tap pair, and it took 3,007 CPU s against its budget of 1,200. In 8 of its 17 chains the summer's gain at the ones level falls below 70 % of its gain at zero (`doc/datasheet.rst` section 7, `signoff/pending`). The wire-load study of the summer and slicers at ss is in section 8 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
+The offset bench (`benches/offset.py`) builds the calibrated chain with every differential pair and the CTLE tail pairs mismatched (102 slicers a corner from seed 20251, each device's threshold drawn with σ = vt_sigma/√2 so that each pair's difference has σ = 10 mV) and runs the trim search of `offset_cal` on their transistor thresholds. In the same CI run (schematic, run folders under `build/signoff/rajolo/spec/offset/`) the worst residual after trim, the worse of each slicer's two thresholds, was 4.49, 3.34 and 5.69 mV at tt, ss and ff against 10 mV, and the worst offset before trim 95.5, 104.3 and 107.8 mV. The summer's gain at the ones level falls below 70 % of its gain at zero in 8, 2 and 6 of the 17 chains (`doc/datasheet.rst` section 7, `signoff/pending`). The wire-load study of the summer and slicers at ss is in section 8 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
 
-The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png`, CI run of ef059de), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png` and `training_tt.png`, from an earlier model bench by hand, `model2_tt`), the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, from the lane folders of the CI run of ef059de by `scripts/wire_study.py`), and the channel's loss (`channel_loss.png`).
+The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png`, CI run of ef059de), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png` and `training_tt.png`, from an earlier model bench by hand, `model2_tt`), the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, drawn by `scripts/wire_study.py` from the lane folders of the CI run of 3877e0a, the same file as from those of ef059de), and the channel's loss (`channel_loss.png`).
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 12a5659 against the budget of the architecture (section 6). That run took 3,547 s (59 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches, about 22,400 CPU s in all. The ff lane ended last, 3,546 s into the run.
+Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 3877e0a against the budget of the architecture (section 6). That run took 1,511 s (25 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches. The benches printed 11,065 CPU s in all; the unit tests print no CPU figure (72 s of wall time alone on this machine, by hand). The ff lane ended last, 1,510 s into the run.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 4,164 / 3,610 / 4,977 / 3,581 | 16,332 | 4 × 2,500 = 10,000 |
-| model, with its characterisation and the tolerance margin | 3 | 887 / 850 / 836 | 2,573 | 3 × 1,200 = 3,600 |
-| logic, with the reset test in both simulators | 1 | 91 | 91 | 120 |
-| review: short R4 | 3 | 668 / 690 / 712 | 2,070 | |
-| review: R5, R8, kickback, summer, clk_buf gate | 16 | 172 (R5), 40 (R8), 337 (kickback), 410 (summer), 60 (gate) | 1,020 | |
-| review benches together | | | 3,090 | 1,500 |
-| unit tests | 1 | about 190 (by hand), 2,114 s of wall time at the lower priority | | |
-| offset | | 3,007 at tt by hand (`build/work/offset/tt`), not in CI | | 3 × 1,200 = 3,600 |
+| lane, with its characterisation and training | 4 | 1,677 / 1,456 / 2,038 / 1,430 | 6,601 | 4 × 2,500 = 10,000 |
+| model, with its characterisation and the tolerance margin | 3 | 322 / 308 / 297 | 928 | 3 × 1,200 = 3,600 |
+| offset, 102 slicers a corner on one worker | 3 | 815 / 750 / 856 | 2,421 | 3 × 1,200 = 3,600 |
+| logic, with the reset test in both simulators | 1 | 34 | 34 | 120 |
+| review: short R4 | 3 | 237 / 229 / 245 | 712 | |
+| review: R5, R8, kickback, summer, clk_buf gate | 16 | 60 (R5), 14 (R8), 128 (kickback), 145 (summer), 21 (gate) | 369 | |
+| review benches together | | | 1,081 | 1,500 |
+| unit tests | 1 | not printed; 931 s of wall time at the lower priority | | |
 | flow, faults | | not built | | 900, 4,500 |
 
-The full R4 sweep left CI: it is the make target `make review-r4-full` (4,687, 3,753 and 3,748 CPU s at tt, ss and ff), recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways (464, 452 and 507 CPU s a corner on an idle machine, 400 aimed, `doc/failures.rst` 4.21). The review benches ran the same decks as in the CI run of ef059de and took 17 % more CPU (3,090 against 2,632 CPU s), while more simulations were runnable than there are cores (load average 15 to 21 during the run); the cause was not isolated. The lower priority did not shorten the run (`doc/failures.rst` 3.29), because the lanes inside sign-off are its longest chain: the ff lane's characterisation and one segment take about 46 minutes of one core. The CI wall time is above the 50 minutes aimed at for this stage (`signoff/pending`, `ci_wall_time`).
+The earlier CI runs were made on a slower machine: there the same lane decks took 16,332 CPU s (CI run of the logic repair, whose commit did not land; its changes are e7475a3 to f291bec here) and the run 59 minutes, with every lane and model figure the same as here. CPU figures are compared only within one machine, so every budget above is judged on this run. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways (229 to 245 CPU s a corner in this run, 400 aimed, `doc/failures.rst` 4.21). The offset bench took 1,230 to 1,680 CPU s a corner on the earlier machine after four attempts to cut it, and 838 CPU s at tt here before a fifth, which cut its cycles by 14 % (`doc/failures.rst` 10.19 to 10.25).
 
-Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`, an earlier session's run), the transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`). It was not rerun on the present blocks.
+Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`, an earlier run by hand on the blocks before the present ones), the transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`). It was not rerun on the present blocks.
 
 ## Commands
 
