@@ -610,10 +610,10 @@ f291bec here).
      - minor
      - The offset bench mismatches the CTLE tail pairs and prints the
        summer's gain at the ones level for each chain.
-     - ``make offset-tt`` (``build/work/offset/tt``, commit d8ea571,
-       schematic): 8 of 17 chains below 70 % of the gain at zero, the
-       lowest at 58.3 % (``doc/failures.rst`` 10.17, pending key
-       ``offset_summer_ones_gain``).
+     - Bench ``offset`` in CI (CI run of commit 3877e0a, schematic): 8, 2
+       and 6 of 17 chains below 70 % of the gain at zero at tt, ss and ff,
+       the lowest at 58.3, 65.2 and 59.5 % (``doc/failures.rst`` 10.17,
+       pending key ``offset_summer_ones_gain``).
    * - T9
      - The tail references follow R and temperature, so the crossed
        corners push the summer past its linear range and halve the main

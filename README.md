@@ -65,21 +65,21 @@ The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit 3877e0a against the budget of the architecture (section 6). That run took 1,511 s (25 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches. The benches printed 11,065 CPU s in all; the unit tests print no CPU figure (72 s of wall time alone on this machine, by hand). The ff lane ended last, 1,510 s into the run.
+Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit e6845ea against the budget of the architecture (section 6). That run took 1,570 s (26 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches. The benches printed 11,477 CPU s in all; the unit tests print no CPU figure (72 s of wall time alone on this machine, by hand). The ff lane ended last, 1,569 s into the run. The CI run of commit 3877e0a, whose lane, model and offset figures the sections above give, took 1,511 s, and its benches printed 11,065 CPU s, 4 % less, each bench within 10 % of its figure here.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 1,677 / 1,456 / 2,038 / 1,430 | 6,601 | 4 × 2,500 = 10,000 |
-| model, with its characterisation and the tolerance margin | 3 | 322 / 308 / 297 | 928 | 3 × 1,200 = 3,600 |
-| offset, 102 slicers a corner on one worker | 3 | 815 / 750 / 856 | 2,421 | 3 × 1,200 = 3,600 |
-| logic, with the reset test in both simulators | 1 | 34 | 34 | 120 |
-| review: short R4 | 3 | 237 / 229 / 245 | 712 | |
-| review: R5, R8, kickback, summer, clk_buf gate | 16 | 60 (R5), 14 (R8), 128 (kickback), 145 (summer), 21 (gate) | 369 | |
-| review benches together | | | 1,081 | 1,500 |
-| unit tests | 1 | not printed; 931 s of wall time at the lower priority | | |
+| lane, with its characterisation and training | 4 | 1,703 / 1,509 / 2,150 / 1,506 | 6,868 | 4 × 2,500 = 10,000 |
+| model, with its characterisation and the tolerance margin | 3 | 332 / 315 / 298 | 944 | 3 × 1,200 = 3,600 |
+| offset, 102 slicers a corner on one worker | 3 | 834 / 766 / 872 | 2,472 | 3 × 1,200 = 3,600 |
+| logic, with the reset test in both simulators | 1 | 38 | 38 | 120 |
+| review: short R4 | 3 | 255 / 254 / 268 | 777 | |
+| review: R5, R8, kickback, summer, clk_buf gate | 16 | 60 (R5), 15 (R8), 129 (kickback), 153 (summer), 21 (gate) | 378 | |
+| review benches together | | | 1,155 | 1,500 |
+| unit tests | 1 | not printed; 1,002 s of wall time at the lower priority | | |
 | flow, faults | | not built | | 900, 4,500 |
 
-The earlier CI runs were made on a slower machine: there the same lane decks took 16,332 CPU s (CI run of the logic repair, whose commit did not land; its changes are e7475a3 to f291bec here) and the run 59 minutes, with every lane and model figure the same as here. CPU figures are compared only within one machine, so every budget above is judged on this run. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways (229 to 245 CPU s a corner in this run, 400 aimed, `doc/failures.rst` 4.21). The offset bench took 1,230 to 1,680 CPU s a corner on the earlier machine after four attempts to cut it, and 838 CPU s at tt here before a fifth, which cut its cycles by 14 % (`doc/failures.rst` 10.19 to 10.25).
+The earlier CI runs were made on a slower machine: there the same lane decks took 16,332 CPU s (CI run of the logic repair, whose commit did not land; its changes are e7475a3 to f291bec here) and the run 59 minutes, with every lane and model figure the same as in the CI run of 3877e0a here. CPU figures are compared only within one machine, so every budget above is judged on this run. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways (254 to 268 CPU s a corner in this run, 400 aimed, `doc/failures.rst` 4.21). The offset bench took 1,230 to 1,680 CPU s a corner on the earlier machine after four attempts to cut it, and 838 CPU s at tt here before a fifth, which cut its cycles by 14 % (`doc/failures.rst` 10.19 to 10.25).
 
 Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`, an earlier run by hand on the blocks before the present ones), the transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`). It was not rerun on the present blocks.
 
