@@ -8,12 +8,13 @@ Characterises the blocks at the corner, trains the model through rx_logic
 and prints the model figures. Inside `signoff run` the corner header, the
 block netlists and the run folder come from $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR. By hand:
-model.py --corner tt [--params FILE] [--folder F] [--binary B].
+model.py --corner tt [--params FILE --wake FILE] [--folder F] [--binary B].
 """
 
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -57,6 +58,14 @@ PPM_WORDS = 20000
 SCURVE_STEPS = (1, 2, 4, 8)
 SCURVE_TOLERANCE = 0.10
 AFTER_WORDS = 2048
+WAKE_LIMIT = 512                     # word clocks of the idle_wake row
+WAKE_WINDOW = 4096                   # clean word clocks that make a wake error-free
+WAKE_IDLE = 750                      # word clocks of idle, 1 us
+WAKE_MISSION = 1024                  # word clocks in mission ahead of the idle request
+WAKE_PPM = 300
+WAKE_COLUMNS = ("clock", "idle_request", "state", "status", "prbs_locked", "prbs_word_errors",
+                "model_errors", "pi_d", "blend")
+RX_PKG = ROOT / "rtl" / "rx_pkg.sv"
 TRACE_COLUMNS = ("word", "time_s", "state", "status", "pi_d", "pi_x", "tap",
                  "d0", "d1", "e0", "e1", "x0", "x1", "tau_ui", "phase_ui")
 
@@ -302,6 +311,92 @@ def tracking_peak(tau_ui, phase_ui):
         raise ModelError("tracking error needs equal series")
     error = phase - tau
     return float(np.max(np.abs(error - error.mean())))
+
+
+def logic_codes(path=RX_PKG):
+    """State and status codes of the sequencer, by name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise ModelError(f"{path}: {exc}") from exc
+    states = {n: int(v) for n, v in re.findall(r"STATE_(\w+)\s*=\s*4'd(\d+)", text)}
+    statuses = {n: int(v) for n, v in re.findall(r"STATUS_(\w+)\s*=\s*4'd(\d+)\s*;", text)}
+    for table, names in ((states, ("WAKE", "MISSION", "IDLE")), (statuses, ("TRAINED",))):
+        missing = [n for n in names if n not in table]
+        if missing:
+            raise ModelError(f"{path}: no code for {', '.join(missing)}")
+    return states, statuses
+
+
+def read_wake_trace(path):
+    """Columns of a wake trace by name; one row a word clock, numbered from 0."""
+    try:
+        data = np.loadtxt(path, comments="#", ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise ModelError(f"{path}: {exc}") from exc
+    if data.shape[0] < 2 or data.shape[1] != len(WAKE_COLUMNS):
+        raise ModelError(f"{path}: trace of {data.shape} is not a wake trace")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: wake trace holds a non-finite value")
+    whole = data[:, :-1]
+    if np.any(whole != np.rint(whole)):
+        raise ModelError(f"{path}: a wake trace count is not a whole number")
+    trace = {name: data[:, i] for i, name in enumerate(WAKE_COLUMNS)}
+    if np.any(trace["clock"] != np.arange(data.shape[0])):
+        raise ModelError(f"{path}: wake trace rows are not one a word clock")
+    return trace
+
+
+def wake_measure(trace, codes, window=WAKE_WINDOW, limit=WAKE_LIMIT):
+    """Word clocks from the wake request to the first word of a run of
+    window clean word clocks, and to the sequencer's return to mission.
+
+    The request is the first word clock with idle_request low after idle.
+    A word clock is clean when the PRBS checker is locked and counts no
+    error in it, the model's own check finds no decision error or slip,
+    and the sequencer is in wake or mission with the trained status. A wake
+    that never becomes clean, or never returns to mission, is given the
+    count of word clocks traced after the request, at least limit + window.
+    """
+    states, statuses = codes
+    request = np.asarray(trace["idle_request"])
+    if np.any((request != 0) & (request != 1)):
+        raise ModelError("idle_request is not a bit")
+    if request[0] != 1:
+        raise ModelError("the wake trace does not start in idle")
+    low = np.nonzero(request == 0)[0]
+    if low.size == 0:
+        raise ModelError("the wake trace holds no wake request")
+    release = int(low[0])
+    if np.any(request[release:] != 0):
+        raise ModelError("idle was requested again after the wake request")
+    after = request.size - release
+    if after < limit + window:
+        raise ModelError(f"{after} word clocks traced after the wake request, "
+                         f"{limit + window} needed to judge a window of {window}")
+
+    state = np.asarray(trace["state"])[release:]
+    clean = ((np.asarray(trace["prbs_locked"])[release:] == 1)
+             & (np.asarray(trace["prbs_word_errors"])[release:] == 0)
+             & (np.asarray(trace["model_errors"])[release:] == 0)
+             & ((state == states["WAKE"]) | (state == states["MISSION"]))
+             & (np.asarray(trace["status"])[release:] == statuses["TRAINED"]))
+    words, found = after, False
+    run = 0
+    for i, ok in enumerate(clean):
+        run = run + 1 if ok else 0
+        if run == window:
+            words, found = i - window + 1, True
+            break
+    idle = np.nonzero(np.asarray(trace["state"])[:release] == states["IDLE"])[0]
+    if idle.size == 0:
+        raise ModelError("the wake trace holds no idle word clock")
+    pi_d = np.unwrap(np.asarray(trace["pi_d"]), period=128)
+    mission = np.nonzero(state == states["MISSION"])[0]
+    lock_found = mission.size > 0
+    return {"words": int(words), "found": found, "lock_words": int(mission[0]) if lock_found else after,
+            "lock_found": lock_found, "release": release, "window": window,
+            "idle_words": int(idle.size), "idle_drift": float(pi_d[idle[-1]] - pi_d[idle[0]])}
 
 
 # ------------------------------------------------------------------------------
@@ -573,6 +668,39 @@ def jtol_margin_step(params, folder, fig, start_passes, binary=BINARY):
     print(note)
 
 
+def wake_run(params, wake, folder, name, ppm=0, binary=BINARY, idle=WAKE_IDLE, window=WAKE_WINDOW):
+    """One idle and wake on held codes; the model's figures and the measure."""
+    trace = folder / f"{name}_trace.txt"
+    got = run_model(params, folder, name, "wake",
+                    [f"+wake={wake}", f"+wake_trace={trace}", f"+ppm={ppm}", f"+idle_words={idle}",
+                     f"+mission_words={WAKE_MISSION}", f"+after_words={WAKE_LIMIT + window}"], binary)
+    if got.get("model_wake_blend") != 1.0:
+        raise ModelError(f"wake run {name} did not reach the end of the trajectory")
+    return got, wake_measure(read_wake_trace(trace), logic_codes(), window)
+
+
+def wake_step(params, wake, folder, fig, binary=BINARY):
+    got, found = wake_run(params, wake, folder, "wake", 0, binary)
+    fig["model_wake_words"] = found["words"]
+    fig["model_wake_error_free"] = int(found["found"])
+    fig["model_wake_lock_words"] = found["lock_words"]
+    fig["model_wake_window_words"] = found["window"]
+    fig["model_wake_window_bits"] = 16 * found["window"]
+    fig["model_wake_idle_words"] = found["idle_words"]
+    fig["model_wake_idle_drift"] = int(found["idle_drift"])
+    fig["model_wake_codes_moved"] = int(got["model_wake_codes_moved"])
+    for key, value in got.items():
+        if key.startswith(("model_wake_clock_shift", "model_wake_front", "model_wake_offset_shift")):
+            fig[key] = value
+
+    # +300 ppm, which gates nothing
+    got, found = wake_run(params, wake, folder, f"wake_p{WAKE_PPM}", WAKE_PPM, binary)
+    fig[f"model_wake_words_{WAKE_PPM}ppm"] = found["words"]
+    fig[f"model_wake_error_free_{WAKE_PPM}ppm"] = int(found["found"])
+    fig[f"model_wake_lock_words_{WAKE_PPM}ppm"] = found["lock_words"]
+    fig[f"model_wake_idle_drift_{WAKE_PPM}ppm"] = int(found["idle_drift"])
+
+
 def ppm_step(params, folder, fig, binary=BINARY):
     total, bits = 0, 0
     for ppm in PPM:
@@ -596,6 +724,7 @@ def setting():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--params", default=None, help="parameter file instead of a characterisation")
+    parser.add_argument("--wake", default=None, help="wake file of the moving parameters, with --params")
     parser.add_argument("--binary", default=str(BINARY), help="model binary")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
@@ -629,14 +758,20 @@ def main():
     fig = {}
 
     if args.params:
-        params = Path(args.params).resolve()
+        if not args.wake:
+            raise ModelError("--params needs --wake")
+        params, wake = Path(args.params).resolve(), Path(args.wake).resolve()
     else:
         boosts = characterise.boost_resets()
-        char = characterise.characterise(header, cells, corner, folder / "char", vdd, *boosts)
+        keep = {}
+        char = characterise.characterise(header, cells, corner, folder / "char", vdd, *boosts, keep=keep)
         params = folder / "char" / characterise.PARAMS
         fig.update({k: v for k, v in char.items() if k.startswith("char_")})
-    if not params.is_file():
-        raise ModelError(f"no parameter file {params}")
+        fig.update(characterise.characterise_wake(header, cells, corner, folder / "char", boosts, keep))
+        wake = folder / "char" / characterise.WAKE
+    for path in (params, wake):
+        if not path.is_file():
+            raise ModelError(f"no parameter file {path}")
 
     binary = Path(args.binary).resolve()
     train_step(params, folder, corner, fig, binary)
@@ -645,7 +780,11 @@ def main():
     start_passes = jtol_step(params, folder, fig, binary)
     jtol_margin_step(params, folder, fig, start_passes, binary)
     ppm_step(params, folder, fig, binary)
+    wake_step(params, wake, folder, fig, binary)
 
+    print(f"model: wake after {WAKE_IDLE} word clocks of idle at 0 ppm, error-free over "
+          f"{WAKE_WINDOW} word clocks ({16 * WAKE_WINDOW} bits) checked by the PRBS checker and "
+          f"the model's own check; the +{WAKE_PPM} ppm wake gates nothing")
     print("model: the BER estimate assumes 1 ps rms random jitter on every transmitter edge, "
           "2 mV rms noise at the pad referred through the front end's main-cursor gain, "
           "the slicers' stated noise, and correct decisions behind the DFE tap")

@@ -42,7 +42,35 @@ corners below are the ones every figure is judged at.
      - 0
      - 0.85
 
-2. Blocks and ports
+2. Block diagram
+================
+
+The signal enters at the pads, is terminated and equalised by two CTLE
+stages, and is summed with the DFE tap in two half-rate summers, one for
+each data phase. Each summer feeds a data slicer and an error slicer, and
+the CTLE output feeds the two edge slicers. Two phase interpolators make
+the data and edge clocks from the bench's 6 GHz quadrature clocks, and the
+deserialiser turns the six slicer outputs into 8-bit words at 1.5 GHz and
+``clk_logic`` at 750 MHz, on which ``rx_logic`` runs.
+
+.. code-block:: text
+
+   pad ── rx_term ── ctle_stage ── ctle_stage ──┬── dfe_summer (even) ──┬── strongarm d0 (data)
+          100 ohm    stage 1, cal  stage 2      │     tap from d1        └── strongarm e0 (error)
+                                                ├── dfe_summer (odd) ───┬── strongarm d1 (data)
+                                                │     tap from d0        └── strongarm e1 (error)
+                                                └── strongarm x0, x1 (edge)
+
+   ci, cq (6 GHz) ── phase_interp (data) ── clk_buf ── d0 d1 e0 e1 (sp, sn, gated in idle)
+                 │                                 └── deser (dp, dn)
+                 └── phase_interp (edge) ── clk_buf ── x0 x1, deser
+
+   d0 d1 e0 e1 x0 x1 ── deser ── data, edge, err words (8 bits, 1.5 GHz), clk_word, clk_logic
+   clk_logic (750 MHz) ── rx_logic: gearbox, timing loop, LMS, offset calibration,
+                          eye centring, PRBS checker, sequencer, registers
+   rx_logic ── pi_d, pi_x, tap, trims, boost, cal, pd ── analog blocks
+
+3. Blocks and ports
 ===================
 
 The leaf blocks are hand-written SPICE subcircuits under ``spice/``. Every
@@ -84,7 +112,46 @@ block also has ``vdd`` and ``vss``. Codes are static CMOS levels.
      - six 1:4 demultiplexers, divide by 4 and by 2; words change on the
        falling edge of ``clk_word``
 
-3. Timing of the codes
+4. Operating modes
+==================
+
+The slice has three operating modes, set by the sequencer of ``rx_logic``
+(section 6.3) through the ``cal`` and ``pd`` outputs. The table below
+lists what runs in each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - States
+     - Analog blocks
+     - Logic
+   * - Calibration
+     - calibrate
+     - ``cal`` asserted: stage 1 of the CTLE is isolated from the
+       termination and its gates tied to the centre tap; every block runs
+     - offset search of the six slicers
+   * - Mission
+     - lock, adapt, centre, check, mission, wake
+     - every block runs
+     - timing loop; LMS in adapt (and in mission with ``adapt_mission``);
+       eye scan in centre; PRBS checker
+   * - Idle
+     - idle
+     - ``pd`` asserted: both CTLE stages, both summers, the edge
+       interpolator and every slicer clock are stopped; the termination,
+       the data interpolator with the deserialiser pair of its clock
+       buffer, the deserialiser and the trim ladders run
+     - ``clk_logic`` runs; every code is held; the phase advances by the
+       held integral alone
+
+Training runs calibration and then mission's states from reset. Idle is
+entered from mission by CONTROL ``idle`` and left through wake, in which
+the timing loop relocks from its held phase at the design gains and no
+other code moves. Section 11 gives the power in each mode and the wake
+time.
+
+5. Timing of the codes
 ======================
 
 The logic launches interpolator codes on the rising edge of ``clk_logic``.
@@ -92,7 +159,7 @@ Each interpolator captures the whole code while ``ld`` (``clk_logic``) is
 low and retimes it at 6 GHz, so the logic's code outputs must settle within
 half a ``clk_logic`` period (667 ps) of its rising edge.
 
-4. Logic
+6. Logic
 ========
 
 ``rx_logic`` is synthesisable SystemVerilog clocked by ``clk_logic``, the
@@ -109,7 +176,7 @@ Among them, each trim, the separation, the tap, dlev and ``pi_d`` may change
 only on an edge whose state before and after is one that owns the code
 (forced values excepted), and the integral is constant in idle.
 
-4.1 Ports
+6.1 Ports
 ---------
 
 The ports of ``rx_logic`` are listed in the table below. Every output is
@@ -171,13 +238,13 @@ combinationally.
    * - ``state``
      - out
      - 4
-     - Sequencer state (section 4.3)
+     - Sequencer state (section 6.3)
    * - ``status``
      - out
      - 4
-     - Training status (section 4.4)
+     - Training status (section 6.4)
 
-4.2 Register map
+6.2 Register map
 ----------------
 
 The registers are 16 bits wide. Writes take effect on the rising edge of
@@ -456,13 +523,13 @@ at once.
      - Integral path in 2^-32 steps a word, bits [15:0], [31:16] and
        [33:32] sign-extended
 
-4.3 Training sequence
+6.3 Training sequence
 ---------------------
 
 Training runs while CONTROL ``train`` is set, in the order of the table
 below. Each training state has a time-out of 16 times its TIMEOUT register
 in words; a time-out or a failure of the state moves the sequencer to
-``failed`` (state 9) with the status code of section 4.4, where the codes are
+``failed`` (state 9) with the status code of section 6.4, where the codes are
 held, ``cal`` is released and the timing loop is stopped. Clearing
 ``train`` returns the sequencer to reset from any state, and setting it
 again restarts training from calibration.
@@ -490,22 +557,22 @@ wake. In reset and failed no code moves, apart from the dither offset of
      - ``train`` is set
    * - 1
      - calibrate
-     - ``cal`` asserted, offset search of all six slicers (section 4.5);
+     - ``cal`` asserted, offset search of all six slicers (section 6.5);
        the tap is cleared to 0
      - every slicer has stopped; a range flag fails with status 2
    * - 2
      - lock
-     - timing loop with the acquisition gains (section 4.7), tap at 0,
+     - timing loop with the acquisition gains (section 6.7), tap at 0,
        error slicers at their calibrated codes
      - the gain shift has reached 0 and a lock window passes the lock rule
    * - 3
      - adapt
-     - timing loop and LMS (section 4.6), dlev starting from the calibrated
+     - timing loop and LMS (section 6.6), dlev starting from the calibrated
        codes
      - LMS has settled; a dlev range flag fails with status 6
    * - 4
      - centre
-     - timing loop and the eye scan (section 4.8)
+     - timing loop and the eye scan (section 6.8)
      - the separation is centred; no open phase fails with status 8
    * - 5
      - check
@@ -519,7 +586,7 @@ wake. In reset and failed no code moves, apart from the dither offset of
    * - 7
      - idle
      - ``pd`` asserted; every trained code holds, and the timing loop
-       advances its phase by the held integral alone (section 4.7)
+       advances its phase by the held integral alone (section 6.7)
      - ``idle`` is cleared
    * - 8
      - wake
@@ -540,7 +607,7 @@ belongs to the eye opening at the data clock's place before centring.
 Setting ``adapt_mission`` lets both levels and the tap follow the centred
 eye in mission.
 
-4.4 Status codes
+6.4 Status codes
 ----------------
 
 The status output and STATUS[3:0] take the values below.
@@ -573,7 +640,7 @@ The status output and STATUS[3:0] take the values below.
    * - 10
      - wake timed out
 
-4.5 Offset search
+6.5 Offset search
 -----------------
 
 The search runs with ``cal`` asserted and starts every trim code at 0. Each
@@ -608,7 +675,7 @@ slicer whose OVERRIDE bit is set takes its forced code and counts as
 stopped. Every trim returns to 0 in calibration's first word, so a retrain
 searches from code 0 as the first training does.
 
-4.6 Equalisation
+6.6 Equalisation
 ----------------
 
 Equalisation is sign-sign LMS on the bits with d_k = +1 only, because the
@@ -649,7 +716,7 @@ summer compresses the ones, that point can lie below the tap that leaves the
 least h1 at the data threshold, a bias that belongs to the summer and the
 front-end gain.
 
-4.7 Timing loop
+6.7 Timing loop
 ---------------
 
 Each of the 16 edges of a word votes when the data bits on either side
@@ -688,7 +755,7 @@ while the deserialiser keeps loading data words against a frozen edge word.
 ``pi_d`` moves in idle only in the direction of the integral. On wake the
 loop runs at the design gains from the phase and integral it held.
 
-4.8 Eye centring
+6.8 Eye centring
 ----------------
 
 Eye centring moves the data clock across its own eye while the timing loop
@@ -719,7 +786,7 @@ word, so ``pi_x`` does not move. The scan runs as follows:
 The aim is the midpoint of the eye width at half the peak opening. Where
 the rule lands against that centre is measured on the model and the lane.
 
-4.9 PRBS checker
+6.9 PRBS checker
 ----------------
 
 The checker runs PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), optionally
@@ -730,7 +797,7 @@ on from its own predictions so that a single bit error counts once. Four
 words in a row with four or more errors unlock it. The bit and error
 counters count only while locked and outside calibration and idle.
 
-4.10 Reset
+6.10 Reset
 ----------
 
 ``rst`` sets a two-flop synchroniser at once, and its output resets every
@@ -740,7 +807,7 @@ second rising edge of ``clk_logic`` after ``rst`` falls. At reset every
 code takes the value of the register map, ``pi_d`` is 0 and ``pi_x`` is
 19 (the separation less D, the first dither offset).
 
-5. Real-number model
+7. Real-number model
 ====================
 
 The model (``model/``) is SystemVerilog real-number code, one module a
@@ -802,7 +869,7 @@ of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver
 Performance", from the noise and the timing error over the run, and is
 floored at 1e-99.
 
-6. Performance
+8. Performance
 ==============
 
 The figures below come from the lane bench (schematic, with the model's eye
@@ -881,7 +948,72 @@ length, and a run with a decision error or slip counts as failing. The worst
 bit at 0.2 UI sits 23.0, 19.1 and 21.5 noise sigmas from its threshold at
 tt, ss and ff.
 
-7. Offset calibration
+8.1 Channel, training, eyes, jitter transfer and tolerance
+----------------------------------------------------------
+
+The bench channel is the project's own coupled RLGC model of a board
+trace with skin and dielectric loss, 15 dB at 6 GHz including both pads
+(``make channel``, ``scripts/channel_gen.py``). Its loss is plotted below.
+
+.. image:: channel_loss.png
+
+The training trace below is the model bench's at tt in the CI run of
+commit df87570: ``pi_d``, the separation, the tap and the sequencer's
+state above, and the six slicer trims below, from reset to mission.
+
+.. image:: training_tt.png
+
+The eyes below are the lane bench's own plots of segment 0 at tt, ss and
+ff in the CI run of commit df87570 (schematic, the summer output at the
+sampling instant, with the margin scan beside each eye). The lane figures
+of that run are the same as those of the table above.
+
+.. image:: eye_tt.png
+
+.. image:: eye_ss.png
+
+.. image:: eye_ff.png
+
+The jitter transfer below is the model bench's plot at tt in the same run,
+against the analog second-order H(j2πF) of the loop.
+
+.. image:: jitter_transfer_tt.png
+
+The tolerance curve below gives the largest sinusoidal jitter with the BER
+estimate at or below 1e-12 at seven tones, found by bisection to 0.02 UI
+(``make jtol-curve``, ``scripts/jtol_curve.py``, by hand on the tt
+parameters and model binary of the CI run of df87570, 101 CPU s). Each
+run has the tolerance run's length, seed and noise (1 ps rms random
+jitter, 2 mV rms pad noise, 1 mV rms slicer noise). At 473 kHz it gives
+0.425 UI, the bench's own margin. Below the loop's bandwidth the tolerance
+rises as the loop tracks, and above it the curve flattens at 0.34 UI, the
+eye's own timing margin.
+
+.. image:: jitter_tolerance_tt.png
+
+The table below lists the tolerance curve at tt (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone (kHz)
+     - 47.3
+     - 102
+     - 220
+     - 473
+     - 1,020
+     - 2,200
+     - 4,730
+   * - Tolerated amplitude (UI peak)
+     - 2.31
+     - 1.16
+     - 0.63
+     - 0.43
+     - 0.36
+     - 0.34
+     - 0.34
+
+9. Offset calibration
 =====================
 
 Each slicer's offset is trimmed by ``offset_cal`` with ``cal`` asserted, so
@@ -1028,8 +1160,8 @@ above the architecture's first-cut target of 2.5 mV at tt and ff, and the
 largest step at every corner. The error slicers keep 52.2 mV or more of
 trim beyond the ones level plus the worst offset before trim.
 
-8. Wire-load study
-==================
+10. Wire-load study
+===================
 
 Nothing analog is drawn on ASAP7, so the wire loads of the DFE summer and
 its slicers stand in for layout. Every internal net of ``dfe_summer`` and
@@ -1126,8 +1258,237 @@ file is the same.
 
 .. image:: wire_study.png
 
-9. Crossed corners
-==================
+11. Idle and wake
+=================
+
+Asserting ``pd`` stops the CTLE stages, the summers, the edge interpolator
+and every slicer clock. The data interpolator, its buffer's deserialiser
+pair, the deserialiser, the termination, the slicers' trim ladders and the
+logic keep running, so every code is held and ``clk_logic`` never stops.
+On wake only the timing loop relocks, from its held phase.
+
+11.1 Idle on the transistors
+----------------------------
+
+The idle bench (``benches/idle.py``, bench ``idle`` of the sign-off
+configuration at tt, ss and ff) runs the whole ``rx_lane`` subcircuit on a
+quiet line with held codes: 2.2 ns of mission, 3.2 ns of idle and 1.8 ns
+of wake at a 1 ps step. The figures below come from it by hand on commit
+df87570 with the slicer enable of ``rx_lane.sp`` (schematic, run folders
+``build/work/idle``). Power is averaged over 6 whole 6 GHz cycles before
+``pd`` rises and the last 12 cycles of idle. The logic is not in the
+transistor netlist, so its power is not included here (section 12 gives
+it).
+
+The table below gives the power by supply group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Blocks
+     - Mission tt, ss, ff (mW)
+     - Idle tt, ss, ff (µW)
+   * - fe
+     - rx_term, both CTLE stages
+     - 1.173, 0.818, 1.662
+     - 31.6, 26.5, 39.1
+   * - dfe
+     - both summers
+     - 0.258, 0.180, 0.372
+     - 0.021, 0.289, 0.011
+   * - sl
+     - six slicers
+     - 0.094, 0.085, 0.116
+     - 3.1, 3.7, 4.0
+   * - pi
+     - both interpolators
+     - 0.789, 0.654, 1.081
+     - 393, 327, 539
+   * - ck
+     - both clock buffers, slicer enable
+     - 0.076, 0.069, 0.093
+     - 18.8, 17.5, 23.2
+   * - ds
+     - deserialiser
+     - 0.025, 0.022, 0.031
+     - 18.8, 17.2, 22.2
+   * - total
+     -
+     - 2.416, 1.827, 3.354
+     - 465, 392, 627
+
+Idle draws 19.3, 21.4 and 18.7 % of mission at tt, ss and ff, against the
+34 % that the blocks left on take of the energy budget. The bench clocks
+deliver a further 10.8, 10.3 and 12.1 µW into the interpolators in mission
+and 7.5, 7.5 and 8.2 µW in idle.
+
+The table below gives what holds through idle (schematic, same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - Slicer clock edges in idle
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clk_logic cycles in idle, seen and least expected
+     - 2, 2
+     - 2, 2
+     - 2, 2
+     - none missing
+   * - Codes or decisions changed
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Edge slicer clock after wake against mission (steps)
+     - 0.001
+     - 0.008
+     - -0.0004
+     - within 0.5
+   * - Deserialiser clock shift in idle (ps)
+     - -1.10
+     - -1.19
+     - -1.09
+     -
+   * - Trim level shift at the end of idle (mV)
+     - 0.89
+     - 0.89
+     - 0.93
+     -
+   * - Trim level recovery after wake, time constant (ns)
+     - 4.8
+     - 5.9
+     - 3.5
+     - at most 8
+   * - CPU seconds
+     - 241
+     - 214
+     - 244
+     -
+
+The trim ladders take their level from the summers' output common mode,
+which falls in idle, so the slicers' trim levels move by about 1 mV in the
+bench's idle and by up to about 3 mV in a 20 ns idle at tt, and come back
+with the ladder's own time constant after wake (``doc/failures.rst``
+15.3). The model's wake run does not carry this lag.
+
+11.2 Wake on the model
+----------------------
+
+The wake row is judged on the model, with the parameters that move
+characterised from the schematic at both ends of the idle's trajectory.
+Each corner keeps its process models and its R and C scales, and the
+supply and temperature move as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start
+     - End
+   * - tt
+     - 0.700 V, 25 °C
+     - 0.665 V, 65 °C
+   * - ss
+     - 0.700 V, 60 °C
+     - 0.665 V, 100 °C
+   * - ff
+     - 0.700 V, 0 °C
+     - 0.665 V, 40 °C
+
+At each end the bench runs the front end's pulse response on the corner's
+time grid, both clock paths at code 0 with the data and edge slicers'
+apertures, and the data and edge trim tables, and writes them into
+``wake.txt``. An end at the corner's own supply and temperature takes the
+corner's runs. The summer's curve, delay and tap, the clock pins, the trim
+lag and the kick stay at the corner.
+
+The model trains at the start of the trajectory and runs 1,024 word clocks
+in mission. CONTROL is then written with ``idle`` set, and once ``pd`` has
+reached the slicers the moving parameters are blended from the start to
+the end set in 750 equal steps, one a word clock. The sequencer is in idle
+for 753 word clocks (1.0 µs). No code is retrained on wake.
+
+The wake figure counts word clocks from the wake request to the first of
+4,096 clean word clocks in a row (65,536 bits). A word clock is clean when
+the PRBS checker is locked and counts no error, the model's own check finds
+no decision error or slip, and the sequencer is in wake or mission with
+the trained status. A wake that never gives such a run counts 4,608. With
+no move the count is the pipeline alone, 8 word clocks: one to leave idle,
+ceil((2L + 1)/2) for ``pd`` and a deserialiser latency of L = 0.5 word
+clocks, two for the gearbox and four for the checker's lock rule.
+
+The figures below are from the model bench by hand on the working tree
+before the idle bench's slicer enable landed (run folders
+``build/work/wake``); the CI run's figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Word clocks to error-free after idle, 0 ppm, model
+     - 8
+     - 8
+     - 8
+     - at most 512
+   * - Word clocks to mission after idle, 0 ppm, model
+     - 253
+     - 255
+     - 252
+     -
+   * - Word clocks to error-free and to mission at +300 ppm, model
+     - 8, 254
+     - 8, 253
+     - 8, 253
+     -
+   * - Clock-path shift start to end, data even and edge even (ps), schematic
+     - 5.11, 5.18
+     - 6.15, 6.37
+     - 4.14, 4.24
+     -
+   * - Front-end main cursor, start and end (mV), schematic
+     - 80.1, 71.8
+     - 83.6, 74.0
+     - 70.4, 63.9
+     -
+   * - Threshold shift at the trained codes, error slicers e0 and e1 (mV), schematic
+     - -9.8, -13.8
+     - -6.7, -10.4
+     - -13.9, -19.2
+     -
+   * - Threshold shift at the trained codes, data and edge slicers (mV), schematic
+     - 0.6 to 0.9, 0.11
+     - 0.9, 0.09
+     - 0.9 to 1.2, 0.14
+     -
+   * - Model bench CPU seconds, of them both ends
+     - 377, 83
+     - 345, 80
+     - 415, 152
+     - 1,200
+
+The clock paths move by 4 to 6 ps together, and the edge against the data
+clock by 0.07 to 0.22 ps, so the held separation stays at the eye centre
+and the loop has almost nothing to relock. The error slicers' thresholds
+move most, but they judge only dlev. At +300 ppm the held integral carried
+``pi_d`` 234 steps through idle, against 231 for the drift, and the data
+were error-free 8 word clocks after wake for idles of up to 6,000 word
+clocks (``doc/failures.rst`` 14.2).
+
+13. Crossed corners
+===================
 
 Besides the three locked corners, each block's shortest bench was run
 outside CI at four crossings that the specification's ranges allow: ss

@@ -85,10 +85,16 @@ in ``signoff/pending`` under the key given.
      - Every model parameter came from one point, so the supply step and
        temperature ramp of the wake row could change nothing.
      - serious
-     - Characterise both ends of the trajectory and move between the two
-       sets while idle.
-     - Not built yet: the wake row waits for the idle state. Pending key
-       ``review_r6``.
+     - Characterise what moves at both ends of the trajectory (front-end
+       pulse, both clock paths at code 0 with the slicer apertures, the data
+       and edge trim tables) and blend from the start set to the end set
+       while idle, on the codes trained at the start.
+     - ``tests/test_wake.py``: with both ends equal the wake takes the
+       pipeline's 8 or 10 word clocks (deserialiser latency 0.5 or 2), a
+       step of the data clock against the edge clock of ±0.7 UI never
+       wakes, and the model prints the clock-path and threshold shifts
+       between the ends. The model bench prints ``model_wake_words`` at
+       every corner in CI (datasheet section 11).
    * - R7
      - The model placed samples at the interpolator's table phase; at ss the
        buffers and the slicer's sampling delay move the real instant by
@@ -325,7 +331,7 @@ below keeps each finding with its test or run.
        34.2, 30.0 and 39.4 mV) and the worst residual after trim 4.49, 3.34
        and 5.69 mV at tt, ss and ff against 10 mV (schematic); rows
        ``offset_trimmed`` and ``offset_samples`` are judged by sign-off
-       (``doc/datasheet.rst`` section 7, ``doc/failures.rst`` 10).
+       (``doc/datasheet.rst`` section 9, ``doc/failures.rst`` 10).
    * - L6
      - The follower tap legs lost headroom on the low output when the main
        pair was steered (h1 at 74 % of balanced at tt and 70 % at ff), and
@@ -345,12 +351,16 @@ below keeps each finding with its test or run.
        deserialiser clock, so idle could not stop the slicer clocks.
      - minor
      - clk_buf has an ``en`` pin; the slicer pair stops low through a NAND,
-       the deserialiser pair runs from its own stage. ``rx_lane.sp`` ties
-       ``en`` high until the idle state drives it.
-     - ``make clock-gate``: clk_buf with two StrongARMs on each slicer clock
-       and ``en`` low for six cycles at tt, ss and ff; the slicer clocks
-       must stay low and the deserialiser clocks run. The idle bench and the
-       wake row are not built yet (pending key ``review_l7_idle``).
+       the deserialiser pair runs from its own stage. In ``rx_lane.sp`` both
+       buffers take ``slicer_en``, a kit-device inverter of pd on vdd_ck, so
+       idle parks all four slicer clocks low. The trim levels still follow
+       the summers' output common mode in idle (``doc/failures.rst`` 15.3).
+     - ``make clock-gate`` as before, and bench ``idle`` in CI at tt, ss and
+       ff (rows ``idle_*`` and ``wake_*``): no slicer clock edge in idle, no
+       missing clk_logic or deserialiser cycle, no changed code or
+       decision, slicer clocks within half a step of mission after wake,
+       idle power against mission and the trim gates' recovery after wake
+       (datasheet section 11).
    * - L8
      - A lane run cost 4,142 CPU s at tt, 7.2 s a compared bit, which left
        no room in CI for the rest of the specification.
@@ -406,7 +416,10 @@ with its test or run.
      - The CPU budget was about half of what the plan's benches cost.
      - serious
      - The budget of architecture section 6 is held from measured figures;
-       the characterisation stays near 600 CPU s a corner.
+       the characterisation stays near 600 CPU s a corner, and the wake
+       ends characterise only what moves (83, 80 and 152 CPU s at tt, ss
+       and ff by hand, one end taken from the corner's own runs at tt and
+       ss).
      - Every bench prints its CPU seconds; the README keeps the table
        against the budget and the CI wall time.
    * - V3

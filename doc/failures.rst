@@ -2900,3 +2900,99 @@ runs took 37.6 CPU s, and the bench on the stated set rose from 60.9 to
 98.7 CPU s (``build/work/jtol/before_tt`` and ``build/work/jtol/tt``). The
 runs go one after another, because signoff runs the three corners side by
 side.
+
+14. Wake run
+============
+
+The figures below come from the model bench by hand on the working tree
+before the idle state landed (run folders under ``build/work/wake``) and
+from ``tests/test_wake.py`` on the synthetic set, all from the model.
+
+14.1 A common phase step does not fail the wake
+-----------------------------------------------
+The first phase-step case moved both clocks by half a UI through idle. The
+timing loop tracks a step of both clocks, and the model's eye at the trained
+point is almost a UI wide, so the wake became error-free after 49 word
+clocks on the tt set and 68 on the synthetic set. The return to mission
+took 901. Near the bit boundary the model's own check counted up to 22
+errors and slips a word clock while the PRBS checker was clean, because it
+compares each decision with the bit whose peak lies nearest the instant.
+The known-answer case is now a step of the data clock against the edge
+clock. The loop does not track it and the held separation does not absorb
+it. At ±0.5 and ±0.7 UI the wake ends in STATUS_WAKE_TIMEOUT and no window
+is clean, and at ±0.3 UI it wakes in the bare 8 word clocks. The
+characterised edge-minus-data shift over the trajectory is 0.07, 0.22 and
+0.10 ps at tt, ss and ff.
+
+14.2 Lock rule and error-free data at long idles
+------------------------------------------------
+At +300 ppm the held integral moved pi_d 234 steps in 753 idle word clocks
+against 231 for the drift (tt set, both ends at the corner). The data were
+error-free 8 word clocks after the wake request for idles of 750, 1,500,
+3,000 and 6,000 word clocks, and the return to mission took 254, 476, 488
+and 728. The phase error that the integral's own error leaves stays inside
+the eye, so the warning of 11.4 holds for the lock rule and not for the
+data. A wake whose lock rule does not pass within the wake time-out of
+1,024 word clocks fails, and the wake measure counts it as never
+error-free. No fix was tried.
+
+15. Idle bench
+==============
+
+The figures below come from ``benches/idle.py`` (schematic) by hand at tt,
+ss and ff, run folders ``build/work/idle``.
+
+15.1 Data slicer clocks ran in idle
+-----------------------------------
+rx_lane.sp tied ``en`` of both clock buffers to vdd_ck, so pd stopped the
+edge slicer clocks through the edge interpolator but not the data and error
+slicers' clocks, and the edge interpolator's pd held ckxn high. Both buffers
+now take ``slicer_en``, an inverter of pd on vdd_ck, and every slicer clock
+stops low in idle. The idle deck's 2.2 ns of mission at tt on the former and
+the new rx_lane.sp gave slicer and deserialiser clock edges within 11 fs and
+every group's power within 0.02 %.
+
+15.2 Deserialiser clock moves in idle
+-------------------------------------
+The data deserialiser clock moves by -1.10, -1.19 and -1.09 ps at tt, ss and
+ff while the slicer stage of its buffer is stopped, and the slicer clocks
+come back within 0.008 steps of their mission phase. The first version of
+the bench judged the data code on that clock and counted an error at
+-0.88 steps (8.6 ns plan, tt). The cause was not isolated. The deserialiser
+retimes held decisions in idle, so the bench prints the shift and judges the
+codes on the slicer clocks after wake.
+
+15.3 Trim levels follow the summers in idle
+-------------------------------------------
+In idle the summers' outputs fall from 0.53 to about 0.29 V within 0.2 ns
+and to 0.24 V after 20 ns at tt, and the trim ladders, which take 0.7 of the
+input common mode, fall below the 0.35 V for which the sign passes were
+sized (L7). The auxiliary gates follow through the passes, and their
+difference moves by 0.89 to 0.93 mV in the bench's 3.2 ns idle, and by about
+3 mV at most, 1.91 mV at its end and 2.66 mV 1.8 ns after wake in a 20 ns
+idle at tt (644 CPU s, ``build/work/idle/long_tt``). After wake they return
+with a time constant of 4.8, 5.9 and 3.5 ns at tt, ss and ff. The shifts
+depend on the length of idle, so the bench prints them and its row holds the
+time constant. The model's wake run does not carry this lag. A threshold
+error of 3 mV decaying with 6 ns is small against the model's worst-bit
+margin at ss (the trained eye is 146 mVppd on the schematic), so it is not
+expected to move the wake figure, but no run shows it. Holding the summers'
+output common mode in idle was seen as a mend and not tried. An operating
+point with pd high did not converge at tt (gmin stepping, source stepping
+and the transient operating point failed), so the bench starts in mission.
+
+15.4 Cost
+---------
+The first deck, with PWL and PULSE sources and the sparse solver, took
+375.9 CPU s of ngspice for an 8.6 ns plan at tt. Bench sources without
+breakpoints and KLU at the same 1 ps step took 254.2 CPU s, and the 7.2 ns
+plan 195.7 to 244.1 CPU s a corner.
+
+15.5 Summer supply switch on in idle
+------------------------------------
+With the gate of the summer's supply switch on vss in place of pd
+(``tests/faults/summer_switch_gate.patch``), the summers drew 322.2, 218.2
+and 470.4 µW in idle at tt, ss and ff against 0.021, 0.289 and 0.011 µW,
+and idle power rose from 19.3 to 32.6 % at tt. Mission figures did not
+change. The row ``idle_summer_power`` catches it and the whole-lane
+``idle_power`` row does not.

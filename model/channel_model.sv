@@ -80,44 +80,54 @@ module channel_model;
 
   function automatic void load();
     real pad [$];
-    int  peak_in;
-    int  peak_out;
     int  peak_pad;
-    real sum_in;
-    real sum_out;
-    int  reach;
 
     ui       = scalar("ui");
     tx_start = scalar("tx_start");
     dt       = scalar("pulse_dt");
     t0       = scalar("pulse_t0");
     samples  = need("pulse_in", 0);
-    void'(need("pulse_out", samples));
     void'(need("pulse_pad", samples));
     assert (ui > 80.0e-12 && ui < 86.0e-12) else $fatal(1, "model: ui %g s is not one 12 Gb/s bit", ui);
     assert (dt > 0.0 && dt <= 5.0e-12) else $fatal(1, "model: pulse_dt %g s out of range", dt);
     assert (samples <= MAX_PULSE) else $fatal(1, "model: pulse of %0d samples is longer than %0d", samples, MAX_PULSE);
     assert (real'(samples) * dt > 3.0 * ui) else $fatal(1, "model: pulse spans less than three bits");
 
-    peak_in = 0;
-    peak_out = 0;
     peak_pad = 0;
     for (int i = 0; i < samples; i++) begin
-      pulse_in[i]  = value("pulse_in", i);
-      pulse_out[i] = value("pulse_out", i);
       pad.push_back(value("pulse_pad", i));
+      if (pad[i] > pad[peak_pad]) peak_pad = i;
+    end
+    h0_pad = pad[peak_pad];
+    assert (h0_pad > 0.0) else $fatal(1, "model: the pad pulse has no positive main cursor");
+    responses("pulse_in", "pulse_out");
+  endfunction
+
+  // Pulses of two named records and the step responses built from them
+  function automatic void responses(input string in_name, input string out_name);
+    int  peak_in;
+    int  peak_out;
+    real sum_in;
+    real sum_out;
+    int  reach;
+
+    void'(need(in_name, samples));
+    void'(need(out_name, samples));
+    peak_in = 0;
+    peak_out = 0;
+    for (int i = 0; i < samples; i++) begin
+      pulse_in[i]  = value(in_name, i);
+      pulse_out[i] = value(out_name, i);
       if (pulse_in[i] > pulse_in[peak_in])    peak_in = i;
       if (pulse_out[i] > pulse_out[peak_out]) peak_out = i;
-      if (pad[i] > pad[peak_pad])             peak_pad = i;
     end
     h0_in     = pulse_in[peak_in];
     h0_out    = pulse_out[peak_out];
-    h0_pad    = pad[peak_pad];
     peak_time = t0 + real'(peak_out) * dt;
-    assert (h0_in > 0.0 && h0_out > 0.0 && h0_pad > 0.0)
-      else $fatal(1, "model: a pulse response has no positive main cursor");
+    assert (h0_in > 0.0 && h0_out > 0.0)
+      else $fatal(1, "model: pulse %s or %s has no positive main cursor", in_name, out_name);
     assert (peak_in > 0 && peak_in < samples - 1 && peak_out < samples - 1)
-      else $fatal(1, "model: a pulse peak sits at the end of its record");
+      else $fatal(1, "model: a pulse peak of %s sits at the end of its record", in_name);
     front_gain = h0_in / h0_pad;
 
     // step responses: a unit step is the sum of unit bits one UI apart
@@ -144,7 +154,65 @@ module channel_model;
     // a pulse that starts far from zero was cut, so its step is wrong
     assert ((pulse_in[0] < 0.05 * h0_in && pulse_in[0] > -0.05 * h0_in) &&
             (pulse_out[0] < 0.05 * h0_out && pulse_out[0] > -0.05 * h0_out))
-      else $fatal(1, "model: pulse responses do not start near zero (cut before the main cursor)");
+      else $fatal(1, "model: pulse responses %s do not start near zero (cut before the main cursor)", in_name);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Two ends of the wake trajectory
+  // ----------------------------------------------------------------------------
+  // Both ends share the corner's time grid, so a blend is taken sample by
+  // sample. The step responses are linear in the pulse and blend the same way.
+  real end_pulse_in  [2][MAX_PULSE];
+  real end_pulse_out [2][MAX_PULSE];
+  real end_step_in   [2][MAX_PULSE];
+  real end_step_out  [2][MAX_PULSE];
+  real end_slope_out [2][MAX_PULSE];
+  real end_settled   [2][2];
+  real end_peak_time [2];
+  real end_h0_in     [2];
+
+  function automatic void load_ends();
+    string prefix;
+    for (int e = 0; e < 2; e++) begin
+      prefix = e == 0 ? "start_" : "end_";
+      responses({prefix, "pulse_in"}, {prefix, "pulse_out"});
+      for (int i = 0; i < samples; i++) begin
+        end_pulse_in[e][i]  = pulse_in[i];
+        end_pulse_out[e][i] = pulse_out[i];
+        end_step_in[e][i]   = step_in[i];
+        end_step_out[e][i]  = step_out[i];
+        end_slope_out[e][i] = slope_out[i];
+      end
+      end_settled[e][0] = settled_in;
+      end_settled[e][1] = settled_out;
+      end_peak_time[e]  = peak_time;
+      end_h0_in[e]      = h0_in;
+    end
+    blend(0.0);
+  endfunction
+
+  function automatic void blend(input real b);
+    real a;
+    int  peak_in;
+    int  peak_out;
+    a = 1.0 - b;
+    peak_in  = 0;
+    peak_out = 0;
+    for (int i = 0; i < samples; i++) begin
+      pulse_in[i]  = a * end_pulse_in[0][i]  + b * end_pulse_in[1][i];
+      pulse_out[i] = a * end_pulse_out[0][i] + b * end_pulse_out[1][i];
+      step_in[i]   = a * end_step_in[0][i]   + b * end_step_in[1][i];
+      step_out[i]  = a * end_step_out[0][i]  + b * end_step_out[1][i];
+      slope_out[i] = a * end_slope_out[0][i] + b * end_slope_out[1][i];
+      if (pulse_in[i] > pulse_in[peak_in])    peak_in = i;
+      if (pulse_out[i] > pulse_out[peak_out]) peak_out = i;
+    end
+    settled_in  = a * end_settled[0][0] + b * end_settled[1][0];
+    settled_out = a * end_settled[0][1] + b * end_settled[1][1];
+    peak_time   = a * end_peak_time[0] + b * end_peak_time[1];
+    h0_in       = pulse_in[peak_in];
+    h0_out      = pulse_out[peak_out];
+    front_gain  = h0_in / h0_pad;
   endfunction
 
   // ----------------------------------------------------------------------------

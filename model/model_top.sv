@@ -282,6 +282,7 @@ module model_top;
     if (applied.pd) begin
       d = held[odd ? 1 : 0];
       e = held[odd ? 3 : 2];
+      last_index = -1;
       return;
     end
     x_linear = applied.cal ? 0.0 : u_channel.level(t, SUMMER_OUT, 1'b0);
@@ -753,7 +754,7 @@ module model_top;
     params_path = string_arg("params", "");
     if (params_path == "") $fatal(1, "model: no +params=FILE");
     assert (mode == "train" || mode == "eye" || mode == "jtran" || mode == "jtol" || mode == "ppm" ||
-            mode == "scurve" || mode == "run")
+            mode == "scurve" || mode == "run" || mode == "wake")
       else $fatal(1, "model: unknown +mode=%s", mode);
     seed          = int_arg("seed", 1);
     noisy         = int_arg("noise", mode == "eye" ? 0 : 1) != 0;
@@ -944,6 +945,11 @@ module model_top;
       end
 
       // ------------------------------------------------------------------------
+      "wake": begin
+        run_wake(ppm, rj, pad_noise);
+      end
+
+      // ------------------------------------------------------------------------
       "run": begin
         trace_on = trace_fd != 0;
         checking = 1'b1;
@@ -1041,6 +1047,156 @@ module model_top;
       figure($sformatf("model_scurve_vote_%s%0d", points[i] < 0 ? "m" : "p", points[i] < 0 ? -points[i] : points[i]), mean);
     end
     count_figure("model_scurve_centre_steps", centre);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Idle and wake on held codes (R6)
+  // ----------------------------------------------------------------------------
+  // Training runs at the start of the trajectory. Through idle the moving
+  // parameters are blended from the start to the end set, one step a word
+  // clock, and the wake runs at the end set. The trace has a row a word clock
+  // from the idle request on.
+  real    wake_blend;
+  int     wake_fd;
+  longint wake_clocks;
+  longint wake_errors_seen;
+
+  function automatic void blend_all(input real b);
+    real t;
+    t = u_pi_data.instant(cycle, 1'b0);
+    u_channel.blend(b);
+    u_d0.blend(b, t);
+    u_d1.blend(b, t);
+    u_e0.blend(b, t);
+    u_e1.blend(b, t);
+    u_x0.blend(b, t);
+    u_x1.blend(b, t);
+    u_pi_data.blend(b);
+    u_pi_edge.blend(b);
+    wake_blend = b;
+  endfunction
+
+  function automatic void write_control(input logic [15:0] data);
+    access_t a;
+    a.word = word;
+    a.addr = rx_pkg::ADDR_CONTROL;
+    a.data = data;
+    a.name = "";
+    writes.push_back(a);
+  endfunction
+
+  // Model words up to and including the next rising edge of clk_logic
+  task automatic wake_clock();
+    longint errors;
+    run_words(1, 1'b0);
+    if (!clk_logic) run_words(1, 1'b0);
+    errors = decision_errors + slips;
+    $fdisplay(wake_fd, "%0d %0d %0d %0d %0d %0d %0d %0d %.5f", wake_clocks, u_logic.idle_request, state, status,
+              u_logic.prbs_locked, u_logic.prbs_word_errors, errors - wake_errors_seen, applied.pi_d, wake_blend);
+    wake_errors_seen = errors;
+    wake_clocks++;
+  endtask
+
+  function automatic void report_ends(input codes_t c);
+    string names [6];
+    int    code  [6];
+    real   shift [6];
+    names = '{"d0", "d1", "e0", "e1", "x0", "x1"};
+    figure("model_wake_clock_shift_data_even_ps", (u_pi_data.end_shift[1][0] - u_pi_data.end_shift[0][0]) * 1.0e12);
+    figure("model_wake_clock_shift_data_odd_ps", (u_pi_data.end_shift[1][1] - u_pi_data.end_shift[0][1]) * 1.0e12);
+    figure("model_wake_clock_shift_edge_even_ps", (u_pi_edge.end_shift[1][0] - u_pi_edge.end_shift[0][0]) * 1.0e12);
+    figure("model_wake_clock_shift_edge_odd_ps", (u_pi_edge.end_shift[1][1] - u_pi_edge.end_shift[0][1]) * 1.0e12);
+    figure("model_wake_front_peak_shift_ps", (u_channel.end_peak_time[1] - u_channel.end_peak_time[0]) * 1.0e12);
+    figure("model_wake_front_gain_ratio", u_channel.end_h0_in[1] / u_channel.end_h0_in[0]);
+    for (int i = 0; i < 6; i++) code[i] = signed_trim(c.trim[i]);
+    shift[0] = u_d0.end_threshold(1, code[0]) - u_d0.end_threshold(0, code[0]);
+    shift[1] = u_d1.end_threshold(1, code[1]) - u_d1.end_threshold(0, code[1]);
+    shift[2] = u_e0.end_threshold(1, code[2]) - u_e0.end_threshold(0, code[2]);
+    shift[3] = u_e1.end_threshold(1, code[3]) - u_e1.end_threshold(0, code[3]);
+    shift[4] = u_x0.end_threshold(1, code[4]) - u_x0.end_threshold(0, code[4]);
+    shift[5] = u_x1.end_threshold(1, code[5]) - u_x1.end_threshold(0, code[5]);
+    for (int i = 0; i < 6; i++) figure({"model_wake_offset_shift_", names[i], "_mv"}, shift[i] * 1.0e3);
+  endfunction
+
+  task automatic run_wake(input real ppm, input real rj, input real pad_noise);
+    string  path;
+    longint mission_clocks;
+    longint idle_clocks;
+    longint after_clocks;
+    longint waited;
+    longint pi_d_before;
+    int     moved;
+    codes_t trained;
+
+    path = string_arg("wake", "");
+    if (path == "") $fatal(1, "model: wake needs +wake=FILE");
+    load_records(path);
+    u_channel.load_ends();
+    u_d0.load_ends();
+    u_d1.load_ends();
+    u_e0.load_ends();
+    u_e1.load_ends();
+    u_x0.load_ends();
+    u_x1.load_ends();
+    u_pi_data.load_ends();
+    u_pi_edge.load_ends();
+    mission_clocks = int_arg("mission_words", 1024);
+    idle_clocks    = int_arg("idle_words", 750);
+    after_clocks   = int_arg("after_words", 4608);
+    assert (mission_clocks >= 0 && idle_clocks >= 1 && after_clocks >= 1)
+      else $fatal(1, "model: wake needs +idle_words and +after_words of one word clock or more");
+    path = string_arg("wake_trace", "");
+    if (path == "") $fatal(1, "model: wake needs +wake_trace=FILE");
+    wake_fd = $fopen(path, "w");
+    if (wake_fd == 0) $fatal(1, "model: cannot write %s", path);
+    $fdisplay(wake_fd, "# clock idle_request state status prbs_locked prbs_word_errors model_errors pi_d blend");
+
+    // train and settle at the start
+    blend_all(0.0);
+    restart_world(ppm, rj, pad_noise);
+    reset_logic();
+    train(max_words, 1);
+    run_words(2 * mission_clocks, 1'b0);
+    trained = applied;
+    report_codes("model_wake", trained);
+    report_ends(trained);
+
+    // idle request, then the move while the slicers are gated
+    checking         = 1'b1;
+    clear_counts();
+    wake_clocks      = 0;
+    wake_errors_seen = 0;
+    write_control(16'h0005);
+    waited = 0;
+    while (!applied.pd) begin
+      wake_clock();
+      waited++;
+      if (waited > 16) $fatal(1, "model: idle did not gate the slicers within 16 word clocks");
+    end
+    pi_d_before = longint'(applied.pi_d);
+    for (longint k = 1; k <= idle_clocks; k++) begin
+      blend_all(real'(k) / real'(idle_clocks));
+      wake_clock();
+    end
+    count_figure("model_wake_pi_d_idle_start", pi_d_before);
+    count_figure("model_wake_pi_d_idle_end", longint'(applied.pi_d));
+
+    // wake request and the run after it
+    write_control(16'h0001);
+    for (longint k = 0; k < after_clocks; k++) wake_clock();
+    $fclose(wake_fd);
+
+    moved = 0;
+    for (int i = 0; i < 6; i++) if (applied.trim[i] != trained.trim[i]) moved++;
+    if (applied.tap != trained.tap) moved++;
+    count_figure("model_wake_codes_moved", moved);
+    count_figure("model_wake_blend_steps", idle_clocks);
+    count_figure("model_wake_status", longint'(status));
+    count_figure("model_wake_state", longint'(state));
+    count_figure("model_wake_errors", decision_errors + slips);
+    count_figure("model_wake_bits", checked);
+    figure("model_wake_blend", wake_blend);
+    figure("model_wake_ppm", ppm);
   endtask
 
   // ----------------------------------------------------------------------------

@@ -21,6 +21,9 @@ module phase_interp_model #(
   real spacing_low;
   real spacing_high;
   real wrap_gap;
+  real shift_even;
+  real shift_odd;
+  real end_shift [2][2];
 
   // ----------------------------------------------------------------------------
   // Loading
@@ -73,7 +76,28 @@ module phase_interp_model #(
     wrap_gap = even_u[0] + 2.0 * ui - even_u[STEPS - 1];
     assert (wrap_gap > -0.5 * step && wrap_gap < 8.0 * step)
       else $fatal(1, "model: %s interpolator does not close its turn (%g ps from code 127 to 0)", NAME, wrap_gap * 1.0e12);
-    unwrapped = 0;
+    unwrapped  = 0;
+    shift_even = 0.0;
+    shift_odd  = 0.0;
+  endfunction
+
+  // Common shift of the instants at each end of the wake trajectory: data
+  // even, data odd, edge even, edge odd
+  function automatic void load_ends();
+    int first;
+    first = NAME == "data" ? 0 : 2;
+    for (int e = 0; e < 2; e++) begin
+      void'(need(e == 0 ? "start_clock_shift" : "end_clock_shift", 4));
+      end_shift[e][0] = value(e == 0 ? "start_clock_shift" : "end_clock_shift", first);
+      end_shift[e][1] = value(e == 0 ? "start_clock_shift" : "end_clock_shift", first + 1);
+      assert (end_shift[e][0] > -ui && end_shift[e][0] < ui && end_shift[e][1] > -ui && end_shift[e][1] < ui)
+        else $fatal(1, "model: %s clock shift of %g ps is a UI or more", NAME, end_shift[e][0] * 1.0e12);
+    end
+  endfunction
+
+  function automatic void blend(input real b);
+    shift_even = (1.0 - b) * end_shift[0][0] + b * end_shift[1][0];
+    shift_odd  = (1.0 - b) * end_shift[0][1] + b * end_shift[1][1];
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -102,7 +126,7 @@ module phase_interp_model #(
     int turns;
     c     = code();
     turns = floor_div(unwrapped, STEPS);
-    return first_rise + real'(cycle + longint'(turns)) * 2.0 * ui + (odd ? odd_u[c] : even_u[c]);
+    return first_rise + real'(cycle + longint'(turns)) * 2.0 * ui + (odd ? odd_u[c] + shift_odd : even_u[c] + shift_even);
   endfunction
 
   // Phase of the even clock in UI against the nominal grid

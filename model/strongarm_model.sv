@@ -60,6 +60,46 @@ module strongarm_model #(
     restart();
   endfunction
 
+  // ----------------------------------------------------------------------------
+  // Two ends of the wake trajectory
+  // ----------------------------------------------------------------------------
+  real end_volts [2][255];
+
+  function automatic void load_ends();
+    string table_name;
+    string name;
+    table_name = EDGE ? "trim_edge_v" : "trim_data_v";
+    for (int e = 0; e < 2; e++) begin
+      name = {e == 0 ? "start_" : "end_", table_name};
+      void'(need(name, entries));
+      for (int i = 0; i < entries; i++) begin
+        end_volts[e][i] = value(name, i);
+        if (i > 0)
+          assert (end_volts[e][i] > end_volts[e][i - 1])
+            else $fatal(1, "model: %s does not rise from code %0d to %0d", name, codes[i - 1], codes[i]);
+      end
+    end
+  endfunction
+
+  function automatic real end_threshold(input int e, input int c);
+    int i;
+    assert (c >= -127 && c <= 127) else $fatal(1, "model: trim code %0d out of range", c);
+    i = 0;
+    while (i < entries - 2 && codes[i + 1] < c) i++;
+    return end_volts[e][i] + real'(c - codes[i]) * (end_volts[e][i + 1] - end_volts[e][i]) / real'(codes[i + 1] - codes[i]);
+  endfunction
+
+  // The supply and temperature move the latch's threshold at once, so the
+  // settling of the ladder goes on about the moved level.
+  function automatic void blend(input real b, input real t);
+    real previous;
+    settle(t);
+    previous = target;
+    for (int i = 0; i < entries; i++) volts[i] = (1.0 - b) * end_volts[0][i] + b * end_volts[1][i];
+    target = threshold(code);
+    now    = now + target - previous;
+  endfunction
+
   function automatic void restart();
     code   = 0;
     target = threshold(0);

@@ -746,7 +746,9 @@ class Runner:
                 raise CharacteriseError(f"operating point printed no {key}")
         return fig
 
-    def pulse(self, boost1, boost2):
+    def pulse(self, boost1, boost2, start=None):
+        """Pulse responses on their own grid, or, with start, on the grid
+        that starts there after the launch."""
         stop = TX_START + channel_delay() + PULSE_AFTER
         analysis = "\n".join([
             f".tran 1p {seconds(stop)} 0 {PULSE_MAX_STEP}", ".control", "run",
@@ -755,9 +757,13 @@ class Runner:
         channel = (ROOT / "spice" / "channel.sp").read_text()
         where, _, _ = self.run("frontend", "pulse", self.frontend_fields(boost1, boost2, analysis), channel)
         w = spice.read_raw(where / "pulse.raw")
-        t0, (y_in, y_out, y_pad) = pulse_window(
-            w["time"], [w["v(c2p)"] - w["v(c2n)"], w["v(s0p)"] - w["v(s0n)"], w["v(padp)"] - w["v(padn)"]],
-            TX_START, length=PULSE_LENGTH)
+        waves = [w["v(c2p)"] - w["v(c2n)"], w["v(s0p)"] - w["v(s0n)"], w["v(padp)"] - w["v(padn)"]]
+        if start is None:
+            t0, (y_in, y_out, y_pad) = pulse_window(w["time"], waves, TX_START, length=PULSE_LENGTH)
+        else:
+            t0 = start
+            grid = TX_START + start + PULSE_DT * np.arange(PULSE_SAMPLES)
+            y_in, y_out, y_pad = (measure.sample(w["time"], v - v[0], grid) for v in waves)
         if y_in.size != PULSE_SAMPLES:
             raise CharacteriseError(f"pulse record holds {y_in.size} samples, {PULSE_SAMPLES} wanted")
         return {"t0": t0, "in": y_in, "out_full": y_out, "pad": y_pad}
@@ -1194,9 +1200,10 @@ def gather(pool, jobs):
     return out
 
 
-def characterise(header, cells, corner, folder, vdd, boost1, boost2, workers=WORKERS):
+def characterise(header, cells, corner, folder, vdd, boost1, boost2, workers=WORKERS, keep=None):
     """Characterise every block at the corner, write folder/params.txt and
-    return the figures."""
+    return the figures. keep, where given, takes the operating point, the
+    clock pins and every run's result."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = os.times()
@@ -1223,6 +1230,8 @@ def characterise(header, cells, corner, folder, vdd, boost1, boost2, workers=WOR
         jobs["kick"] = pool.submit(lambda: runner.kick(op, pins, jobs["aperture_data"].result()[0]))
         done = gather(pool, jobs)
 
+    if keep is not None:
+        keep.update(done, op=op, pins=pins)
     apertures = {"data": done["aperture_data"][0], "edge": done["aperture_edge"][0]}
     trims = (done["trim_data"], done["trim_edge"])
     records, fig = assemble(vdd, (boost1, boost2), done["pulse"], done["summer"], done["sweep"],
@@ -1241,6 +1250,190 @@ def characterise(header, cells, corner, folder, vdd, boost1, boost2, workers=WOR
         "slicer_noise, deser_latency_words and code_latency_words are stated, not simulated.",
     ]
     write_params(folder / PARAMS, records, comments)
+    return fig
+
+
+# ------------------------------------------------------------------------------
+# Wake trajectory
+# ------------------------------------------------------------------------------
+# Supply and temperature at the two ends of the idle's trajectory. Each
+# corner keeps its own process models and R and C scales.
+TRAJECTORY = {
+    "tt": ((0.700, 25.0), (0.665, 65.0)),
+    "ss": ((0.700, 60.0), (0.665, 100.0)),
+    "ff": ((0.700, 0.0), (0.665, 40.0)),
+}
+ENDS = ("start", "end")
+WAKE = "wake.txt"
+TEMP_LINE = re.compile(r"^[ \t]*\.temp[ \t]+([-+0-9.eE]+)[ \t]*$", re.M)
+VDD_LINE = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*([-+0-9.eE]+)[ \t]*$", re.M)
+
+
+def header_point(header):
+    """Supply and temperature of a corner header."""
+    temps, vdds = TEMP_LINE.findall(header), VDD_LINE.findall(header)
+    if len(temps) != 1 or len(vdds) != 1:
+        raise CharacteriseError("the corner header gives no single .temp and .param vdd line")
+    return float(vdds[0]), float(temps[0])
+
+
+def point_header(header, vdd, temp):
+    """The corner header at another supply and temperature."""
+    header_point(header)
+    text = TEMP_LINE.sub(f".temp {temp:g}", header)
+    return VDD_LINE.sub(f".param vdd={vdd:g}", text)
+
+
+def same_point(a, b):
+    return abs(a[0] - b[0]) < 1e-9 and abs(a[1] - b[1]) < 1e-9
+
+
+def moving(runner, boosts, pins, start, rout, workers=WORKERS):
+    """What moves along the trajectory, at one point: the front end's pulse
+    on the corner's grid, both clock paths at code 0, the apertures and
+    both trim tables. The clock pins and the summer's output resistance are
+    the corner's."""
+    op = runner.operating_point(*boosts)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {"trim_data": pool.submit(runner.trim, op, pins, "data", rout),
+                "trim_edge": pool.submit(runner.trim, op, pins, "edge"),
+                "paths": pool.submit(runner.paths, op, pins),
+                "pulse": pool.submit(runner.pulse, *boosts, start),
+                "aperture_data": pool.submit(runner.aperture, op, pins, False),
+                "aperture_edge": pool.submit(runner.aperture, op, pins, True)}
+        done = gather(pool, jobs)
+    done["op"] = op
+    return done
+
+
+def centred(x, period=CYCLE):
+    return (x + period / 2) % period - period / 2
+
+
+def clock_shift(point, corner):
+    """Shift of the sampling instants at code 0 from the corner to a point:
+    data even, data odd, edge even, edge odd."""
+    shifts = []
+    for kind in ("data", "edge"):
+        for line in ("even", "odd"):
+            at = {}
+            for name, done in (("point", point), ("corner", corner)):
+                t = done["paths"][line] + done[f"aperture_{kind}"][0]
+                if kind == "edge":
+                    t += done["paths"][f"path_{line}"]
+                at[name] = t
+            shifts.append(centred(at["point"] - at["corner"]))
+    return shifts
+
+
+def wake_records(corner, points, transfer):
+    """Records of the wake file from the corner's runs and those of both
+    ends, with its figures."""
+    records, fig = {}, {}
+    for end in ENDS:
+        done = points[end]
+        pulse_in = np.asarray(done["pulse"]["in"])
+        tables, worst = trim_records(done["trim_data"], done["trim_edge"])
+        records[f"{end}_clock_shift"] = clock_shift(done, corner)
+        records[f"{end}_pulse_in"] = pulse_in
+        records[f"{end}_pulse_out"] = linear_response(pulse_in, PULSE_DT, transfer)
+        records[f"{end}_trim_data_v"] = tables["trim_data_v"]
+        records[f"{end}_trim_edge_v"] = tables["trim_edge_v"]
+        fig[f"char_wake_{end}_h0_in_mv"] = 1e3 * float(np.max(pulse_in))
+        fig[f"char_wake_{end}_trim_check_mv"] = 1e3 * worst
+        fig[f"char_wake_{end}_aperture_data_ps"] = 1e12 * done["aperture_data"][0]
+        fig[f"char_wake_{end}_aperture_edge_ps"] = 1e12 * done["aperture_edge"][0]
+        for name, value in zip(("data_even", "data_odd", "edge_even", "edge_odd"), records[f"{end}_clock_shift"]):
+            fig[f"char_wake_{end}_shift_{name}_ps"] = 1e12 * value
+    return records, fig
+
+
+def wake_layout(params):
+    """Name and length of every wake record, from the corner's records."""
+    samples = np.asarray(params["pulse_in"]).size
+    codes = np.asarray(params["trim_code"]).size
+    layout = [("wake_vdd", 2), ("wake_temp", 2)]
+    for end in ENDS:
+        layout += [(f"{end}_clock_shift", 4), (f"{end}_pulse_in", samples), (f"{end}_pulse_out", samples),
+                   (f"{end}_trim_data_v", codes), (f"{end}_trim_edge_v", codes)]
+    return layout
+
+
+def check_wake(records, params):
+    """Every wake record present, of the corner's lengths, finite, with
+    rising trim tables."""
+    layout = wake_layout(params)
+    for name, want in layout:
+        if name not in records:
+            raise CharacteriseError(f"no wake record {name}")
+        values = np.asarray(records[name], dtype=float).reshape(-1)
+        if values.size != want or not np.all(np.isfinite(values)):
+            raise CharacteriseError(f"wake record {name} holds {values.size} values, {want} finite wanted")
+        if "trim" in name and np.any(np.diff(values) <= 0):
+            raise CharacteriseError(f"wake record {name} does not rise with the code")
+    extra = sorted(set(records) - {name for name, _ in layout})
+    if extra:
+        raise CharacteriseError(f"unknown wake records: {', '.join(extra)}")
+
+
+def write_wake(path, records, params, comments=()):
+    check_wake(records, params)
+    lines = [f"# {c}" for c in comments]
+    for name, _ in wake_layout(params):
+        values = np.asarray(records[name], dtype=float).reshape(-1)
+        lines.append(f"{name} {values.size} " + " ".join(f"{v:.9g}" for v in values))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def unmoved_wake(params, shift=0.0):
+    """Wake records whose two ends are the corner itself, the end's clock
+    instants moved by shift (s)."""
+    records = {"wake_vdd": [params["corner_vdd"][0]] * 2, "wake_temp": [0.0, 0.0]}
+    for end in ENDS:
+        records[f"{end}_clock_shift"] = [0.0] * 4 if end == "start" else [shift] * 4
+        records[f"{end}_pulse_in"] = params["pulse_in"]
+        records[f"{end}_pulse_out"] = params["pulse_out"]
+        records[f"{end}_trim_data_v"] = params["trim_data_v"]
+        records[f"{end}_trim_edge_v"] = params["trim_edge_v"]
+    return records
+
+
+def characterise_wake(header, cells, corner, folder, boosts, keep, workers=WORKERS):
+    """Characterise what moves at both ends of the corner's trajectory and
+    write folder/wake.txt. keep is the corner's characterisation; an end at
+    the corner's own supply and temperature takes its runs from there."""
+    if corner not in TRAJECTORY:
+        raise CharacteriseError(f"no wake trajectory for corner {corner}")
+    folder = Path(folder)
+    start_time = os.times()
+    here = header_point(header)
+    points, fig = {}, {}
+    for end, (vdd, temp) in zip(ENDS, TRAJECTORY[corner]):
+        fig[f"char_wake_{end}_vdd"] = vdd
+        fig[f"char_wake_{end}_temp"] = temp
+        if same_point(here, (vdd, temp)):
+            points[end] = keep
+            fig[f"char_wake_{end}_is_corner"] = 1
+            continue
+        runner = Runner(point_header(header, vdd, temp), cells, corner, folder / end, vdd)
+        points[end] = moving(runner, boosts, keep["pins"], keep["pulse"]["t0"], keep["summer"]["rout"], workers)
+        fig[f"char_wake_{end}_is_corner"] = 0
+    records, found = wake_records(keep, points, keep["summer"]["transfer"])
+    fig.update(found)
+    records["wake_vdd"] = [vdd for vdd, _ in TRAJECTORY[corner]]
+    records["wake_temp"] = [temp for _, temp in TRAJECTORY[corner]]
+    fig["char_wake_front_gain_ratio"] = fig["char_wake_end_h0_in_mv"] / fig["char_wake_start_h0_in_mv"]
+    end_time = os.times()
+    fig["char_wake_cpu_s"] = (end_time.children_user + end_time.children_system) \
+        - (start_time.children_user + start_time.children_system)
+    params = read_params(folder / PARAMS)
+    comments = [
+        "Moving parameters at both ends of the wake trajectory, characterised from the schematic",
+        f"by rajolo/characterise.py. Corner {corner}: "
+        + ", then ".join(f"{v:.3f} V and {t:g} C" for v, t in TRAJECTORY[corner]) + ".",
+    ]
+    write_wake(folder / WAKE, records, params, comments)
     return fig
 
 

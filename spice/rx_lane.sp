@@ -58,8 +58,13 @@ cdumxn ckxn vss {cslicer_clk*cscale}
 * ------------------------------------------------------------------------------
 xpid ci cib cq cqb pid0 pid1 pid2 pid3 pid4 pid5 pid6 clk_logic pdo pdob vss vdd_pi vss phase_interp
 xpix ci cib cq cqb pix0 pix1 pix2 pix3 pix4 pix5 pix6 clk_logic pxo pxob pd vdd_pi vss phase_interp
-xckd pdo pdob ckdp ckdn clkd clkdb vdd_ck vdd_ck vss clk_buf
-xckx pxo pxob ckxp ckxn clkx clkxb vdd_ck vdd_ck vss clk_buf
+xckd pdo pdob ckdp ckdn clkd clkdb slicer_en vdd_ck vss clk_buf
+xckx pxo pxob ckxp ckxn clkx clkxb slicer_en vdd_ck vss clk_buf
+
+* Slicer clock enable, low in idle, so that both buffers park every slicer
+* clock low while the deserialiser pairs run
+Nenn slicer_en pd vss    vss    nmos_lvt l=20n nfin=2   $ static level into two NAND gates
+Nenp slicer_en pd vdd_ck vdd_ck pmos_lvt l=20n nfin=2   $ as Nenn
 
 * ------------------------------------------------------------------------------
 * Deserialiser
@@ -133,5 +138,6 @@ cwclkdb clkdb vss {cwire*cscale}
 cwclkx  clkx  vss {cwire*cscale}
 cwclkxb clkxb vss {cwire*cscale}
 cwlogic clk_logic vss {cwire*cscale}
+cwen    slicer_en vss {cwire*cscale}
 
 .ends rx_lane

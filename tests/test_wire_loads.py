@@ -16,7 +16,7 @@ WIRE_DFE = "{cwire*cscale*wscale_dfe}"
 LANE_DFE = ("s0p", "s0n", "s1p", "s1n", "fb0p", "fb0n", "fb1p", "fb1n")
 LANE_PLAIN = ("padp", "padn", "vct", "c1p", "c1n", "c2p", "c2n", "pdo", "pdob", "pxo", "pxob",
               "ckdp", "ckdn", "ckxp", "ckxn", "clkd", "clkdb", "clkx", "clkxb", "clk_logic",
-              "fe0p", "fe0n", "fe1p", "fe1n", "fx0p", "fx0n", "fx1p", "fx1n") \
+              "fe0p", "fe0n", "fe1p", "fe1n", "fx0p", "fx0n", "fx1p", "fx1n", "slicer_en") \
     + tuple(f"q{s}{b}" for s in ("d0", "d1", "e0", "e1", "x0", "x1") for b in ("", "b"))
 
 
