@@ -9,8 +9,9 @@ slicers, two CMOS phase interpolators and a deserialiser to 8-bit words.
 ``rx_logic`` at 750 MHz trains the slice from reset (offset calibration,
 timing lock, LMS, eye centring and a PRBS check) and runs the timing loop
 in mission. Every figure in this datasheet comes from the schematic
-(transistor netlists in ngspice 45) or from the real-number model, and
-names its run. Nothing is drawn yet.
+(transistor netlists in ngspice 45), from the real-number model or, for
+the logic alone, from its layout by the kit's stock OpenROAD flow, and
+names its run. Nothing analog is drawn.
 
 1. Operating conditions
 =======================
@@ -157,7 +158,8 @@ time.
 The logic launches interpolator codes on the rising edge of ``clk_logic``.
 Each interpolator captures the whole code while ``ld`` (``clk_logic``) is
 low and retimes it at 6 GHz, so the logic's code outputs must settle within
-half a ``clk_logic`` period (667 ps) of its rising edge.
+half a ``clk_logic`` period (667 ps) of its rising edge. The logic's flow
+constrains them so (section 12).
 
 6. Logic
 ========
@@ -1013,6 +1015,84 @@ The table below lists the tolerance curve at tt (model).
      - 0.34
      - 0.34
 
+8.2 Energy per bit by block
+---------------------------
+
+The lane bench splits the supply current by block group, each group on its
+own supply pin of ``rx_lane.sp``, averaged over the compared bits. The
+table below gives the energy per bit at 12 Gb/s in the CI run of commit
+df87570 (schematic), with the architecture's budget at typical beside it
+and the logic's share from the flow's power report (layout, section 12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Blocks
+     - tt (pJ/bit)
+     - ss (pJ/bit)
+     - ff (pJ/bit)
+     - Budget at typical (pJ/bit)
+   * - fe
+     - rx_term, both CTLE stages
+     - 0.098
+     - 0.068
+     - 0.138
+     - 0.138
+   * - dfe
+     - both summers
+     - 0.021
+     - 0.015
+     - 0.031
+     - 0.117
+   * - sl
+     - six slicers
+     - 0.010
+     - 0.009
+     - 0.012
+     - 0.042
+   * - pi
+     - both interpolators
+     - 0.067
+     - 0.055
+     - 0.084
+     - 0.250 (with ck)
+   * - ck
+     - both clock buffers
+     - 0.006
+     - 0.006
+     - 0.008
+     -
+   * - ds
+     - deserialiser
+     - 0.004
+     - 0.004
+     - 0.005
+     - 0.083
+   * - clock input
+     - bench I/Q clocks into the interpolators
+     - 0.001
+     - 0.001
+     - 0.001
+     -
+   * - analog total
+     - the locked energy row's figure
+     - 0.208
+     - 0.157
+     - 0.279
+     - 0.633, limit 1.4 at tt
+   * - logic
+     - ``rx_logic`` at 750 MHz, default activity, layout
+     - 
+     - 1.73 (slow library)
+     - 2.68 (fast library)
+     -
+
+The analog blocks take a third of their budget. The logic's figure is a
+vectorless estimate at the library corners, with no typical corner in the
+flow, and it is larger than the whole analog slice: with it counted the
+slice would exceed 1.4 pJ/bit (``signoff/pending``, ``logic_power``).
+
 9. Offset calibration
 =====================
 
@@ -1487,6 +1567,64 @@ move most, but they judge only dlev. At +300 ppm the held integral carried
 were error-free 8 word clocks after wake for idles of up to 6,000 word
 clocks (``doc/failures.rst`` 14.2).
 
+12. Logic layout
+================
+
+``rx_logic`` goes through the kit's stock OpenROAD flow on asap7 by one
+short script (``flow/run.sh`` with ``flow/config.mk`` and
+``flow/constraint.sdc``), with the slow and fast library corners in one
+session, a 5 % derate on early and late paths and ``clk_logic`` at
+750 MHz. The interpolator codes ``pi_d`` and ``pi_x`` must arrive within
+half a ``clk_logic`` period of its rising edge and hold until that edge,
+because the interpolators latch them while ``ld`` (``clk_logic``) is low
+(section 5). The deserialiser's words are timed from the falling edge of
+``clk_word``, a quarter period before the ``clk_logic`` edge that captures
+them. The register port and the static codes have 30 % of the period on
+each side, and ``rst`` asserts asynchronously with no hold check. The flow
+maps to LVT cells without the platform's adder map (``doc/failures.rst``
+16.1 and 16.2).
+
+The bench ``flow`` runs the flow and reads the routed design's reports.
+The table below gives the figures of the bench's run by hand on the working tree of
+commit 7ba76aa with the present flow settings (``benches/flow.py --folder
+build/work/flow4``, layout, with the routed design's parasitics, four
+threads, 5,783 CPU s and 31 minutes of wall time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (layout)
+     - slow
+     - fast
+     - Limit
+   * - Worst setup slack, 5 % derate (ns)
+     - 0.047
+     - 0.265
+     - at least 0
+   * - Worst hold slack, 5 % derate (ns)
+     - 0.048
+     - 0.019
+     - at least 0
+   * - Detailed-route violations
+     - 0
+     -
+     - 0
+   * - Power at 750 MHz, OpenSTA's default activity (mW)
+     - 20.7
+     - 32.2
+     -
+
+The block holds 23,166 cells, 1,992 of them flip-flops and 1,993 tie
+cells for the flip-flops' unused set pins, with 2,880 µm² of cell area
+at 54 % utilisation. The power assumes OpenSTA's default activity,
+0.1 toggles a ``clk_logic`` period at every input carried through the
+logic, and no activity from a simulation of the logic, so it is a
+vectorless estimate (``signoff/pending``, ``logic_power``). The figure
+below shows the routed block (``make flow-plot``, ``scripts/flow_plot.py``,
+from the same run).
+
+.. image:: flow_routed.png
+
 13. Crossed corners
 ===================
 
@@ -1506,3 +1644,56 @@ with ss models at 0 C. Nothing failed with ff models at 100 C and
 temperature through its tail references, and a constant-gm reference is
 the mend seen. These cases are listed in ``signoff/pending`` and are not
 mended yet.
+
+14. Verification cost
+=====================
+
+Every bench prints its CPU seconds, and CI runs them side by side on the
+machine's cores. The table below gives each bench's CPU seconds against the
+budget of the architecture, from the CI run of commit df87570 for the
+benches that it ran and from the runs by hand named in the sections above
+for the idle bench, the model's wake run and the flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU s
+     - Budget (CPU s)
+   * - lane
+     - 4
+     - 6,400
+     - 10,000
+   * - model, with the wake run
+     - 3
+     - 1,137
+     - 3,600
+   * - offset
+     - 3
+     - 2,348
+     - 3,600
+   * - logic
+     - 1
+     - 31
+     - 120
+   * - idle
+     - 3
+     - 699
+     -
+   * - review benches
+     - 16
+     - 1,109
+     - 1,500
+   * - flow
+     - 1
+     - 5,783 (by hand, four threads)
+     - 900
+   * - planted faults
+     - 8
+     - about 7,800 (estimated from the runs by hand)
+     - 4,500
+
+The flow is over its budget by a factor of six (``doc/failures.rst``
+16.4), and its fault reruns it, so the benches and faults together come to
+about 25,300 CPU s against the architecture's 25,000.

@@ -206,9 +206,15 @@ inside its limit.
        to be constrained to that edge.
      - ``make review-r4`` launches each code bit at ``ld`` rising ±20 ps.
        The lane bench launches the dithered edge code the same way and fails
-       when a launch lands outside the high half of ``clk_logic``. The
-       timing constraint waits for the logic's flow (pending key
-       ``review_s1_constraint``).
+       when a launch lands outside the high half of ``clk_logic``.
+       ``flow/constraint.sdc`` gives ``pi_d`` and ``pi_x`` an output delay
+       of half a ``clk_logic`` period from the rising edge and a hold of 0
+       at that edge, and bench ``flow`` holds them in the routed logic at
+       the slow and fast corners (layout). In the run of
+       ``build/work/flow`` the codes arrived 388 ps after the edge at slow
+       (259 ps of slack) and 209 ps at fast, read in a separate OpenROAD
+       session on the final database. The fault ``flow_code_edge`` takes
+       the delays from the falling edge and fails ``flow_setup_slack``.
    * - S2
      - After reset the sampling phase is arbitrary; LMS run before timing
        lock can settle on a tap 40 mV too large, leaving 40 mVppd.

@@ -2996,3 +2996,60 @@ and 470.4 µW in idle at tt, ss and ff against 0.021, 0.289 and 0.011 µW,
 and idle power rose from 19.3 to 32.6 % at tt. Mission figures did not
 change. The row ``idle_summer_power`` catches it and the whole-lane
 ``idle_power`` row does not.
+
+16. Logic flow
+==============
+
+The figures below come from the flow bench by hand (``benches/flow.py``,
+run folders under ``build/work``, layout).
+
+16.1 Ripple adders from the platform's map
+------------------------------------------
+The platform's adder map turned every sum and counter into a ripple chain
+of full and half adders, which ABC cannot restructure. The worst setup
+slack at the slow corner was -1.27 ns before placement (``timing.pi_x[6]``),
+and the repair after clock tree synthesis stayed at -1.25 ns after 1,000
+iterations. The flow now sets no adder map, so Yosys's prefix adders reach
+ABC as gates, which left -0.32 ns with regular-threshold cells.
+
+16.2 Regular-threshold cells at the slow corner
+-----------------------------------------------
+With RVT cells the offset search (20-bit sum, compare, difference and
+compare in one word) missed by 0.32 ns before placement, with 949 endpoints
+failing. A mix of LVT and RVT cells passed before placement, but the repair
+after the clock tree took 270 s and swapped 550 cells. With LVT cells alone
+the design had 0.105 ns before placement, and the repair after the clock
+tree touched 26 endpoints.
+
+16.3 Output delay dropped by its own -min
+-----------------------------------------
+A ``-clock_fall -max`` output delay followed by a ``-min`` without
+``-clock_fall`` on the same ports left the ports without a setup check in
+OpenROAD 26Q2, with no message. Both delays of a port must name the same
+edge.
+
+16.4 Cost
+---------
+The routed run on one thread took 4,267 CPU s and 71 minutes of wall time:
+3,346 in detailed routing (17.6, 18.4, 10.4 and 4.2 minutes for its first
+four passes, 5,447 violations after the first and 0 after the fifth) and
+385 in global routing, 242 of which were pin access, which detailed routing
+repeats. The block has 23,030 cells, 1,993 of them tie cells for the
+flip-flops' unused set pins. Two runs at 30 and 40 % utilisation (placement
+density 0.40 and 0.50) took as long for the first routing pass as the run
+at 54 % (60 % of it done in 10 minutes in all three), so density is not
+the lever, and they were stopped there. The flow now runs on four threads,
+which shortens the wall time, not the CPU time: the run of
+``build/work/flow4`` took 5,783 CPU s and 31 minutes of wall time, 1,085 s
+of wall time and 62 CPU minutes of it in detailed routing. The 900 CPU s
+of architecture section 6 is not met, and the layout fault reruns the
+whole flow. Fewer cells in the logic (its sums are
+wider than the codes need, and each asynchronous reset flip-flop takes a
+tie cell) is the lever seen, not tried.
+
+16.5 Setup margin after routing
+-------------------------------
+With a repair margin of 20 ps the worst setup slack after routing was
+3.3 ps at the slow corner (``reg_rdata[4]``, the register read path from
+``reg_addr``), so routing took about 17 ps of it. With a repair margin of
+50 ps the run of ``build/work/flow4`` ended at 47 ps (``reg_rdata[8]``).

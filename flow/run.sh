@@ -1,0 +1,30 @@
+#!/bin/sh
+# ==============================================================================
+# run.sh -- stock OpenROAD flow of rx_logic into a run folder
+# ==============================================================================
+# Usage: flow/run.sh [RUN_FOLDER] [ORFS_TARGET]
+set -eu
+
+flow=$(cd "$(dirname "$0")" && pwd)
+root=$(dirname "$flow")
+run=${1:-$root/build/work/flow}
+target=${2:-finish}
+: "${FLOW_HOME:=/opt/orfs/flow}"
+# Four threads: detailed routing takes about 50 CPU minutes on one, and a
+# fixed count keeps the routed result the same on every machine
+: "${FLOW_CORES:=4}"
+
+# Fresh run folder with its own copy of the inputs
+mkdir -p "$run"
+run=$(cd "$run" && pwd)
+rm -rf "$run/inputs" "$run/logs" "$run/objects" "$run/reports" "$run/results"
+mkdir -p "$run/inputs/rtl"
+cp "$flow/config.mk" "$flow/constraint.sdc" "$flow/corner_report.tcl" "$run/inputs/"
+cp "$root"/rtl/*.sv "$run/inputs/rtl/"
+
+exec make -C "$FLOW_HOME" \
+  DESIGN_CONFIG="$run/inputs/config.mk" \
+  FLOW_INPUTS="$run/inputs" \
+  WORK_HOME="$run" \
+  NUM_CORES="$FLOW_CORES" \
+  "$target"

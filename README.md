@@ -15,11 +15,40 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
  slicers ── deser ── 8-bit data, edge and error words ── rx_logic (750 MHz) ── codes, trims, tap, cal
 ```
 
+
+## Summary
+
+The table below is the datasheet's summary (`doc/datasheet.rst`). Each row is a row of the specification or of the sign-off configuration, judged at the corners that the configuration gives it, or a figure reported beside them. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards, model figures from the real-number model with the real `rx_logic` on parameters characterised from the same netlists at the same corner, and layout figures from the logic routed by the kit's stock OpenROAD flow. Nothing analog is drawn. The lane, model, offset and logic figures come from the CI run of commit df87570 on a clean clone (every lane and offset figure the same as in the CI run of 3877e0a); the wake, idle and flow figures come from the runs by hand named in the datasheet.
+
+| Row | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors over the channel, bits compared | 0 in 572 | 0 in 572 | 0 in 572 | 0 | schematic |
+| Eye height at the DFE summer output (mVppd) | 202.9 | 146.1 | 197.4 | at least 50 | schematic |
+| Eye height with doubled DFE wire loads (mVppd, stretch) | | 145.8 | | at least 35 | schematic |
+| Slicer offset after trim, worst of 102 (mV) | 4.49 | 3.34 | 5.69 | at most 10 | schematic, mismatch |
+| Slicer offset before trim, worst of 102 (mV) | 95.5 | 104.3 | 107.8 | reported | schematic, mismatch |
+| Energy per bit, analog and clock buffers (pJ) | 0.208 | 0.157 | 0.279 | at most 1.4 at tt | schematic |
+| Energy per bit of the logic alone, default activity (pJ) | | 1.73 (slow library) | 2.68 (fast library) | reported | layout |
+| Model against transistors, eye height (%) | 2.0 | 4.7 | 5.7 | at most 20 | model and schematic |
+| Jitter transfer against H, 4.7 to 473 kHz (dB) | 0.12 | 0.40 | 0.22 | at most 1.5 | model |
+| Jitter peaking (dB) | 0.08 | -0.31 | -0.11 | at most 0.25 | model |
+| Tolerance of 0.2 UI at 473 kHz, BER estimate | 1e-99 (floor) | 8e-87 | 1e-99 (floor) | at most 1e-12 | model |
+| Largest SJ at 473 kHz with the estimate at 1e-12 (UI) | 0.425 | 0.413 | 0.400 | | model |
+| Word clocks to error-free after idle, supply step and 40 °C ramp | 8 | 8 | 8 | at most 512 | model |
+| Errors at ±300 ppm (stretch) | 0 | 0 | 0 | 0 | model |
+| Idle power against mission (%) | 19.3 | 21.4 | 18.7 | at most 34 (own row) | schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL on the model |
+| Worst setup slack, 5 % derate (ns) | | 0.047 (slow library) | 0.265 (fast library) | at least 0 | layout |
+| Worst hold slack, 5 % derate (ns) | | 0.048 (slow library) | 0.019 (fast library) | at least 0 | layout |
+| Detailed-route violations | 0 | | | 0 | layout |
+
+The BER is an estimate from the model's noise and timing error, with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, floored at 1e-99; 572 transistor bits prove no low error rate. `signoff/pending` lists every figure that is not met, with its reason.
+
 ## Results
 
 Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit 3877e0a (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`). Every lane figure was the same as in the CI run of ef059de, before the logic's retrain and idle repairs, on an earlier machine.
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit df87570 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`), the same as in the CI runs of 3877e0a and ef059de. The lane deck has since taken its slicer clock enable from `pd` (`doc/failures.rst` 15.1); the lane at tt run by hand on commit 7ba76aa inside `make lanecost` gave the same errors, eye and sampling offset (0 errors in 572 bits, 202.9 mVppd, 1.81 steps).
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
@@ -42,7 +71,7 @@ The lane bench (`benches/lane.py`) characterises the blocks at its corner, train
 
 572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. The lane is handed the data code nearest the mean of `pi_d` over two dither periods, because the proportional path swings it a step either way (`doc/failures.rst` 3.20 to 3.25). The slicers' common-mode kick at their clock edge pulls the summer output in by the same factor for every bit by the sampling instant. The characterisation measures that factor at the corner (`benches/char/kick.cir`), and the model scales the levels it reports at the instant by it, while its slicers decide on the level ahead of the kick, as the trim tables were found. The summer's dummy tap pair keeps the kick from following the previous bit (`make review-kick`: −0.18, −0.17 and −0.34 mV at tt, ss and ff in the same CI run, against 2 mV).
 
-The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run. The tolerance margin is found by bisection to 0.01 UI from the 0.2 UI run, each run with the same settle, length, seed and noise, and a run with a decision error or slip fails (8 runs and about 38 CPU s a corner). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
+The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run, before the wake run was added; by hand on commit 7ba76aa every one of them was the same at tt. The tolerance margin is found by bisection to 0.01 UI from the 0.2 UI run, each run with the same settle, length, seed and noise, and a run with a decision error or slip fails (8 runs and about 38 CPU s a corner). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -59,29 +88,47 @@ The model bench (`benches/model.py`) characterises the blocks at its corner and 
 
 The logic bench (`benches/logic.py`) runs 47 cases of training, calibration, retraining after mission, after a calibration failure and after a time-out, every status code, idle at +300 ppm on held slicers, the trim lag, PRBS31 and register access on the parameter sets in `tests/cases/model/`, characterised from the present blocks by `scripts/model_case.py` with a digest that `tests/test_model_case.py` holds to the netlists and decks. Its reset test runs in Icarus, which reports unknown outputs, and again in Verilator with `--assert`, because Icarus drops the logic's concurrent assertions. In the same CI run it reported 0 failures and one listed miss (`v3_one_word_dwell`, which does not count in `failures`, `doc/failures.rst` 5.10), 0 unknown outputs after reset and 0 assertion reports.
 
-The offset bench (`benches/offset.py`) builds the calibrated chain with every differential pair and the CTLE tail pairs mismatched (102 slicers a corner from seed 20251, each device's threshold drawn with σ = vt_sigma/√2 so that each pair's difference has σ = 10 mV) and runs the trim search of `offset_cal` on their transistor thresholds. In the same CI run (schematic, run folders under `build/signoff/rajolo/spec/offset/`) the worst residual after trim, the worse of each slicer's two thresholds, was 4.49, 3.34 and 5.69 mV at tt, ss and ff against 10 mV, and the worst offset before trim 95.5, 104.3 and 107.8 mV. The summer's gain at the ones level falls below 70 % of its gain at zero in 8, 2 and 6 of the 17 chains (`doc/datasheet.rst` section 7, `signoff/pending`). The wire-load study of the summer and slicers at ss is in section 8 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
+The offset bench (`benches/offset.py`) builds the calibrated chain with every differential pair and the CTLE tail pairs mismatched (102 slicers a corner from seed 20251, each device's threshold drawn with σ = vt_sigma/√2 so that each pair's difference has σ = 10 mV) and runs the trim search of `offset_cal` on their transistor thresholds. In the same CI run (schematic, run folders under `build/signoff/rajolo/spec/offset/`) the worst residual after trim, the worse of each slicer's two thresholds, was 4.49, 3.34 and 5.69 mV at tt, ss and ff against 10 mV, and the worst offset before trim 95.5, 104.3 and 107.8 mV. The summer's gain at the ones level falls below 70 % of its gain at zero in 8, 2 and 6 of the 17 chains (`doc/datasheet.rst` section 9, `signoff/pending`). The wire-load study of the summer and slicers at ss is in section 10 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
 
-The plots in `doc/` are the eye of the tt lane with its margin scan (`eye_tt.png`, CI run of ef059de), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png` and `training_tt.png`, from an earlier model bench by hand, `model2_tt`), the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, drawn by `scripts/wire_study.py` from the lane folders of the CI run of 3877e0a, the same file as from those of ef059de), and the channel's loss (`channel_loss.png`).
+The plots in `doc/` are the eyes with their margin scans at tt, ss and ff (`eye_tt.png`, `eye_ss.png`, `eye_ff.png`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png`, `training_tt.png`), all from the lane and model benches of the CI run of df87570; the jitter tolerance curve at tt (`jitter_tolerance_tt.png`, `make jtol-curve` by hand on that run's tt parameters, model); the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, drawn by `scripts/wire_study.py` from the lane folders of the CI run of 3877e0a); the channel's loss (`channel_loss.png`); and the routed logic (`flow_routed.png`, layout).
+
+The idle bench (`benches/idle.py`) runs the whole `rx_lane` subcircuit on a quiet line with held codes through 2.2 ns of mission, 3.2 ns of idle and 1.8 ns of wake at each corner (schematic). By hand on commit df87570 with the slicer enable (run folders `build/work/idle`), idle drew 19.3, 21.4 and 18.7 % of mission power at tt, ss and ff, no slicer clock edged in idle, no `clk_logic` or deserialiser cycle was missing, no code or decision changed, and the slicers' trim levels came back after wake with a time constant of 4.8, 5.9 and 3.5 ns. The trim levels follow the summers' output common mode while idle, by about 1 mV in the bench's idle and up to about 3 mV in a 20 ns idle at tt (`doc/failures.rst` 15.3). The model bench's wake run characterises the clock paths, the front-end pulse and the trim tables at both ends of the idle's trajectory (0.700 V to 0.665 V with a 40 °C ramp), trains at the start, blends to the end through 753 word clocks of idle and wakes on held codes; by hand it was error-free 8 word clocks after the wake request at tt, ss and ff, over 4,096 clean word clocks (65,536 bits), and also 8 at +300 ppm (datasheet section 11).
+
+The logic goes through the kit's stock OpenROAD flow on asap7 (`flow/run.sh`, bench `flow`), with the slow and fast library corners in one session, a 5 % derate, `clk_logic` at 750 MHz and the interpolator codes constrained to half a period after its rising edge. Run by hand on the working tree of commit 7ba76aa with the present settings (`benches/flow.py --folder build/work/flow4`, layout, four threads), it routed 23,166 cells (2,880 µm² at 54 % utilisation) with 0 violations, with a worst setup slack of 0.047 ns at the slow and 0.265 ns at the fast library corner and a worst hold slack of 0.048 and 0.019 ns. The logic's power at 750 MHz with OpenSTA's default activity (0.1 toggles a period at every input, carried through the logic) is 20.7 and 32.2 mW, 1.7 to 2.7 pJ/bit on its own, larger than the whole analog slice; it is a vectorless estimate, and the slice with the logic counted would miss 1.4 pJ/bit (`signoff/pending`, `logic_power`). The flow took 5,783 CPU s and 31 minutes of wall time, against the architecture's 900 CPU s (`doc/failures.rst` 16, `flow_cost`).
+
+## Planted faults
+
+Four faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, check that the benches catch a slip a designer could make. The table below lists them with the runs by hand that showed each caught.
+
+| Fault | Slip | Row it fails | Caught by hand |
+|---|---|---|---|
+| `pi_coarse_unit_double` | the even mixer's third coarse unit drawn with 16 fins a side in place of 8, so the interpolator's table jumps 5 to 6 steps at its carries | `jitter_transfer` (model) | 2.36, 3.55 and 3.55 dB at tt, ss and ff against 1.5 (clean 0.12, 0.40, 0.22), model bench on the characterised faulty interpolator; 2.36 dB at tt again with the wake run in the bench |
+| `summer_switch_gate` | the gate of the summer's supply switch tied to vss in place of pd | `idle_summer_power` (schematic) | 322, 218 and 470 µW in idle at tt, ss and ff against 14 µW (clean 0.02 to 0.3 µW), mission unchanged |
+| `loop_runs_in_idle` | the timing loop's run enable no longer excludes the idle state, so frozen words keep voting | `logic_bench` | 2 failures (the idle and wake time-out cases stop on the loop's own assertions) |
+| `flow_code_edge` | the interpolator codes' output delays taken from the falling edge of `clk_logic` | `flow_setup_slack` (layout) | -0.292 ns at slow (`pi_d[1]`) |
+
+Each fault reruns its row's bench at every corner that the row has, so the interpolator and summer faults rerun the model and idle benches at three corners and the layout fault reruns the whole flow. The S-curve row cannot catch an interpolator slip, because the dither fixes the detector's slope for any table that rises with the code; jitter transfer does.
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator runs). The table below holds the CPU seconds of each bench in the CI run of commit e6845ea against the budget of the architecture (section 6). That run took 1,570 s (26 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches. The benches printed 11,477 CPU s in all; the unit tests print no CPU figure (72 s of wall time alone on this machine, by hand). The ff lane ended last, 1,569 s into the run. The CI run of commit 3877e0a, whose lane, model and offset figures the sections above give, took 1,511 s, and its benches printed 11,065 CPU s, 4 % less, each bench within 10 % of its figure here.
+Every bench prints its CPU seconds (user and system time of its simulator and tool runs). The table below holds the CPU seconds of each bench in the CI run of commit df87570 against the budget of the architecture (section 6), with the benches added since then from their runs by hand on this machine. That CI run took 1,465 s (24 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches, and its benches printed 10,792 CPU s. The wall time of the CI run of the present commit is not in this file: it ran after the commit.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 1,703 / 1,509 / 2,150 / 1,506 | 6,868 | 4 × 2,500 = 10,000 |
-| model, with its characterisation and the tolerance margin | 3 | 332 / 315 / 298 | 944 | 3 × 1,200 = 3,600 |
-| offset, 102 slicers a corner on one worker | 3 | 834 / 766 / 872 | 2,472 | 3 × 1,200 = 3,600 |
-| logic, with the reset test in both simulators | 1 | 38 | 38 | 120 |
-| review: short R4 | 3 | 255 / 254 / 268 | 777 | |
-| review: R5, R8, kickback, summer, clk_buf gate | 16 | 60 (R5), 15 (R8), 129 (kickback), 153 (summer), 21 (gate) | 378 | |
-| review benches together | | | 1,155 | 1,500 |
-| unit tests | 1 | not printed; 1,002 s of wall time at the lower priority | | |
-| flow, faults | | not built | | 900, 4,500 |
+| lane, with its characterisation and training | 4 | 1,614 / 1,388 / 1,985 / 1,413 | 6,400 | 4 × 2,500 = 10,000 |
+| model, with its characterisation and the tolerance margin (CI, before the wake run) | 3 | 315 / 301 / 288 | 904 | 3 × 1,200 = 3,600 |
+| model with the wake run, by hand | 3 | 377 / 345 / 415 | 1,137 | 3 × 1,200 = 3,600 |
+| offset, 102 slicers a corner on one worker | 3 | 791 / 720 / 837 | 2,348 | 3 × 1,200 = 3,600 |
+| logic, with the reset test in both simulators | 1 | 31 | 31 | 120 |
+| idle, by hand | 3 | 241 / 214 / 244 | 699 | |
+| review: short R4, R5, R8, kickback, summer, clk_buf gate | 16 | 735 (R4), 60 (R5), 14 (R8), 117 (kickback), 162 (summer), 21 (gate) | 1,109 | 1,500 |
+| flow, by hand | 1 | 5,783 (four threads; 4,267 on one thread) | | 900 |
+| faults, from the runs by hand above | 8 | model 3 × about 400, idle 3 × about 230, logic about 80 with the model build, flow about 5,800 | about 7,800 | 4,500 |
+| unit tests | 1 | not printed; 76 s of wall time alone on this machine, by hand | | |
 
-The earlier CI runs were made on a slower machine: there the same lane decks took 16,332 CPU s (CI run of the logic repair, whose commit did not land; its changes are e7475a3 to f291bec here) and the run 59 minutes, with every lane and model figure the same as in the CI run of 3877e0a here. CPU figures are compared only within one machine, so every budget above is judged on this run. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways (254 to 268 CPU s a corner in this run, 400 aimed, `doc/failures.rst` 4.21). The offset bench took 1,230 to 1,680 CPU s a corner on the earlier machine after four attempts to cut it, and 838 CPU s at tt here before a fifth, which cut its cycles by 14 % (`doc/failures.rst` 10.19 to 10.25).
+The flow is over its budget by a factor of six, almost all of it detailed routing of 23,030 cells (`doc/failures.rst` 16.4, `signoff/pending`, `flow_cost`), and its fault reruns it. With it the benches come to about 25,300 CPU s against the architecture's 25,000. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways. The offset bench's five attempts to cut its CPU are in `doc/failures.rst` 10.19 to 10.25.
 
-Measured side by side at tt (`make lanecost`, run folder `build/work/lane/cost`, an earlier run by hand on the blocks before the present ones), the transistor lane took 3.28 CPU s a compared bit against 5.13 for the landed lane, a ratio of 0.64 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`). It was not rerun on the present blocks.
+Measured side by side at tt (`make lanecost` by hand on commit 7ba76aa, run folder `build/work/lanecost/cost`), the transistor lane took 2.021 CPU s a compared bit against 3.276 for the first landed lane, a ratio of 0.62 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`).
 
 ## Commands
 
@@ -107,6 +154,9 @@ Other targets are listed below.
 | `make lanecost` | Landed and present lanes at tt side by side, CPU seconds a compared bit |
 | `make offset-tt` (`-ss`, `-ff`, `offset-wire2x`) | Offset bench at one corner by hand: every pair mismatched, raw and trimmed offsets, trim reach, the error slicers' margin and the summer's gain at the ones for each chain (`make offset-short` runs a few chains on one worker) |
 | `make corners-crossed` (`corners-locked`, `corners-table`) | Block benches at the four crossed corners outside CI, and their table (`doc/corners.rst`) |
+| `make idle-tt` (`-ss`, `-ff`) | Idle bench at one corner: mission and idle power by group, held codes and trims, clocks through idle and wake |
+| `make flow` | The logic through the stock OpenROAD flow into `build/work/flow` (`make flow-plot` draws `doc/flow_routed.png` from it) |
+| `make jtol-curve` | Jitter tolerance against tone frequency on the model, from a model bench run's parameters (`JTOL_PARAMS`) |
 | `make channel` | Regenerates `spice/channel.sp` and its loss plot |
 | `make clock-tt`, `make deser-tt` (or `-ss`, `-ff`) | Block benches of the clock path and the deserialiser |
 
@@ -118,10 +168,11 @@ The folders are listed below.
 |---|---|
 | `spice/` | One block a file, `rx_lane.sp` (the lane, included by the benches), `channel.sp` (generated) and `standin/` (behavioural stand-ins, never part of a signed-off run) |
 | `rtl/` | `rx_logic` and its modules, SystemVerilog with assertions |
+| `flow/` | The logic's stock OpenROAD flow: script, settings and constraints |
 | `model/` | Real-number model, one module a block |
-| `benches/` | Lane, model, logic and review benches, the characterisation decks (`char/`) and the block benches |
+| `benches/` | Lane, model, offset, idle, logic, flow and review benches, the characterisation decks (`char/`) and the block benches |
 | `rajolo/` | Measurements, characterisation, bench sources, ngspice runs, loop design, the channel model |
-| `scripts/` | Generators: channel, loop budget, model parameter sets, deserialiser stand-in |
-| `tests/` | The project's own tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
+| `scripts/` | Generators: channel, loop budget, model parameter sets, deserialiser stand-in; the wire-load study, the crossed corners, the tolerance curve and the routed plot |
+| `tests/` | The project's own tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for the planted faults |
 | `doc/` | Datasheet, design review table, design failures, plots |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
