@@ -3053,3 +3053,14 @@ With a repair margin of 20 ps the worst setup slack after routing was
 3.3 ps at the slow corner (``reg_rdata[4]``, the register read path from
 ``reg_addr``), so routing took about 17 ps of it. With a repair margin of
 50 ps the run of ``build/work/flow4`` ended at 47 ps (``reg_rdata[8]``).
+
+16.6 Flow under a parent make
+-----------------------------
+In the first CI run with the flow (commit 149686c) ``flow/run.sh`` stopped
+within two seconds with no rule for the floorplan's SDC, because the flow's
+make inherited the flags of ``make -j8 --output-sync=target`` above it. Run
+by hand it had worked. The script now clears MAKEFLAGS, MFLAGS, MAKELEVEL
+and MAKEOVERRIDES before it starts the flow, and under the same parent make
+the flow then ran into synthesis. The same CI run started the flow only
+when a lane or offset bench had left its slot, about 19 minutes in, so the
+flow bench is now listed first in the sign-off configuration.

@@ -22,6 +22,9 @@ mkdir -p "$run/inputs/rtl"
 cp "$flow/config.mk" "$flow/constraint.sdc" "$flow/corner_report.tcl" "$run/inputs/"
 cp "$root"/rtl/*.sv "$run/inputs/rtl/"
 
+# The flow's make must not inherit the flags of a make above it: under
+# make -j8 --output-sync it stopped at once, with no rule for the floorplan
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 exec make -C "$FLOW_HOME" \
   DESIGN_CONFIG="$run/inputs/config.mk" \
   FLOW_INPUTS="$run/inputs" \
