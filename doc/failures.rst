@@ -3038,8 +3038,8 @@ repeats. The block has 23,030 cells, 1,993 of them tie cells for the
 flip-flops' unused set pins. Two runs at 30 and 40 % utilisation (placement
 density 0.40 and 0.50) took as long for the first routing pass as the run
 at 54 % (60 % of it done in 10 minutes in all three), so density is not
-the lever, and they were stopped there. The flow now runs on four threads,
-which shortens the wall time, not the CPU time: the run of
+the lever, and they were stopped there. More threads shorten the wall
+time, not the CPU time: on four threads the run of
 ``build/work/flow4`` took 5,783 CPU s and 31 minutes of wall time, 1,085 s
 of wall time and 62 CPU minutes of it in detailed routing. The 900 CPU s
 of architecture section 6 is not met, and the layout fault reruns the
@@ -3062,5 +3062,7 @@ make inherited the flags of ``make -j8 --output-sync=target`` above it. Run
 by hand it had worked. The script now clears MAKEFLAGS, MFLAGS, MAKELEVEL
 and MAKEOVERRIDES before it starts the flow, and under the same parent make
 the flow then ran into synthesis. The same CI run started the flow only
-when a lane or offset bench had left its slot, about 19 minutes in, so the
-flow bench is now listed first in the sign-off configuration.
+when a lane or offset bench had left its slot, about 19 minutes in, and a
+fault's bench starts only once its clean row is known, so the flow and its
+fault run one after the other at the end of CI. The flow now runs on eight
+threads, to shorten both.

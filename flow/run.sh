@@ -10,9 +10,9 @@ root=$(dirname "$flow")
 run=${1:-$root/build/work/flow}
 target=${2:-finish}
 : "${FLOW_HOME:=/opt/orfs/flow}"
-# Four threads: detailed routing takes about 50 CPU minutes on one, and a
+# Eight threads: detailed routing takes about 50 CPU minutes on one, and a
 # fixed count keeps the routed result the same on every machine
-: "${FLOW_CORES:=4}"
+: "${FLOW_CORES:=8}"
 
 # Fresh run folder with its own copy of the inputs
 mkdir -p "$run"
