@@ -43,6 +43,18 @@ corners below are the ones every figure is judged at.
      - 0
      - 0.85
 
+The pads must be AC-coupled; the benches place 100 nF in series with each
+pad (``AC_CAP`` in ``rajolo/bench.py``). The only DC path that charges the
+coupling capacitors is the centre tap of ``rx_term`` (12 kohm to vdd and
+30 kohm to vss, 0.714·vdd), which charges both in parallel through about
+8.6 kohm, so after power-up, or after the far end's common mode changes,
+set CONTROL ``train`` only once the input common mode has settled: five
+time constants of 8.6 kohm times twice the capacitance of one side, 8.6 ms
+with 100 nF a side at tt and 9.9 ms at ss, where R is 1.15 times larger
+(calculated from the resistors of ``rx_term`` and the termination, not
+simulated). Calibration ties the first CTLE stage's gates to the centre
+tap, so trims found while it still moves are wrong once it settles.
+
 2. Block diagram
 ================
 
@@ -529,7 +541,7 @@ at once.
 ---------------------
 
 Training runs while CONTROL ``train`` is set, in the order of the table
-below. Each training state has a time-out of 16 times its TIMEOUT register
+below. Set ``train`` only once the AC-coupled input has settled (section 1). Each training state has a time-out of 16 times its TIMEOUT register
 in words; a time-out or a failure of the state moves the sequencer to
 ``failed`` (state 9) with the status code of section 6.4, where the codes are
 held, ``cal`` is released and the timing loop is stopped. Clearing

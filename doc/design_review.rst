@@ -142,6 +142,12 @@ in ``signoff/pending`` under the key given.
      - The transmitter starts at zero differential for the operating point.
      - The lane bench fails when the summers' differential mean moves by
        more than 2 mV between the first and the last compared bit.
+   * - R10a
+     - ``train`` set at power-up, before the centre tap charges the
+       coupling capacitors: trims go wrong as vct settles.
+     - serious
+     - Datasheet section 1: wait five time constants, 8.6 ms at tt.
+     - Calculation only; no bench starts unsettled.
 
 1.1 Full interpolator sweep (R4)
 --------------------------------

@@ -48,6 +48,8 @@ The BER is an estimate from the model's noise and timing error, with 1 ps rms ra
 
 Two kinds of figure are given below. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards; model figures come from the real-number model with the real `rx_logic`, on parameters characterised from the same netlists at the same corner. Nothing is drawn yet, so no figure comes from a layout.
 
+The slice must be AC-coupled at its pads: the lane and idle benches and the front-end characterisation place 100 nF in series with each pad and start from the settled operating point (R10). On a board, the centre tap of `rx_term` charges the coupling capacitors through about 8.6 kΩ, so after power-up set `train` only once the input common mode has settled, five time constants of 8.6 kΩ times twice the capacitance of one side (8.6 ms with 100 nF a side at tt, 9.9 ms at ss; calculated, datasheet section 1).
+
 The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit df87570 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`), the same as in the CI runs of 3877e0a and ef059de. The lane deck has since taken its slicer clock enable from `pd` (`doc/failures.rst` 15.1); the lane at tt run by hand on commit 7ba76aa inside `make lanecost` gave the same errors, eye and sampling offset (0 errors in 572 bits, 202.9 mVppd, 1.81 steps).
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
