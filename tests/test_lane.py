@@ -154,10 +154,11 @@ run
 
 def test_ngspice_run_counts_its_own_cpu_and_fails_on_an_error(tmp_path):
     spent = []
-    lane.run_ngspice(RC_DECK.format(stop="120n", end="rusage time"), tmp_path / "a", "rc", spent)
+    lane.run_ngspice(RC_DECK.format(stop="400n", end="rusage time"), tmp_path / "a", "rc", spent)
     assert len(spent) == 1 and spent[0] > 0
-    # ngspice reports its simulated time about every 0.25 CPU s, which the progress lines read
-    assert 0 < lane.simulated_time(tmp_path / "a" / "rc.log") <= 120e-9
+    # ngspice reports its simulated time about every 0.25 CPU s, which the progress lines read;
+    # 400 ns of this deck take about 0.7 CPU s here (120 ns took 0.2 s and sometimes printed none)
+    assert 0 < lane.simulated_time(tmp_path / "a" / "rc.log") <= 400e-9
     # an error in the log fails the run, and its CPU is still counted
     with pytest.raises(lane.spice.SpiceError):
         lane.run_ngspice(RC_DECK.format(stop="40n", end="meas tran x find v(nowhere) at=1n\nrusage time"), tmp_path / "b", "rc",
