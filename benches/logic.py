@@ -7,8 +7,10 @@
 Runs the Icarus reset test, then trains rx_logic on the lane model in the
 cases below and judges each against the model itself. Prints `failures`
 over every case but the listed misses, `listed_misses`, one line a case,
-`reset_unknown_outputs` and `logic_cpu_s`. Inside `signoff run` the run
-folder is $SIGNOFF_DIR. By hand:
+`reset_unknown_outputs` and `logic_cpu_s`. A run that stops on one of the
+logic's own assertions fails its case; a crash, hang or garbled output is an
+error, and the bench then exits 2. Inside `signoff run` the run folder is
+$SIGNOFF_DIR. By hand:
 logic.py [--cases DIR] [--folder F] [--only NAME ...].
 """
 
@@ -143,6 +145,16 @@ class BenchError(RuntimeError):
     """The bench or one of its runs cannot give a verdict."""
 
 
+class LogicStopped(BenchError):
+    """A model run stopped on one of the logic's own assertions: a verdict
+    on the logic (its case fails), not a run that could not give one."""
+
+
+# Verilator's report of a failed concurrent or immediate assertion, with or
+# without the time stamp in front
+ASSERTION = re.compile(r"%Error: \S+: Assertion failed in ([\w.$\[\]]+)(?::\s*(.*))?$")
+
+
 # ------------------------------------------------------------------------------
 # Logic constants from rx_pkg.sv
 # ------------------------------------------------------------------------------
@@ -215,6 +227,17 @@ def split_fatal(text):
         else:
             kept.append(line)
     return "\n".join(kept), message
+
+
+def failed_assertions(text):
+    """Assertions of the logic that a model run reports failed, as 'name: message'."""
+    found = []
+    for line in text.splitlines():
+        match = ASSERTION.search(line)
+        if match:
+            name = match.group(1).rsplit(".", 1)[-1]
+            found.append(f"{name}: {match.group(2)}" if match.group(2) else name)
+    return found
 
 
 def parse_trace(path):
@@ -348,6 +371,9 @@ class Model:
             raise BenchError(f"{name}: model wrote to stderr: {done.stderr.strip()[:200]}")
         stopped = None
         if done.returncode != 0:
+            failed = failed_assertions(done.stdout)
+            if failed:
+                raise LogicStopped(f"{name}: stopped on assertion {failed[0]}")
             if message is None or not TRAINING_END.search(message):
                 raise BenchError(f"{name}: model exited with {done.returncode}: {message or 'no message'}")
             stopped = message
@@ -789,7 +815,8 @@ def _text(value):
 
 
 def report(results, unknown_outputs, cpu_s, listed=None):
-    """Printed report and exit code: 0 clean, 1 a case failed, 2 the bench could not run.
+    """Printed report and exit code: 0 when every case gave a verdict, failed
+    cases counted in `failures`; 2 when the reset test or a case could not run.
 
     A listed miss that fails is printed by name beside the count of
     failures and left out of it; one that passes is printed too."""
@@ -805,12 +832,7 @@ def report(results, unknown_outputs, cpu_s, listed=None):
     if unknown_outputs is not None:
         lines.append(f"reset_unknown_outputs = {unknown_outputs}")
     lines.append(f"logic_cpu_s = {cpu_s:.2f}")
-    if unknown_outputs is None or any(r.error for r in results):
-        code = 2
-    elif any(not r.passed for r in counted):
-        code = 1
-    else:
-        code = 0
+    code = 2 if unknown_outputs is None or any(r.error for r in results) else 0
     return "\n".join(lines), code
 
 
@@ -869,12 +891,18 @@ def trim_word(code):
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
+def unrun(name, finding, error):
+    """Result of a case whose run raised: it fails when the logic stopped on
+    its own assertion, and is an error when the run could not give a verdict."""
+    return Result(name, finding, False, note=str(error), error=not isinstance(error, LogicStopped))
+
+
 def guarded(name, finding, judge):
     """A case that cannot run is reported as an error, the others go on."""
     try:
         return judge()
     except BenchError as error:
-        return Result(name, finding, False, note=str(error), error=True)
+        return unrun(name, finding, error)
 
 
 def case_reset(bench):
@@ -996,7 +1024,7 @@ def case_r3(bench, corner):
         natural = bench.train(name, corner, restart(bench.schedule(), QUICK_R3))
         adapt_word = first_word(last_training(natural.trace), bench.state["ADAPT"])
     except BenchError as error:
-        return [Result(name, "R3", False, note=str(error), error=True)]
+        return [unrun(name, "R3", error)]
     results = [guarded(name, "R3", lambda: judge_lms(bench, name, "R3", corner, natural, None,
                                                       "from reset, reset LMS pace"))]
 
@@ -1603,7 +1631,7 @@ def main(argv=None):
         try:
             results += run(bench)
         except BenchError as error:
-            results.append(Result(group, "-", False, note=str(error), error=True))
+            results.append(unrun(group, "-", error))
         print(f"logic: {group} done", file=sys.stderr, flush=True)
 
     text, code = report(results, bench.unknown_outputs, cpu_seconds())

@@ -2864,6 +2864,24 @@ overshot by 0.46, 0.33, 0.17 and 0 codes on average. The case
 ``v3_lag_dwell`` therefore runs noise-free at DWELL 6, two words past the
 pipeline.
 
+12.4 A run stopped by the logic's own assertion read as no verdict
+------------------------------------------------------------------
+In the CI run of commit 0af422e the planted fault ``loop_runs_in_idle``
+stopped two of the bench's model runs on the logic's assertion
+``coast_on_integral``, the idle case among them. The bench took every
+non-zero exit of the model as a run that could not give a verdict, marked
+the cases as errors and exited 2, so signoff read ``logic_bench`` as no
+value, which is no catch. A run that stops on one of the logic's own
+assertions is a verdict on the logic. Such a run now fails its case
+(``LogicStopped``, counted in ``failures``), a crash, hang or garbled output
+is still an error with exit 2, and the bench exits 0 whenever every case
+gave a verdict; ``make logic-bench`` fails on a counted failure from the
+report. Run by hand on commit ee6b9d7 with this change, on a copy with
+the fault applied, the bench printed ``failures = 2`` (``idle`` and
+``timeout_wake``, each stopped on ``coast_on_integral``) and exited 0; on
+the clean tree it printed ``failures = 0`` and exited 0 (26 CPU s each,
+model). The fault was not run through ``signoff run`` by hand.
+
 13. Jitter tolerance margin
 ===========================
 

@@ -5,9 +5,13 @@ LOGICBENCH_DIR := build/logic
 
 .PHONY: logic-bench logic-bench-test logic-bench-cases
 
-# Reset test and training cases; needs no ngspice
+# Reset test and training cases; needs no ngspice. The bench exits 0 when
+# every case gave a verdict, so the target also fails on a counted failure.
 logic-bench: venv model
-	$(PY) benches/logic.py --folder $(LOGICBENCH_DIR)
+	@mkdir -p $(LOGICBENCH_DIR)
+	$(PY) benches/logic.py --folder $(LOGICBENCH_DIR) > $(LOGICBENCH_DIR)/report.txt; \
+	  status=$$?; cat $(LOGICBENCH_DIR)/report.txt; \
+	  test $$status -eq 0 && grep -qx 'failures = 0' $(LOGICBENCH_DIR)/report.txt
 
 logic-bench-test: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_logic_bench.py

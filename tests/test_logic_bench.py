@@ -119,6 +119,36 @@ def test_training_that_ends_off_its_status_is_a_verdict(tmp_path):
     assert "status 2" in run.stopped
 
 
+ASSERTION_STOP = ("model_a = 1\n"
+                  "[90018] %Error: cdr_loop.sv:309: Assertion failed in model_top.u_logic.timing.coast_on_integral: "
+                  "coasting loop moved off its held integral\n"
+                  "%Error: rtl/cdr_loop.sv:309: Verilog $stop\nAborting...\n")
+
+
+def test_run_stopped_by_a_logic_assertion_is_a_failed_case(tmp_path):
+    script = "cat <<'EOF'\n" + ASSERTION_STOP + "EOF\nexit 1\n"
+    model = logic.Model(stand_in(tmp_path, script), tmp_path / "runs")
+    with pytest.raises(logic.LogicStopped, match="coast_on_integral: coasting loop moved"):
+        model.run("one", tmp_path / "p.txt", "train")
+    stopped = logic.guarded("idle_300ppm", "T6", lambda: model.run("one", tmp_path / "p.txt", "train"))
+    crashed = logic.guarded("b", "-", lambda: logic.Model(stand_in(tmp_path, "exit 1\n"), tmp_path / "r2")
+                            .run("one", tmp_path / "p.txt", "train"))
+    assert not stopped.passed and not stopped.error
+    assert crashed.error
+    text, code = logic.report([Result("a", "R3", True), stopped], 0, 1.0)
+    assert text.splitlines()[0] == "failures = 1" and " FAIL " in text and code == 0
+    text, code = logic.report([stopped, crashed], 0, 1.0)
+    assert text.splitlines()[0] == "failures = 2" and code == 2
+
+
+def test_assertion_reports_are_read_with_and_without_a_time_stamp():
+    lines = ("%Error: rx_seq.sv:12: Assertion failed in TOP.model_top.u_logic.seq.one_state\n"
+             "[5] %Error: cdr_loop.sv:9: Assertion failed in model_top.u_logic.timing.two: off by one\n"
+             "%Error: rtl/cdr_loop.sv:309: Verilog $stop\n")
+    assert logic.failed_assertions(lines) == ["one_state", "two: off by one"]
+    assert logic.failed_assertions("model_a = 1\n%Error: model/model_top.sv:12: Verilog $stop\n") == []
+
+
 def test_missing_model_binary_fails(tmp_path):
     with pytest.raises(BenchError):
         logic.Model(tmp_path / "Vmodel_top", tmp_path)
@@ -375,7 +405,7 @@ def test_planted_failing_case_is_counted():
     assert "FAIL" in lines[3] and "tap=2" in lines[3]
     assert "reset_unknown_outputs = 0" in lines
     assert lines[-1] == "logic_cpu_s = 1.50"
-    assert code == 1
+    assert code == 0
 
 
 def test_clean_report_and_errors():
@@ -405,7 +435,7 @@ def test_listed_miss_that_passes_is_printed():
     lines = text.splitlines()
     assert lines[:3] == ["failures = 1", "listed_misses = 0",
                          "listed miss v3_one_word_dwell passes: measures the pipeline"]
-    assert code == 1
+    assert code == 0
 
 
 def test_listed_case_that_cannot_run_is_counted():
@@ -471,7 +501,7 @@ def test_planted_wrong_status_fails_the_case_and_is_counted():
     wrong_state = logic.timeout_case(bench, "timeout_lock", 2, 4, logic.QUICK)
     assert not wrong_status.passed and not wrong_state.passed
     text, code = logic.report([wrong_status, wrong_state, Result("c", "-", True)], 0, 1.0)
-    assert text.splitlines()[0] == "failures = 2" and code == 1
+    assert text.splitlines()[0] == "failures = 2" and code == 0
 
 
 # ------------------------------------------------------------------------------

@@ -106,7 +106,7 @@ Four faults, each a patch in `tests/faults/` that `signoff run` applies to a cop
 |---|---|---|---|
 | `pi_coarse_unit_double` | the even mixer's third coarse unit drawn with 16 fins a side in place of 8, so the interpolator's table jumps 5 to 6 steps at its carries | `jitter_transfer` (model) | 2.36, 3.55 and 3.55 dB at tt, ss and ff against 1.5 (clean 0.12, 0.40, 0.22), model bench on the characterised faulty interpolator; 2.36 dB at tt again with the wake run in the bench |
 | `summer_switch_gate` | the gate of the summer's supply switch tied to vss in place of pd | `idle_summer_power` (schematic) | 322, 218 and 470 µW in idle at tt, ss and ff against 14 µW (clean 0.02 to 0.3 µW), mission unchanged |
-| `loop_runs_in_idle` | the timing loop's run enable no longer excludes the idle state, so frozen words keep voting | `logic_bench` | 2 failures (the idle and wake time-out cases stop on the loop's own assertions) |
+| `loop_runs_in_idle` | the timing loop's run enable no longer excludes the idle state, so frozen words keep voting | `logic_bench` | 2 failures (the idle and wake time-out cases stop on the loop's assertion `coast_on_integral`, which the bench counts as failed cases, `doc/failures.rst` 12.4) |
 | `flow_code_edge` | the interpolator codes' output delays taken from the falling edge of `clk_logic` | `flow_setup_slack` (layout) | -0.292 ns at slow (`pi_d[1]`) |
 
 Each fault reruns its row's bench at every corner that the row has, so the interpolator and summer faults rerun the model and idle benches at three corners and the layout fault reruns the whole flow. The S-curve row cannot catch an interpolator slip, because the dither fixes the detector's slope for any table that rises with the code; jitter transfer does.
