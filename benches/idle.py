@@ -12,8 +12,6 @@ hand: idle.py --corner tt [--folder F].
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -58,10 +56,10 @@ WAKE_LATENCY = 0.5e-9
 # slicer holds a known decision away from its threshold.
 CODES = (("pid", 40, 7), ("pix", 72, 7), ("ba", 3, 3), ("bb", 3, 3), ("tap", 6, 5))
 TRIMS = {"d0": 40, "d1": -40, "e0": 60, "e1": -60, "x0": -40, "x1": 40}
-SLICERS = tuple(TRIMS)
-GROUPS = ("fe", "dfe", "sl", "pi", "ck", "ds")
+SLICERS = bench.LANE_SLICERS
+GROUPS = bench.SUPPLY_GROUPS
 CLOCKS = ("ci", "cib", "cq", "cqb")
-WORD_NAMES = ("data", "edge", "err")
+WORD_NAMES = bench.WORD_NAMES
 SLICER_CLOCKS = ("ckdp", "ckdn", "ckxp", "ckxn")
 DESER_CLOCKS = ("clkd", "clkdb", "clkx", "clkxb")
 
@@ -192,17 +190,8 @@ def idle_deck(header, cells, corner, vdd, breakpoints=BREAKPOINTS, solver=SOLVER
         "vcal cal 0 0",
         control_source("pd", power_down, vdd, breakpoints),
         control_source("rst", reset, vdd, breakpoints),
-        "xlane padp padn ci cib cq cqb",
-        "+ " + " ".join(f"pid{i}" for i in range(7)),
-        "+ " + " ".join(f"pix{i}" for i in range(7)),
-        "+ ba0 ba1 ba2 bb0 bb1 bb2 tap0 tap1 tap2 tap3 tap4",
     ]
-    lines += ["+ " + " ".join(f"t{s}{i}" for i in range(8)) for s in SLICERS]
-    lines += ["+ cal pd rst"]
-    lines += ["+ " + " ".join(f"{w}{i}" for i in range(8)) for w in WORD_NAMES]
-    lines += ["+ clk_word clk_logic", "+ " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 rx_lane"]
-    lines += ["* logic inputs on the word outputs"]
-    lines += [f"cl{w}{i} {w}{i} 0 1f" for w in WORD_NAMES for i in range(8)]
+    lines += bench.lane_instance()
     if solver == "klu":
         lines += [".options klu"]
     lines += [f".tran {MAX_STEP} {STOP:.4e}", ".control", "save " + " ".join(saved_vectors()), "run",
@@ -227,22 +216,6 @@ def saved_vectors():
     saved += [f"i(vdd_{g})" for g in GROUPS]
     saved += [f"v({c})" for c in CLOCKS] + [f"i(v{c})" for c in CLOCKS]
     return saved
-
-
-def run_ngspice(deck, folder):
-    """One ngspice run; returns its own CPU seconds."""
-    folder = Path(folder)
-    spice.write_spiceinit(folder)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise spice.SpiceError("ngspice is not on PATH")
-    (folder / "idle.sp").write_text(deck)
-    log = folder / "idle.log"
-    with open(log, "w") as out:
-        child = subprocess.Popen([ngspice, "-b", "idle.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
-    spice.check_log(log.read_text(errors="replace"), os.waitstatus_to_exitcode(status), log)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------
@@ -410,7 +383,9 @@ def main():
     start = cpu_now()
     fig, failures = {}, []
     try:
-        fig["sch_idle_spice_cpu_s"] = run_ngspice(idle_deck(header, cells, corner, vdd), folder)
+        spent = []
+        spice.run_log(idle_deck(header, cells, corner, vdd), folder, "idle", spent)
+        fig["sch_idle_spice_cpu_s"] = spent[0]
         fig.update(measure_run(spice.read_raw(folder / "idle.raw"), vdd))
     except (IdleError, spice.SpiceError, measure.MeasureError, OSError, KeyError, ValueError) as exc:
         failures.append(str(exc))

@@ -18,8 +18,6 @@ folder come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR.
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -99,11 +97,11 @@ NUMERICS = {
 LADDER = ("2p0", "1p75", "1p5", "1p25", "landed")
 FIRST_RUNG = {"ss": "2p0", "tt": "1p75", "ff": "1p25"}
 
-SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
-GROUPS = ("fe", "dfe", "sl", "pi", "ck", "ds")
+SLICERS = bench.LANE_SLICERS
+GROUPS = bench.SUPPLY_GROUPS
 CLOCKS = ("ci", "cib", "cq", "cqb")
 INNER = ("s0p", "s0n", "s1p", "s1n", "c2p", "c2n", "ckdp", "ckdn", "ckxp", "ckxn")
-WORD_NAMES = ("data", "edge", "err")
+WORD_NAMES = bench.WORD_NAMES
 
 
 class LaneError(RuntimeError):
@@ -355,17 +353,8 @@ def lane_deck(header, cells, corner, codes, vdd, plan, numerics=NUMERICS["1p75"]
         "vcal cal 0 0",
         "vpd pd 0 0",
         reset_source,
-        "xlane padp padn ci cib cq cqb",
-        "+ " + " ".join(f"pid{i}" for i in range(7)),
-        "+ " + " ".join(f"pix{i}" for i in range(7)),
-        "+ ba0 ba1 ba2 bb0 bb1 bb2 tap0 tap1 tap2 tap3 tap4",
     ]
-    lines += ["+ " + " ".join(f"t{s}{i}" for i in range(8)) for s in SLICERS]
-    lines += ["+ cal pd rst"]
-    lines += ["+ " + " ".join(f"{w}{i}" for i in range(8)) for w in WORD_NAMES]
-    lines += ["+ clk_word clk_logic", "+ " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 rx_lane"]
-    lines += ["* logic inputs on the word outputs"]
-    lines += [f"cl{w}{i} {w}{i} 0 1f" for w in WORD_NAMES for i in range(8)]
+    lines += bench.lane_instance()
     saved = [f"v(xlane.{n})" for n in INNER]
     saved += [f"v({w}{i})" for w in WORD_NAMES for i in range(8)]
     saved += ["v(clk_word)", "v(clk_logic)"] + [f"v(pix{i})" for i in range(7)]
@@ -387,25 +376,6 @@ def lane_deck(header, cells, corner, codes, vdd, plan, numerics=NUMERICS["1p75"]
                          header_text=header, cells=cells)
 
 
-def run_ngspice(deck, folder, name, spent):
-    """One ngspice run as spice.run makes it. Its own CPU seconds are added
-    to spent before the log is judged, so that the lane's cost counts a
-    stopped run and leaves out the model runs beside it."""
-    folder = Path(folder)
-    spice.write_spiceinit(folder)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise spice.SpiceError("ngspice is not on PATH")
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        child = subprocess.Popen([ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
-    child.returncode = os.waitstatus_to_exitcode(status)
-    spent.append(usage.ru_utime + usage.ru_stime)
-    spice.check_log(log.read_text(errors="replace"), child.returncode, log)
-
-
 def run_segment(header, cells, corner, codes, vdd, plan, rungs, folder, spent):
     """Run one segment down the ladder of solver settings; returns the rung
     that finished and the number of runs that stopped on a step too small.
@@ -413,7 +383,8 @@ def run_segment(header, cells, corner, codes, vdd, plan, rungs, folder, spent):
     for retries, rung in enumerate(rungs):
         deck = lane_deck(header, cells, corner, codes, vdd, plan, NUMERICS[rung])
         try:
-            run_ngspice(deck, folder, "lane", spent)
+            # the run's own CPU counts a stopped run and leaves out the model runs beside it
+            spice.run_log(deck, folder, "lane", spent)
             return rung, retries
         except spice.SpiceError:
             # ngspice exits non-zero, so the reason is read from the log

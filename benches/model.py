@@ -330,12 +330,7 @@ def logic_codes(path=RX_PKG):
 
 def read_wake_trace(path):
     """Columns of a wake trace by name; one row a word clock, numbered from 0."""
-    try:
-        data = np.loadtxt(path, comments="#", ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise ModelError(f"{path}: {exc}") from exc
-    if data.shape[0] < 2 or data.shape[1] != len(WAKE_COLUMNS):
-        raise ModelError(f"{path}: trace of {data.shape} is not a wake trace")
+    data = load_trace(path, len(WAKE_COLUMNS), 2, "a wake trace")
     if not np.all(np.isfinite(data)):
         raise ModelError(f"{path}: wake trace holds a non-finite value")
     whole = data[:, :-1]
@@ -442,14 +437,20 @@ def run_model(params, folder, name, mode, extra=(), binary=BINARY):
     return fig
 
 
-def read_trace(path):
-    """Trace columns by name."""
+def load_trace(path, columns, least_rows, what):
+    """Rows of a trace file with the given number of columns and at least least_rows rows."""
     try:
         data = np.loadtxt(path, comments="#", ndmin=2)
     except (OSError, ValueError) as exc:
         raise ModelError(f"{path}: {exc}") from exc
-    if data.shape[0] < 8 or data.shape[1] != len(TRACE_COLUMNS):
-        raise ModelError(f"{path}: trace of {data.shape} is not a model trace")
+    if data.shape[0] < least_rows or data.shape[1] != columns:
+        raise ModelError(f"{path}: trace of {data.shape} is not {what}")
+    return data
+
+
+def read_trace(path):
+    """Trace columns by name."""
+    data = load_trace(path, len(TRACE_COLUMNS), 8, "a model trace")
     return {name: data[:, i] for i, name in enumerate(TRACE_COLUMNS)}
 
 

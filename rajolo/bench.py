@@ -199,5 +199,29 @@ def launched_code(prefix, codes, launch_times, vdd, skew=SKEW, edge=EDGE, breakp
     return "\n".join(lines) + "\n"
 
 
+# Slicers, supply groups and words of rx_lane (spice/rx_lane.sp), in port order
+LANE_SLICERS = ("d0", "d1", "e0", "e1", "x0", "x1")
+SUPPLY_GROUPS = ("fe", "dfe", "sl", "pi", "ck", "ds")
+WORD_NAMES = ("data", "edge", "err")
+
+
+def lane_instance():
+    """SPICE lines of the rx_lane instance on the benches' node names: pads,
+    quadrature clocks, codes pid/pix, boosts, tap, trims t<slicer><bit>, cal,
+    pd, rst, the 8-bit words, clk_word, clk_logic and one vdd_<group> a supply
+    group; then 1 fF of logic input on every word bit."""
+    lines = ["xlane padp padn ci cib cq cqb",
+             "+ " + " ".join(f"pid{i}" for i in range(7)),
+             "+ " + " ".join(f"pix{i}" for i in range(7)),
+             "+ ba0 ba1 ba2 bb0 bb1 bb2 tap0 tap1 tap2 tap3 tap4"]
+    lines += ["+ " + " ".join(f"t{s}{i}" for i in range(8)) for s in LANE_SLICERS]
+    lines += ["+ cal pd rst"]
+    lines += ["+ " + " ".join(f"{w}{i}" for i in range(8)) for w in WORD_NAMES]
+    lines += ["+ clk_word clk_logic", "+ " + " ".join(f"vdd_{g}" for g in SUPPLY_GROUPS) + " 0 rx_lane"]
+    lines += ["* logic inputs on the word outputs"]
+    lines += [f"cl{w}{i} {w}{i} 0 1f" for w in WORD_NAMES for i in range(8)]
+    return lines
+
+
 def pattern(count, seed=0x7F):
     return prbs.prbs7(count, seed)

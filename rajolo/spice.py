@@ -93,13 +93,20 @@ def write_spiceinit(folder):
     )
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", spent=None):
     """Run one deck in its own folder and return the figures it printed.
 
     The deck is written as NAME.sp and its log as NAME.log. A run fails on a
     non-zero exit, an error line, an aborted analysis, a missing end of
     analysis or a figure that ngspice could not measure.
     """
+    return figures(run_log(deck, folder, name, spent))
+
+
+def run_log(deck, folder, name="run", spent=None):
+    """Run one deck as run does and return its log's text, unparsed. With a
+    list for spent, the run's own CPU seconds are appended to it before the
+    log is judged, so that a bench's cost counts a stopped run too."""
     folder = Path(folder)
     write_spiceinit(folder)
     ngspice = shutil.which("ngspice")
@@ -108,11 +115,14 @@ def run(deck, folder, name="run"):
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        code = subprocess.call([ngspice, "-b", f"{name}.sp"], cwd=folder,
-                               stdout=out, stderr=subprocess.STDOUT)
+        child = subprocess.Popen([ngspice, "-b", f"{name}.sp"], cwd=folder,
+                                 stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    if spent is not None:
+        spent.append(usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    check_log(text, code, log)
-    return figures(text)
+    check_log(text, os.waitstatus_to_exitcode(status), log)
+    return text
 
 
 def check_log(text, code, where="ngspice"):

@@ -1,10 +1,14 @@
 # ==============================================================================
-# test_bench_sources.py -- PRBS7, transmitter, dither and code sources
+# test_bench_sources.py -- PRBS7, transmitter, dither and code sources, lane instance
 # ==============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from rajolo import bench, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_prbs7_period_and_balance():
@@ -124,3 +128,20 @@ def test_tables_give_the_pulse_and_pwl_waveforms(tmp_path):
         expected = np.interp(table["time"], marked["time"], marked[vec])
         assert np.max(np.abs(table[vec] - expected)) < 1e-6
     assert table["time"].size < marked["time"].size
+
+
+def test_lane_instance_names_every_port_of_rx_lane_in_order():
+    text = (ROOT / "spice" / "rx_lane.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.startswith(".subckt rx_lane "))
+    ports = text[start].split()[2:]
+    for line in text[start + 1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    lines = bench.lane_instance()
+    end = next(i for i, line in enumerate(lines) if line.endswith(" rx_lane"))
+    nodes = " ".join(line.lstrip("+") for line in lines[:end + 1]).split()[1:-1]
+    assert nodes[-7:] == [f"vdd_{g}" for g in bench.SUPPLY_GROUPS] + ["0"]
+    assert nodes[:-7] == ports[:-7] and len(nodes) == len(ports)
+    loads = [line for line in lines[end + 1:] if line.startswith("cl")]
+    assert len(loads) == 24 and loads[0] == "cldata0 data0 0 1f"

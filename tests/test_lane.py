@@ -105,7 +105,7 @@ def test_trim_words_carry_the_trained_codes():
 
 
 def _runner(outcomes, calls):
-    def run(deck, folder, name, spent):
+    def run(deck, folder, name, spent=None):
         calls.append(deck)
         spent.append(100.0 + len(calls))
         outcome = outcomes.pop(0)
@@ -117,7 +117,7 @@ def _runner(outcomes, calls):
 
 def test_segment_steps_down_the_ladder_on_a_step_too_small(tmp_path, monkeypatch):
     calls, spent = [], []
-    monkeypatch.setattr(lane, "run_ngspice", _runner(
+    monkeypatch.setattr(lane.spice, "run_log", _runner(
         ["doAnalyses: TRAN:  Timestep too small; time = 4.8e-09", None], calls))
     plan = lane.plans(CODES, 0.3e-9)[0]
     rung, retries = lane.run_segment("* h\n", "* c\n", "tt", CODES, 0.7, plan, lane.LADDER, tmp_path, spent)
@@ -132,7 +132,7 @@ def test_segment_steps_down_the_ladder_on_a_step_too_small(tmp_path, monkeypatch
                                       ["doAnalyses: TRAN:  Timestep too small"] * 5])
 def test_segment_fails_on_other_errors_and_on_the_last_rung(tmp_path, monkeypatch, outcomes):
     spent = []
-    monkeypatch.setattr(lane, "run_ngspice", _runner(list(outcomes), []))
+    monkeypatch.setattr(lane.spice, "run_log", _runner(list(outcomes), []))
     plan = lane.plans(CODES, 0.3e-9)[0]
     with pytest.raises(lane.spice.SpiceError):
         lane.run_segment("* h\n", "* c\n", "tt", CODES, 0.7, plan, lane.LADDER, tmp_path, spent)
@@ -154,15 +154,15 @@ run
 
 def test_ngspice_run_counts_its_own_cpu_and_fails_on_an_error(tmp_path):
     spent = []
-    lane.run_ngspice(RC_DECK.format(stop="400n", end="rusage time"), tmp_path / "a", "rc", spent)
+    lane.spice.run_log(RC_DECK.format(stop="400n", end="rusage time"), tmp_path / "a", "rc", spent)
     assert len(spent) == 1 and spent[0] > 0
     # ngspice reports its simulated time about every 0.25 CPU s, which the progress lines read;
     # 400 ns of this deck take about 0.7 CPU s here (120 ns took 0.2 s and sometimes printed none)
     assert 0 < lane.simulated_time(tmp_path / "a" / "rc.log") <= 400e-9
     # an error in the log fails the run, and its CPU is still counted
     with pytest.raises(lane.spice.SpiceError):
-        lane.run_ngspice(RC_DECK.format(stop="40n", end="meas tran x find v(nowhere) at=1n\nrusage time"), tmp_path / "b", "rc",
-                         spent)
+        lane.spice.run_log(RC_DECK.format(stop="40n", end="meas tran x find v(nowhere) at=1n\nrusage time"),
+                           tmp_path / "b", "rc", spent)
     assert len(spent) == 2 and spent[1] > 0
 
 
