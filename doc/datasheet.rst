@@ -888,9 +888,8 @@ floored at 1e-99.
 
 The figures below come from the lane bench (schematic, with the model's eye
 beside it) and the model bench at each corner, in the CI run of commit
-3877e0a on a clean clone (every lane figure the same as in the CI runs of
-ef059de and of the logic repair, and every model figure the same as in the
-latter, both on an earlier machine). Every eye is read at the sampling
+f250c06 on a clean clone (every figure of the table the same as in the CI
+run of 3877e0a). Every eye is read at the sampling
 instant, the crossing of the slicer's clock pins plus its characterised aperture, where
 the model samples. 572 PRBS7 bits a corner show that the lane carries data
 on the codes that ``rx_logic`` trained on the model; they prove no low
@@ -1365,9 +1364,9 @@ On wake only the timing loop relocks, from its held phase.
 The idle bench (``benches/idle.py``, bench ``idle`` of the sign-off
 configuration at tt, ss and ff) runs the whole ``rx_lane`` subcircuit on a
 quiet line with held codes: 2.2 ns of mission, 3.2 ns of idle and 1.8 ns
-of wake at a 1 ps step. The figures below come from it by hand on commit
-df87570 with the slicer enable of ``rx_lane.sp`` (schematic, run folders
-``build/work/idle``). Power is averaged over 6 whole 6 GHz cycles before
+of wake at a 1 ps step. The figures below come from the CI run of commit
+f250c06 (schematic, run folders under ``build/signoff/rajolo/spec/idle/``),
+the same as by hand on commit df87570. Power is averaged over 6 whole 6 GHz cycles before
 ``pd`` rises and the last 12 cycles of idle. The logic is not in the
 transistor netlist, so its power is not included here (section 12 gives
 it).
@@ -1520,7 +1519,10 @@ clocks, two for the gearbox and four for the checker's lock rule.
 
 The figures below are from the model bench by hand on the working tree
 before the idle bench's slicer enable landed (run folders
-``build/work/wake``); the CI run's figures are in the README.
+``build/work/wake``). In the CI run of commit f250c06 the word clocks at
+0 ppm, the clock-path shifts and the ratio of the front-end cursors were the
+same, and its CPU seconds are given in the last row; the +300 ppm row and
+the threshold shifts were not printed there.
 
 .. list-table::
    :header-rows: 1
@@ -1565,10 +1567,10 @@ before the idle bench's slicer enable landed (run folders
      - 0.9, 0.09
      - 0.9 to 1.2, 0.14
      -
-   * - Model bench CPU seconds, of them both ends
-     - 377, 83
-     - 345, 80
-     - 415, 152
+   * - Model bench CPU seconds, of them both ends (CI run of f250c06)
+     - 360, 78
+     - 352, 78
+     - 446, 158
      - 1,200
 
 The clock paths move by 4 to 6 ps together, and the edge against the data
@@ -1597,10 +1599,11 @@ maps to LVT cells without the platform's adder map (``doc/failures.rst``
 16.1 and 16.2).
 
 The bench ``flow`` runs the flow and reads the routed design's reports.
-The table below gives the figures of the bench's run by hand on the working tree of
-commit 7ba76aa with the present flow settings (``benches/flow.py --folder
-build/work/flow4``, layout, with the routed design's parasitics, four
-threads, 5,783 CPU s and 31 minutes of wall time).
+The table below gives the figures of the bench in the CI run of commit
+f250c06 (``build/signoff/rajolo/spec/flow/``, layout, with the routed
+design's parasitics, eight threads, 4,956 CPU s and 24 minutes of wall
+time), the same as by hand on the working tree of commit 7ba76aa on four
+threads (5,783 CPU s and 31 minutes).
 
 .. list-table::
    :header-rows: 1
@@ -1661,10 +1664,10 @@ mended yet.
 =====================
 
 Every bench prints its CPU seconds, and CI runs them side by side on the
-machine's cores. The table below gives each bench's CPU seconds against the
-budget of the architecture, from the CI run of commit df87570 for the
-benches that it ran and from the runs by hand named in the sections above
-for the idle bench, the model's wake run and the flow.
+machine's cores. The table below gives each bench's CPU seconds in the CI
+run of commit f250c06 on a clean clone against the budget of the
+architecture. That run took 3,333 s of wall time on 8 cores, 2,203 s of
+it for the specification's benches and 1,094 s for the four faults.
 
 .. list-table::
    :header-rows: 1
@@ -1675,37 +1678,38 @@ for the idle bench, the model's wake run and the flow.
      - Budget (CPU s)
    * - lane
      - 4
-     - 6,400
+     - 6,196
      - 10,000
    * - model, with the wake run
      - 3
-     - 1,137
+     - 1,158
      - 3,600
    * - offset
      - 3
-     - 2,348
+     - 2,311
      - 3,600
    * - logic
      - 1
-     - 31
+     - 29
      - 120
    * - idle
      - 3
-     - 699
+     - 673
      -
    * - review benches
-     - 16
-     - 1,109
+     - 18
+     - 1,036
      - 1,500
    * - flow
      - 1
-     - 5,783 (by hand, four threads)
+     - 4,956 (eight threads)
      - 900
    * - planted faults
      - 8
-     - about 7,800 (estimated from the runs by hand)
+     - 6,583
      - 4,500
 
-The flow is over its budget by a factor of six (``doc/failures.rst``
-16.4), and its fault reruns it, so the benches and faults together come to
-about 25,300 CPU s against the architecture's 25,000.
+The flow is over its budget by a factor of five (``doc/failures.rst``
+16.4), and its fault reruns it, so the faults are over theirs too; the
+benches and faults together come to about 22,900 CPU s against the
+architecture's 25,000.

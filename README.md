@@ -18,7 +18,7 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 ## Summary
 
-The table below is the datasheet's summary (`doc/datasheet.rst`). Each row is a row of the specification or of the sign-off configuration, judged at the corners that the configuration gives it, or a figure reported beside them. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards, model figures from the real-number model with the real `rx_logic` on parameters characterised from the same netlists at the same corner, and layout figures from the logic routed by the kit's stock OpenROAD flow. Nothing analog is drawn. The lane, model, offset and logic figures come from the CI run of commit df87570 on a clean clone (every lane and offset figure the same as in the CI run of 3877e0a); the wake, idle and flow figures come from the runs by hand named in the datasheet.
+The table below is the datasheet's summary (`doc/datasheet.rst`). Each row is a row of the specification or of the sign-off configuration, judged at the corners that the configuration gives it, or a figure reported beside them. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards, model figures from the real-number model with the real `rx_logic` on parameters characterised from the same netlists at the same corner, and layout figures from the logic routed by the kit's stock OpenROAD flow. Nothing analog is drawn. Every figure in it comes from the CI run of commit f250c06 on a clean clone (`bash .ci/run`, `signoff run signoff/rajolo.toml`, SIGNOFF PASS).
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Two kinds of figure are given below. Schematic figures come from the transistor 
 
 The slice must be AC-coupled at its pads: the lane and idle benches and the front-end characterisation place 100 nF in series with each pad and start from the settled operating point (R10). On a board, the centre tap of `rx_term` charges the coupling capacitors through about 8.6 kΩ, so after power-up set `train` only once the input common mode has settled, five time constants of 8.6 kΩ times twice the capacitance of one side (8.6 ms with 100 nF a side at tt, 9.9 ms at ss; calculated, datasheet section 1).
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit df87570 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`), the same as in the CI runs of 3877e0a and ef059de. The lane deck has since taken its slicer clock enable from `pd` (`doc/failures.rst` 15.1); the lane at tt run by hand on commit 7ba76aa inside `make lanecost` gave the same errors, eye and sampling offset (0 errors in 572 bits, 202.9 mVppd, 1.81 steps).
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit f250c06 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`), with the slicer clock enable taken from `pd` (`doc/failures.rst` 15.1); against the CI run of df87570, before the enable, only the tt eyes at the CTLE output and at the clock pins moved, by 0.1 mVppd.
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
@@ -60,8 +60,8 @@ The lane bench (`benches/lane.py`) characterises the blocks at its corner, train
 | Same eye from the model, same codes and bits (`model_eye_mv`) | 207.0 | 153.0 | 208.6 | 154.2 |
 | Model against schematic (`eye_error_pct`, %) | 2.0 | 4.7 | 5.7 | 5.8 |
 | Slicers' kick gain at the instant, characterised (`char_kick_gain`) | 0.828 | 0.871 | 0.828 | 0.882 |
-| Summer eye at the slicer clock pins' crossing (`sch_eye_pin_mv`), schematic, gates nothing | 244.9 | 166.4 | 244.5 | 164.1 |
-| Eye at the CTLE output, same instants (`sch_eye_input_mv`) | 123.4 | 97.4 | 103.0 | 96.0 |
+| Summer eye at the slicer clock pins' crossing (`sch_eye_pin_mv`), schematic, gates nothing | 245.0 | 166.4 | 244.5 | 164.1 |
+| Eye at the CTLE output, same instants (`sch_eye_input_mv`) | 123.5 | 97.4 | 103.0 | 96.0 |
 | Energy per bit with clock buffers (`sch_energy_pj`, pJ) | 0.208 | 0.157 | 0.279 | 0.157 |
 | DFE loop (`sch_dfe_loop_ps`, ps) | 29.1 | 37.4 | 23.5 | 46.2 |
 | Sampling instant from the eye centre, worse of even and odd (`sch_phase_offset_steps`) | 1.81 | 0.23 | 0.90 | 0.87 |
@@ -73,7 +73,7 @@ The lane bench (`benches/lane.py`) characterises the blocks at its corner, train
 
 572 bits carry no low error rate: they show that the lane carries data on the trained codes, not its bit error ratio. The lane is handed the data code nearest the mean of `pi_d` over two dither periods, because the proportional path swings it a step either way (`doc/failures.rst` 3.20 to 3.25). The slicers' common-mode kick at their clock edge pulls the summer output in by the same factor for every bit by the sampling instant. The characterisation measures that factor at the corner (`benches/char/kick.cir`), and the model scales the levels it reports at the instant by it, while its slicers decide on the level ahead of the kick, as the trim tables were found. The summer's dummy tap pair keeps the kick from following the previous bit (`make review-kick`: −0.18, −0.17 and −0.34 mV at tt, ss and ff in the same CI run, against 2 mV).
 
-The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run, before the wake run was added; by hand on commit 7ba76aa every one of them was the same at tt. The tolerance margin is found by bisection to 0.01 UI from the 0.2 UI run, each run with the same settle, length, seed and noise, and a run with a decision error or slip fails (8 runs and about 38 CPU s a corner). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
+The model bench (`benches/model.py`) characterises the blocks at its corner and closes every loop through `rx_logic`. The figures below are from the same CI run, with the wake run in the bench. The tolerance margin is found by bisection to 0.01 UI from the 0.2 UI run, each run with the same settle, length, seed and noise, and a run with a decision error or slip fails (8 runs and about 38 CPU s a corner). The tolerance BER is an estimate from the run's timing error with 1 ps rms random jitter, 2 mV rms pad noise and 1 mV rms slicer noise, after section III.A of "Effects of Transmitter Symbol Clock Jitter Upon Ground Receiver Performance", floored at 1e-99.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -92,43 +92,42 @@ The logic bench (`benches/logic.py`) runs 47 cases of training, calibration, ret
 
 The offset bench (`benches/offset.py`) builds the calibrated chain with every differential pair and the CTLE tail pairs mismatched (102 slicers a corner from seed 20251, each device's threshold drawn with σ = vt_sigma/√2 so that each pair's difference has σ = 10 mV) and runs the trim search of `offset_cal` on their transistor thresholds. In the same CI run (schematic, run folders under `build/signoff/rajolo/spec/offset/`) the worst residual after trim, the worse of each slicer's two thresholds, was 4.49, 3.34 and 5.69 mV at tt, ss and ff against 10 mV, and the worst offset before trim 95.5, 104.3 and 107.8 mV. The summer's gain at the ones level falls below 70 % of its gain at zero in 8, 2 and 6 of the 17 chains (`doc/datasheet.rst` section 9, `signoff/pending`). The wire-load study of the summer and slicers at ss is in section 10 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
 
-The plots in `doc/` are the eyes with their margin scans at tt, ss and ff (`eye_tt.png`, `eye_ss.png`, `eye_ff.png`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png`, `training_tt.png`), all from the lane and model benches of the CI run of df87570; the jitter tolerance curve at tt (`jitter_tolerance_tt.png`, `make jtol-curve` by hand on that run's tt parameters, model); the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, drawn by `scripts/wire_study.py` from the lane folders of the CI run of 3877e0a); the channel's loss (`channel_loss.png`); and the routed logic (`flow_routed.png`, layout).
+The plots in `doc/` are the eyes with their margin scans at tt, ss and ff (`eye_tt.png`, `eye_ss.png`, `eye_ff.png`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png`, `training_tt.png`), all from the lane and model benches of the CI run of df87570 (the figures of the CI run of f250c06 are the same but for 0.1 mVppd on two tt eyes, above); the jitter tolerance curve at tt (`jitter_tolerance_tt.png`, `make jtol-curve` by hand on that run's tt parameters, model); the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, drawn by `scripts/wire_study.py` from the lane folders of the CI run of 3877e0a); the channel's loss (`channel_loss.png`); and the routed logic (`flow_routed.png`, layout).
 
-The idle bench (`benches/idle.py`) runs the whole `rx_lane` subcircuit on a quiet line with held codes through 2.2 ns of mission, 3.2 ns of idle and 1.8 ns of wake at each corner (schematic). By hand on commit df87570 with the slicer enable (run folders `build/work/idle`), idle drew 19.3, 21.4 and 18.7 % of mission power at tt, ss and ff, no slicer clock edged in idle, no `clk_logic` or deserialiser cycle was missing, no code or decision changed, and the slicers' trim levels came back after wake with a time constant of 4.8, 5.9 and 3.5 ns. The trim levels follow the summers' output common mode while idle, by about 1 mV in the bench's idle and up to about 3 mV in a 20 ns idle at tt (`doc/failures.rst` 15.3). The model bench's wake run characterises the clock paths, the front-end pulse and the trim tables at both ends of the idle's trajectory (0.700 V to 0.665 V with a 40 °C ramp), trains at the start, blends to the end through 753 word clocks of idle and wakes on held codes; by hand it was error-free 8 word clocks after the wake request at tt, ss and ff, over 4,096 clean word clocks (65,536 bits), and also 8 at +300 ppm (datasheet section 11).
+The idle bench (`benches/idle.py`) runs the whole `rx_lane` subcircuit on a quiet line with held codes through 2.2 ns of mission, 3.2 ns of idle and 1.8 ns of wake at each corner (schematic). In the CI run of commit f250c06 (run folders under `build/signoff/rajolo/spec/idle/`) idle drew 19.3, 21.4 and 18.7 % of mission power at tt, ss and ff, no slicer clock edged in idle, no `clk_logic` or deserialiser cycle was missing, no code or decision changed, and the slicers' trim levels came back after wake with a time constant of 4.8, 5.9 and 3.5 ns. The trim levels follow the summers' output common mode while idle, by about 1 mV in the bench's idle and up to about 3 mV in a 20 ns idle at tt (`doc/failures.rst` 15.3). The model bench's wake run characterises the clock paths, the front-end pulse and the trim tables at both ends of the idle's trajectory (0.700 V to 0.665 V with a 40 °C ramp), trains at the start, blends to the end through 753 word clocks of idle and wakes on held codes; in the same CI run it was error-free 8 word clocks after the wake request at tt, ss and ff, over 4,096 clean word clocks (65,536 bits), and, by hand on commit 7ba76aa, also 8 at +300 ppm (datasheet section 11).
 
-The logic goes through the kit's stock OpenROAD flow on asap7 (`flow/run.sh`, bench `flow`), with the slow and fast library corners in one session, a 5 % derate, `clk_logic` at 750 MHz and the interpolator codes constrained to half a period after its rising edge. Run by hand on the working tree of commit 7ba76aa with the present settings (`benches/flow.py --folder build/work/flow4`, layout, four threads), it routed 23,166 cells (2,880 µm² at 54 % utilisation) with 0 violations, with a worst setup slack of 0.047 ns at the slow and 0.265 ns at the fast library corner and a worst hold slack of 0.048 and 0.019 ns. The logic's power at 750 MHz with OpenSTA's default activity (0.1 toggles a period at every input, carried through the logic) is 20.7 and 32.2 mW, 1.7 to 2.7 pJ/bit on its own, larger than the whole analog slice; it is a vectorless estimate, and the slice with the logic counted would miss 1.4 pJ/bit (`signoff/pending`, `logic_power`). The flow took 5,783 CPU s and 31 minutes of wall time, against the architecture's 900 CPU s (`doc/failures.rst` 16, `flow_cost`).
+The logic goes through the kit's stock OpenROAD flow on asap7 (`flow/run.sh`, bench `flow`), with the slow and fast library corners in one session, a 5 % derate, `clk_logic` at 750 MHz and the interpolator codes constrained to half a period after its rising edge. In the CI run of commit f250c06 (`build/signoff/rajolo/spec/flow/`, layout, eight threads) it routed 23,166 cells (2,880 µm² at 54 % utilisation) with 0 violations, with a worst setup slack of 0.047 ns at the slow and 0.265 ns at the fast library corner and a worst hold slack of 0.048 and 0.019 ns. The logic's power at 750 MHz with OpenSTA's default activity (0.1 toggles a period at every input, carried through the logic) is 20.7 and 32.2 mW, 1.7 to 2.7 pJ/bit on its own, larger than the whole analog slice; it is a vectorless estimate, and the slice with the logic counted would miss 1.4 pJ/bit (`signoff/pending`, `logic_power`). The flow took 4,956 CPU s and 24 minutes of wall time there (5,783 CPU s and 31 minutes on four threads by hand on commit 7ba76aa), against the architecture's 900 CPU s (`doc/failures.rst` 16, `flow_cost`).
 
 ## Planted faults
 
-Four faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, check that the benches catch a slip a designer could make. The table below lists them with the runs by hand that showed each caught.
+Four faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, check that the benches catch a slip a designer could make. The table below lists them with what each did in the CI run of commit f250c06, where all four were caught (`faults 4 of 4`).
 
-| Fault | Slip | Row it fails | Caught by hand |
+| Fault | Slip | Row it fails | Caught in CI |
 |---|---|---|---|
-| `pi_coarse_unit_double` | the even mixer's third coarse unit drawn with 16 fins a side in place of 8, so the interpolator's table jumps 5 to 6 steps at its carries | `jitter_transfer` (model) | 2.36, 3.55 and 3.55 dB at tt, ss and ff against 1.5 (clean 0.12, 0.40, 0.22), model bench on the characterised faulty interpolator; 2.36 dB at tt again with the wake run in the bench |
-| `summer_switch_gate` | the gate of the summer's supply switch tied to vss in place of pd | `idle_summer_power` (schematic) | 322, 218 and 470 µW in idle at tt, ss and ff against 14 µW (clean 0.02 to 0.3 µW), mission unchanged |
+| `pi_coarse_unit_double` | the even mixer's third coarse unit drawn with 16 fins a side in place of 8, so the interpolator's table jumps 5 to 6 steps at its carries | `jitter_transfer` (model) | 2.36, 3.55 and 3.55 dB at tt, ss and ff against 1.5 (clean 0.12, 0.40, 0.22), model bench on the characterised faulty interpolator |
+| `summer_switch_gate` | the gate of the summer's supply switch tied to vss in place of pd | `idle_summer_power` (schematic) | 322, 218 and 470 µW in idle at tt, ss and ff against 14 µW (clean 0.02 to 0.3 µW), mission power the same as clean (2.416, 1.827 and 3.354 mW) |
 | `loop_runs_in_idle` | the timing loop's run enable no longer excludes the idle state, so frozen words keep voting | `logic_bench` | 2 failures (the idle and wake time-out cases stop on the loop's assertion `coast_on_integral`, which the bench counts as failed cases, `doc/failures.rst` 12.4) |
-| `flow_code_edge` | the interpolator codes' output delays taken from the falling edge of `clk_logic` | `flow_setup_slack` (layout) | -0.292 ns at slow (`pi_d[1]`) |
+| `flow_code_edge` | the interpolator codes' output delays taken from the falling edge of `clk_logic` | `flow_setup_slack` (layout) | -0.291 ns at the slow and -0.174 ns at the fast library corner (clean 0.047 and 0.265) |
 
 Each fault reruns its row's bench at every corner that the row has, so the interpolator and summer faults rerun the model and idle benches at three corners and the layout fault reruns the whole flow. The S-curve row cannot catch an interpolator slip, because the dither fixes the detector's slope for any table that rises with the code; jitter transfer does.
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator and tool runs). The table below holds the CPU seconds of each bench in the CI run of commit df87570 against the budget of the architecture (section 6), with the benches added since then from their runs by hand on this machine. That CI run took 1,465 s (24 minutes) of wall time on this machine's 8 cores, from `make venv` to the sign-off verdict, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches, and its benches printed 10,792 CPU s. The wall time of the CI run of the present commit is not in this file: it ran after the commit.
+Every bench prints its CPU seconds (user and system time of its simulator and tool runs). The table below holds the CPU seconds of each bench in the CI run of commit f250c06 (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores) against the budget of the architecture (section 6). That run took 3,333 s (56 minutes) of wall time from `make venv` to the sign-off verdict: 2,203 s for the specification's benches, 1,094 s for the four faults, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches. Its benches and faults printed about 22,900 CPU s.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 1,614 / 1,388 / 1,985 / 1,413 | 6,400 | 4 × 2,500 = 10,000 |
-| model, with its characterisation and the tolerance margin (CI, before the wake run) | 3 | 315 / 301 / 288 | 904 | 3 × 1,200 = 3,600 |
-| model with the wake run, by hand | 3 | 377 / 345 / 415 | 1,137 | 3 × 1,200 = 3,600 |
-| offset, 102 slicers a corner on one worker | 3 | 791 / 720 / 837 | 2,348 | 3 × 1,200 = 3,600 |
-| logic, with the reset test in both simulators | 1 | 31 | 31 | 120 |
-| idle, by hand | 3 | 241 / 214 / 244 | 699 | |
-| review: short R4, R5, R8, kickback, summer, clk_buf gate | 16 | 735 (R4), 60 (R5), 14 (R8), 117 (kickback), 162 (summer), 21 (gate) | 1,109 | 1,500 |
-| flow, by hand | 1 | 5,783 (four threads; 4,267 on one thread) | | 900 |
-| faults, from the runs by hand above | 8 | model 3 × about 400, idle 3 × about 230, logic about 80 with the model build, flow about 5,800 | about 7,800 | 4,500 |
-| unit tests | 1 | not printed; 76 s of wall time alone on this machine, by hand | | |
+| lane, with its characterisation and training | 4 | 1,581 / 1,321 / 1,931 / 1,363 | 6,196 | 4 × 2,500 = 10,000 |
+| model, with its characterisation, the tolerance margin and the wake run | 3 | 360 / 352 / 446 | 1,158 | 3 × 1,200 = 3,600 |
+| offset, 102 slicers a corner on one worker | 3 | 778 / 710 / 823 | 2,311 | 3 × 1,200 = 3,600 |
+| logic, with the reset test in both simulators | 1 | 29 | 29 | 120 |
+| idle | 3 | 229 / 212 / 232 | 673 | |
+| flow, eight threads | 1 | 4,956 (1,414 s of wall time) | 4,956 | 900 |
+| review: short R4, R5, R8, kickback, summer, clk_buf gate | 18 | 707 (R4), 53 (R5), 12 (R8), 112 (kickback), 134 (summer), 19 (gate) | 1,036 | 1,500 |
+| faults | 8 | model 3 × about 355, idle 3 × about 193, logic 29 and the model build (not printed), flow 4,911 (1,092 s of wall time) | 6,583 | 4,500 |
+| unit tests | 1 | not printed; 978 s of wall time at the lower priority beside the benches | | |
 
-The flow is over its budget by a factor of six, almost all of it detailed routing of 23,030 cells (`doc/failures.rst` 16.4, `signoff/pending`, `flow_cost`), and its fault reruns it. With it the benches come to about 25,300 CPU s against the architecture's 25,000. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways. The offset bench's five attempts to cut its CPU are in `doc/failures.rst` 10.19 to 10.25.
+The flow is over its budget by a factor of five, almost all of it detailed routing of 23,166 cells (`doc/failures.rst` 16.4, `signoff/pending`, `flow_cost`), and its fault reruns it; with it the benches and faults come to about 22,900 CPU s against the architecture's 25,000. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways. The offset bench's five attempts to cut its CPU are in `doc/failures.rst` 10.19 to 10.25.
 
 Measured side by side at tt (`make lanecost` by hand on commit 7ba76aa, run folder `build/work/lanecost/cost`), the transistor lane took 2.021 CPU s a compared bit against 3.276 for the first landed lane, a ratio of 0.62 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`).
 
