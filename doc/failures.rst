@@ -2880,7 +2880,8 @@ report. Run by hand on commit ee6b9d7 with this change, on a copy with
 the fault applied, the bench printed ``failures = 2`` (``idle`` and
 ``timeout_wake``, each stopped on ``coast_on_integral``) and exited 0; on
 the clean tree it printed ``failures = 0`` and exited 0 (26 CPU s each,
-model). The fault was not run through ``signoff run`` by hand.
+model). In the CI run of commit f250c06 signoff read ``failures = 2``
+under the fault and counted it caught.
 
 13. Jitter tolerance margin
 ===========================
