@@ -150,10 +150,6 @@ class LogicStopped(BenchError):
     on the logic (its case fails), not a run that could not give one."""
 
 
-# Verilator's report of a failed concurrent or immediate assertion, with or
-# without the time stamp in front
-ASSERTION = re.compile(r"%Error: \S+: Assertion failed in ([\w.$\[\]]+)(?::\s*(.*))?$")
-
 
 # ------------------------------------------------------------------------------
 # Logic constants from rx_pkg.sv
@@ -233,7 +229,8 @@ def failed_assertions(text):
     """Assertions of the logic that a model run reports failed, as 'name: message'."""
     found = []
     for line in text.splitlines():
-        match = ASSERTION.search(line)
+        # Verilator's report, as the reset test reads it, with or without its time stamp
+        match = logic_reset.ASSERTION.search(line)
         if match:
             name = match.group(1).rsplit(".", 1)[-1]
             found.append(f"{name}: {match.group(2)}" if match.group(2) else name)
