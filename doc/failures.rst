@@ -843,6 +843,15 @@ review and offset budgets and the CI time are judged on this run, and the
 figures of the two machines are not set against each other. The ff lane
 still ended last, 1,510 s into the run.
 
+3.31 Progress-line test shorter than ngspice's report interval
+---------------------------------------------------------------
+The unit test of the lane's ngspice runner simulated 120 ns of an RC deck,
+0.2 CPU s on this machine, and read the simulated time from ngspice's
+progress lines, which ngspice writes about every 0.25 CPU s; run alone it
+failed 4 times in 5 with no progress line in the log (by hand on commit
+0da642d's working tree). The deck now simulates 400 ns, about 0.7 CPU s,
+and passed 5 times in 5; the assertions are unchanged.
+
 4. Clock path
 =============
 
