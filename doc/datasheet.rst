@@ -888,7 +888,7 @@ floored at 1e-99.
 
 The figures below come from the lane bench (schematic, with the model's eye
 beside it) and the model bench at each corner, in the CI run of commit
-f250c06 on a clean clone (every figure of the table the same as in the CI
+b3c5b56 on a clean clone (every figure of the table the same as in the CI
 run of 3877e0a). Every eye is read at the sampling
 instant, the crossing of the slicer's clock pins plus its characterised aperture, where
 the model samples. 572 PRBS7 bits a corner show that the lane carries data
@@ -1365,7 +1365,7 @@ The idle bench (``benches/idle.py``, bench ``idle`` of the sign-off
 configuration at tt, ss and ff) runs the whole ``rx_lane`` subcircuit on a
 quiet line with held codes: 2.2 ns of mission, 3.2 ns of idle and 1.8 ns
 of wake at a 1 ps step. The figures below come from the CI run of commit
-f250c06 (schematic, run folders under ``build/signoff/rajolo/spec/idle/``),
+b3c5b56 (schematic, run folders under ``build/signoff/rajolo/spec/idle/``),
 the same as by hand on commit df87570. Power is averaged over 6 whole 6 GHz cycles before
 ``pd`` rises and the last 12 cycles of idle. The logic is not in the
 transistor netlist, so its power is not included here (section 12 gives
@@ -1519,7 +1519,7 @@ clocks, two for the gearbox and four for the checker's lock rule.
 
 The figures below are from the model bench by hand on the working tree
 before the idle bench's slicer enable landed (run folders
-``build/work/wake``). In the CI run of commit f250c06 the word clocks at
+``build/work/wake``). In the CI run of commit b3c5b56 the word clocks at
 0 ppm, the clock-path shifts and the ratio of the front-end cursors were the
 same, and its CPU seconds are given in the last row; the +300 ppm row and
 the threshold shifts were not printed there.
@@ -1567,10 +1567,10 @@ the threshold shifts were not printed there.
      - 0.9, 0.09
      - 0.9 to 1.2, 0.14
      -
-   * - Model bench CPU seconds, of them both ends (CI run of f250c06)
-     - 360, 78
-     - 352, 78
-     - 446, 158
+   * - Model bench CPU seconds, of them both ends (CI run of b3c5b56)
+     - 344, 73
+     - 333, 74
+     - 413, 155
      - 1,200
 
 The clock paths move by 4 to 6 ps together, and the edge against the data
@@ -1600,8 +1600,8 @@ maps to LVT cells without the platform's adder map (``doc/failures.rst``
 
 The bench ``flow`` runs the flow and reads the routed design's reports.
 The table below gives the figures of the bench in the CI run of commit
-f250c06 (``build/signoff/rajolo/spec/flow/``, layout, with the routed
-design's parasitics, eight threads, 4,956 CPU s and 24 minutes of wall
+b3c5b56 (``build/signoff/rajolo/spec/flow/``, layout, with the routed
+design's parasitics, eight threads, 4,909 CPU s and 23 minutes of wall
 time), the same as by hand on the working tree of commit 7ba76aa on four
 threads (5,783 CPU s and 31 minutes).
 
@@ -1665,9 +1665,9 @@ mended yet.
 
 Every bench prints its CPU seconds, and CI runs them side by side on the
 machine's cores. The table below gives each bench's CPU seconds in the CI
-run of commit f250c06 on a clean clone against the budget of the
-architecture. That run took 3,333 s of wall time on 8 cores, 2,203 s of
-it for the specification's benches and 1,094 s for the four faults.
+run of commit b3c5b56 on a clean clone against the budget of the
+architecture. That run took 3,287 s of wall time on 8 cores, 2,107 s of
+it for the specification's benches and 1,145 s for the four faults.
 
 .. list-table::
    :header-rows: 1
@@ -1678,38 +1678,38 @@ it for the specification's benches and 1,094 s for the four faults.
      - Budget (CPU s)
    * - lane
      - 4
-     - 6,196
+     - 5,859
      - 10,000
    * - model, with the wake run
      - 3
-     - 1,158
+     - 1,090
      - 3,600
    * - offset
      - 3
-     - 2,311
+     - 2,147
      - 3,600
    * - logic
      - 1
-     - 29
+     - 28
      - 120
    * - idle
      - 3
-     - 673
+     - 644
      -
    * - review benches
      - 18
-     - 1,036
+     - 976
      - 1,500
    * - flow
      - 1
-     - 4,956 (eight threads)
+     - 4,909 (eight threads)
      - 900
    * - planted faults
      - 8
-     - 6,583
+     - 6,832
      - 4,500
 
 The flow is over its budget by a factor of five (``doc/failures.rst``
 16.4), and its fault reruns it, so the faults are over theirs too; the
-benches and faults together come to about 22,900 CPU s against the
+benches and faults together come to about 22,500 CPU s against the
 architecture's 25,000.

@@ -18,7 +18,7 @@ Rajolo is a 12 Gb/s NRZ receiver slice for accelerator-to-accelerator links acro
 
 ## Summary
 
-The table below is the datasheet's summary (`doc/datasheet.rst`). Each row is a row of the specification or of the sign-off configuration, judged at the corners that the configuration gives it, or a figure reported beside them. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards, model figures from the real-number model with the real `rx_logic` on parameters characterised from the same netlists at the same corner, and layout figures from the logic routed by the kit's stock OpenROAD flow. Nothing analog is drawn. Every figure in it comes from the CI run of commit f250c06 on a clean clone (`bash .ci/run`, `signoff run signoff/rajolo.toml`, SIGNOFF PASS).
+The table below is the datasheet's summary (`doc/datasheet.rst`). Each row is a row of the specification or of the sign-off configuration, judged at the corners that the configuration gives it, or a figure reported beside them. Schematic figures come from the transistor netlists in `spice/` simulated in ngspice 45 with the ASAP7 BSIM-CMG cards, model figures from the real-number model with the real `rx_logic` on parameters characterised from the same netlists at the same corner, and layout figures from the logic routed by the kit's stock OpenROAD flow. Nothing analog is drawn. Every figure in it comes from the CI run of commit b3c5b56 on a clean clone (`bash .ci/run`, `signoff run signoff/rajolo.toml`, SIGNOFF PASS).
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Two kinds of figure are given below. Schematic figures come from the transistor 
 
 The slice must be AC-coupled at its pads: the lane and idle benches and the front-end characterisation place 100 nF in series with each pad and start from the settled operating point (R10). On a board, the centre tap of `rx_term` charges the coupling capacitors through about 8.6 kΩ, so after power-up set `train` only once the input common mode has settled, five time constants of 8.6 kΩ times twice the capacitance of one side (8.6 ms with 100 nF a side at tt, 9.9 ms at ss; calculated, datasheet section 1).
 
-The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit f250c06 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`), with the slicer clock enable taken from `pd` (`doc/failures.rst` 15.1); against the CI run of df87570, before the enable, only the tt eyes at the CTLE output and at the clock pins moved, by 0.1 mVppd.
+The lane bench (`benches/lane.py`) characterises the blocks at its corner, trains `rx_logic` from reset on the model, runs the transistor lane on the codes reached (two segments side by side, 32 settling bits each, the dither triangle split between them, the model's eye on the same codes and bits beside them), and compares the summer eye with the model's. Every eye is read at the sampling instant, the crossing of the slicer's clock pins plus its characterised aperture, where the model samples and the error words are checked. The figures below are from the CI run of commit b3c5b56 (`bash .ci/run` on a clean clone, `signoff run signoff/rajolo.toml`, run folders under `build/signoff/rajolo/spec/lane/`), with the slicer clock enable taken from `pd` (`doc/failures.rst` 15.1); against the CI run of df87570, before the enable, only the tt eyes at the CTLE output and at the clock pins moved, by 0.1 mVppd.
 
 | Figure | tt | ss | ff | ss, doubled DFE wires |
 |---|---|---|---|---|
@@ -92,15 +92,15 @@ The logic bench (`benches/logic.py`) runs 47 cases of training, calibration, ret
 
 The offset bench (`benches/offset.py`) builds the calibrated chain with every differential pair and the CTLE tail pairs mismatched (102 slicers a corner from seed 20251, each device's threshold drawn with σ = vt_sigma/√2 so that each pair's difference has σ = 10 mV) and runs the trim search of `offset_cal` on their transistor thresholds. In the same CI run (schematic, run folders under `build/signoff/rajolo/spec/offset/`) the worst residual after trim, the worse of each slicer's two thresholds, was 4.49, 3.34 and 5.69 mV at tt, ss and ff against 10 mV, and the worst offset before trim 95.5, 104.3 and 107.8 mV. The summer's gain at the ones level falls below 70 % of its gain at zero in 8, 2 and 6 of the 17 chains (`doc/datasheet.rst` section 9, `signoff/pending`). The wire-load study of the summer and slicers at ss is in section 10 of the datasheet, and the block benches at four crossed corners outside CI are in `doc/corners.rst`: the summer leaves its linear range at two of them and the front end's gain halves at a third (`signoff/pending`).
 
-The plots in `doc/` are the eyes with their margin scans at tt, ss and ff (`eye_tt.png`, `eye_ss.png`, `eye_ff.png`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png`, `training_tt.png`), all from the lane and model benches of the CI run of df87570 (the figures of the CI run of f250c06 are the same but for 0.1 mVppd on two tt eyes, above); the jitter tolerance curve at tt (`jitter_tolerance_tt.png`, `make jtol-curve` by hand on that run's tt parameters, model); the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, drawn by `scripts/wire_study.py` from the lane folders of the CI run of 3877e0a); the channel's loss (`channel_loss.png`); and the routed logic (`flow_routed.png`, layout).
+The plots in `doc/` are the eyes with their margin scans at tt, ss and ff (`eye_tt.png`, `eye_ss.png`, `eye_ff.png`), the jitter transfer against H and the training trace on the model at tt (`jitter_transfer_tt.png`, `training_tt.png`), all from the lane and model benches of the CI run of df87570 (the figures of the CI run of b3c5b56 are the same but for 0.1 mVppd on two tt eyes, above); the jitter tolerance curve at tt (`jitter_tolerance_tt.png`, `make jtol-curve` by hand on that run's tt parameters, model); the margin scans at ss with 1x and 2x DFE wires (`wire_study.png`, drawn by `scripts/wire_study.py` from the lane folders of the CI run of 3877e0a); the channel's loss (`channel_loss.png`); and the routed logic (`flow_routed.png`, layout).
 
-The idle bench (`benches/idle.py`) runs the whole `rx_lane` subcircuit on a quiet line with held codes through 2.2 ns of mission, 3.2 ns of idle and 1.8 ns of wake at each corner (schematic). In the CI run of commit f250c06 (run folders under `build/signoff/rajolo/spec/idle/`) idle drew 19.3, 21.4 and 18.7 % of mission power at tt, ss and ff, no slicer clock edged in idle, no `clk_logic` or deserialiser cycle was missing, no code or decision changed, and the slicers' trim levels came back after wake with a time constant of 4.8, 5.9 and 3.5 ns. The trim levels follow the summers' output common mode while idle, by about 1 mV in the bench's idle and up to about 3 mV in a 20 ns idle at tt (`doc/failures.rst` 15.3). The model bench's wake run characterises the clock paths, the front-end pulse and the trim tables at both ends of the idle's trajectory (0.700 V to 0.665 V with a 40 °C ramp), trains at the start, blends to the end through 753 word clocks of idle and wakes on held codes; in the same CI run it was error-free 8 word clocks after the wake request at tt, ss and ff, over 4,096 clean word clocks (65,536 bits), and, by hand on commit 7ba76aa, also 8 at +300 ppm (datasheet section 11).
+The idle bench (`benches/idle.py`) runs the whole `rx_lane` subcircuit on a quiet line with held codes through 2.2 ns of mission, 3.2 ns of idle and 1.8 ns of wake at each corner (schematic). In the CI run of commit b3c5b56 (run folders under `build/signoff/rajolo/spec/idle/`) idle drew 19.3, 21.4 and 18.7 % of mission power at tt, ss and ff, no slicer clock edged in idle, no `clk_logic` or deserialiser cycle was missing, no code or decision changed, and the slicers' trim levels came back after wake with a time constant of 4.8, 5.9 and 3.5 ns. The trim levels follow the summers' output common mode while idle, by about 1 mV in the bench's idle and up to about 3 mV in a 20 ns idle at tt (`doc/failures.rst` 15.3). The model bench's wake run characterises the clock paths, the front-end pulse and the trim tables at both ends of the idle's trajectory (0.700 V to 0.665 V with a 40 °C ramp), trains at the start, blends to the end through 753 word clocks of idle and wakes on held codes; in the same CI run it was error-free 8 word clocks after the wake request at tt, ss and ff, over 4,096 clean word clocks (65,536 bits), and, by hand on commit 7ba76aa, also 8 at +300 ppm (datasheet section 11).
 
-The logic goes through the kit's stock OpenROAD flow on asap7 (`flow/run.sh`, bench `flow`), with the slow and fast library corners in one session, a 5 % derate, `clk_logic` at 750 MHz and the interpolator codes constrained to half a period after its rising edge. In the CI run of commit f250c06 (`build/signoff/rajolo/spec/flow/`, layout, eight threads) it routed 23,166 cells (2,880 µm² at 54 % utilisation) with 0 violations, with a worst setup slack of 0.047 ns at the slow and 0.265 ns at the fast library corner and a worst hold slack of 0.048 and 0.019 ns. The logic's power at 750 MHz with OpenSTA's default activity (0.1 toggles a period at every input, carried through the logic) is 20.7 and 32.2 mW, 1.7 to 2.7 pJ/bit on its own, larger than the whole analog slice; it is a vectorless estimate, and the slice with the logic counted would miss 1.4 pJ/bit (`signoff/pending`, `logic_power`). The flow took 4,956 CPU s and 24 minutes of wall time there (5,783 CPU s and 31 minutes on four threads by hand on commit 7ba76aa), against the architecture's 900 CPU s (`doc/failures.rst` 16, `flow_cost`).
+The logic goes through the kit's stock OpenROAD flow on asap7 (`flow/run.sh`, bench `flow`), with the slow and fast library corners in one session, a 5 % derate, `clk_logic` at 750 MHz and the interpolator codes constrained to half a period after its rising edge. In the CI run of commit b3c5b56 (`build/signoff/rajolo/spec/flow/`, layout, eight threads) it routed 23,166 cells (2,880 µm² at 54 % utilisation) with 0 violations, with a worst setup slack of 0.047 ns at the slow and 0.265 ns at the fast library corner and a worst hold slack of 0.048 and 0.019 ns. The logic's power at 750 MHz with OpenSTA's default activity (0.1 toggles a period at every input, carried through the logic) is 20.7 and 32.2 mW, 1.7 to 2.7 pJ/bit on its own, larger than the whole analog slice; it is a vectorless estimate, and the slice with the logic counted would miss 1.4 pJ/bit (`signoff/pending`, `logic_power`). The flow took 4,909 CPU s and 23 minutes of wall time there (5,783 CPU s and 31 minutes on four threads by hand on commit 7ba76aa), against the architecture's 900 CPU s (`doc/failures.rst` 16, `flow_cost`).
 
 ## Planted faults
 
-Four faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, check that the benches catch a slip a designer could make. The table below lists them with what each did in the CI run of commit f250c06, where all four were caught (`faults 4 of 4`).
+Four faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project, check that the benches catch a slip a designer could make. The table below lists them with what each did in the CI run of commit b3c5b56, where all four were caught (`faults 4 of 4`).
 
 | Fault | Slip | Row it fails | Caught in CI |
 |---|---|---|---|
@@ -113,21 +113,21 @@ Each fault reruns its row's bench at every corner that the row has, so the inter
 
 ## Cost
 
-Every bench prints its CPU seconds (user and system time of its simulator and tool runs). The table below holds the CPU seconds of each bench in the CI run of commit f250c06 (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores) against the budget of the architecture (section 6). That run took 3,333 s (56 minutes) of wall time from `make venv` to the sign-off verdict: 2,203 s for the specification's benches, 1,094 s for the four faults, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches. Its benches and faults printed about 22,900 CPU s.
+Every bench prints its CPU seconds (user and system time of its simulator and tool runs). The table below holds the CPU seconds of each bench in the CI run of commit b3c5b56 (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores) against the budget of the architecture (section 6). That run took 3,287 s (55 minutes) of wall time from `make venv` to the sign-off verdict: 2,107 s for the specification's benches, 1,145 s for the four faults, with the unit tests and the review benches at a lower priority (`nice -n 10`) beside the sign-off benches. Its benches and faults printed about 22,500 CPU s.
 
 | Bench | Runs | CPU s (tt / ss / ff / ss wires ×2) | Total | Budget (architecture section 6) |
 |---|---|---|---|---|
-| lane, with its characterisation and training | 4 | 1,581 / 1,321 / 1,931 / 1,363 | 6,196 | 4 × 2,500 = 10,000 |
-| model, with its characterisation, the tolerance margin and the wake run | 3 | 360 / 352 / 446 | 1,158 | 3 × 1,200 = 3,600 |
-| offset, 102 slicers a corner on one worker | 3 | 778 / 710 / 823 | 2,311 | 3 × 1,200 = 3,600 |
-| logic, with the reset test in both simulators | 1 | 29 | 29 | 120 |
-| idle | 3 | 229 / 212 / 232 | 673 | |
-| flow, eight threads | 1 | 4,956 (1,414 s of wall time) | 4,956 | 900 |
-| review: short R4, R5, R8, kickback, summer, clk_buf gate | 18 | 707 (R4), 53 (R5), 12 (R8), 112 (kickback), 134 (summer), 19 (gate) | 1,036 | 1,500 |
-| faults | 8 | model 3 × about 355, idle 3 × about 193, logic 29 and the model build (not printed), flow 4,911 (1,092 s of wall time) | 6,583 | 4,500 |
-| unit tests | 1 | not printed; 978 s of wall time at the lower priority beside the benches | | |
+| lane, with its characterisation and training | 4 | 1,496 / 1,260 / 1,806 / 1,297 | 5,859 | 4 × 2,500 = 10,000 |
+| model, with its characterisation, the tolerance margin and the wake run | 3 | 344 / 333 / 413 | 1,090 | 3 × 1,200 = 3,600 |
+| offset, 102 slicers a corner on one worker | 3 | 721 / 660 / 765 | 2,147 | 3 × 1,200 = 3,600 |
+| logic, with the reset test in both simulators | 1 | 28 | 28 | 120 |
+| idle | 3 | 223 / 205 / 216 | 644 | |
+| flow, eight threads | 1 | 4,909 (1,383 s of wall time) | 4,909 | 900 |
+| review: short R4, R5, R8, kickback, summer, clk_buf gate | 18 | 658 (R4), 52 (R5), 12 (R8), 106 (kickback), 130 (summer), 18 (gate) | 976 | 1,500 |
+| faults | 8 | model 3 × about 354, idle 3 × about 194, logic 27 and the model build (not printed), flow 5,162 (1,144 s of wall time) | 6,832 | 4,500 |
+| unit tests | 1 | not printed; 904 s of wall time at the lower priority beside the benches | | |
 
-The flow is over its budget by a factor of five, almost all of it detailed routing of 23,166 cells (`doc/failures.rst` 16.4, `signoff/pending`, `flow_cost`), and its fault reruns it; with it the benches and faults come to about 22,900 CPU s against the architecture's 25,000. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways. The offset bench's five attempts to cut its CPU are in `doc/failures.rst` 10.19 to 10.25.
+The flow is over its budget by a factor of five, almost all of it detailed routing of 23,166 cells (`doc/failures.rst` 16.4, `signoff/pending`, `flow_cost`), and its fault reruns it; with it the benches and faults come to about 22,500 CPU s against the architecture's 25,000. The full R4 sweep left CI: it is the make target `make review-r4-full`, recorded in `doc/design_review.rst` section 1.1 with the digest of the files it swept, and a unit test fails when the record is stale. CI runs the short R4 instead, which crosses the quadrant boundaries, the wrap and the twelve coarse carries both ways. The offset bench's five attempts to cut its CPU are in `doc/failures.rst` 10.19 to 10.25.
 
 Measured side by side at tt (`make lanecost` by hand on commit 7ba76aa, run folder `build/work/lanecost/cost`), the transistor lane took 2.021 CPU s a compared bit against 3.276 for the first landed lane, a ratio of 0.62 against the aim of 0.4 (`doc/failures.rst` 3.18, `signoff/pending`, `lane_cost`).
 
